@@ -1,0 +1,86 @@
+bias_tb  Bias start-up, tail references and pump reference over temperature
+*------------------------------------------------------------
+* bias_tb.sp  Bias start-up, unit currents and icp_ref times R
+*------------------------------------------------------------
+* The unit currents are read from a test unit whose drain follows its gate,
+* so it carries what the diode inside the bias carries. icp_ref feeds a
+* pump at trim 8, as in the loop. icpr_v is icp_ref times the filter's R1.
+
+* Filter resistor type, read back for the product
+vrsense rsense 0 0
+Rfilter rsense 0 {9.2k*rscale}
+
+vsup  vdd 0 {vdd}
+ven   en  0 dc {vdd} pulse(0 {vdd} 5n 20p 20p 200n 1)
+Xbias en vbn_fast vbn_slow vbp icp_bias vdd 0 cgm_bias
+vicp  icp_bias icp_ref 0
+
+* Pump load on icp_ref
+vpump vdd_pump 0 {vdd}
+Xpump vdd_pump vdd_pump vdd_pump vdd_pump vdd_pump 0 0 0 0 cp icp_ref vbp vdd_pump 0 charge_pump
+vcp   cp 0 {vdd/2}
+
+* Test units
+Nunit_f drain_f vbn_fast 0 0 nmos_lvt l=40n nfin=2
+Efast   drain_f 0 vbn_fast 0 1
+Nunit_s drain_s vbn_slow 0 0 nmos_lvt l=40n nfin=2
+Eslow   drain_s 0 vbn_slow 0 1
+
+* Wire load on the nets made here
+Cw1 vbn_fast 0 {cwire}
+Cw2 vbn_slow 0 {cwire}
+Cw3 vbp      0 {cwire}
+Cw4 icp_ref  0 {cwire}
+Cw5 cp       0 {cwire}
+
+.option method=trap
+.control
+* Start-up: time from en rising (5 ns) to 1% of the final level. en falls
+* at 205 ns, and the supply current is read 100 ns later.
+tran 20p 305n
+meas tran vf_end find v(vbn_fast) at=150n
+meas tran vs_end find v(vbn_slow) at=150n
+let level_f = 0.99*vf_end
+let level_s = 0.99*vs_end
+meas tran t_fast when v(vbn_fast)=level_f rise=1
+meas tran t_slow when v(vbn_slow)=level_s rise=1
+let a = (t_fast-5n)*1e9
+echo "startup_fast_ns = $&a"
+let a = (t_slow-5n)*1e9
+echo "startup_slow_ns = $&a"
+meas tran i_off find i(vsup) at=305n
+let a = -i_off*1e6
+echo "off_supply_ua = $&a"
+
+* Operating point at the corner temperature, then at 0 and 105 C
+op
+let a = -i(efast)*1e6
+echo "ifast_ua = $&a"
+let a = -i(eslow)*1e6
+echo "islow_ua = $&a"
+let a = v(vbn_fast)
+echo "vbn_fast_v = $&a"
+let a = v(vbn_slow)
+echo "vbn_slow_v = $&a"
+let a = i(vicp)*1e6
+echo "icp_ref_ua = $&a"
+let a = -i(vsup)*v(vdd)*1e3
+echo "bias_power_mw = $&a"
+
+set temp = 0
+op
+let a = i(vicp)*1e6
+echo "icp_ref_ua_0c = $&a"
+let a = i(vicp)*@rfilter[resistance]
+set icpr_cold = "$&a"
+echo "icpr_v_0c = $icpr_cold"
+set temp = 105
+op
+let a = i(vicp)*1e6
+echo "icp_ref_ua_105c = $&a"
+let a = i(vicp)*@rfilter[resistance]
+echo "icpr_v_105c = $&a"
+let a = 200*(a - $icpr_cold)/(a + $icpr_cold)
+echo "icpr_drift_pct = $&a"
+.endc
+.end

@@ -1,0 +1,74 @@
+* pfd_tb.sp  PFD reset width, pulse widths and charge against offset
+
+.option method=trap minbreak=1e-14
+.param offset=0 period=4n
+
+*------------------------------------------------------------
+* supplies and bias
+*------------------------------------------------------------
+* The detector has a supply of its own so that its power can be read.
+vdd  vdd     0 {vdd}
+vpfd vdd_pfd 0 {vdd}
+ven  en      0 {vdd}
+islow vdd vbn_slow 10u
+Nslow vbn_slow vbn_slow 0 0 nmos_lvt l=40n nfin=2
+
+*------------------------------------------------------------
+* reference and feedback through the reference receiver
+*------------------------------------------------------------
+* The fb edge is placed offset after the ref edge, so a positive offset is a lag.
+vref ref_clk 0 pulse(0 {vdd} 1n 20p 20p {period/2-20p} {period})
+vfb  fb_clk  0 pulse(0 {vdd} {1n+offset} 20p 20p {period/2-20p} {period})
+Xrxr ref_clk ref_p ref_n vbn_slow vdd 0 ref_rx
+Xrxf fb_clk fb_p fb_n vbn_slow vdd 0 ref_rx
+
+*------------------------------------------------------------
+* detector
+*------------------------------------------------------------
+.include ../spice/pfd.sp
+Xpfd ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n vbn_slow vdd_pfd 0 pfd
+
+* lock sampler inputs and wiring on the detector outputs
+Cw1 up_p 0 {cwire}
+Cw2 up_n 0 {cwire}
+Cw3 dn_p 0 {cwire}
+Cw4 dn_n 0 {cwire}
+
+*------------------------------------------------------------
+* pump at mid code into vdd/2
+*------------------------------------------------------------
+Xbias en bias_fast bias_slow vbp icp_ref vdd 0 cgm_bias
+vtrim3 trim3 0 {vdd}
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vhold  hold  0 0
+vcp    cp_out 0 {vdd/2}
+Xpump up_p up_n dn_p dn_n trim3 trim2 trim1 trim0 hold cp_out icp_ref vbp vdd 0 charge_pump
+
+.tran 1p {1n+3*period} 0 2p
+.control
+run
+let up = v(up_p)-v(up_n)
+let dn = v(dn_p)-v(dn_n)
+* third cycle; widths at zero offset are taken from the crossings of up and dn
+meas tran up_rise when up=0 rise=1 from=8.5n
+meas tran up_fall when up=0 fall=1 from=8.5n
+meas tran dn_rise when dn=0 rise=1 from=8.5n
+meas tran dn_fall when dn=0 fall=1 from=8.5n
+let up_ps = (up_fall-up_rise)*1e12
+let dn_ps = (dn_fall-dn_rise)*1e12
+let reset_ps = (min(up_fall,dn_fall)-max(up_rise,dn_rise))*1e12
+meas tran up_high max up from=8.5n to=9.5n
+meas tran dn_high max dn from=8.5n to=9.5n
+
+* net charge into cp_out over the cycle, less the leakage of a quiet cycle
+meas tran q_cycle integ i(vcp) from=8.5n to=12.5n
+meas tran q_quiet integ i(vcp) from=10.5n to=12.5n
+let charge_fc = (q_cycle-2*q_quiet)*1e15
+
+meas tran i_pfd avg i(vpfd) from=8.5n to=12.5n
+let pfd_uw = -i_pfd*v(vdd_pfd)[0]*1e6
+print up_ps dn_ps reset_ps up_high dn_high charge_fc pfd_uw
+.endc
+.end

@@ -1,0 +1,102 @@
+* ring_vco with its buffer loads, frequency and power at one band and vctrl
+*------------------------------------------------------------
+* ring_tb.sp  Ring frequency and power at one band
+*------------------------------------------------------------
+* band (0 to 31) and vctrl (V) have no default here, so that --set can
+* reach them: characterise.py deck benches/ring_tb.sp --set band=21 --set vctrl=0.35
+
+*------------------------------------------------------------
+* Supplies and bias
+*------------------------------------------------------------
+Vring  vdd_ring 0 {vdd}
+Vbuf   vdd_buf  0 {vdd}
+Vbias  vdd_bias 0 {vdd}
+Ifast  vdd_bias vbn_fast 20u
+Nbias  vbn_fast vbn_fast 0 0 nmos_lvt l=40n nfin=2
+
+Vctrl  vctrl 0 {vctrl}
+Vb4    band4 0 {vdd*(floor(band/16)-2*floor(band/32))}
+Vb3    band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
+Vb2    band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+Vb1    band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+Vb0    band0 0 {vdd*(band-2*floor(band/2))}
+
+*------------------------------------------------------------
+* Ring and its loads
+*------------------------------------------------------------
+Xring  vctrl band4 band3 band2 band1 band0 p1 n1 p2 n2 p3 n3 p4 n4 vbn_fast vdd_ring 0 ring_vco
+
+* I, Ib, Q and Qb converters, each loaded by a cap in place of BUFx4 and
+* its 2 fF
+Xi     p1 n1 clk_i  vbn_fast vdd_buf 0 cml2cmos
+Xib    n1 p1 clk_ib vbn_fast vdd_buf 0 cml2cmos
+Xq     p3 n3 clk_q  vbn_fast vdd_buf 0 cml2cmos
+Xqb    n3 p3 clk_qb vbn_fast vdd_buf 0 cml2cmos
+Ci     clk_i  0 {2.5f*cscale}
+Cib    clk_ib 0 {2.5f*cscale}
+Cq     clk_q  0 {2.5f*cscale}
+Cqb    clk_qb 0 {2.5f*cscale}
+
+* prescaler input buffer on stage 2, matched dummy on stage 4
+Xpre   p2 n2 pre_p pre_n vbn_fast vdd_buf 0 scl_buffer
+Xdum   p4 n4 dum_p dum_n vbn_fast vdd_buf 0 scl_buffer
+Cprep  pre_p 0 2f
+Cpren  pre_n 0 2f
+Cdump  dum_p 0 2f
+Cdumn  dum_n 0 2f
+
+* wire load on the nets made here
+Cw1  p1 0 {cwire}
+Cw2  n1 0 {cwire}
+Cw3  p2 0 {cwire}
+Cw4  n2 0 {cwire}
+Cw5  p3 0 {cwire}
+Cw6  n3 0 {cwire}
+Cw7  p4 0 {cwire}
+Cw8  n4 0 {cwire}
+Cw9  clk_i  0 {cwire}
+Cw10 clk_ib 0 {cwire}
+Cw11 clk_q  0 {cwire}
+Cw12 clk_qb 0 {cwire}
+Cw13 pre_p 0 {cwire}
+Cw14 pre_n 0 {cwire}
+Cw15 dum_p 0 {cwire}
+Cw16 dum_n 0 {cwire}
+
+* start near the running waveform, which saves about 2 ns of growth
+.ic v(p1)=0.655 v(n1)=0.405 v(p2)=0.618 v(n2)=0.442 v(p3)=0.53 v(n3)=0.53 v(p4)=0.442 v(n4)=0.618
+
+*------------------------------------------------------------
+* Run and measures
+*------------------------------------------------------------
+.option method=trap noinit
+.tran 2p 5n 0 3.5p
+
+.control
+run
+let freq_ghz = -1
+let t_first = -1
+let t_last = -1
+meas tran t_first when v(p1)=v(n1) rise=1 from=1.5n
+meas tran t_last  when v(p1)=v(n1) rise=5 from=1.5n
+if t_first > 0 and t_last > t_first
+  let freq_ghz = 4 / (t_last - t_first) / 1e9
+end
+meas tran i_ring avg i(Vring) from=1.5n to=5n
+meas tran i_buf  avg i(Vbuf)  from=1.5n to=5n
+meas tran v_sup avg v(vdd_ring) from=1.5n to=5n
+meas tran p1_max max v(p1) from=1.5n to=5n
+meas tran p1_min min v(p1) from=1.5n to=5n
+let power_ring_mw = -i_ring * v_sup * 1e3
+let power_buffers_mw = -i_buf * v_sup * 1e3
+let swing_v = p1_max - p1_min
+if freq_ghz < 0
+  echo "Error: the ring did not run four periods after 1.5 ns"
+end
+echo "freq_ghz = $&freq_ghz"
+echo "power_ring_mw = $&power_ring_mw"
+echo "power_buffers_mw = $&power_buffers_mw"
+echo "swing_v = $&swing_v"
+rusage time
+.endc
+.end
