@@ -2,6 +2,9 @@
 # Makefile  Set-up, loop run, tests and sign-off of criquad
 #------------------------------------------------------------------------------
 
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python3
 CORNER   ?= tt

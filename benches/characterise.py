@@ -89,7 +89,7 @@ def header_text(settings, changes=None):
     values = dict(settings, **(changes or {}))
     lines = [f".include {kit_root()}/asap7/models/ngspice/7nm_{values['process'].upper()}.pm",
              f".temp {values['temp']}", f".param vdd={values['vdd']}"]
-    lines += [f".param {key}={values[key]}" for key in ("rscale", "cscale", "cwire")]
+    lines += [f".param {key}={value}" for key, value in values.items() if key not in ("process", "vdd", "temp")]
     return "\n".join(lines) + "\n"
 
 
@@ -528,7 +528,6 @@ def loop_command(args):
     verdict = judge_loop(waves, vdd, probe_names)
     timepoints = printed(log, "Transient timepoints")
     write_edges(folder / "loop_edges.csv", waves)
-    (folder / "main" / "main.txt").unlink()
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     report = {

@@ -1,4 +1,6 @@
+*------------------------------------------------------------
 * cmos2scl_tb.sp  CMOS to SCL shifter levels and delay
+*------------------------------------------------------------
 
 .option method=trap
 vdd vdd 0 {vdd}

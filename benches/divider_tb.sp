@@ -1,4 +1,6 @@
+*------------------------------------------------------------
 * divider_tb.sp  Feedback divider count, release delay and power
+*------------------------------------------------------------
 
 .option method=trap
 .param swing=0.28 fin=4e9 trise={0.2/fin}

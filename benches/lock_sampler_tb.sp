@@ -1,4 +1,6 @@
+*------------------------------------------------------------
 * lock_sampler_tb.sp  Lock sampler verdict for one phase offset
+*------------------------------------------------------------
 
 .option method=trap minbreak=1e-14
 .param offset=0 period=4n

@@ -103,17 +103,16 @@ def lock_verdict(reference, feedback, oscillator, ratio, period, cycles=32, wind
     reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
     if len(reference) < cycles + 1:
         raise MeasureError(f"only {len(reference)} reference edges, fewer than {cycles + 1}")
-    last = reference[-cycles:]
-    errors = phase_errors(last, feedback, period)
+    errors = phase_errors(reference[-cycles:], feedback, period)
     inside = bool(np.all(np.abs(errors) <= window))
-    start, stop = reference[-cycles - 1], reference[-1]
-    pulses = count_between(feedback, start, stop)
-    chosen = feedback[(feedback > start - period / 2) & (feedback <= stop + period / 2)]
+    # every feedback edge within half a period of the cycles + 1 reference edges that bound the window
+    start, stop = reference[-cycles - 1] - period / 2, reference[-1] + period / 2
+    chosen = feedback[(feedback > start) & (feedback <= stop)]
     counts = [count_between(oscillator, chosen[k], chosen[k + 1]) for k in range(len(chosen) - 1)]
-    count_ok = pulses == cycles and len(counts) >= cycles - 1 and all(count == ratio for count in counts)
+    count_ok = len(chosen) == cycles + 1 and all(count == ratio for count in counts)
     detail = {
         "worst_error": float(np.nanmax(np.abs(errors))) if np.any(np.isfinite(errors)) else math.nan,
-        "fb_pulses": pulses,
+        "fb_pulses": len(chosen),
         "counts": counts,
         "inside": inside,
         "count_ok": count_ok,

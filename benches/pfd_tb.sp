@@ -1,4 +1,6 @@
+*------------------------------------------------------------
 * pfd_tb.sp  PFD reset width, pulse widths and charge against offset
+*------------------------------------------------------------
 
 .option method=trap minbreak=1e-14
 .param offset=0 period=4n

@@ -1,4 +1,6 @@
+*------------------------------------------------------------
 * prescaler_tb.sp  4/5 prescaler count from a bench clock
+*------------------------------------------------------------
 
 .option method=trap
 .param swing=0.28 fin=4.4e9 trise={0.2/fin}

@@ -1,4 +1,6 @@
+*------------------------------------------------------------
 * ref_rx_tb.sp  Reference receiver levels, edge and delay
+*------------------------------------------------------------
 
 .option method=trap
 vdd vdd 0 {vdd}

@@ -1,4 +1,6 @@
+*------------------------------------------------------------
 * scl_gate_tb.sp  SCL AND gate truth table, delay and swing
+*------------------------------------------------------------
 
 .option method=trap
 .param swing=0.28

@@ -1,4 +1,6 @@
+*------------------------------------------------------------
 * scl_latch_tb.sp  SCL latch function, clear, preset, toggle rate and swing
+*------------------------------------------------------------
 
 .option method=trap
 .param swing=0.28 fclk=4.4e9 fslow=1.1e9

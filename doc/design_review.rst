@@ -113,3 +113,60 @@ and the table says so.
      - trim = base + slope·(band − offset(N))/8, with five offsets set by the
        model.
      - Model sweep of all five N at each corner, pending with the model.
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan and the specification gave four more cases. Each
+was checked with the shortest run that shows it, where its part exists. The
+table below keeps the cases that held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - SR1
+     - The search may end 3.4% from the target at ss and a band only has to
+       reach ±4%, so 0.6% is left to follow temperature and supply with the
+       band frozen. The ring bench at tt, band 21 and vctrl 0.35 V, moves
+       −0.8% from 0 to 105 °C and −3.2% from 0.665 to 0.735 V, so the loop
+       would leave the vctrl window and lose lock on a live clock.
+     - high
+     - Still open. Each band's reach must cover the search error plus the
+       ring's whole temperature and supply drift, which needs a wider fine
+       tune or a tune law that rejects the supply.
+     - Ring bench runs at 0, 25 and 105 °C and at 0.665 and 0.735 V (ring_tb
+       at tt). The row that picks the band at one extreme and holds lock at
+       the other is pending.
+   * - SR2
+     - A cycle counted as clean when up and dn ended before one strobe after
+       ref, so a feedback edge that leads the reference by 1 ns read as clean
+       and lock could be asserted 240 ps off.
+     - high
+     - lock_sampler strobes up and dn about 150 ps after ref and again about
+       150 ps after fb, and a cycle is clean only if both are low at both.
+     - lock_sampler bench: fb leading and lagging by 0, 20, 100 and 1000 ps,
+       row lock_sampler_reads at every corner.
+   * - SR3
+     - With bands 3.6% apart and the target midway, true counts of 62.9 and
+       65.1 can read 62 and 66, so the better band is off by two and cal_fail
+       holds a loop that would lock.
+     - medium
+     - Not built yet. cal_fail is set only when the kept count is off by more
+       than two, and the lock-wait time-out catches the rest.
+     - Logic bench sweep of the fb start phase with bands midway about the
+       target, pending with the logic.
+   * - SR4
+     - The 8.2 to 13.8 MHz bandwidth budget counts only the trim residual. A
+       ±20% gain change over the vctrl window, which the trim cannot see,
+       gives 6.6 to 16.5 MHz.
+     - medium
+     - Not built yet. The model computes bandwidth and margin with the lowest
+       and highest local gain of each band's window. The ring measured
+       −5.3% to +4.2% of gain over the window in band 21 at tt.
+     - Model bench rows over the local gain, pending with the model.

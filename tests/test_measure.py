@@ -105,6 +105,13 @@ def test_worst_error_is_the_largest_magnitude_in_either_order(order):
     assert detail["worst_error"] == pytest.approx(30e-12)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_while_the_error_changes_sign_across_the_window(sign):
+    errors = sign * np.linspace(-10e-12, 1.5e-12, 40)
+    locked, detail = measure.lock_verdict(*lock_case(errors), 16, PERIOD)
+    assert locked == 1 and detail["fb_pulses"] == 33
+
+
 def test_no_lock_with_the_wrong_division_ratio():
     locked, detail = measure.lock_verdict(*lock_case(np.zeros(40), per_period=15), 16, PERIOD)
     assert locked == 0 and not detail["count_ok"]

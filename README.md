@@ -22,23 +22,47 @@ ref_clk -> ref_rx -> pfd ----> charge_pump -> loop_filter -> vctrl -> ring_vco -
 
 ## 2 Results
 
-The table below gives the figures measured so far. Each names the run that made it. All come from
-the schematic (transistor netlists, no layout); none comes from the model, which is not built yet.
+The table below gives the figures measured so far and names the run that made each. Every one comes
+from the schematic (the transistor netlists of `spice/`, no layout); none comes from the model, which is
+not built yet. "loop bench" is `make loop` (`characterise.py loop --corner tt`), run once on this design.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Loop locks at tt (N = 16, 200 ps start error) | RESULT_LOCKED | 1 | loop bench at tt, schematic |
-| Worst phase error, last 32 reference cycles | RESULT_WORST ps | ±20 ps | loop bench at tt, schematic |
-| Phase error at the first three ref edges | RESULT_FIRST ps | | loop bench at tt, schematic |
-| Power, whole loop and buffers at 4.0 GHz | RESULT_POWER mW | 12 mW | loop bench at tt, schematic |
-| Ring range over bands and vctrl window at tt | 2.026 to 5.604 GHz | | ring_tb at tt, bands 0 and 31, schematic |
-| Ring gain in the band used at 4.0 GHz | 1.39 GHz/V | | ring_tb at tt, band 21, schematic |
-| Transistors in the loop (BSIM-CMG instances) | RESULT_TRANSISTORS | | loop bench count of spice/criquad.sp |
-| Loop run timing at tt | RESULT_TIMING | 30 min a corner | loop bench at tt |
+| Loop locked at tt, N = 16, 200 ps start error | 1 | 1 | loop bench at tt |
+| Worst phase error over the last 32 reference cycles | 10.0 ps | ±20 ps | loop bench at tt |
+| Phase error at the first three ref edges | 200.0, 152.9, 104.0 ps | | loop bench at tt |
+| Power, whole loop and buffers at 4.0 GHz | 5.66 mW | 12 mW | loop bench at tt |
+| Band, trim and vctrl of the run | 21, 5 (86 uA), 0.336 V | | loop bench at tt |
+| Ring gain in band 21 about 4.0 GHz | 1.40 GHz/V | | loop bench at tt |
+| Ring range at tt, band 0 at 0.2 V to band 31 at 0.5 V | 2.026 to 5.604 GHz | | `characterise.py deck benches/ring_tb.sp` at tt |
+| Transistors in criquad (BSIM-CMG instances) | 381 | | loop bench count of `spice/criquad.sp` |
+| Loop run, 300 ns | 60,910 time points, 58.3 a second, 17.4 min | | loop bench at tt |
+| Whole loop bench (search, calibration, loop run) | 19.9 CPU minutes | 30 min a corner | loop bench at tt |
 
-Power at tt splits by block as follows (loop bench at tt, averaged over the last 32 reference cycles).
+The lock transient of that run is shown below. It is made by `make loop`, which runs
+`benches/plot_lock.py` on the bench's edge file.
 
-RESULT_SPLIT
+![Lock transient at tt](doc/lock_transient_tt.png)
+
+Power at tt splits by block as follows, averaged over the last 32 reference cycles of the same run.
+The output converters are self-biased inverters, so most of the 2.1 mW planned for them is not spent.
+
+| Block | Power (mW) |
+|---|---|
+| ring_vco | 4.877 |
+| divider with its input buffer | 0.288 |
+| charge_pump | 0.160 |
+| pfd | 0.104 |
+| ref_rx | 0.056 |
+| cgm_bias | 0.053 |
+| scl_buffer (stage 4 dummy) | 0.052 |
+| lock_sampler | 0.042 |
+| cml2cmos, four outputs and fb_clk | 0.029 |
+| Total | 5.660 |
+
+The loop bench stays under 30 minutes a corner. The same bench run outside CI at ss and ff, with other
+simulations sharing the machine, took 22.4 and 24.6 CPU minutes, so the whole transistor loop serves at
+every corner and the two-run form is not needed yet. A sign-off run starts the three corners together.
 
 Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI
 prints after every sign-off run.
@@ -47,7 +71,8 @@ prints after every sign-off run.
 
 The project needs the `signoff` command, the machine's sign-off tool, beside ngspice 45 and the ASAP7 kit
 under `$PDK_ROOT`. Only a sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list.
+everything that failed is on the pending list, and that is how the run ends today, because the model, the
+logic and several benches are not built yet.
 
 Two commands do all the set-up and run the work. The first runs the main job, the closed transistor loop at
 the typical corner, and leaves the lock transient in `doc/lock_transient_tt.png`. The second runs the unit
@@ -63,10 +88,12 @@ Matplotlib and pytest) on first use and works in `build/`.
 
 ## 4 Files
 
+The tree is laid out as follows.
+
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: leaf blocks, and the parents prescaler, counters, divider, pfd, lock_sampler and criquad |
-| benches/ | ngspice testbench decks of each block, and `characterise.py`, which runs the loop bench and the block sweeps |
+| benches/ | ngspice testbench decks of each block, `characterise.py` (loop bench, divider, pfd and lock sampler sweeps, and single decks), its measurement module and the lock plot |
 | signoff/ | the sign-off configuration, the locked limits copied from the specification, and the pending list |
-| tests/ | unit tests of the loop bench measurements, with their input cases |
+| tests/ | unit tests of the measurements and of the circuit rules of every netlist, with their input cases |
 | doc/ | design review record, design failures, plots |

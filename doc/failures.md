@@ -20,3 +20,61 @@ gain, up to three times, before the loop run.
 The first timed loop deck ran 55 time points a second with every step at the 2 ps ceiling, which
 projects to 45 minutes for 300 ns. The ceiling is now 5 ps (50 steps a ring cycle) in the ring runs
 and the loop run alike, so the vctrl found on the ring holds in the loop.
+
+## 4 Ring band steps too coarse
+A binary-weighted capacitor bank gave band steps up to 4.4% at vmid, because the frequency follows
+1/C and the steps grow toward the fast end. The bank is now graded: some capacitor pairs count only in
+the lower bands, set by biasing their plates from the inverse of band4 or band3. The largest step is
+3.46% at tt and 3.48% at ss (ring_tb sweep of all 32 bands).
+
+## 5 Ring swing collapsed with the band switches
+The ring swing fell to 0.185 V when the band switches were sized for the smallest capacitors, because
+their on-resistance added loss. The switches are now sized at 0.4 fin per fF and the loads raised from
+195 to 210 ohm, which keeps the swing between 0.251 and 0.303 V at tt over the vctrl window.
+
+## 6 Output converter had no operating point
+The self-biased cml2cmos inverter with a 5 Mohm bias resistor gave a near-singular matrix. It now
+uses 1 Mohm with a 20 fF coupling capacitor.
+
+## 7 Latch swing too small at ss
+The SCL latch hold swing was 0.234 V at ss. The wide clear and preset devices on the tail node leaked
+at 105 C and pulled the high level down. They are now 30 nm long with 8 fins a unit, the hold pair is
+wider and the load is 17 kohm a unit, giving 0.263 V at ss.
+
+## 8 Divider first period short at ff
+The first fb period after div_clr came out 0.037 input cycle short at ff when div_clr fell 25 ps before
+an input edge, inside the prescaler's setup window. The divider cases now release div_clr 125 ps before
+an input edge. The loop bench measures where its own first fb edge lands and places the reference
+from that, so it does not depend on the release phase.
+
+## 9 Pump up current would not steer from SCL levels
+The up steering PMOS pair, driven straight from SCL levels, left no headroom for the current source,
+and the down pair conducted in reverse at 0.2 V (11% low, 16 uA of leak at 0.1 V). Each pump input now
+goes through a source follower that shifts the up gates down about 0.15 V and the down gates about
+0.3 V.
+
+## 10 Pump up and down currents unequal at ss
+The up/down ratio was 0.88 at ss, because the up source works at 0.1 V across it while its reference
+diode sits at 0.37 V. The reference mirrors now feed copies of the steering pairs, so each source sees
+the drain voltage of its reference.
+
+## 11 Pump trim range short, bias drifting with temperature
+The trim covered only 58 to 125 uA while the DAC transistor ran in moderate inversion; in weak
+inversion with bit resistors set from the measured codes it covers 49.6 to 149 uA. icp_ref rose 15%
+from 0 to 105 C while its CTAT diode sat near its zero-tempco point; a 16-fin weak-inversion diode
+brings icp_ref times R within +-1.8% of its mean at each corner.
+
+## 12 Bias start-up stopped at ff
+The bias start-up transient stopped at ff with a time step too small, because one node had no
+capacitance. Wire-load capacitors on every node of the bias fixed it.
+
+## 13 PFD pulses too weak to reach the pump
+The first PFD gave an up pulse peaking at 0.11 V, and the reset came before up was fully high; with
+a lighter load dn could stay high after the reset. The slave latches are now faster (4 units), the AND
+gate is light and drives a 4-unit buffer to the clear inputs, and a 0.6 fF capacitor on the AND output
+sets the reset delay (71.6 ps at tt, 59.7 to 84.9 ps over corners).
+
+## 14 Lock sampler blind at ss
+At ss the lock sampler read clean cycles even at +-1000 ps, because its RC strobe edge was over 200 ps
+long and left master and slave transparent together. Each strobe is now ANDed with its own ref or fb
+clock, so the slave closes at the falling ref edge before the master reopens.
