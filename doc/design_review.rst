@@ -70,8 +70,8 @@ and the table says so.
      - high
      - Lock on phase from lock_clean (32 clean cycles), loss of lock on
        fb − ref or unclean cycles, a lock-wait time-out, fb-domain resets.
-     - The lock sampler is built. The logic bench cases and the Icarus reset
-       test are pending with the logic.
+     - lock_sampler bench (row lock_sampler_reads at every corner). The logic
+       bench cases and the Icarus reset test are pending with the logic.
    * - DR6
      - The divider had no clear, so the first fb edge lands anywhere in 0 to
        4 ns and unused states can persist.
@@ -80,8 +80,8 @@ and the table says so.
        preset. The loop deck releases div_clr so that the first fb edge lands
        200 ps after a ref edge.
      - Divider bench from each unused state and from random start values for
-       N = 12 to 16; the loop bench prints the phase error at the first three
-       ref edges.
+       N = 12 to 16 at every corner (row divider_clear); the loop bench prints
+       the phase error at the first three ref edges.
    * - DR7
      - 1.0 degree rms from the ring and 0.6 from the buffers fails the worst of
        20 seeds at a corner with a chance of 18 to 50%.
@@ -96,15 +96,17 @@ and the table says so.
      - high
      - Ring budget of −79 dBc/Hz at 1 MHz with flicker, a slow tail bias for
        the counters, PFD and lock sampler, a 9.4 mW table.
-     - Loop bench prints power_mw with the split by block. The jitter
-       integrator test and the ISF bench are pending.
+     - Loop bench prints power_mw with the split by block (5.66 mW at tt).
+       The jitter integrator test and the ISF bench are pending.
    * - DR9
      - The 20-minute loop run was unmeasured and the loop bench reran every
        block bench, so 30 minutes of CI could not hold.
      - medium
      - The tt loop is timed first. The loop bench characterises only what its
        run needs (band, vctrl, pump trim) and runs 300 ns.
-     - Loop bench prints cpu_minutes, loop_minutes and time points a second.
+     - Loop bench prints cpu_minutes, loop_minutes and time points a second
+       (19.9 CPU minutes and 58 points a second at tt, so the whole loop
+       runs at every corner).
    * - DR10
      - At one corner N = 12 and N = 16 land about eleven band codes apart, so
        a trim law in the band code alone mistakes the divide ratio for the

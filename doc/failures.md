@@ -78,3 +78,10 @@ sets the reset delay (71.6 ps at tt, 59.7 to 84.9 ps over corners).
 At ss the lock sampler read clean cycles even at +-1000 ps, because its RC strobe edge was over 200 ps
 long and left master and slave transparent together. Each strobe is now ANDed with its own ref or fb
 clock, so the slave closes at the falling ref edge before the master reopens.
+
+## 15 Loop at ss judged unlocked
+The first loop run at ss held its phase error within 10 ps over the last 32 reference cycles and was
+still judged unlocked. The lock verdict counted fb edges strictly between the first and last reference
+edge of the window, so an error that changed sign across the window (fb early at its start, late at its
+end) dropped one edge at each end. The verdict now takes every fb edge within half a reference period of
+the 33 reference edges that bound the window, and a unit test holds a window whose error changes sign.
