@@ -38,6 +38,8 @@ not built yet. "loop bench" is `make loop` (`characterise.py loop --corner tt`),
 | Transistors in criquad (BSIM-CMG instances) | 381 | | loop bench count of `spice/criquad.sp` |
 | Loop run, 300 ns | 60,910 time points, 58.3 a second, 17.4 min | | loop bench at tt |
 | Whole loop bench (search, calibration, loop run) | 19.9 CPU minutes | 30 min a corner | loop bench at tt |
+| Loop locked at ss and ff | 1 and 1 (worst 10.1 and 9.0 ps) | 1 | sign-off run, loop bench at ss and ff |
+| Power at ss and ff | 4.78 and 7.46 mW | | sign-off run, loop bench at ss and ff |
 
 The lock transient of that run is shown below. It is made by `make loop`, which runs
 `benches/plot_lock.py` on the bench's edge file.
@@ -60,9 +62,10 @@ The output converters are self-biased inverters, so most of the 2.1 mW planned f
 | cml2cmos, four outputs and fb_clk | 0.029 |
 | Total | 5.660 |
 
-The loop bench stays under 30 minutes a corner. The same bench run outside CI at ss and ff, with other
-simulations sharing the machine, took 22.4 and 24.6 CPU minutes, so the whole transistor loop serves at
-every corner and the two-run form is not needed yet. A sign-off run starts the three corners together.
+The loop bench stays under 30 minutes a corner. In the sign-off run, which starts the three corners
+together, it took 19.1, 18.7 and 20.9 CPU minutes at tt, ss and ff (16.8 to 17.3 minutes of loop run at
+59 to 61 time points a second), and the whole CI run took about 29 minutes. The whole transistor loop
+therefore serves at every corner, and the two-run form is not needed.
 
 Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI
 prints after every sign-off run.
