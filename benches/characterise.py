@@ -227,6 +227,10 @@ def supply_probes(lines, supply="vdd"):
 # Deck command
 #------------------------------------------------------------------------------
 
+def folder_of(args, name, corner):
+    return pathlib.Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / name / corner).resolve()
+
+
 def deck_command(args):
     name, settings = corner_settings(args.corner)
     changes = {}
@@ -234,12 +238,10 @@ def deck_command(args):
         key, value = item.split("=", 1)
         changes[key] = float(value) if re.fullmatch(r"[-+.\deE]+", value) else value
     deck = pathlib.Path(args.deck).resolve()
-    own = [pathlib.Path(found).name for found in re.findall(r"(?im)^\.include\s+['\"]?([^'\"\s]+)", deck.read_text())]
-    title, body = deck.read_text().split("\n", 1)
-    body = re.sub(r"(?im)^(\.include\s+)['\"]?([^'\"\s]+)['\"]?",
-                  lambda m: m[1] + str((deck.parent / m[2]).resolve() if (deck.parent / m[2]).exists() else ROOT / m[2]), body)
+    title, body = deck_body(deck)
+    own = {pathlib.Path(found).name for found in re.findall(r"(?im)^\.include\s+(\S+)", body)}
     leaves = [line for line in cell_lines() if pathlib.Path(line.split()[-1]).name not in own]
-    folder = pathlib.Path(args.out or ROOT / "build" / "decks" / f"{deck.stem}_{name}").resolve()
+    folder = folder_of(args, "decks", f"{deck.stem}_{name}")
     text = "\n".join([title, header_text(settings, changes), *leaves, body])
     log = run_ngspice(folder, "run", text)
     sys.stdout.write(log)
@@ -251,11 +253,16 @@ def deck_command(args):
 
 def bench_body(name):
     """A bench deck without its title and .end, with its parent includes made absolute."""
-    deck = ROOT / "benches" / f"{name}.sp"
+    return deck_body(ROOT / "benches" / f"{name}.sp")[1]
+
+
+def deck_body(deck):
+    """(title, body) of a deck file, its .end dropped and its includes made absolute."""
     title, body = deck.read_text().split("\n", 1)
     body = re.sub(r"(?im)^\.end\s*$", "", body)
-    return re.sub(r"(?im)^(\.include\s+)['\"]?([^'\"\s]+)['\"]?",
-                  lambda m: m[1] + str((deck.parent / m[2]).resolve()), body)
+    body = re.sub(r"(?im)^(\.include\s+)['\"]?([^'\"\s]+)['\"]?",
+                  lambda m: m[1] + str((deck.parent / m[2]).resolve() if (deck.parent / m[2]).exists() else ROOT / m[2]), body)
+    return title, body
 
 
 def with_step(body):
@@ -488,7 +495,7 @@ def run_loop(folder, name, settings, plan, snapshot, ref_delay, stop, probes=(),
 
 def loop_command(args):
     corner, settings = corner_settings(args.corner)
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "loop" / corner).resolve()
+    folder = folder_of(args, "loop", corner)
     folder.mkdir(parents=True, exist_ok=True)
     runner = Runner(folder, settings)
     vdd = settings["vdd"]
@@ -527,7 +534,7 @@ def loop_command(args):
                                    probes, list(probe_names.values()))
     verdict = judge_loop(waves, vdd, probe_names)
     timepoints = printed(log, "Transient timepoints")
-    write_edges(folder / "loop_edges.csv", waves)
+    write_edges(folder / "loop_edges.csv", waves, verdict)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     report = {
@@ -612,8 +619,7 @@ def divider_verdict(ratio, log):
 
 def divider_command(args):
     corner, settings = corner_settings(args.corner)
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "divider" / corner).resolve()
-    runner = Runner(folder, settings)
+    runner = Runner(folder_of(args, "divider", corner), settings)
     cases, ratios = [], {}
     for ratio in RATIOS:
         starts = dict(UNUSED)
@@ -636,10 +642,6 @@ def divider_command(args):
 
 PFD_OFFSETS = [-5e-12, 0.0, 5e-12]
 LOCK_CASES  = [-1000, -100, -20, 0, 20, 100, 1000]   # fb minus ref, ps
-
-
-def folder_of(args, name, corner):
-    return pathlib.Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / name / corner).resolve()
 
 
 def pfd_command(args):
@@ -701,17 +703,14 @@ def judge_loop(waves, vdd, probe_names):
     for instance, vector in probe_names.items():
         # a probe reads the current into the block's pin, the opposite sense of a source's branch
         split[instance.lstrip("x")] = -measure.average_power(time_axis, waves[vector], vdd, start, stop) * 1e3
-    return {"locked": locked, "errors": errors, "worst_error": detail["worst_error"], "power_mw": power,
-            "split": split, "detail": detail}
+    return {"locked": locked, "reference": ref, "errors": errors, "worst_error": detail["worst_error"],
+            "power_mw": power, "split": split, "detail": detail}
 
 
-def write_edges(path, waves):
+def write_edges(path, waves, verdict):
     """Phase error and vctrl at each ref edge, for the lock transient plot."""
-    time_axis = waves["time"]
-    ref = measure.rising_edges(time_axis, waves["ref"])
-    fb = measure.rising_edges(time_axis, waves["fb"])
-    errors = measure.phase_errors(ref, fb, REF_PERIOD)
-    vctrl = np.interp(ref, time_axis, waves["vctrl"])
+    ref, errors = verdict["reference"], verdict["errors"]
+    vctrl = np.interp(ref, waves["time"], waves["vctrl"])
     with open(path, "w") as stream:
         stream.write("time_ns,phase_error_ps,vctrl_v\n")
         for edge, error, level in zip(ref, errors, vctrl):
