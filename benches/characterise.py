@@ -7,7 +7,7 @@
     characterise.py deck DECK [--corner tt] [--out DIR] [--set NAME=VALUE ...]
 
 Under signoff the corner, models and cells come from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST; run by hand they are made here from spice/ and the kit.
+$SIGNOFF_NETLIST; run outside signoff they are made here from spice/ and the kit.
 """
 
 import argparse
@@ -54,7 +54,7 @@ LOCK_WINDOW  = 20e-12
 R1_OHMS      = 9.2e3      # loop filter R1 before rscale
 BANDWIDTH    = 11e6       # loop bandwidth aimed at by the pump current
 MAX_STEP     = 5e-12      # transient step ceiling of the ring runs and the loop run
-DEFAULT_GAIN = 1.2        # GHz/V, only where a plan is given by hand
+DEFAULT_GAIN = 1.2        # GHz/V, only where band, vctrl and trim come from the command line
 
 
 class BenchError(Exception):
