@@ -33,7 +33,7 @@ $(VENV)/.done:
 
 loop: setup
 	mkdir -p build/loop
-	$(PYTHON) benches/characterise.py loop --corner $(CORNER) --out build/loop/$(CORNER) | tee build/loop/$(CORNER).txt
+	$(PYTHON) benches/pll.py loop --corner $(CORNER) --out build/loop/$(CORNER) | tee build/loop/$(CORNER).txt
 	$(PYTHON) benches/plot_lock.py build/loop/$(CORNER)/loop_edges.csv doc/lock_transient_$(CORNER).png
 
 #------------------------------------------------------------------------------

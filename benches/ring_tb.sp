@@ -3,7 +3,7 @@
 * ring_tb.sp  Ring frequency and power at one band
 *------------------------------------------------------------
 * band (0 to 31) and vctrl (V) have no default here, so that --set can
-* reach them: characterise.py deck benches/ring_tb.sp --set band=21 --set vctrl=0.35
+* reach them: deck.py benches/ring_tb.sp --set band=21 --set vctrl=0.35
 
 *------------------------------------------------------------
 * Supplies and bias

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# divider.py  Divider count from every start state
+#------------------------------------------------------------------------------
+"""Usage:
+    divider.py [--corner tt] [--out DIR]
+"""
+
+import argparse
+import random
+import sys
+
+from deckrun import (BenchError, corner_settings, printed, folder_of, Runner, run_cases, corner_arguments,
+                     run_main)
+
+#------------------------------------------------------------------------------
+# Divider clear and recovery
+#------------------------------------------------------------------------------
+
+RATIOS = {12: (0, 0, 0), 13: (0, 0, 1), 14: (0, 1, 0), 15: (0, 1, 1), 16: (1, 0, 0)}
+
+LATCHES = ["xdiv.xpre.m1", "xdiv.pclk", "xdiv.xpre.m2", "xdiv.xpre.q2", "xdiv.xpre.m3", "xdiv.xpre.q3",
+           "xdiv.xcnt.ma", "fb", "xdiv.xcnt.mb", "xdiv.xcnt.b"]
+
+UNUSED = {
+    "pre101_cnt11": [1, 1, 0, 0, 1, 1, 1, 1, 1, 1],
+    "pre111_cnt11": [1, 1, 1, 1, 1, 1, 1, 1, 1, 1],
+    "pre101_split": [0, 1, 1, 0, 0, 1, 0, 1, 0, 1],
+}
+SEEDS = [11, 23, 37, 41]
+SWING = 0.28
+
+
+def divider_case(ratio, bits, fin=4e9, release=1.15e-9):
+    msel, sel1, sel0 = RATIOS[ratio]
+    stop = release + 0.6e-9 + (2 * ratio + 2) / fin
+    params = {"msel": msel, "sel1": sel1, "sel0": sel0, "trel": f"{release:.6g}", "tstop": f"{stop:.6g}",
+              "fin": f"{fin:.6g}"}
+    start = []
+    for name, bit in zip(LATCHES, bits or []):
+        high, low = ("{vdd}", f"{{vdd-{SWING}}}") if bit else (f"{{vdd-{SWING}}}", "{vdd}")
+        start.append(f".ic v({name}_p)={high} v({name}_n)={low}")
+    return params, "\n".join(start)
+
+
+def divider_verdict(ratio, log):
+    """Whether a divider case counts right from its first fb period on."""
+    if isinstance(log, BenchError):
+        return False, str(log)
+    try:
+        first, count = printed(log, "count_first"), printed(log, "count")
+        held, delay = printed(log, "fb_during_clear"), printed(log, "delay_clr_fb_ps")
+    except BenchError as error:
+        return False, str(error)
+    good = abs(first - ratio) < 0.05 and abs(count - ratio) < 0.05 and held < -0.15 and delay > 0
+    return good, f"count_first {first:.3f} count {count:.3f} fb_during_clear {held:.3f}"
+
+
+def divider_command(args):
+    corner, settings = corner_settings(args.corner)
+    runner = Runner(folder_of(args, "divider", corner), settings)
+    cases, ratios = [], {}
+    for ratio in RATIOS:
+        starts = dict(UNUSED)
+        starts.update({f"seed{seed}": [random.Random(seed * 100 + ratio).randint(0, 1) for _ in LATCHES] for seed in SEEDS})
+        for label, bits in starts.items():
+            cases.append((f"n{ratio}_{label}", *divider_case(ratio, bits)))
+            ratios[cases[-1][0]] = ratio
+    failures = 0
+    for label, log in run_cases(runner, "divider_tb", cases).items():
+        good, text = divider_verdict(ratios[label], log)
+        failures += not good
+        print(f"{label}: {'pass' if good else 'FAIL'} {text}", file=sys.stderr)
+    print(f"divider_cases = {len(cases)}")
+    print(f"divider_failures = {failures}")
+
+
+#------------------------------------------------------------------------------
+# Command line
+#------------------------------------------------------------------------------
+
+def main():
+    parser = corner_arguments(argparse.ArgumentParser(description="criquad divider clear and recovery"))
+    run_main(divider_command, parser.parse_args())
+
+if __name__ == "__main__":
+    main()

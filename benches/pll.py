@@ -1,0 +1,324 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# pll.py  Model and closed transistor loop benches
+#------------------------------------------------------------------------------
+"""Usage:
+    pll.py loop [--corner tt] [--out DIR] [--band B --vctrl V --trim T]
+"""
+
+import argparse
+import math
+import re
+import resource
+import time
+
+import numpy as np
+
+import measure
+from deckrun import (MAX_STEP, BenchError, corner_settings, header_text, cell_lines, parent_lines, kit_loads,
+                     run_ngspice, printed, all_subcircuits, flat_top, transistor_count, supply_probes,
+                     instance_of, read_raw_last, folder_of, bench_body, Runner, corner_arguments, run_main)
+
+#------------------------------------------------------------------------------
+# Loop plan
+#------------------------------------------------------------------------------
+
+REF_PERIOD   = 4e-9       # 250 MHz reference
+RATIO        = 16         # N of the loop run (M = 4, S = 0)
+TARGET_GHZ   = 4.0
+START_ERROR  = 200e-12    # first fb edge after its ref edge
+RUN_TIME     = 300e-9
+LOCK_CYCLES  = 32
+LOCK_WINDOW  = 20e-12
+R1_OHMS      = 9.2e3      # loop filter R1 before rscale
+BANDWIDTH    = 11e6       # loop bandwidth aimed at by the pump current
+DEFAULT_GAIN = 1.2        # GHz/V, only where band, vctrl and trim come from the command line
+
+
+#------------------------------------------------------------------------------
+# Ring: band and vctrl for the loop run
+#------------------------------------------------------------------------------
+
+def band_bits(band):
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
+
+
+def ring_frequency(runner, band, vctrl):
+    log = runner.run("ring_tb", {"band": band, "vctrl": f"{vctrl:.6f}"}, step=True)
+    return printed(log, "freq_ghz")
+
+
+def choose_band(runner, vmid):
+    """Binary search of the band whose f(vmid) is nearest the target, then its neighbour."""
+    low, high, seen = 0, 31, {}
+    while low < high:
+        middle = (low + high + 1) // 2
+        seen[middle] = ring_frequency(runner, middle, vmid)
+        if seen[middle] <= TARGET_GHZ:
+            low = middle
+        else:
+            high = middle - 1
+    for band in (low, min(low + 1, 31)):
+        if band not in seen:
+            seen[band] = ring_frequency(runner, band, vmid)
+    return min((low, min(low + 1, 31)), key=lambda band: abs(seen[band] - TARGET_GHZ)), seen
+
+
+def solve_vctrl(runner, band, vmid, window):
+    """vctrl giving the target in a band, by secant steps, and the local gain (GHz/V)."""
+    low_v, high_v = window
+    points = [(vmid, ring_frequency(runner, band, vmid))]
+    step = 0.05 if points[0][1] < TARGET_GHZ else -0.05
+    points.append((vmid + step, ring_frequency(runner, band, vmid + step)))
+    for _ in range(3):
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if f1 == f0:
+            raise BenchError(f"band {band}: frequency does not move with vctrl")
+        guess = min(max(v1 + (TARGET_GHZ - f1) * (v1 - v0) / (f1 - f0), low_v), high_v)
+        points.append((guess, ring_frequency(runner, band, guess)))
+        if abs(points[-1][1] - TARGET_GHZ) < 2e-4 * TARGET_GHZ:
+            break
+    (v0, f0), (v1, f1) = sorted(points[-2:])
+    gain = (f1 - f0) / (v1 - v0) if v1 != v0 else math.nan
+    vctrl, found = points[-1]
+    if abs(found - TARGET_GHZ) > 0.01 * TARGET_GHZ:
+        raise BenchError(f"band {band} reaches only {found:.4f} GHz inside the vctrl window")
+    return vctrl, found, gain
+
+
+#------------------------------------------------------------------------------
+# Pump current
+#------------------------------------------------------------------------------
+
+def pump_currents(runner, vout):
+    """Mean of the up and down currents of every trim code with cp_out at vout (A)."""
+    log = runner.run("pump_tb", {"vout": f"{vout:.6f}"})
+    return [(printed(log, f"icp_up_ua_t{code}") + printed(log, f"icp_dn_ua_t{code}")) / 2 * 1e-6 for code in range(16)]
+
+
+def choose_trim(runner, vctrl, gain_ghz_per_volt, rscale):
+    """Trim code whose pump current sets the loop bandwidth aimed at, for N = RATIO."""
+    wanted = 2 * math.pi * RATIO * BANDWIDTH / (R1_OHMS * rscale * gain_ghz_per_volt * 1e9)
+    currents = pump_currents(runner, vctrl)
+    code = min(range(16), key=lambda code: abs(currents[code] - wanted))
+    return code, wanted, currents[code]
+
+
+#------------------------------------------------------------------------------
+# Ring snapshot
+#------------------------------------------------------------------------------
+
+def ring_snapshot(runner, band, vctrl, top_lines):
+    """Node voltages of the running ring in the ring bench, renamed for the loop deck."""
+    body = bench_body("ring_tb")
+    kept, control = [], False
+    for line in body.split("\n"):
+        word = line.strip().split()[0].lower() if line.strip() else ""
+        control = word == ".control" or (control and word != ".endc")
+        if not (control or word in (".endc", ".tran", ".meas", ".measure", ".print", ".save", ".option", ".options")):
+            kept.append(line)
+    settle = 6e-9
+    folder, _ = runner.deck("ring_tb", {}, step=True)
+    lines = [f"* ring snapshot", header_text(runner.settings), *cell_lines(), *kept]
+    lines += [f".param band={band} vctrl={vctrl:.6f}", ".option method=trap",
+              f".tran 1p {settle:.4g} {settle - 5e-12:.4g} 1p",
+              ".control", "set filetype=ascii", "run", "write snapshot.raw", ".endc"]
+    run_ngspice(folder, "snapshot", "\n".join(lines))
+    values = read_raw_last(folder / "snapshot.raw")
+    bench_name, bench_nodes = instance_of(kept, "ring_vco")
+    top_name, top_nodes = instance_of(top_lines, "ring_vco")
+    ports = all_subcircuits()["ring_vco"][0]
+    outputs = {port.lower() for port in ports if re.fullmatch(r"[pn][1-4]", port.lower())}
+    snapshot = {}
+    for port, bench_node, top_node in zip(ports, bench_nodes, top_nodes):
+        if port.lower() in outputs:
+            snapshot[top_node] = values[f"v({bench_node})"] if f"v({bench_node})" in values else values[bench_node]
+    for vector, value in values.items():
+        name = vector[2:-1] if vector.startswith("v(") else vector
+        if name.startswith(bench_name + ".") and "#" not in name:
+            snapshot[top_name + name[len(bench_name):]] = value
+    if len(snapshot) < len(outputs):
+        raise BenchError("the ring snapshot lacks the stage outputs")
+    return snapshot
+
+
+#------------------------------------------------------------------------------
+# Closed loop on transistors
+#------------------------------------------------------------------------------
+
+RELEASE    = 2e-9       # div_clr falls; the ring runs free before it
+EDGE       = 20e-12     # source edges
+WAVES      = ["ref", "fb", "osc", "vctrl", "isupply"]
+
+
+def loop_deck(settings, plan, snapshot, ref_delay, stop, folder, probes=()):
+    vdd = settings["vdd"]
+    ports, lines = flat_top()
+    trim, band = plan["trim"], plan["band"]
+    levels = {"en": 1, "hold": 0, "m_sel": 1, "s1": 0, "s0": 0, **band_bits(band)}
+    levels.update({f"trim{bit}": (trim >> bit) & 1 for bit in range(4)})
+    deck = [f"* criquad closed loop at N = {RATIO}", header_text(settings), *cell_lines(), *parent_lines(),
+            f".include {kit_loads(folder)}", "", "* supplies",
+            "vsupply vdd 0 {vdd}", "vground vss 0 0", "vloads vload 0 {vdd}", "", "* static controls"]
+    for name, level in levels.items():
+        if name not in ports:
+            raise BenchError(f"criquad has no port {name}")
+        deck += [f"v{name} {name}_src 0 {'{vdd}' if level else 0}", f"r{name} {name}_src {name} 200"]
+    deck += ["", "* divider clear and reference",
+             f"vdiv_clr div_clr_src 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + EDGE:.4g} 0)",
+             "rdiv_clr div_clr_src div_clr 200",
+             f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6g} {EDGE:.3g} {EDGE:.3g} {REF_PERIOD / 2 - EDGE:.6g} {REF_PERIOD:.4g})",
+             "rref ref_src ref_clk 50", "", "* criquad, one level down", *lines, "", "* output loads"]
+    for output in ("clk_i", "clk_q", "clk_ib", "clk_qb", "fb_clk"):
+        deck += [f"xload_{output} {output} vload vss {output}_load BUFx4_ASAP7_75t_R", f"cload_{output} {output}_load 0 2f"]
+    filter_name, _ = instance_of(lines, "loop_filter")
+    vctrl = plan["vctrl"]
+    start = [f"v(vctrl)={vctrl:.6f}", f"v(cp_out)={vctrl:.6f}", f"v({filter_name}.vc1)={vctrl:.6f}",
+             f"v(up_p)={vdd - 0.3:.4f}", f"v(up_n)={vdd:.4f}", f"v(dn_p)={vdd - 0.3:.4f}", f"v(dn_n)={vdd:.4f}"]
+    start += [f"v({node})={value:.6f}" for node, value in sorted(snapshot.items())]
+    deck += ["", "* start state"] + [f".ic {item}" for item in start]
+    deck += ["", *probes, ".option method=trap", f".tran 1p {stop:.4g} 0 {MAX_STEP:.3g}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "let ref = v(ref_p) - v(ref_n)", "let fb = v(fb_p) - v(fb_n)", "let osc = v(p1) - v(n1)",
+             "let isupply = i(vsupply)"]
+    return deck
+
+
+def run_loop(folder, name, settings, plan, snapshot, ref_delay, stop, probes=(), probe_names=()):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = loop_deck(settings, plan, snapshot, ref_delay, stop, folder, probes)
+    names = WAVES + list(probe_names)
+    deck += [f"wrdata {name}.txt " + " ".join(names), "rusage all", "echo loop run finished", ".endc"]
+    started = time.time()
+    log = run_ngspice(folder, name, "\n".join(deck), expect_end="loop run finished")
+    waves = measure.read_wrdata(folder / f"{name}.txt", names)
+    if waves["time"][-1] < stop * 0.999:
+        raise BenchError(f"{name} ended at {waves['time'][-1]:.4g} s, before {stop:.4g} s")
+    return waves, log, time.time() - started
+
+
+def loop_command(args):
+    corner, settings = corner_settings(args.corner)
+    folder = folder_of(args, "loop", corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = Runner(folder, settings)
+    vdd = settings["vdd"]
+    vmid, window = vdd / 2, (0.2, vdd - 0.2)
+    _, top_lines = flat_top()
+
+    # band, vctrl and trim: searched, or given to rerun a plan while designing
+    if None not in (args.band, args.vctrl, args.trim):
+        band, vctrl, trim = args.band, args.vctrl, args.trim
+        found = gain = wanted = current = math.nan
+    else:
+        band, _ = choose_band(runner, vmid)
+        vctrl, found, gain = solve_vctrl(runner, band, vmid, window)
+        trim, wanted, current = choose_trim(runner, vctrl, gain, settings["rscale"])
+    plan = {"band": band, "vctrl": vctrl, "trim": trim}
+    snapshot = ring_snapshot(runner, band, vctrl, top_lines)
+
+    # calibration: free-running frequency before div_clr falls, and the first fb edge
+    gain = gain if math.isfinite(gain) else DEFAULT_GAIN
+    for attempt in range(3):
+        timing = calibrate(folder / f"calibration{attempt + 1}", settings, plan, snapshot)
+        error = TARGET_GHZ - timing["ghz"]
+        if abs(error) < 5e-4 * TARGET_GHZ:
+            break
+        plan["vctrl"] += error / gain
+    else:
+        raise BenchError(f"the ring runs at {timing['ghz']:.4f} GHz in the loop deck after three corrections")
+    vctrl = plan["vctrl"]
+    ref_delay = timing["fb"] - START_ERROR - timing["receiver"]
+    if ref_delay <= EDGE:
+        raise BenchError(f"the first fb edge comes too early ({timing['fb']:.4g} s) to place a ref edge before it")
+
+    # the loop run
+    probes, probe_names = supply_probes(top_lines)
+    waves, log, seconds = run_loop(folder / "main", "main", settings, plan, snapshot, ref_delay, RUN_TIME,
+                                   probes, list(probe_names.values()))
+    verdict = judge_loop(waves, vdd, probe_names)
+    timepoints = printed(log, "Transient timepoints")
+    write_edges(folder / "loop_edges.csv", waves, verdict)
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report = {
+        "locked": verdict["locked"],
+        "power_mw": verdict["power_mw"],
+        "cpu_minutes": (children.ru_utime + children.ru_stime) / 60,
+        "loop_minutes": seconds / 60,
+        "timepoints_per_second": timepoints / seconds,
+        "transistors": transistor_count("criquad"),
+        "phase_error_1_ps": verdict["errors"][0] * 1e12,
+        "phase_error_2_ps": verdict["errors"][1] * 1e12,
+        "phase_error_3_ps": verdict["errors"][2] * 1e12,
+        "worst_error_last_ps": verdict["worst_error"] * 1e12,
+        "band": band, "trim": trim, "vctrl_v": vctrl, "ring_bench_ghz": found, "loop_deck_ghz": timing["ghz"],
+        "kvco_ghz_per_v": gain,
+        "icp_wanted_ua": wanted * 1e6, "icp_ua": current * 1e6,
+    }
+    report.update({f"power_{name}_mw": value for name, value in verdict["split"].items()})
+    for key, value in report.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+def calibrate(folder, settings, plan, snapshot):
+    """Free-running ring frequency before div_clr falls, first fb edge, and ref_rx delay."""
+    far = RELEASE + 7e-9
+    waves, _, _ = run_loop(folder, "calibration", settings, plan, snapshot, far, far + 1e-9)
+    time_axis = waves["time"]
+    osc = measure.rising_edges(time_axis, waves["osc"], after=RELEASE / 4)
+    osc = osc[osc < RELEASE]
+    fb = measure.rising_edges(time_axis, waves["fb"], after=RELEASE)
+    ref = measure.rising_edges(time_axis, waves["ref"], after=far - 1e-9)
+    if len(osc) < 3 or len(fb) == 0 or len(ref) == 0:
+        raise BenchError(f"{folder}: the calibration run shows too few ring, fb or ref edges")
+    ghz = (len(osc) - 1) / (osc[-1] - osc[0]) / 1e9
+    return {"ghz": ghz, "fb": fb[0], "receiver": ref[0] - far}
+
+
+def judge_loop(waves, vdd, probe_names):
+    time_axis = waves["time"]
+    ref = measure.rising_edges(time_axis, waves["ref"])
+    fb = measure.rising_edges(time_axis, waves["fb"])
+    osc = measure.rising_edges(time_axis, waves["osc"])
+    ref = ref[ref < time_axis[-1] - REF_PERIOD / 4]
+    errors = measure.phase_errors(ref, fb, REF_PERIOD)
+    if len(errors) < 3 or not all(map(math.isfinite, errors[:3])):
+        raise BenchError("the first three ref edges have no fb edge beside them")
+    locked, detail = measure.lock_verdict(ref, fb, osc, RATIO, REF_PERIOD, LOCK_CYCLES, LOCK_WINDOW)
+    start, stop = ref[-LOCK_CYCLES - 1], ref[-1]
+    power = measure.average_power(time_axis, waves["isupply"], vdd, start, stop) * 1e3
+    split = {}
+    for instance, vector in probe_names.items():
+        # a probe reads the current into the block's pin, the opposite sense of a source's branch
+        split[instance.lstrip("x")] = -measure.average_power(time_axis, waves[vector], vdd, start, stop) * 1e3
+    return {"locked": locked, "reference": ref, "errors": errors, "worst_error": detail["worst_error"],
+            "power_mw": power, "split": split, "detail": detail}
+
+
+def write_edges(path, waves, verdict):
+    """Phase error and vctrl at each ref edge, for the lock transient plot."""
+    ref, errors = verdict["reference"], verdict["errors"]
+    vctrl = np.interp(ref, waves["time"], waves["vctrl"])
+    with open(path, "w") as stream:
+        stream.write("time_ns,phase_error_ps,vctrl_v\n")
+        for edge, error, level in zip(ref, errors, vctrl):
+            stream.write(f"{edge * 1e9:.4f},{error * 1e12:.3f},{level:.5f}\n")
+
+
+#------------------------------------------------------------------------------
+# Command line
+#------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="criquad closed transistor loop")
+    commands = parser.add_subparsers(dest="command", required=True)
+    loop = corner_arguments(commands.add_parser("loop"))
+    loop.add_argument("--band", type=int, help="skip the search: band, vctrl and trim of an earlier run")
+    loop.add_argument("--vctrl", type=float)
+    loop.add_argument("--trim", type=int)
+    args = parser.parse_args()
+    run_main({"loop": loop_command}[args.command], args)
+
+if __name__ == "__main__":
+    main()
