@@ -13,6 +13,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -302,6 +303,15 @@ def corner_arguments(parser):
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--out")
     return parser
+
+
+def cpu_minutes():
+    """CPU minutes of this script and every simulation it has run."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
 
 
 def run_main(command, args):

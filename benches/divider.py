@@ -11,7 +11,7 @@ import random
 import sys
 
 from deckrun import (BenchError, corner_settings, printed, folder_of, Runner, run_cases, corner_arguments,
-                     run_main)
+                     run_main, cpu_minutes)
 
 #------------------------------------------------------------------------------
 # Divider clear and recovery
@@ -73,6 +73,7 @@ def divider_command(args):
         print(f"{label}: {'pass' if good else 'FAIL'} {text}", file=sys.stderr)
     print(f"divider_cases = {len(cases)}")
     print(f"divider_failures = {failures}")
+    print(f"cpu_minutes = {cpu_minutes():.4g}")
 
 
 #------------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import argparse
 import sys
 
 from deckrun import (BenchError, corner_settings, printed, folder_of, Runner, run_cases, corner_arguments,
-                     run_main)
+                     run_main, cpu_minutes)
 
 #------------------------------------------------------------------------------
 # Lock sampler
@@ -38,6 +38,7 @@ def lock_sampler_command(args):
               file=sys.stderr)
     print(f"lock_cases = {len(LOCK_CASES)}")
     print(f"lock_misreads = {misreads}")
+    print(f"cpu_minutes = {cpu_minutes():.4g}")
 
 
 #------------------------------------------------------------------------------

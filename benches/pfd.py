@@ -9,7 +9,7 @@
 import argparse
 
 from deckrun import (BenchError, corner_settings, printed, folder_of, Runner, run_cases, corner_arguments,
-                     run_main)
+                     run_main, cpu_minutes)
 
 #------------------------------------------------------------------------------
 # Detector reset and gain through zero
@@ -38,6 +38,7 @@ def pfd_command(args):
     print(f"charge_zero_fc = {charge[0.0]:.4g}")
     print(f"icp_ua = {current:.4g}")
     print(f"slope_ratio = {slope / (current * 1e-3):.4g}")
+    print(f"cpu_minutes = {cpu_minutes():.4g}")
 
 
 #------------------------------------------------------------------------------
