@@ -24,6 +24,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
 PARENTS = ["prescaler", "counters", "divider", "pfd", "lock_sampler", "criquad"]
 KIT_CELLS = "asap7/netlist/asap7sc7p5t_28_R.cdl"
+KIT_LOADS = "kit_loads.sp"   # a deck that includes this by name gets it written into its run folder
 MAX_STEP = 5e-12          # transient step ceiling of the ring runs and the loop run
 
 #------------------------------------------------------------------------------
@@ -92,7 +93,7 @@ def kit_loads(folder):
         raise BenchError("the kit netlist has no BUFx4_ASAP7_75t_R")
     cell = re.sub(r"(?m)^M(\w+)", r"N\1", body[0])
     cell = re.sub(r"(?i)\s+w=\S+", "", cell)
-    path = folder / "kit_loads.sp"
+    path = folder / KIT_LOADS
     path.write_text(cell + "\n")
     return path
 
@@ -107,6 +108,8 @@ def run_ngspice(folder, name, text, expect_end=None):
     """Run a deck; return its log. Any error, abort or early end raises BenchError."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
+    if re.search(rf"(?im)^\.include\s+['\"]?{re.escape(KIT_LOADS)}", text):
+        kit_loads(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text if text.endswith(".end\n") else text + "\n.end\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
@@ -246,7 +249,8 @@ def deck_body(deck):
     title, body = deck.read_text().split("\n", 1)
     body = re.sub(r"(?im)^\.end\s*$", "", body)
     body = re.sub(r"(?im)^(\.include\s+)['\"]?([^'\"\s]+)['\"]?",
-                  lambda m: m[1] + str((deck.parent / m[2]).resolve() if (deck.parent / m[2]).exists() else ROOT / m[2]), body)
+                  lambda m: m[0] if m[2] == KIT_LOADS else
+                  m[1] + str((deck.parent / m[2]).resolve() if (deck.parent / m[2]).exists() else ROOT / m[2]), body)
     return title, body
 
 
