@@ -93,7 +93,7 @@ struct Loop::State {
     }
     f0 = params.ring_hz(band, vctrl) * ring_scale;
     kvco = params.ring_gain(band, vctrl) * ring_scale;
-    const double floor_hz = kRingFloor * params.ring_hold[band] * ring_scale;
+    const double floor_hz = kRingFloor * params.ring_hz(band, params.hold_v) * ring_scale;
     if (f0 < floor_hz) {
       f0 = floor_hz;
       kvco = 0;
@@ -138,22 +138,23 @@ struct Loop::State {
     return te;
   }
 
-  // Time within (0, h] where the phase reaches target, phase known to cross it
+  // Time within (0, h] where the phase reaches target, the phase known to cross
+  // it; Newton on the exact phase, kept inside a bisection bracket
   static double crossing(const Propagator& prop, const LoopState& start, double target, double h) {
     double lo = 0, hi = h;
     const double f_start = prop.frequency(start);
     double tau = f_start > 0 ? (target - start.phi) / f_start : 0.5 * h;
-    for (int iteration = 0; iteration < 60; ++iteration) {
+    for (int iteration = 0; iteration < 100; ++iteration) {
       if (!(tau > lo && tau < hi)) tau = 0.5 * (lo + hi);
       const LoopState s = prop.at(start, tau);
       const double g = s.phi - target;
       if (g >= 0) hi = tau; else lo = tau;
       const double f = prop.frequency(s);
       const double next = f > 0 ? tau - g / f : 0.5 * (lo + hi);
-      if (std::fabs(next - tau) < 1e-17 || hi - lo < 1e-17) return hi;
+      if (std::fabs(next - tau) < 1e-18 || hi - lo < 1e-18) return std::clamp(next, lo, hi);
       tau = next;
     }
-    return hi;
+    throw std::runtime_error("ring edge search did not converge");
   }
 
   // One exact step toward t_end, at most a quarter period, stopping at a ring edge that completes N

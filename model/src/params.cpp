@@ -55,6 +55,12 @@ class Reader {
     return found;
   }
 
+  bool has(const std::string& key) const {
+    for (const Line& line : lines_)
+      if (line.key == key) return true;
+    return false;
+  }
+
   const Line& one(const std::string& key) {
     const auto found = all(key);
     if (found.size() > 1) fail(*found[1], "given more than once");
@@ -150,17 +156,19 @@ double interpolate_clamped(const std::vector<double>& xs, const std::vector<doub
 // Reading
 //------------------------------------------------------------------------------
 
-Params Params::read(const std::string& path) {
+Params Params::read(const std::string& path, ParamUse use) {
   std::ifstream in(path);
   if (!in) throw ParamError(path + ": cannot open the parameter file");
   std::stringstream text;
   text << in.rdbuf();
-  return parse(text.str(), path);
+  return parse(text.str(), path, use);
 }
 
-Params Params::parse(const std::string& text, const std::string& source) {
+Params Params::parse(const std::string& text, const std::string& source, ParamUse use) {
   Reader reader(text, source);
   Params p;
+  const bool cold = use == ParamUse::kColdStart;
+  const auto wanted = [&](const char* key) { return cold || reader.has(key); };
 
   const Line& corner = reader.one("corner");
   if (corner.words.size() != 1) reader.fail(corner, "expected one name");
@@ -176,8 +184,8 @@ Params Params::parse(const std::string& text, const std::string& source) {
   p.lock_window_s = reader.scalar("lock_window_s");
   p.divider_delay_s = reader.scalar("divider_delay_s");
   p.release_delay_s = reader.scalar("release_delay_s");
-  p.icp_r_v = reader.scalar("icp_r_v");
-  p.ref_sphi = reader.scalar("ref_sphi");
+  if (wanted("icp_r_v")) p.icp_r_v = reader.scalar("icp_r_v");
+  if (wanted("ref_sphi")) p.ref_sphi = reader.scalar("ref_sphi");
   if (!(p.ref_hz > 0)) reader.fail(reader.one("ref_hz"), "must be positive");
 
   const Line& window = reader.one("window_v");
@@ -211,16 +219,18 @@ Params Params::parse(const std::string& text, const std::string& source) {
   }
 
   // ring
-  p.ring_hold.assign(kBands, 0.0);
-  for (const Line* line : reader.all("ring_hold")) {
-    const auto values = reader.numbers(*line, 2);
-    const int band = reader.index(*line, values[0], kBands);
-    if (p.ring_hold[band] != 0.0) reader.fail(*line, "band given more than once");
-    if (!(values[1] > 0)) reader.fail(*line, "frequency must be positive");
-    p.ring_hold[band] = values[1];
+  if (wanted("ring_hold")) {
+    p.ring_hold.assign(kBands, 0.0);
+    for (const Line* line : reader.all("ring_hold")) {
+      const auto values = reader.numbers(*line, 2);
+      const int band = reader.index(*line, values[0], kBands);
+      if (p.ring_hold[band] != 0.0) reader.fail(*line, "band given more than once");
+      if (!(values[1] > 0)) reader.fail(*line, "frequency must be positive");
+      p.ring_hold[band] = values[1];
+    }
+    for (int band = 0; band < kBands; ++band)
+      if (p.ring_hold[band] == 0.0) reader.fail("ring_hold has no line for band " + std::to_string(band));
   }
-  for (int band = 0; band < kBands; ++band)
-    if (p.ring_hold[band] == 0.0) reader.fail("ring_hold has no line for band " + std::to_string(band));
 
   const Line& ring_v_line = reader.one("ring_v");
   p.ring_v = reader.at_least(ring_v_line, 2);
@@ -235,14 +245,20 @@ Params Params::parse(const std::string& text, const std::string& source) {
   }
 
   // noise
-  const auto sphi = reader.numbers(reader.one("ring_sphi"), 2);
-  p.ring_sphi_a = sphi[0];
-  p.ring_sphi_b = sphi[1];
-  const Line& noise_band = reader.one("ring_noise_band");
-  p.ring_noise_band = reader.index(noise_band, reader.numbers(noise_band, 1)[0], kBands);
-  const auto pump_noise = reader.numbers(reader.one("pump_noise"), 2);
-  p.pump_noise_white = pump_noise[0];
-  p.pump_noise_corner_hz = pump_noise[1];
+  if (wanted("ring_sphi")) {
+    const auto sphi = reader.numbers(reader.one("ring_sphi"), 2);
+    p.ring_sphi_a = sphi[0];
+    p.ring_sphi_b = sphi[1];
+  }
+  if (wanted("ring_noise_band")) {
+    const Line& noise_band = reader.one("ring_noise_band");
+    p.ring_noise_band = reader.index(noise_band, reader.numbers(noise_band, 1)[0], kBands);
+  }
+  if (wanted("pump_noise")) {
+    const auto pump_noise = reader.numbers(reader.one("pump_noise"), 2);
+    p.pump_noise_white = pump_noise[0];
+    p.pump_noise_corner_hz = pump_noise[1];
+  }
 
   reader.check_unused();
   p.shape_ = p.mean_shape();
@@ -288,13 +304,19 @@ std::vector<double> Params::mean_shape() const {
 double Params::ring_hz(int band, double vctrl) const {
   const auto curve = ring_curve.find(checked_band(band));
   if (curve != ring_curve.end()) return interpolate_extended(ring_v, curve->second, vctrl);
-  return ring_hold[band] * interpolate_extended(ring_v, shape_, vctrl);
+  return hold_hz(band) * interpolate_extended(ring_v, shape_, vctrl);
 }
 
 double Params::ring_gain(int band, double vctrl) const {
   const auto curve = ring_curve.find(checked_band(band));
   if (curve != ring_curve.end()) return segment_slope(ring_v, curve->second, vctrl);
-  return ring_hold[band] * segment_slope(ring_v, shape_, vctrl);
+  return hold_hz(band) * segment_slope(ring_v, shape_, vctrl);
+}
+
+double Params::hold_hz(int band) const {
+  if (ring_hold.empty())
+    throw ParamError("band " + std::to_string(band) + " has no ring curve and the file has no ring_hold");
+  return ring_hold[band];
 }
 
 double Params::ring_gain_min(int band) const {

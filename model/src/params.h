@@ -19,6 +19,9 @@ struct FilterValues {
   double r1 = 0, c1 = 0, c2 = 0, r3 = 0, c3 = 0;
 };
 
+// A step run needs no noise, hold-band or bias keys
+enum class ParamUse { kColdStart, kStep };
+
 constexpr int kPumpCodes = 16;
 constexpr int kBands = 32;
 
@@ -41,7 +44,7 @@ struct Params {
   std::vector<std::vector<double>> pump_dn;
   double icp_r_v = 0;
 
-  std::vector<double> ring_hold;               // [band], Hz at hold_v
+  std::vector<double> ring_hold;               // [band], Hz at hold_v; empty in a step file
   std::vector<double> ring_v;
   std::map<int, std::vector<double>> ring_curve;   // band -> Hz at each ring_v point
 
@@ -51,8 +54,9 @@ struct Params {
   double pump_noise_corner_hz = 0;
   double ref_sphi = 0;                         // rad^2/Hz
 
-  static Params read(const std::string& path);
-  static Params parse(const std::string& text, const std::string& source);
+  static Params read(const std::string& path, ParamUse use = ParamUse::kColdStart);
+  static Params parse(const std::string& text, const std::string& source,
+                      ParamUse use = ParamUse::kColdStart);
 
   double icp_up(int code, double vctrl) const;
   double icp_dn(int code, double vctrl) const;
@@ -73,6 +77,7 @@ struct Params {
   std::vector<double> mean_shape() const;
 
  private:
+  double hold_hz(int band) const;
   std::vector<double> shape_;
 };
 

@@ -101,6 +101,19 @@ int main() {
     check::throws<ParamError>([] { Params::read("tests/cases/no_such_params.txt"); }, "cannot open", "missing file");
   });
 
+  check::run("step file", [&] {
+    std::string step = good;
+    for (const char* key : {"ring_sphi", "ring_noise_band", "pump_noise", "ref_sphi", "icp_r_v"})
+      step = with_line(step, key, "");
+    for (int band = 0; band < 32; ++band) step = with_line(step, "ring_hold", "");
+    const Params p = Params::parse(step, "step", criquad::ParamUse::kStep);
+    check::relative(p.ring_hz(16, 0.35), 3.45172e9, 1e-4, "curve band in a step file");
+    check::throws<ParamError>([&] { p.ring_hz(3, 0.35); }, "no ring_hold", "unmeasured band in a step file");
+    check::throws<ParamError>([&] { Params::parse(step, "step"); }, "missing key 'ring_hold'", "step file in cold-start use");
+    check::throws<ParamError>([&] { Params::parse(with_line(step, "pump_v", ""), "step", criquad::ParamUse::kStep); },
+                              "missing key 'pump_v'", "step file without pump_v");
+  });
+
   check::run("interpolation", [] {
     const std::vector<double> xs{0.0, 1.0, 2.0};
     const std::vector<double> rising{1.0, 3.0, 4.0};
