@@ -104,6 +104,21 @@ double pump_duty(double pfd_reset_s, double ref_hz) {
   return duty;
 }
 
+NoiseSources noise_sources(const Params& params, double carrier_hz) {
+  const double measured_hz = params.ring_hold.at(params.ring_noise_band);
+  if (!(carrier_hz > 0.0 && measured_hz > 0.0)) throw JitterError("ring noise needs a carrier and a measured band");
+  const double scale = (carrier_hz / measured_hz) * (carrier_hz / measured_hz);
+  NoiseSources sources{params.ring_sphi_a * scale,
+                       params.ring_sphi_b * scale,
+                       params.pump_noise_white,
+                       params.pump_noise_corner_hz,
+                       pump_duty(params.pfd_reset_s, params.ref_hz),
+                       params.temp_c,
+                       params.ref_sphi};
+  check_sources(sources);
+  return sources;
+}
+
 OutputDensity output_sphi(const LoopPoint& point, const NoiseSources& sources, double f_hz) {
   const double f = f_hz;
   const double ring_open = sources.ring_sphi_a / (f * f) + sources.ring_sphi_b / (f * f * f);

@@ -8,6 +8,7 @@
 #include <string>
 
 #include "loop_gain.h"
+#include "params.h"
 
 namespace criquad {
 
@@ -44,6 +45,11 @@ struct NoiseSources {
 
 // Up and dn both conduct for the PFD reset pulse each reference cycle at lock
 double pump_duty(double pfd_reset_s, double ref_hz);
+
+// Sources of a corner for a loop at carrier_hz. The ring's density is scaled
+// from its measured band by (carrier / measured)^2, which holds for bands set
+// by switched load at a fixed swing and tail current.
+NoiseSources noise_sources(const Params& params, double carrier_hz);
 
 // Output phase density of each source at the ring (rad^2/Hz, single-sided)
 struct OutputDensity {

@@ -202,6 +202,33 @@ void test_resistor() {
   check_ratio(four_kt, 1.6466e-20, 1e-4, "4kT at 25 C (J)");
 }
 
+// Sources of a corner, ring density scaled from its measured band
+void test_corner_sources() {
+  Params params;
+  params.ref_hz = 250e6;
+  params.temp_c = 105.0;
+  params.pfd_reset_s = 72e-12;
+  params.ring_hold.assign(32, 0.0);
+  params.ring_hold[21] = 3.5e9;
+  params.ring_noise_band = 21;
+  params.ring_sphi_a = 1.2e3;
+  params.ring_sphi_b = 4.0e9;
+  params.pump_noise_white = 1.0e-23;
+  params.pump_noise_corner_hz = 2e5;
+  params.ref_sphi = 1.0e-15;
+
+  NoiseSources sources = noise_sources(params, 3.5e9);
+  check_ratio(sources.ring_sphi_a, 1.2e3, 1e-12, "ring a at the measured band");
+  check_ratio(sources.ring_sphi_b, 4.0e9, 1e-12, "ring b at the measured band");
+  check_ratio(sources.pump_duty, 0.018, 1e-12, "pump duty of a 72 ps reset at 250 MHz");
+  check_ratio(sources.temp_c, 105.0, 1e-12, "temperature carried");
+  sources = noise_sources(params, 7.0e9);
+  check_ratio(sources.ring_sphi_a, 4.8e3, 1e-12, "ring a at twice the measured frequency");
+
+  params.ring_noise_band = 20;
+  check(throws([&] { noise_sources(params, 3.5e9); }), "measured band without a frequency refused");
+}
+
 //------------------------------------------------------------------------------
 // CSV
 //------------------------------------------------------------------------------
@@ -238,6 +265,7 @@ int main() {
   test_open_ring();
   test_wide_loop();
   test_resistor();
+  test_corner_sources();
   test_csv();
   std::printf("rj_note = %s\n", kRjNote);
   std::printf("%s: %d failure(s)\n", failures ? "FAIL" : "pass", failures);
