@@ -9,6 +9,9 @@
 #include <string>
 #include <vector>
 
+#include <stdlib.h>
+#include <unistd.h>
+
 #include "jitter.h"
 
 using namespace criquad;
@@ -233,7 +236,12 @@ void test_corner_sources() {
 // CSV
 //------------------------------------------------------------------------------
 void test_csv() {
-  const std::string path = "/tmp/test_jitter_sphi.csv";
+  char name[] = "/tmp/criquad_sphi_XXXXXX";
+  const int descriptor = mkstemp(name);
+  check(descriptor >= 0, "temporary CSV file");
+  if (descriptor < 0) return;
+  close(descriptor);
+  const std::string path = name;
   write_sphi_csv(path, plan_point(), plan_sources(), 1e5, 1e9, 10);
   std::ifstream stream(path);
   std::string line;
