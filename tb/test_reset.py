@@ -49,7 +49,6 @@ def test_parse_refuses_missing_or_garbled_output(text):
 # Verdict on known designs
 #------------------------------------------------------------------------------
 
-
 def test_clean_rtl_has_no_unknown_output(tmp_path):
     figures = reset.reset_test(ROOT / "rtl", tmp_path)
     assert figures["unknown_bits"] == 0
