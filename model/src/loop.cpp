@@ -59,6 +59,8 @@ struct Loop::State {
   std::deque<double> fb_pending;
   bool fb_level = false;
   double fb_fall = kNever;
+  long fb_count = 0;
+  double fb_last = 0;
 
   // PFD
   bool up = false;
@@ -250,6 +252,8 @@ struct Loop::State {
 
   void fb_rise() {
     fb_pending.pop_front();
+    ++fb_count;
+    fb_last = t;
     if (fb_level) {
       ctrl->fb_clk = 0;
       eval();
@@ -331,10 +335,17 @@ Loop::Loop(const Params& params) : state_(std::make_unique<State>(params)) {
   s.ctrl->reg_we = 0;
   s.ctrl->reg_addr = 0;
   s.ctrl->reg_wdata = 0;
+  // Verilator starts every flop at zero with no reset edge, so rst_n is
+  // pulsed to give the asynchronous reset a falling edge.
+  s.ctrl->rst_n = 1;
+  s.eval();
   s.ctrl->rst_n = 0;
   s.eval();
   s.ctrl->rst_n = 1;
   s.eval();
+  s.div_clr = true;
+  s.counting = false;
+  s.count_start = kNever;
 }
 
 Loop::~Loop() {
@@ -391,6 +402,8 @@ double Loop::vc1() const { return state_->x.vc1; }
 double Loop::vcp() const { return state_->x.vcp; }
 double Loop::ring_phase() const { return state_->x.phi; }
 double Loop::phase_error() const { return state_->phase_error; }
+long Loop::fb_edges() const { return state_->fb_count; }
+double Loop::last_fb_edge() const { return state_->fb_last; }
 bool Loop::lock_clean() const { return state_->lock_clean_in; }
 const std::vector<PhaseSample>& Loop::phase_history() const { return state_->history; }
 void Loop::keep_history(bool on) { state_->keep_history = on; }

@@ -66,6 +66,8 @@ class Loop {
   double ring_hz() const;            // at the present vctrl and band
   double ring_phase() const;         // cycles since time 0
   double phase_error() const;        // last ref-to-fb error (s, fb late positive)
+  long fb_edges() const;             // fb edges at the PFD so far
+  double last_fb_edge() const;       // time of the latest one
   bool lock_clean() const;           // value last given to the controller
   const std::vector<PhaseSample>& phase_history() const;
   void keep_history(bool on);        // off by default

@@ -109,7 +109,7 @@ int main() {
     const Params p = Params::parse(step, "step", criquad::ParamUse::kStep);
     check::relative(p.ring_hz(16, 0.35), 3.45172e9, 1e-4, "curve band in a step file");
     check::throws<ParamError>([&] { p.ring_hz(3, 0.35); }, "no ring_hold", "unmeasured band in a step file");
-    check::throws<ParamError>([&] { Params::parse(step, "step"); }, "missing key 'ring_hold'", "step file in cold-start use");
+    check::throws<ParamError>([&] { Params::parse(step, "step"); }, "missing key 'icp_r_v'", "step file in cold-start use");
     check::throws<ParamError>([&] { Params::parse(with_line(step, "pump_v", ""), "step", criquad::ParamUse::kStep); },
                               "missing key 'pump_v'", "step file without pump_v");
   });
