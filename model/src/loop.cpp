@@ -105,13 +105,27 @@ struct Loop::State {
   bool pump_up_on() const { return up && (dn || t >= up_since + params.pfd_dead_zone_s); }
   bool pump_dn_on() const { return dn && (up || t >= dn_since + params.pfd_dead_zone_s); }
 
+  // Pump current at cp_out. Past the last table point each side tapers to zero
+  // at its rail, because the clamped table would otherwise drive cp_out beyond
+  // the supply while a flag stays high for a whole period.
   double icp() const {
     if (hold || !en) return 0.0;
+    const double v = x.vcp;
+    const double v_low = params.pump_v.front();
+    const double v_high = params.pump_v.back();
     double i = 0.0;
-    if (pump_up_on()) i += params.icp_up(trim, x.vctrl);
-    if (pump_dn_on()) i -= params.icp_dn(trim, x.vctrl);
+    if (pump_up_on()) {
+      const double headroom = v > v_high ? std::clamp((params.vdd - v) / (params.vdd - v_high), 0.0, 1.0) : 1.0;
+      i += params.icp_up(trim, v) * headroom;
+    }
+    if (pump_dn_on()) {
+      const double headroom = v < v_low ? std::clamp(v / v_low, 0.0, 1.0) : 1.0;
+      i -= params.icp_dn(trim, v) * headroom;
+    }
     return i * pump_scale;
   }
+
+  bool pumping() const { return !hold && en && (up || dn); }
 
   Propagator propagator() const {
     double f0 = 0, kvco = 0;
@@ -162,8 +176,10 @@ struct Loop::State {
   // One exact step toward t_end, at most a quarter period, stopping at a ring edge that completes N
   void step(double t_end) {
     if (t_end <= t) return;
-    const bool last = t_end - t <= 0.25 * period;
-    const double h = last ? t_end - t : 0.25 * period;
+    // Shorter steps while the pump runs keep its current, taken at the step's start, close to cp_out.
+    const double longest = pumping() ? period / 32 : period / 4;
+    const bool last = t_end - t <= longest;
+    const double h = last ? t_end - t : longest;
     const Propagator prop = propagator();
 
     if (counting && x.phi >= target_phase) {

@@ -1,6 +1,7 @@
 //------------------------------------------------------------------------------
 // test_loop.cpp  Exact loop step, fb timing, closed loop and cold starts
 //------------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
 #include <string>
 
@@ -211,6 +212,40 @@ void test_closed_loop() {
 }
 
 //------------------------------------------------------------------------------
+// Dead zone and pump headroom
+//------------------------------------------------------------------------------
+void test_pump_limits() {
+  Params p = Params::read(kGoodFile);
+  StepStart start;
+  start.band = 21;
+  start.trim = 8;
+  start.ratio = 16;
+  start.vctrl_v = start.vc1_v = p.ring_vctrl_at(21, 16 * p.ref_hz);
+  start.phase_error_s = 20e-12;
+
+  const std::vector<double> open = step_response(p, start, 6);
+  p.pfd_dead_zone_s = 50e-12;
+  const std::vector<double> dead = step_response(p, start, 6);
+  check::expect(open[5] < 0.5 * open[0], "20 ps corrected without a dead zone");
+  check::near(dead[5], dead[0], 2e-12, "20 ps left alone inside a 50 ps dead zone");
+
+  // up held high for a whole period with the ring pinned: cp_out stops short of vdd
+  Params q = Params::read(kGoodFile);
+  Loop loop(q);
+  loop.pin_ring(16 * q.ref_hz);
+  loop.run_cycles(4);
+  loop.write_register(kBandSet, 21);
+  loop.write_register(kTrimSet, 15);
+  loop.write_register(kCtrl, 0x07);
+  double highest = 0;
+  for (int cycle = 0; cycle < 40; ++cycle) {
+    loop.run_cycles(1);
+    highest = std::max(highest, loop.vcp());
+  }
+  check::expect(highest > q.pump_v.back() && highest < q.vdd, "cp_out peak " + std::to_string(highest) + " V below vdd");
+}
+
+//------------------------------------------------------------------------------
 // Cold starts
 //------------------------------------------------------------------------------
 void test_cold_start() {
@@ -258,6 +293,7 @@ int main() {
   check::run("ramp phase", test_ramp_phase);
   check::run("fb timing", test_fb_timing);
   check::run("closed loop", test_closed_loop);
+  check::run("pump limits", test_pump_limits);
   check::run("cold start", test_cold_start);
   return check::finish();
 }
