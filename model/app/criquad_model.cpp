@@ -216,7 +216,8 @@ int run_figures(const Options& options) {
     if (!starts_csv || !points_csv) throw std::runtime_error("cannot write the CSV files in " + options.csv_dir);
   }
 
-  return locked == static_cast<int>(starts.size()) ? 0 : 1;
+  // A start that never locks is a figure (lock_time_us at the limit), not a failed run.
+  return 0;
 }
 
 }  // namespace

@@ -260,8 +260,7 @@ struct Loop::State {
   }
 
   void ref_fall() {
-    next_fall = (static_cast<double>(ref_index) + 0.5) * period;
-    if (next_fall <= t) next_fall += period;
+    next_fall += period;
     ctrl->ref_clk = 0;
     eval();
   }
@@ -302,6 +301,8 @@ struct Loop::State {
     up = dn = false;
   }
 
+  // The first ring edge after the release delay is count zero, so the first
+  // fb edge follows N ring cycles after it.
   void start_count() {
     count_start = kNever;
     counting = true;
