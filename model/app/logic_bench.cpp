@@ -192,7 +192,8 @@ class Bench {
   //----------------------------------------------------------------------------
   // The release delay moves the first fb edge through a whole ref period and
   // the ring phase through a ring cycle, so every window sees a new fb phase.
-  void phase_sweep(const std::string& name, int n, double scale, int phases) {
+  // With exact set, the band that meets the target must be kept.
+  void phase_sweep(const std::string& name, int n, double scale, int phases, int exact = -1) {
     for (int k = 0; k < phases; ++k) {
       Params params = params_;
       params.release_delay_s = params_.release_delay_s + k / (phases * params_.ref_hz);
@@ -203,7 +204,7 @@ class Bench {
       if (n != 16) loop->write_register(kDivide, divide_code(n));
       const LockRun run = run_to_lock(*loop, 3 * kFirstTry);
       const int low = bracket(n, scale);
-      const bool band_ok = run.band == low || run.band == low + 1;
+      const bool band_ok = exact >= 0 ? run.band == exact : run.band == low || run.band == low + 1;
       const bool pass = run.cycles > 0 && band_ok && !(run.status & (kCalFailBit | kLockFailBit));
       record(format("%s_n%d_phase%d", name.c_str(), n, k), pass,
              format("lock %.3f us, band %d (bracket %d/%d), count %d, cal_fail %d",
@@ -216,12 +217,17 @@ class Bench {
     for (int n : {16, 12}) phase_sweep("midway", n, midway_scale(n), 8);
   }
 
-  // Target 1.5% inside each band of the pair
+  // Target 1.5% inside each band of the pair, then on a band itself, where
+  // either neighbour reads about two counts off
   void band_edges() {
     const int n = 14;
     const int low = bracket(n, 1.0);
     phase_sweep("near_upper", n, target_hz(n) / (0.985 * band_hz(low + 1, 1.0)), 4);
     phase_sweep("near_lower", n, target_hz(n) / (1.015 * band_hz(low, 1.0)), 4);
+    for (int ratio : {13, 16}) {
+      const int band = bracket(ratio, 1.0);
+      phase_sweep("on_band", ratio, target_hz(ratio) / band_hz(band, 1.0), 4, band);
+    }
   }
 
   //----------------------------------------------------------------------------
