@@ -2,8 +2,8 @@
 // logic_bench.cpp  Self-checking bench of criquad_ctrl around the loop model
 //------------------------------------------------------------------------------
 #include <algorithm>
-#include <cstdarg>
 #include <cmath>
+#include <cstdarg>
 #include <cstdio>
 #include <ctime>
 #include <exception>
@@ -31,8 +31,7 @@ constexpr long kLockWaitCycles = 256;
 constexpr long kFirstTry = kStartCycles + kSearchCycles + kReleaseCycles + kLockWaitCycles;
 constexpr long kWindow = 256;
 
-// STATUS bits and states
-constexpr int kLockBit = 1 << 0;
+// STATUS bits above lock, and states
 constexpr int kLostBit = 1 << 1;
 constexpr int kCalFailBit = 1 << 2;
 constexpr int kLockFailBit = 1 << 3;
