@@ -15,7 +15,7 @@ import time
 import numpy as np
 
 import measure
-from deckrun import (MAX_STEP, BenchError, corner_settings, header_text, cell_lines, parent_lines, kit_loads,
+from deckrun import (ROOT, MAX_STEP, BenchError, corner_settings, header_text, cell_lines, parent_lines, kit_loads,
                      run_ngspice, printed, all_subcircuits, flat_top, transistor_count, supply_probes,
                      instance_of, read_raw_last, folder_of, bench_body, Runner, corner_arguments, run_main)
 
@@ -146,48 +146,125 @@ def ring_snapshot(runner, band, vctrl, top_lines):
 # Closed loop on transistors
 #------------------------------------------------------------------------------
 
-RELEASE    = 2e-9       # div_clr falls; the ring runs free before it
+RELEASE    = 2e-9       # div_clr falls in the calibration runs; the ring runs free before it
 EDGE       = 20e-12     # source edges
 WAVES      = ["ref", "fb", "osc", "vctrl", "isupply"]
+LOGIC_WAVES = ["vc1", "clear", "hold", "lock"]
+
+# criquad_ctrl through d_cosim: controls leave a flop, cross a 20 ps edge and the
+# deck's 200 ohm into the pins; the clocks enter through a buffer
+LOGIC_IMAGE     = ROOT / "build" / "cosim" / "loop_cosim.vvp"
+LOGIC_SOURCES   = [ROOT / "tb" / "loop_cosim.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+CLOCK_TO_OUTPUT = 50e-12
+INPUT_DELAY     = 10e-12
+BIAS_CYCLES     = 16
+LOGIC_INPUTS    = ["ref_clk", "fb_clk", "lock_clean"] + [f"band_set{bit}" for bit in range(4, -1, -1)] \
+                  + [f"trim_set{bit}" for bit in range(3, -1, -1)]
+LOGIC_OUTPUTS   = ["en", "div_clr", "hold"] + [f"band{bit}" for bit in range(4, -1, -1)] \
+                  + [f"trim{bit}" for bit in range(3, -1, -1)] + ["m_sel", "s1", "s0", "lock"]
 
 
-def loop_deck(settings, plan, snapshot, ref_delay, stop, folder, probes=()):
+def logic_image():
+    """The compiled wrapper of criquad_ctrl; a missing or stale one fails the bench."""
+    if not LOGIC_IMAGE.exists():
+        raise BenchError(f"{LOGIC_IMAGE} is missing: run make cosim")
+    built = LOGIC_IMAGE.stat().st_mtime
+    stale = [path.name for path in LOGIC_SOURCES if path.stat().st_mtime > built]
+    if stale:
+        raise BenchError(f"{LOGIC_IMAGE} is older than {', '.join(stale)}: run make cosim")
+    return LOGIC_IMAGE
+
+
+def start_levels(plan):
+    """Level of each logic output in the warm start's bias start."""
+    levels = {"en": 1, "div_clr": 1, "hold": 1, "m_sel": 1, "s1": 0, "s0": 0, "lock": 0, **band_bits(plan["band"])}
+    levels.update({f"trim{bit}": (plan["trim"] >> bit) & 1 for bit in range(4)})
+    return levels
+
+
+def logic_lines(plan, image):
+    """criquad_ctrl in d_cosim, its input bridges and its output drivers."""
+    levels = start_levels(plan)
+    settings = {**{f"band_set{bit}": (plan["band"] >> bit) & 1 for bit in range(5)},
+                **{f"trim_set{bit}": (plan["trim"] >> bit) & 1 for bit in range(4)}}
+    lines = ["* band and trim written by the bench at the start"]
+    lines += [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in settings.items()]
+    lines += ["", "* criquad_ctrl",
+              f"alogic_in [{' '.join(LOGIC_INPUTS)}] [{' '.join('d_' + name for name in LOGIC_INPUTS)}] logic_in",
+              # d_cosim holds its outputs at 0 through the operating point: the
+              # wrapper sends each control as its change from the start level,
+              # and the bits whose start level is 1 are inverted here
+              f"alogic [{' '.join('d_' + name for name in LOGIC_INPUTS)}] "
+              f"[{' '.join(('~' if levels[name] else '') + 'd_' + name for name in LOGIC_OUTPUTS)}] logic",
+              f"alogic_out [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] "
+              f"[{' '.join(name if name == 'lock' else name + '_src' for name in LOGIC_OUTPUTS)}] logic_out",
+              f".model logic_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} "
+              f"rise_delay={INPUT_DELAY:.3g} fall_delay={INPUT_DELAY:.3g}",
+              f'.model logic d_cosim simulation="ivlng" sim_args=["{image}"] delay={CLOCK_TO_OUTPUT:.3g}',
+              f".model logic_out dac_bridge out_low=0 out_high={{vdd}} t_rise={EDGE:.3g} t_fall={EDGE:.3g}",
+              "clogic_clean lock_clean 0 0.5f"]
+    lines += [f"r{name} {name}_src {name} 200" for name in LOGIC_OUTPUTS if name != "lock"]
+    return lines
+
+
+def reference_source(first_edge):
+    return (f"vref ref_src 0 pulse(0 {{vdd}} {first_edge:.6g} {EDGE:.3g} {EDGE:.3g} "
+            f"{REF_PERIOD / 2 - EDGE:.6g} {REF_PERIOD:.4g})")
+
+
+def loop_deck(settings, plan, snapshot, ref_delay, stop, folder, probes=(), logic=None):
+    """The whole loop deck: static controls with div_clr falling at RELEASE, or criquad_ctrl
+    in d_cosim (logic is the compiled wrapper) driving every control."""
     vdd = settings["vdd"]
     ports, lines = flat_top()
     trim, band = plan["trim"], plan["band"]
     levels = {"en": 1, "hold": 0, "m_sel": 1, "s1": 0, "s0": 0, **band_bits(band)}
     levels.update({f"trim{bit}": (trim >> bit) & 1 for bit in range(4)})
-    deck = [f"* criquad closed loop at N = {RATIO}", header_text(settings), *cell_lines(), *parent_lines(),
-            f".include {kit_loads(folder)}", "", "* supplies",
-            "vsupply vdd 0 {vdd}", "vground vss 0 0", "vloads vload 0 {vdd}", "", "* static controls"]
-    for name, level in levels.items():
+    for name in list(levels) + ["div_clr"]:
         if name not in ports:
             raise BenchError(f"criquad has no port {name}")
-        deck += [f"v{name} {name}_src 0 {'{vdd}' if level else 0}", f"r{name} {name}_src {name} 200"]
-    deck += ["", "* divider clear and reference",
-             f"vdiv_clr div_clr_src 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + EDGE:.4g} 0)",
-             "rdiv_clr div_clr_src div_clr 200",
-             f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6g} {EDGE:.3g} {EDGE:.3g} {REF_PERIOD / 2 - EDGE:.6g} {REF_PERIOD:.4g})",
-             "rref ref_src ref_clk 50", "", "* criquad, one level down", *lines, "", "* output loads"]
+    deck = [f"* criquad closed loop at N = {RATIO}", header_text(settings), *cell_lines(), *parent_lines(),
+            f".include {kit_loads(folder)}", "", "* supplies",
+            "vsupply vdd 0 {vdd}", "vground vss 0 0", "vloads vload 0 {vdd}", ""]
+    if logic:
+        deck += logic_lines(plan, logic)
+    else:
+        deck += ["* static controls"]
+        for name, level in levels.items():
+            deck += [f"v{name} {name}_src 0 {'{vdd}' if level else 0}", f"r{name} {name}_src {name} 200"]
+        deck += ["", "* divider clear",
+                 f"vdiv_clr div_clr_src 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + EDGE:.4g} 0)",
+                 "rdiv_clr div_clr_src div_clr 200"]
+    deck += ["", "* reference", reference_source(ref_delay), "rref ref_src ref_clk 50",
+             "", "* criquad, one level down", *lines, "", "* output loads"]
     for output in ("clk_i", "clk_q", "clk_ib", "clk_qb", "fb_clk"):
         deck += [f"xload_{output} {output} vload vss {output}_load BUFx4_ASAP7_75t_R", f"cload_{output} {output}_load 0 2f"]
     filter_name, _ = instance_of(lines, "loop_filter")
     vctrl = plan["vctrl"]
+    # With the logic, the filter starts where the locked loop left it before the
+    # warm restart, and hold pulls it toward the hold level through bias start.
     start = [f"v(vctrl)={vctrl:.6f}", f"v(cp_out)={vctrl:.6f}", f"v({filter_name}.vc1)={vctrl:.6f}",
              f"v(up_p)={vdd - 0.3:.4f}", f"v(up_n)={vdd:.4f}", f"v(dn_p)={vdd - 0.3:.4f}", f"v(dn_n)={vdd:.4f}"]
     start += [f"v({node})={value:.6f}" for node, value in sorted(snapshot.items())]
     deck += ["", "* start state"] + [f".ic {item}" for item in start]
-    deck += ["", *probes, ".option method=trap", f".tran 1p {stop:.4g} 0 {MAX_STEP:.3g}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    deck += ["", *probes, ".option method=trap", f".tran 1p {stop:.4g} 0 {MAX_STEP:.3g}", ".control"]
+    if logic:
+        # XSPICE lowers trtol to 1 when a code model is present; the default of 7
+        # keeps the loop's time steps as in the calibration and ring runs
+        deck += ["set xtrtol=7"]
+    deck += ["set wr_singlescale", "set wr_vecnames", "run",
              "let ref = v(ref_p) - v(ref_n)", "let fb = v(fb_p) - v(fb_n)", "let osc = v(p1) - v(n1)",
              "let isupply = i(vsupply)"]
+    if logic:
+        deck += [f"let vc1 = v({filter_name}.vc1)", "let clear = v(div_clr)", "let hold = v(hold)",
+                 "let lock = v(lock)"]
     return deck
 
 
-def run_loop(folder, name, settings, plan, snapshot, ref_delay, stop, probes=(), probe_names=()):
+def run_loop(folder, name, settings, plan, snapshot, ref_delay, stop, probes=(), probe_names=(), logic=None):
     folder.mkdir(parents=True, exist_ok=True)
-    deck = loop_deck(settings, plan, snapshot, ref_delay, stop, folder, probes)
-    names = WAVES + list(probe_names)
+    deck = loop_deck(settings, plan, snapshot, ref_delay, stop, folder, probes, logic)
+    names = WAVES + (LOGIC_WAVES if logic else []) + list(probe_names)
     deck += [f"wrdata {name}.txt " + " ".join(names), "rusage all", "echo loop run finished", ".endc"]
     started = time.time()
     log = run_ngspice(folder, name, "\n".join(deck), expect_end="loop run finished")
@@ -307,6 +384,72 @@ def write_edges(path, waves, verdict):
 
 
 #------------------------------------------------------------------------------
+# Loop model from the block benches
+#------------------------------------------------------------------------------
+
+def model_command(args):
+    """Block figures and noise at the corner, written as the model's parameter file, then the model."""
+    import pathlib
+    import subprocess
+    import blocks
+    import deckrun
+    corner, settings = corner_settings(args.corner)
+    folder = folder_of(args, "model", corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = pathlib.Path(__file__).resolve().parent.parent / "build" / "model" / "criquad_model"
+    if not program.is_file():
+        raise BenchError(f"{program} is missing; build it with make -C model")
+    try:
+        import noise
+    except ImportError as error:
+        raise BenchError(f"the noise measurement cannot be loaded ({error}), so no parameter file is written")
+
+    runner = Runner(folder, settings)
+    values = blocks.measure_blocks(runner, settings)
+    ring = {"v": values["ring_v"], "hold_v": values["hold_v"], "hold": values["ring_hold"],
+            "curves": values["ring_curve"]}
+    try:
+        noise_values = noise.measure(runner, settings, ring)
+    except Exception as error:
+        raise BenchError(f"the noise measurement failed: {error}") from None
+    missing = [key for key in blocks.NOISE_KEYS if key not in noise_values]
+    if missing:
+        raise BenchError(f"the noise measurement gave no {', '.join(missing)}")
+    values.update({key: noise_values[key] for key in blocks.NOISE_KEYS}, corner=corner)
+    path = folder / "model_params.txt"
+    header = [f"criquad model parameters, corner {corner} (written by benches/pll.py model)"]
+    path.write_text(blocks.params_text(values, header))
+
+    done = subprocess.run([str(program), str(path)], capture_output=True, text=True)
+    (folder / "criquad_model.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise BenchError(f"criquad_model failed with exit code {done.returncode}: {done.stderr.strip()[-400:]}")
+    figures = re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", done.stdout)
+    if not any(name == "pm_min_deg" for name, _ in figures):
+        raise BenchError("criquad_model printed no pm_min_deg")
+    for name, value in figures:
+        print(f"{name} = {value}")
+
+    own = values["figures"]
+    mismatch, code, volts = own["mismatch"]
+    report = {
+        "pfd_reset_ps": values["pfd_reset_s"] * 1e12,
+        "pfd_dead_zone_ps": values["pfd_dead_zone_s"] * 1e12,
+        "pfd_slope_ratio": own["pfd_slope_ratio"],
+        "lock_window_ps": values["lock_window_s"] * 1e12,
+        "pump_mismatch_pct": mismatch, "pump_mismatch_code": code, "pump_mismatch_v": volts,
+        "icp_r_v": values["icp_r_v"],
+        "hold_v": values["hold_v"],
+        "divider_delay_ps": values["divider_delay_s"] * 1e12,
+        "release_delay_ps": values["release_delay_s"] * 1e12,
+        "selectable_bands": len(values["ring_curve"]),
+        "cpu_minutes": deckrun.cpu_minutes(),
+    }
+    for key, value in report.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+#------------------------------------------------------------------------------
 # Command line
 #------------------------------------------------------------------------------
 
@@ -317,8 +460,9 @@ def main():
     loop.add_argument("--band", type=int, help="skip the search: band, vctrl and trim of an earlier run")
     loop.add_argument("--vctrl", type=float)
     loop.add_argument("--trim", type=int)
+    corner_arguments(commands.add_parser("model"))
     args = parser.parse_args()
-    run_main({"loop": loop_command}[args.command], args)
+    run_main({"loop": loop_command, "model": model_command}[args.command], args)
 
 if __name__ == "__main__":
     main()
