@@ -30,6 +30,7 @@ constexpr long kReleaseCycles = 2;                 // TRIM, RELEASE
 constexpr long kLockWaitCycles = 256;
 constexpr long kFirstTry = kStartCycles + kSearchCycles + kReleaseCycles + kLockWaitCycles;
 constexpr long kWindow = 256;
+constexpr long kCleanCycles = 32;
 
 // STATUS bits above lock, and states
 constexpr int kLostBit = 1 << 1;
@@ -144,6 +145,7 @@ class Bench {
 
   struct LockRun {
     long cycles = -1;      // from the start to lock, -1 for none
+    long released = -1;    // from the start to hold falling
     int band = -1;
     int trim = -1;
     int count = -1;
@@ -152,7 +154,12 @@ class Bench {
 
   LockRun run_to_lock(Loop& loop, long limit) {
     LockRun run;
-    run.cycles = wait_for(loop, limit, [&] { return loop.lock(); });
+    long cycle = 0;
+    run.cycles = wait_for(loop, limit, [&] {
+      ++cycle;
+      if (run.released < 0 && !loop.hold()) run.released = cycle;
+      return loop.lock();
+    });
     run.band = loop.band();
     run.trim = loop.trim();
     run.count = loop.read_register(kCount);
@@ -161,6 +168,11 @@ class Bench {
   }
 
   bool count_ok(int count) const { return std::abs(count - kTargetCount) <= kCountSpread; }
+
+  // Lock needs 32 clean cycles after the release
+  static bool clean_run_ok(const LockRun& run) {
+    return run.released > 0 && run.cycles - run.released >= kCleanCycles;
+  }
 
   //----------------------------------------------------------------------------
   // Lock from reset for N = 12 to 16
@@ -173,11 +185,13 @@ class Bench {
       const long held = run.cycles > 0 ? lock_held(*loop, 4 * kWindow) : 0;
       const int low = bracket(n, 1.0);
       const bool band_ok = run.band == low || run.band == low + 1;
-      const bool pass = run.cycles > 0 && band_ok && count_ok(run.count) && held == 4 * kWindow &&
-                        !(status(*loop) & (kLostBit | kCalFailBit | kLockFailBit));
+      const bool pass = run.cycles > 0 && clean_run_ok(run) && band_ok && count_ok(run.count) &&
+                        held == 4 * kWindow && !(status(*loop) & (kLostBit | kCalFailBit | kLockFailBit));
       record(format("lock_n%d", n), pass,
-             format("lock %.3f us, band %d (bracket %d/%d), count %d, trim %d, held %ld cycles",
-                    run.cycles * 1e6 / params_.ref_hz, run.band, low, low + 1, run.count, run.trim, held));
+             format("lock %.3f us (%ld cycles after release), band %d (bracket %d/%d), count %d, trim %d, "
+                    "held %ld cycles",
+                    run.cycles * 1e6 / params_.ref_hz, run.cycles - run.released, run.band, low, low + 1,
+                    run.count, run.trim, held));
       if (n == 16) {
         reference_band_ = run.band;
         reference_trim_ = run.trim;
@@ -204,11 +218,12 @@ class Bench {
       const LockRun run = run_to_lock(*loop, 3 * kFirstTry);
       const int low = bracket(n, scale);
       const bool band_ok = exact >= 0 ? run.band == exact : run.band == low || run.band == low + 1;
-      const bool pass = run.cycles > 0 && band_ok && !(run.status & (kCalFailBit | kLockFailBit));
+      const bool pass = run.cycles > 0 && clean_run_ok(run) && band_ok &&
+                        !(run.status & (kCalFailBit | kLockFailBit));
       record(format("%s_n%d_phase%d", name.c_str(), n, k), pass,
-             format("lock %.3f us, band %d (bracket %d/%d), count %d, cal_fail %d",
-                    run.cycles * 1e6 / params_.ref_hz, run.band, low, low + 1, run.count,
-                    (run.status & kCalFailBit) ? 1 : 0));
+             format("lock %.3f us (%ld cycles after release), band %d (bracket %d/%d), count %d, cal_fail %d",
+                    run.cycles * 1e6 / params_.ref_hz, run.cycles - run.released, run.band, low, low + 1,
+                    run.count, (run.status & kCalFailBit) ? 1 : 0));
     }
   }
 
