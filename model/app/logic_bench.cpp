@@ -135,11 +135,14 @@ class Bench {
     return target_hz(n) / std::sqrt(band_hz(band, 1.0) * band_hz(band + 1, 1.0));
   }
 
-  // A started loop at ratio n; the write restarts the sequencer
+  // A loop just out of reset at N = 16, or restarted at ratio n by the DIVIDE
+  // write once the register port is out of reset
   std::unique_ptr<Loop> start(const Params& params, int n) {
     auto loop = std::make_unique<Loop>(params);
-    loop->run_cycles(4);
-    if (n != 16) loop->write_register(kDivide, divide_code(n));
+    if (n != 16) {
+      loop->run_cycles(4);
+      loop->write_register(kDivide, divide_code(n));
+    }
     return loop;
   }
 
