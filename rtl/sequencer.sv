@@ -74,8 +74,9 @@ module sequencer (
   //----------------------------------------------------------------------------
   // State and outputs
   //----------------------------------------------------------------------------
-  // Outputs are decoded from the next state into flops, so div_clr and hold
-  // fall on the same ref edge at loop release.
+  // Outputs are decoded from the next state into flops. At loop release hold
+  // falls one ref edge after div_clr, so the up pulse that the detector holds
+  // from the cleared cycle is ended by the first fb edge before the pump runs.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state    <= RESET;
@@ -88,7 +89,7 @@ module sequencer (
       state    <= next_state;
       en       <= next_state != RESET;
       div_clr  <= next_state == RESET || next_state == BIAS || next_state == RELEASE;
-      hold     <= !(next_state == LOCK_WAIT || next_state == LOCKED);
+      hold     <= !((state == LOCK_WAIT && next_state == LOCK_WAIT) || next_state == LOCKED);
       lock     <= next_state == LOCKED;
       fb_clear <= next_state == RESET || next_state == BIAS;
     end
