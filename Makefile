@@ -12,7 +12,7 @@ APT      := python3-venv python3-numpy python3-matplotlib python3-pytest rsync m
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup loop test check signoff pending clean
+.PHONY: setup model loop test check signoff pending clean
 
 #------------------------------------------------------------------------------
 # Tools
@@ -28,6 +28,15 @@ $(VENV)/.done:
 	touch $@
 
 #------------------------------------------------------------------------------
+# Loop model around the Verilated logic
+#------------------------------------------------------------------------------
+
+model: setup
+	$(MAKE) -s -C model
+
+include model/logic.mk
+
+#------------------------------------------------------------------------------
 # Main job: the transistor loop at one corner, and its lock transient plot
 #------------------------------------------------------------------------------
 
@@ -40,8 +49,9 @@ loop: setup
 # Tests and sign-off
 #------------------------------------------------------------------------------
 
-test: setup
-	$(PYTHON) -m pytest -q tests
+test: setup model
+	$(PYTHON) -m pytest -q tests tb
+	$(MAKE) -s -C model test
 
 signoff: setup
 	signoff run signoff/criquad.toml
