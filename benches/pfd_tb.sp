@@ -12,8 +12,7 @@
 vdd  vdd     0 {vdd}
 vpfd vdd_pfd 0 {vdd}
 ven  en      0 {vdd}
-islow vdd vbn_slow 10u
-Nslow vbn_slow vbn_slow 0 0 nmos_lvt l=40n nfin=2
+Xbias en vbn_fast vbn_slow vbp icp_ref vdd 0 cgm_bias
 
 *------------------------------------------------------------
 * reference and feedback through the reference receiver
@@ -28,18 +27,31 @@ Xrxf fb_clk fb_p fb_n vbn_slow vdd 0 ref_rx
 * detector
 *------------------------------------------------------------
 .include ../spice/pfd.sp
+.include ../spice/lock_sampler.sp
 Xpfd ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n vbn_slow vdd_pfd 0 pfd
 
-* lock sampler inputs and wiring on the detector outputs
-Cw1 up_p 0 {cwire}
-Cw2 up_n 0 {cwire}
-Cw3 dn_p 0 {cwire}
-Cw4 dn_n 0 {cwire}
+* lock sampler on the detector, one logic input on lock_clean
+Xlock ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n lock_clean vbn_slow vdd 0 lock_sampler
+Clogic lock_clean 0 {1f*cscale}
+
+* wire load on the nets made here
+Cw1  up_p     0 {cwire}
+Cw2  up_n     0 {cwire}
+Cw3  dn_p     0 {cwire}
+Cw4  dn_n     0 {cwire}
+Cw5  ref_p    0 {cwire}
+Cw6  ref_n    0 {cwire}
+Cw7  fb_p     0 {cwire}
+Cw8  fb_n     0 {cwire}
+Cw9  vbn_fast 0 {cwire}
+Cw10 vbn_slow 0 {cwire}
+Cw11 vbp      0 {cwire}
+Cw12 icp_ref  0 {cwire}
+Cw13 cp_out   0 {cwire}
 
 *------------------------------------------------------------
 * pump at mid code into vdd/2
 *------------------------------------------------------------
-Xbias en bias_fast bias_slow vbp icp_ref vdd 0 cgm_bias
 vtrim3 trim3 0 {vdd}
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
@@ -72,5 +84,13 @@ let charge_fc = (q_cycle-2*q_quiet)*1e15
 meas tran i_pfd avg i(vpfd) from=8.5n to=12.5n
 let pfd_uw = -i_pfd*v(vdd_pfd)[0]*1e6
 print up_ps dn_ps reset_ps up_high dn_high charge_fc pfd_uw
+
+* lock_clean of the cycle of the third ref edge, read before the next one
+meas tran supply find v(vdd) at=12n
+meas tran sampled find v(lock_clean) at=12.99n
+let clean = sampled gt supply/2
+let full = (sampled lt 0.1*supply) + (sampled gt 0.9*supply)
+print clean full
+echo "pfd run finished"
 .endc
 .end

@@ -1,0 +1,558 @@
+#------------------------------------------------------------------------------
+# blocks.py  Block measurements for the loop model
+#------------------------------------------------------------------------------
+"""Block figures at one corner, each from its own bench run, for the model file."""
+
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+import measure
+from deckrun import (MAX_STEP, SPICE, BenchError, header_text, cell_lines, run_ngspice, printed, bench_body,
+                     subcircuits)
+
+REF_HZ       = 250e6
+RATIOS       = (12, 13, 14, 15, 16)
+WINDOW_EDGE  = 0.2        # vctrl window is WINDOW_EDGE to vdd - WINDOW_EDGE
+PFD_OFFSET   = 5e-12      # charge slope through zero is taken at +-PFD_OFFSET
+LOCK_BRACKET = (20e-12, 100e-12)   # read clean and unclean by the lock sampler bench
+EDGE         = 20e-12     # source edges of the stepped ring run
+RELEASE      = 0.3e-9     # div_clr falls in the stepped ring run
+START        = 0.8e-9     # first segment, from the .ic state
+SETTLE       = 0.3e-9     # after a vctrl step
+MEASURE      = 1.0e-9     # edges counted after the settling
+DIVIDER_HOLD = 3.5e-9     # each vctrl step of the divider timing run
+
+#------------------------------------------------------------------------------
+# Numbers from text
+#------------------------------------------------------------------------------
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix (9.2k, 7.9p, 1meg)."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.strip().lower())
+    if not found:
+        raise BenchError(f"'{word}' is not a SPICE number")
+    return float(found[1]) * SUFFIXES.get(found[2], 1.0)
+
+
+def element_value(text, names):
+    """Value of a passive element, a number or a {number*name} product of known names."""
+    text = text.strip()
+    braced = re.fullmatch(r"\{(.*)\}", text)
+    factors = braced[1].split("*") if braced else [text]
+    value = 1.0
+    for factor in factors:
+        factor = factor.strip()
+        if factor.lower() in names:
+            value *= names[factor.lower()]
+        else:
+            value *= spice_number(factor)
+    return value
+
+
+#------------------------------------------------------------------------------
+# Loop filter
+#------------------------------------------------------------------------------
+
+FILTER_PARTS = ("r1", "c1", "c2", "r3", "c3")
+
+
+def netlist_text():
+    """The leaf netlist that the decks include: signoff's, else spice/."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return (SPICE / "loop_filter.sp").read_text()
+
+
+def filter_values(text, settings, pump_out=0.0, ring_in=0.0):
+    """R1 C1 C2 R3 C3 of loop_filter at the corner, with the wiring and the loads on its nodes.
+
+    C1 takes the wire load of its own node, C2 the wire on cp_out and the pump
+    output, C3 the wire on vctrl and the ring input, as criquad connects them.
+    """
+    found = subcircuits(text)
+    if "loop_filter" not in found:
+        raise BenchError("the netlist has no loop_filter subcircuit")
+    ports, lines = found["loop_filter"]
+    if len(ports) != 3:
+        raise BenchError(f"loop_filter has ports {ports}, not cp_out vctrl vss")
+    cp_out, vctrl, vss = (port.lower() for port in ports)
+    names = {key: settings[key] for key in ("rscale", "cscale", "cwire")}
+    parts, extra = {}, {}
+    for line in lines:
+        words = re.sub(r"\s+\$\s.*$", "", line).split()
+        if len(words) < 4 or words[0][0].lower() not in "rc":
+            continue
+        name, nodes, value = words[0].lower(), [node.lower() for node in words[1:3]], element_value(words[3], names)
+        if name in FILTER_PARTS:
+            parts[name] = (nodes, value)
+        elif name[0] == "c":
+            node = [node for node in nodes if node != vss]
+            if len(node) != 1:
+                raise BenchError(f"loop_filter capacitor {name} is not tied to {vss}")
+            extra[node[0]] = extra.get(node[0], 0.0) + value
+        else:
+            raise BenchError(f"loop_filter has a resistor {name} that the model does not know")
+    missing = [part for part in FILTER_PARTS if part not in parts]
+    if missing:
+        raise BenchError(f"loop_filter lacks {', '.join(missing).upper()}")
+    vc1 = [node for node in parts["r1"][0] if node != cp_out]
+    if len(vc1) != 1 or set(parts["c1"][0]) != {vc1[0], vss}:
+        raise BenchError("loop_filter R1 and C1 are not in series from cp_out")
+    if set(parts["c2"][0]) != {cp_out, vss} or set(parts["c3"][0]) != {vctrl, vss}:
+        raise BenchError("loop_filter C2 or C3 is not where the model puts it")
+    if set(parts["r3"][0]) != {cp_out, vctrl}:
+        raise BenchError("loop_filter R3 does not join cp_out and vctrl")
+    cwire = settings["cwire"]
+    return {
+        "r1": parts["r1"][1],
+        "c1": parts["c1"][1] + extra.get(vc1[0], 0.0),
+        "c2": parts["c2"][1] + extra.get(cp_out, 0.0) + cwire + pump_out,
+        "r3": parts["r3"][1],
+        "c3": parts["c3"][1] + extra.get(vctrl, 0.0) + cwire + ring_in,
+    }
+
+
+#------------------------------------------------------------------------------
+# Pump
+#------------------------------------------------------------------------------
+
+def parse_pump_grid(log):
+    """{pump_v, up[code][point], dn[code][point], hold_v, icp_ref, pump_out} from pump_grid_tb."""
+    heading = re.findall(r"(?m)^pump_v = (.*)$", log)
+    if len(heading) != 1:
+        raise BenchError("pump_grid_tb printed no pump_v line")
+    points = [float(word) for word in heading[0].split()]
+    tables = {"up": np.full((16, len(points)), np.nan), "dn": np.full((16, len(points)), np.nan)}
+    for kind, code, point, value in re.findall(r"(?m)^pump_(up|dn) (\d+) (\d+) (\S+)\s*$", log):
+        code, point = int(code), int(point) - 1
+        if not (0 <= code < 16 and 0 <= point < len(points)):
+            raise BenchError(f"pump_grid_tb printed code {code} point {point + 1}, outside the grid")
+        try:
+            tables[kind][code, point] = float(value)
+        except ValueError:
+            raise BenchError(f"pump_grid_tb printed '{value}' for a current") from None
+    for kind, table in tables.items():
+        if not np.all(np.isfinite(table)):
+            raise BenchError(f"pump_grid_tb left {int(np.sum(~np.isfinite(table)))} {kind} currents unprinted")
+        if np.any(table < 0):
+            raise BenchError(f"pump_grid_tb gave a negative {kind} current")
+    return {"pump_v": points, "up": tables["up"], "dn": tables["dn"], "hold_v": printed(log, "hold_v"),
+            "icp_ref": printed(log, "icp_ref_a"), "pump_out": printed(log, "pump_out_f")}
+
+
+def worst_mismatch(pump, low, high):
+    """(percent, code, vctrl) of the largest |up - dn| over their mean inside [low, high]."""
+    worst = (0.0, -1, math.nan)
+    for index, volts in enumerate(pump["pump_v"]):
+        if not low - 1e-6 <= volts <= high + 1e-6:
+            continue
+        for code in range(16):
+            up, dn = pump["up"][code, index], pump["dn"][code, index]
+            percent = 200 * (up - dn) / (up + dn)
+            if abs(percent) > abs(worst[0]):
+                worst = (percent, code, volts)
+    if worst[1] < 0:
+        raise BenchError("no pump point lies inside the vctrl window")
+    return worst
+
+
+#------------------------------------------------------------------------------
+# Ring
+#------------------------------------------------------------------------------
+
+def band_levels(band, vdd):
+    return [vdd * ((band >> bit) & 1) for bit in range(5)]
+
+
+def selectable_bands(low_hz, high_hz, targets):
+    """Bands whose window [low, high] holds a target, and one neighbour each side of each."""
+    holding = {band for band in low_hz for target in targets
+               if min(low_hz[band], high_hz[band]) <= target <= max(low_hz[band], high_hz[band])}
+    chosen = set(holding)
+    for band in holding:
+        chosen.update(neighbour for neighbour in (band - 1, band + 1) if 0 <= neighbour <= 31)
+    return sorted(chosen)
+
+
+def curve_points(low, high, hold_v):
+    """Five vctrl points over the window, the middle one at the hold level."""
+    span = high - low
+    if not low + span / 4 < hold_v < high - span / 4:
+        raise BenchError(f"the hold level {hold_v:.4f} V is outside the middle half of the window")
+    return [low, low + span / 4, hold_v, high - span / 4, high]
+
+
+def curve_gain(volts, hertz):
+    """(lowest, highest) slope between neighbouring points of a band curve, Hz/V."""
+    volts, hertz = np.asarray(volts, float), np.asarray(hertz, float)
+    if len(volts) < 2 or volts.shape != hertz.shape or np.any(np.diff(volts) <= 0):
+        raise BenchError("a band curve needs two or more points at rising vctrl")
+    if not np.all(np.isfinite(hertz)) or np.any(hertz <= 0):
+        raise BenchError("a band curve holds a frequency that is not positive")
+    slopes = np.diff(hertz) / np.diff(volts)
+    return float(np.min(slopes)), float(np.max(slopes))
+
+
+def segment_frequencies(time, osc, segments):
+    """Frequency in each (start, stop) window from the rising edges of osc, Hz."""
+    edges = measure.rising_edges(time, osc)
+    found = []
+    for start, stop in segments:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if len(inside) < 2:
+            raise BenchError(f"the ring shows {len(inside)} edges from {start:.4g} s to {stop:.4g} s")
+        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return found
+
+
+def ring_batch_deck(settings, bands, volts, name, measure_time=None):
+    """ring_tb run once a band in one ngspice process, vctrl stepped through volts in each run.
+
+    Each band gets its own transient from the operating point, because the band
+    bank's plates are biased through resistors with time constants up to 5 ns,
+    so a band step inside one transient settles far too slowly.
+    """
+    measure_time = measure_time or MEASURE
+    times, windows, start = [], [], 0.0
+    for index, _ in enumerate(volts):
+        length = (START if index == 0 else SETTLE) + measure_time
+        times.append(start)
+        windows.append((start + length - measure_time, start + length))
+        start += length
+    points = [f"0 {volts[0]:.6g}"]
+    for when, before, after in zip(times[1:], volts[:-1], volts[1:]):
+        points.append(f"{when:.6g} {before:.6g} {when + EDGE:.6g} {after:.6g}")
+    sources = {"vctrl": f"Vctrl vctrl 0 pwl({' '.join(points)})",
+               "vclr": f"Vclr div_clr 0 pwl(0 {{vdd}} {RELEASE:.6g} {{vdd}} {RELEASE + EDGE:.6g} 0)"}
+    sources.update({f"vb{bit}": f"Vb{bit} band{bit} 0 0" for bit in range(5)})
+    kept, control, replaced = [], False, set()
+    for line in bench_body("ring_tb").split("\n"):
+        word = line.strip().split()[0].lower() if line.strip() else ""
+        control = word == ".control" or (control and word != ".endc")
+        if control or word in (".endc", ".tran", ".option", ".options"):
+            continue
+        if word in sources:
+            kept.append(sources[word])
+            replaced.add(word)
+            continue
+        kept.append(line)
+    if replaced != set(sources):
+        raise BenchError(f"ring_tb lacks the sources {sorted(set(sources) - replaced)}")
+    vdd = settings["vdd"]
+    lines = [f"* {name}", header_text(settings), *cell_lines(), *kept,
+             ".save v(p1) v(n1) v(p2) v(n2) v(fb_p) v(fb_n) v(div_clr)", ".option method=trap",
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    for band in bands:
+        lines += [f"alter vb{bit} dc = {level:.6g}" for bit, level in enumerate(band_levels(band, vdd))]
+        lines += [f"tran 2p {start:.6g} 0 {MAX_STEP:.3g}",
+                  "let osc = v(p1) - v(n1)", "let ring = v(p2) - v(n2)", "let fb = v(fb_p) - v(fb_n)",
+                  "let clear = v(div_clr)", f"wrdata {name}_{band}.txt osc ring fb clear", "destroy all"]
+    lines += ["rusage time", "echo ring sweep finished", ".endc"]
+    return "\n".join(lines), windows
+
+
+def run_ring_batch(runner, bands, volts, name, measure_time=None):
+    """{band: (Hz at each vctrl step, waves)} from one ngspice process."""
+    folder, _ = runner.deck("ring_tb", {})
+    text, windows = ring_batch_deck(runner.settings, bands, volts, name, measure_time)
+    run_ngspice(folder, name, text, expect_end="ring sweep finished")
+    found = {}
+    for band in bands:
+        waves = measure.read_wrdata(folder / f"{name}_{band}.txt", ["osc", "ring", "fb", "clear"])
+        found[band] = (segment_frequencies(waves["time"], waves["osc"], windows), waves)
+    return found
+
+
+def split_runs(runner, bands, volts, name, measure_time=None):
+    """run_ring_batch over two processes at once."""
+    halves = [part for part in (bands[:(len(bands) + 1) // 2], bands[(len(bands) + 1) // 2:]) if part]
+    results = in_parallel(*[lambda part=part, index=index: run_ring_batch(runner, part, volts, f"{name}{index}",
+                                                                          measure_time)
+                            for index, part in enumerate(halves)])
+    return {band: value for result in results for band, value in result.items()}
+
+
+def divider_timing(waves, vdd, ratio=16):
+    """(divider delay, release delay, delay spread) from a ring run with div_clr falling once, s.
+
+    The delay is fb's rising crossing less the ring edge that completed the count.
+    That edge is chosen among the last three of either polarity as the one whose
+    delay stays fixed while vctrl steps move the ring period. The divider puts
+    out its first fb edge at the first edge it counts after div_clr falls, and
+    the next one N edges later, so that first edge is count zero. The release
+    delay is the middle of the interval in which div_clr's fall lets it in.
+    """
+    time = waves["time"]
+    clear = measure.rising_edges(time, -waves["clear"], level=-vdd / 2)
+    if len(clear) != 1:
+        raise BenchError(f"div_clr fell {len(clear)} times in the ring run, not once")
+    released = clear[0]
+    fb = measure.rising_edges(time, waves["fb"], after=released)
+    if len(fb) < 4:
+        raise BenchError(f"only {len(fb)} fb edges after div_clr fell")
+    best = None
+    for polarity in (1, -1):
+        edges = measure.rising_edges(time, polarity * waves["ring"])
+        for back in range(3):
+            delays = []
+            for edge in fb:
+                before = edges[edges < edge]
+                if len(before) <= back:
+                    break
+                delays.append(edge - before[-1 - back])
+            if len(delays) != len(fb):
+                continue
+            spread = max(delays) - min(delays)
+            if best is None or spread < best[0]:
+                best = (spread, float(np.median(delays)), edges)
+    if best is None:
+        raise BenchError("no ring edge precedes the fb edges")
+    spread, delay, edges = best
+    if spread > 0.1 * delay + 2e-12:
+        raise BenchError(f"the divider delay moves {spread * 1e12:.1f} ps with the ring period")
+    first = int(np.argmin(np.abs(edges - (fb[0] - delay))))
+    if first < 1:
+        raise BenchError("the ring run holds no edge before the first fb edge")
+    counts = [int(np.sum((edges > fb[k] - delay / 2 - 1e-15) & (edges <= fb[k + 1] - delay / 2)))
+              for k in range(len(fb) - 1)]
+    if any(count != ratio for count in counts):
+        raise BenchError(f"the divider counted {counts} ring edges between fb edges, not {ratio}")
+    return delay, ((edges[first - 1] + edges[first]) / 2 - released), spread
+
+
+def ring_input_capacitance(runner, vctrl, band):
+    """Capacitance into the ring's vctrl at its operating point, less the wire load, F."""
+    folder, _ = runner.deck("ring_tb", {})
+    kept, control = [], False
+    for line in bench_body("ring_tb").split("\n"):
+        word = line.strip().split()[0].lower() if line.strip() else ""
+        control = word == ".control" or (control and word != ".endc")
+        if control or word in (".endc", ".tran", ".option", ".options", ".ic"):
+            continue
+        kept.append("Vctrl vctrl 0 dc {vctrl} ac 1" if word == "vctrl" else line)
+    lines = [f"* ring input", header_text(runner.settings), *cell_lines(), *kept,
+             f".param band={band} vctrl={vctrl:.6f}", ".control", "op", "ac lin 1 100meg 100meg",
+             "let a = abs(imag(i(vctrl)))/(2*pi*100e6)", 'echo "ring_in_f = $&a"', ".endc"]
+    log = run_ngspice(folder, "ring_input", "\n".join(lines))
+    value = printed(log, "ring_in_f") - runner.settings["cwire"]
+    if not 0 < value < 1e-12:
+        raise BenchError(f"the ring input measures {value:.3g} F")
+    return value
+
+
+#------------------------------------------------------------------------------
+# Detector and lock sampler
+#------------------------------------------------------------------------------
+
+def pfd_case(runner, offset):
+    log = runner.run("pfd_tb", {"offset": f"{offset:.6g}"}, expect_end="pfd run finished")
+    return {name: printed(log, name) for name in ("reset_ps", "charge_fc", "clean", "full")}
+
+
+def dead_zone(charge_late, charge_early, current, offset=PFD_OFFSET):
+    """Dead zone from the charge at +-offset: a zone d gives a slope of current * (offset - d) / offset.
+
+    Returns (dead zone in seconds, slope over the current).
+    """
+    if current <= 0:
+        raise BenchError("the pump current for the dead zone is not positive")
+    ratio = (charge_late - charge_early) / (2 * offset * current)
+    if ratio <= 0:
+        raise BenchError(f"the charge through zero offset has the wrong sign (slope ratio {ratio:.3g})")
+    return max(0.0, offset * (1 - ratio)), ratio
+
+
+def lock_window(verdicts, bracket=LOCK_BRACKET):
+    """Largest |offset| read clean on both sides, from {offset: clean} including the bracket ends."""
+    low, high = bracket
+    found = []
+    for sign in (1, -1):
+        clean = [abs(offset) for offset, value in verdicts.items() if offset * sign > 0 and value]
+        unclean = [abs(offset) for offset, value in verdicts.items() if offset * sign > 0 and not value]
+        largest = max([low] + [offset for offset in clean if offset < min(unclean + [high])])
+        found.append(largest)
+    return min(found)
+
+
+#------------------------------------------------------------------------------
+# Parameter file
+#------------------------------------------------------------------------------
+
+SCALARS = ["vdd", "temp_c", "ref_hz", "hold_v", "pfd_reset_s", "pfd_dead_zone_s", "lock_window_s",
+           "divider_delay_s", "release_delay_s", "icp_r_v"]
+NOISE_KEYS = ["ring_sphi", "ring_noise_band", "pump_noise", "ref_sphi"]
+
+
+def number(value):
+    if isinstance(value, (int, np.integer)) and not isinstance(value, bool):
+        return str(int(value))
+    value = float(value)
+    if not math.isfinite(value):
+        raise BenchError("a parameter is not a finite number")
+    return f"{value:.6g}"
+
+
+def params_text(values, header):
+    """The model parameter file: one key a line, then its numbers in SI units."""
+    missing = [key for key in ["corner", "window_v", "filter", "pump_v", "pump_up", "pump_dn", "ring_hold",
+                               "ring_v", "ring_curve"] + SCALARS + NOISE_KEYS if key not in values]
+    if missing:
+        raise BenchError(f"the parameter file lacks {', '.join(missing)}")
+    points = len(values["pump_v"])
+    lines = [f"# {line}" for line in header] + [f"corner {values['corner']}"]
+    lines += [f"{key} {number(values[key])}" for key in ("vdd", "temp_c", "ref_hz")]
+    lines.append("window_v " + " ".join(map(number, values["window_v"])))
+    lines.append(f"hold_v {number(values['hold_v'])}")
+    lines.append("filter " + " ".join(number(values["filter"][part]) for part in FILTER_PARTS))
+    lines += [f"{key} {number(values[key])}" for key in ("pfd_reset_s", "pfd_dead_zone_s", "lock_window_s",
+                                                          "divider_delay_s", "release_delay_s")]
+    lines.append("pump_v " + " ".join(map(number, values["pump_v"])))
+    for kind in ("pump_up", "pump_dn"):
+        table = values[kind]
+        if len(table) != 16 or any(len(row) != points for row in table):
+            raise BenchError(f"{kind} is not 16 codes of {points} points")
+        lines += [f"{kind} {code} " + " ".join(map(number, row)) for code, row in enumerate(table)]
+    lines.append(f"icp_r_v {number(values['icp_r_v'])}")
+    hold = values["ring_hold"]
+    if sorted(hold) != list(range(32)):
+        raise BenchError("ring_hold does not hold all 32 bands")
+    lines += [f"ring_hold {band} {number(hold[band])}" for band in range(32)]
+    lines.append("ring_v " + " ".join(map(number, values["ring_v"])))
+    if not values["ring_curve"]:
+        raise BenchError("no band curve was measured")
+    for band, curve in sorted(values["ring_curve"].items()):
+        if len(curve) != len(values["ring_v"]):
+            raise BenchError(f"the curve of band {band} does not match ring_v")
+        lines.append(f"ring_curve {band} " + " ".join(map(number, curve)))
+    for key in NOISE_KEYS:
+        words = str(values[key]).split()
+        if not words:
+            raise BenchError(f"{key} is empty")
+        lines.append(f"{key} " + " ".join(number(float(word)) for word in words))
+    return "\n".join(lines) + "\n"
+
+
+#------------------------------------------------------------------------------
+# All blocks at one corner
+#------------------------------------------------------------------------------
+
+def timed(log_name, started):
+    usage = os.times()
+    spent = usage.children_user + usage.children_system - started
+    print(f"{log_name}: {spent:.1f} CPU s", file=sys.stderr)
+    return usage.children_user + usage.children_system
+
+
+def in_parallel(*jobs):
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        return [future.result() for future in [pool.submit(job) for job in jobs]]
+
+
+def measure_blocks(runner, settings):
+    """Every block figure of the parameter file except the noise, at one corner."""
+    vdd = settings["vdd"]
+    low, high = WINDOW_EDGE, vdd - WINDOW_EDGE
+    clock = os.times().children_user + os.times().children_system
+
+    # pump grid and the detector at zero offset
+    pump_log, zero = in_parallel(lambda: runner.run("pump_grid_tb", {}, expect_end="pump grid finished"),
+                                 lambda: pfd_case(runner, 0.0))
+    pump = parse_pump_grid(pump_log)
+    hold_v = pump["hold_v"]
+    clock = timed("pump grid and detector", clock)
+
+    # every band at the hold level, each from its own operating point
+    ring_hold = {band: found[0][0] for band, found in split_runs(runner, list(range(32)), [hold_v],
+                                                                  "ring_hold").items()}
+    clock = timed("ring at the hold level", clock)
+
+    # curves of the bands whose estimated window holds a target, then of the selectable ones
+    targets = [ratio * REF_HZ for ratio in RATIOS]
+    ring_v = curve_points(low, high, hold_v)
+    middle = min(range(32), key=lambda band: abs(ring_hold[band] - sum(targets) / len(targets)))
+    curves = measure_curves(runner, [middle], ring_v, hold_v, ring_hold)
+    shape = [value / ring_hold[middle] for value in curves[middle]]
+    guess = selectable_bands({band: ring_hold[band] * shape[0] * 0.995 for band in range(32)},
+                             {band: ring_hold[band] * shape[-1] * 1.005 for band in range(32)}, targets)
+    for _ in range(3):
+        curves.update(measure_curves(runner, [band for band in guess if band not in curves], ring_v, hold_v,
+                                     ring_hold))
+        chosen = selectable_bands({band: curves[band][0] for band in curves},
+                                  {band: curves[band][-1] for band in curves}, targets)
+        guess = chosen
+        if all(band in curves for band in chosen):
+            break
+    else:
+        raise BenchError("the selectable bands keep growing past the measured ones")
+    clock = timed(f"ring curves of {len(curves)} bands, {len(chosen)} selectable", clock)
+
+    # divider delay and release, from a run whose period moves with vctrl
+    _, waves = run_ring_batch(runner, [middle], [low, high, low, high, low], "ring_divider", DIVIDER_HOLD)[middle]
+    delay, release, spread = divider_timing(waves, vdd)
+    clock = timed("divider timing", clock)
+
+    # detector slope through zero and the lock window
+    late, early = in_parallel(lambda: pfd_case(runner, PFD_OFFSET), lambda: pfd_case(runner, -PFD_OFFSET))
+    centre = pump["pump_v"].index(min(pump["pump_v"], key=lambda volts: abs(volts - vdd / 2)))
+    current = (pump["up"][8, centre] + pump["dn"][8, centre]) / 2
+    zone, slope = dead_zone(late["charge_fc"] * 1e-15, early["charge_fc"] * 1e-15, current)
+    lock = measure_lock(runner, {})
+    clock = timed("detector and lock sampler", clock)
+
+    ring_in = ring_input_capacitance(runner, hold_v, chosen[len(chosen) // 2])
+    filter_parts = filter_values(netlist_text(), settings, pump["pump_out"], ring_in)
+    clock = timed("ring input", clock)
+
+    mismatch = worst_mismatch(pump, low, high)
+    gains = {band: curve_gain(ring_v, curves[band]) for band in chosen}
+    return {
+        "vdd": vdd, "temp_c": settings["temp"], "ref_hz": REF_HZ, "window_v": [low, high], "hold_v": hold_v,
+        "filter": filter_parts, "pfd_reset_s": zero["reset_ps"] * 1e-12, "pfd_dead_zone_s": zone,
+        "lock_window_s": lock["window"], "divider_delay_s": delay, "release_delay_s": release,
+        "pump_v": pump["pump_v"], "pump_up": pump["up"].tolist(), "pump_dn": pump["dn"].tolist(),
+        "icp_r_v": pump["icp_ref"] * filter_parts["r1"], "ring_hold": ring_hold, "ring_v": ring_v,
+        "ring_curve": {band: curves[band] for band in chosen},
+        "figures": {"pfd_slope_ratio": slope, "lock_window_bracket_ps": lock["bracket"] * 1e12,
+                    "mismatch": mismatch, "gains": gains, "icp_ref_a": pump["icp_ref"], "ring_in_f": ring_in,
+                    "pump_out_f": pump["pump_out"], "divider_delay_spread_s": spread,
+                    "middle_band": middle},
+    }
+
+
+def measure_curves(runner, bands, ring_v, hold_v, ring_hold):
+    """{band: Hz at each ring_v point}; the hold point comes from the hold runs."""
+    if not bands:
+        return {}
+    volts = [value for value in ring_v if abs(value - hold_v) > 1e-3]
+    found = split_runs(runner, bands, volts, "ring_curve")
+    curves = {}
+    for band, (hertz, _) in found.items():
+        measured = dict(zip(volts, hertz))
+        curves[band] = [ring_hold[band] if abs(value - hold_v) <= 1e-3 else measured[value] for value in ring_v]
+    return curves
+
+
+def measure_lock(runner, verdicts):
+    """Lock window by two rounds of a lead and a lag, bisecting LOCK_BRACKET."""
+    bracket = {1: list(LOCK_BRACKET), -1: list(LOCK_BRACKET)}
+    for _ in range(2):
+        offsets = {sign: sign * sum(bracket[sign]) / 2 for sign in (1, -1)}
+        results = in_parallel(*[lambda offset=offsets[sign]: pfd_case(runner, offset) for sign in (1, -1)])
+        for sign, result in zip((1, -1), results):
+            if result["full"] < 0.5:
+                raise BenchError(f"lock_clean sits between levels at {offsets[sign] * 1e12:.0f} ps")
+            clean = result["clean"] > 0.5
+            verdicts[offsets[sign]] = clean
+            bracket[sign][0 if clean else 1] = abs(offsets[sign])
+    window = lock_window(verdicts)
+    width = max(bracket[1][1] - bracket[1][0], bracket[-1][1] - bracket[-1][0])
+    return {"window": window, "bracket": width}

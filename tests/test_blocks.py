@@ -1,0 +1,324 @@
+#------------------------------------------------------------------------------
+# test_blocks.py  Block measurements and the model parameter file
+#------------------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import blocks  # noqa: E402
+from deckrun import BenchError  # noqa: E402
+
+
+# Numbers
+
+@pytest.mark.parametrize("word, value", [
+    ("9.2k", 9.2e3), ("7.9p", 7.9e-12), ("158f", 1.58e-13), ("1meg", 1e6), ("2.5m", 2.5e-3), ("40", 40.0),
+    ("1e-15", 1e-15), ("25kohm", 25e3),
+])
+def test_spice_numbers_take_their_suffix(word, value):
+    assert blocks.spice_number(word) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("word", ["abc", "", "k9", "1..2"])
+def test_a_garbled_number_fails(word):
+    with pytest.raises(BenchError):
+        blocks.spice_number(word)
+
+
+# Loop filter
+
+FILTER = """
+* loop filter
+.subckt loop_filter cp_out vctrl vss
+R1  cp_out vc1   {10k*rscale}
+C1  vc1    vss   {8p*cscale}
+C2  cp_out vss   {150f*cscale}   $ comment
+R3  cp_out vctrl {20k*rscale}
+C3  vctrl  vss   {30f*cscale}
+Cw1 vc1    vss   {cwire}
+.ends
+"""
+CORNER = {"rscale": 1.2, "cscale": 0.8, "cwire": 1e-16}
+
+
+def test_filter_values_scale_and_take_their_loads():
+    found = blocks.filter_values(FILTER, CORNER, pump_out=2e-15, ring_in=5e-15)
+    assert found["r1"] == pytest.approx(12e3)
+    assert found["r3"] == pytest.approx(24e3)
+    assert found["c1"] == pytest.approx(6.4e-12 + 1e-16)
+    assert found["c2"] == pytest.approx(120e-15 + 1e-16 + 2e-15)
+    assert found["c3"] == pytest.approx(24e-15 + 1e-16 + 5e-15)
+
+
+def test_filter_loads_land_on_their_own_nodes():
+    swapped = blocks.filter_values(FILTER, CORNER, pump_out=5e-15, ring_in=2e-15)
+    assert swapped["c2"] == pytest.approx(120e-15 + 1e-16 + 5e-15)
+    assert swapped["c3"] == pytest.approx(24e-15 + 1e-16 + 2e-15)
+
+
+@pytest.mark.parametrize("change", [
+    ("C1  vc1    vss   {8p*cscale}\n", ""),
+    ("R3  cp_out vctrl", "R3  vc1 vctrl"),
+    ("{150f*cscale}", "{150f*cscale*ascale}"),
+    (".subckt loop_filter", ".subckt other_filter"),
+])
+def test_a_broken_filter_fails(change):
+    with pytest.raises(BenchError):
+        blocks.filter_values(FILTER.replace(*change), CORNER)
+
+
+# Band choice and gain
+
+def test_selectable_bands_hold_a_target_and_their_neighbours():
+    low = {band: 2.0e9 + 0.1e9 * band for band in range(32)}
+    high = {band: value + 0.15e9 for band, value in low.items()}
+    # 3.0 GHz lies in bands 9 and 10, 4.0 GHz in bands 19 and 20
+    assert blocks.selectable_bands(low, high, [3.0e9, 4.0e9]) == [8, 9, 10, 11, 18, 19, 20, 21]
+
+
+def test_selectable_bands_ignore_order_and_falling_curves():
+    low = {band: 2.0e9 + 0.1e9 * band for band in range(32)}
+    high = {band: value + 0.15e9 for band, value in low.items()}
+    reverse_low = dict(sorted(high.items(), reverse=True))
+    reverse_high = dict(sorted(low.items(), reverse=True))
+    assert blocks.selectable_bands(reverse_low, reverse_high, [4.0e9, 3.0e9]) == [8, 9, 10, 11, 18, 19, 20, 21]
+
+
+def test_selectable_bands_name_unmeasured_neighbours_and_stop_at_the_ends():
+    low = {0: 2.9e9, 1: 3.1e9, 31: 3.9e9}
+    high = {0: 3.05e9, 1: 3.2e9, 31: 4.1e9}
+    assert blocks.selectable_bands(low, high, [3.0e9, 4.0e9]) == [0, 1, 30, 31]
+
+
+def test_curve_gain_finds_the_lowest_and_highest_segment():
+    volts = [0.2, 0.3, 0.4, 0.5]
+    assert blocks.curve_gain(volts, [3.0e9, 3.1e9, 3.3e9, 3.35e9]) == pytest.approx((0.5e9, 2.0e9))
+    assert blocks.curve_gain(volts, [3.0e9, 3.2e9, 3.25e9, 3.35e9]) == pytest.approx((0.5e9, 2.0e9))
+
+
+@pytest.mark.parametrize("volts, hertz", [
+    ([0.2], [3e9]),
+    ([0.2, 0.2], [3e9, 3.1e9]),
+    ([0.3, 0.2], [3e9, 3.1e9]),
+    ([0.2, 0.3], [3e9, math.nan]),
+    ([0.2, 0.3], [3e9, -1.0]),
+])
+def test_a_bad_curve_fails(volts, hertz):
+    with pytest.raises(BenchError):
+        blocks.curve_gain(volts, hertz)
+
+
+def test_curve_points_put_the_hold_level_in_the_middle():
+    assert blocks.curve_points(0.2, 0.5, 0.34) == pytest.approx([0.2, 0.275, 0.34, 0.425, 0.5])
+    with pytest.raises(BenchError):
+        blocks.curve_points(0.2, 0.5, 0.45)
+
+
+# Ring and divider edges
+
+def square(time, edges):
+    """+1 from each rising edge to the middle of the period, -1 otherwise."""
+    value = -np.ones_like(time)
+    for start, stop in zip(edges[:-1], edges[1:]):
+        value[(time >= start) & (time < (start + stop) / 2)] = 1.0
+    return value
+
+
+def test_segment_frequencies_read_each_window():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    edges = np.concatenate([np.arange(0.1e-9, 2e-9, 250e-12), np.arange(2.05e-9, 4e-9, 200e-12)])
+    found = blocks.segment_frequencies(time, square(time, edges), [(0.2e-9, 1.9e-9), (2.1e-9, 3.9e-9)])
+    assert found == pytest.approx([4e9, 5e9], rel=1e-3)
+
+
+def test_a_window_without_edges_fails():
+    time = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(BenchError):
+        blocks.segment_frequencies(time, square(time, np.array([0.1e-9, 0.5e-9])), [(0.6e-9, 1.9e-9)])
+
+
+def divider_waves(delay, periods, ratio=16, released=0.31e-9, first=5):
+    """Ring edges at the given periods, div_clr falling at released, fb rising delay after each count."""
+    edges = np.concatenate([[0.05e-9], 0.05e-9 + np.cumsum(periods)])
+    time = np.arange(0, edges[-1], 0.25e-12)
+    done = [edges[first + ratio * k] + delay for k in range(40) if first + ratio * k < len(edges)]
+    clear = np.where(time < released, 0.7, 0.0)
+    return {"time": time, "ring": square(time, edges), "fb": square(time, np.array(done + [time[-1]])),
+            "clear": clear}, edges
+
+
+def test_divider_timing_finds_the_delay_and_the_first_counted_edge():
+    rng = np.random.default_rng(7)
+    periods = np.concatenate([np.full(40, 250e-12), np.full(40, 270e-12), np.full(40, 240e-12),
+                              np.full(40, 262e-12)]) + rng.normal(0, 0.1e-12, 160)
+    waves, edges = divider_waves(140e-12, periods)
+    delay, release, spread = blocks.divider_timing(waves, 0.7)
+    assert delay == pytest.approx(140e-12, abs=1e-12)
+    assert spread < 2e-12
+    # edge 5 is count zero, so release lies between edges 4 and 5 after div_clr falls
+    assert release == pytest.approx((edges[4] + edges[5]) / 2 - 0.31e-9, abs=1e-12)
+
+
+def test_divider_delay_beyond_one_period_is_found():
+    periods = np.concatenate([np.full(50, 200e-12), np.full(50, 260e-12), np.full(60, 220e-12)])
+    waves, _ = divider_waves(330e-12, periods)
+    assert blocks.divider_timing(waves, 0.7)[0] == pytest.approx(330e-12, abs=1e-12)
+
+
+def test_divider_timing_with_a_wrong_count_fails():
+    waves, edges = divider_waves(140e-12, np.full(80, 250e-12), ratio=15)
+    with pytest.raises(BenchError):
+        blocks.divider_timing(waves, 0.7, ratio=16)
+
+
+def test_divider_timing_without_fb_fails():
+    waves, _ = divider_waves(140e-12, np.full(40, 250e-12))
+    waves["fb"] = -np.ones_like(waves["fb"])
+    with pytest.raises(BenchError):
+        blocks.divider_timing(waves, 0.7)
+
+
+# Detector and lock sampler
+
+def test_dead_zone_from_the_charge_slope():
+    current = 100e-6
+    # a 2 ps zone leaves 3 ps of charge at +-5 ps
+    zone, ratio = blocks.dead_zone(current * 3e-12, -current * 3e-12, current)
+    assert zone == pytest.approx(2e-12)
+    assert ratio == pytest.approx(0.6)
+    assert blocks.dead_zone(current * 5.5e-12, -current * 5.5e-12, current)[0] == 0.0
+
+
+def test_dead_zone_with_the_charges_swapped_fails():
+    with pytest.raises(BenchError):
+        blocks.dead_zone(-100e-6 * 5e-12, 100e-6 * 5e-12, 100e-6)
+
+
+def test_lock_window_is_the_narrower_side():
+    verdicts = {60e-12: False, 40e-12: True, -60e-12: True, -80e-12: False}
+    assert blocks.lock_window(verdicts) == pytest.approx(40e-12)
+    mirrored = {-offset: clean for offset, clean in verdicts.items()}
+    assert blocks.lock_window(mirrored) == pytest.approx(40e-12)
+
+
+def test_lock_window_ignores_a_clean_read_beyond_an_unclean_one():
+    assert blocks.lock_window({60e-12: False, 80e-12: True, -60e-12: True}) == pytest.approx(20e-12)
+
+
+# Pump grid
+
+def pump_log(drop=None, garble=None):
+    lines = ["hold_v = 0.35", "icp_ref_a = 9e-06", "pump_out_f = 1.9e-15", "pump_v = 0.05 0.2 0.35 0.5 0.65"]
+    for code in range(16):
+        for point in range(1, 6):
+            for kind in ("up", "dn"):
+                lines.append(f"pump_{kind} {code} {point} {(50 + 6.6 * code + (kind == 'up') * point) * 1e-6:.6g}")
+    if drop:
+        lines.remove(drop)
+    if garble:
+        lines = [line if line != garble else line.rsplit(" ", 1)[0] + " 1.2.3" for line in lines]
+    return "\n".join(lines) + "\n"
+
+
+def test_pump_grid_reads_every_code_and_point():
+    pump = blocks.parse_pump_grid(pump_log())
+    assert pump["pump_v"] == [0.05, 0.2, 0.35, 0.5, 0.65]
+    assert pump["up"][15, 4] == pytest.approx((50 + 99 + 5) * 1e-6)
+    assert pump["dn"][0, 0] == pytest.approx(50e-6)
+    assert pump["hold_v"] == 0.35
+
+
+def test_worst_mismatch_keeps_inside_the_window():
+    pump = blocks.parse_pump_grid(pump_log())
+    percent, code, volts = blocks.worst_mismatch(pump, 0.2, 0.5)
+    assert (code, volts) == (0, 0.5)
+    assert percent == pytest.approx(200 * 4 / 104)
+    pump["dn"][3, 1] = pump["up"][3, 1] * 1.2
+    percent, code, volts = blocks.worst_mismatch(pump, 0.2, 0.5)
+    assert (code, volts) == (3, 0.2) and percent < 0
+
+
+@pytest.mark.parametrize("drop, garble", [
+    ("pump_dn 7 3 9.62e-05", None),
+    ("pump_v = 0.05 0.2 0.35 0.5 0.65", None),
+    ("hold_v = 0.35", None),
+    (None, "pump_up 2 2 6.52e-05"),
+])
+def test_a_missing_or_garbled_pump_line_fails(drop, garble):
+    with pytest.raises(BenchError):
+        blocks.parse_pump_grid(pump_log(drop, garble))
+
+
+# Parameter file
+
+def known_values():
+    pump = [[1e-4 + code * 1e-6, 1.01e-4 + code * 1e-6] for code in range(16)]
+    return {
+        "corner": "tt", "vdd": 0.7, "temp_c": 25, "ref_hz": 250e6, "window_v": [0.2, 0.5], "hold_v": 0.35,
+        "filter": {"r1": 9200, "c1": 7.9e-12, "c2": 1.6e-13, "r3": 25000, "c3": 4e-14},
+        "pfd_reset_s": 7.2e-11, "pfd_dead_zone_s": 0.0, "lock_window_s": 5e-11, "divider_delay_s": 1.5e-10,
+        "release_delay_s": 1e-10, "pump_v": [0.2, 0.5], "pump_up": pump, "pump_dn": pump, "icp_r_v": 0.92,
+        "ring_hold": {band: 2.1e9 + band * 1e8 for band in range(32)}, "ring_v": [0.2, 0.35, 0.5],
+        "ring_curve": {18: [3.8e9, 4.0e9, 4.2e9], 17: [3.7e9, 3.9e9, 4.1e9]},
+        "ring_sphi": "1200 4e9", "ring_noise_band": "21", "pump_noise": "1e-23 2e5", "ref_sphi": "1e-15",
+    }
+
+
+def test_parameter_file_has_the_exact_format():
+    text = blocks.params_text(known_values(), ["criquad model parameters, corner tt"])
+    lines = text.splitlines()
+    assert lines[:6] == ["# criquad model parameters, corner tt", "corner tt", "vdd 0.7", "temp_c 25",
+                         "ref_hz 2.5e+08", "window_v 0.2 0.5"]
+    assert "filter 9200 7.9e-12 1.6e-13 25000 4e-14" in lines
+    assert "pump_up 15 0.000115 0.000116" in lines
+    assert "ring_hold 31 5.2e+09" in lines
+    assert [line for line in lines if line.startswith("ring_curve")] == [
+        "ring_curve 17 3.7e+09 3.9e+09 4.1e+09", "ring_curve 18 3.8e+09 4e+09 4.2e+09"]
+    assert lines[-4:] == ["ring_sphi 1200 4e+09", "ring_noise_band 21", "pump_noise 1e-23 200000", "ref_sphi 1e-15"]
+    assert sum(line.startswith("pump_dn ") for line in lines) == 16
+
+
+def test_parameter_file_round_trips():
+    values = known_values()
+    text = blocks.params_text(values, [])
+    read = {}
+    for line in text.splitlines():
+        key, *words = line.split()
+        read.setdefault(key, []).append([float(word) for word in words] if key != "corner" else words)
+    assert read["filter"][0] == [9200, 7.9e-12, 1.6e-13, 25000, 4e-14]
+    assert [row[1:] for row in read["pump_dn"]] == [pytest.approx(row, rel=1e-6) for row in values["pump_dn"]]
+    assert {int(row[0]): row[1] for row in read["ring_hold"]} == pytest.approx(values["ring_hold"], rel=1e-6)
+    assert read["divider_delay_s"] == [[1.5e-10]]
+
+
+@pytest.mark.parametrize("key", ["hold_v", "ring_sphi", "filter", "ring_curve", "lock_window_s"])
+def test_a_missing_parameter_fails(key):
+    values = known_values()
+    del values[key]
+    with pytest.raises(BenchError):
+        blocks.params_text(values, [])
+
+
+@pytest.mark.parametrize("key, bad", [
+    ("divider_delay_s", math.nan),
+    ("pump_up", [[1e-4, 1e-4]] * 15),
+    ("ring_curve", {18: [3.8e9, 4.0e9]}),
+    ("ring_noise_band", ""),
+    ("ref_sphi", "garbled"),
+])
+def test_a_garbled_parameter_fails(key, bad):
+    values = dict(known_values(), **{key: bad})
+    with pytest.raises((BenchError, ValueError)):
+        blocks.params_text(values, [])
+
+
+def test_a_band_missing_from_the_hold_sweep_fails():
+    values = known_values()
+    del values["ring_hold"][7]
+    with pytest.raises(BenchError):
+        blocks.params_text(values, [])
