@@ -10,10 +10,12 @@ import argparse
 import math
 import re
 import resource
+import subprocess
 import time
 
 import numpy as np
 
+import blocks
 import measure
 from deckrun import (ROOT, MAX_STEP, BenchError, corner_settings, header_text, cell_lines, parent_lines, kit_loads,
                      run_ngspice, printed, all_subcircuits, flat_top, transistor_count, supply_probes,
@@ -26,7 +28,6 @@ from deckrun import (ROOT, MAX_STEP, BenchError, corner_settings, header_text, c
 REF_PERIOD   = 4e-9       # 250 MHz reference
 RATIO        = 16         # N of the loop run (M = 4, S = 0)
 TARGET_GHZ   = 4.0
-START_ERROR  = 200e-12    # first fb edge after its ref edge
 RUN_TIME     = 300e-9
 LOCK_CYCLES  = 32
 LOCK_WINDOW  = 20e-12
@@ -90,16 +91,15 @@ def solve_vctrl(runner, band, vmid, window):
 # Pump current
 #------------------------------------------------------------------------------
 
-def pump_currents(runner, vout):
-    """Mean of the up and down currents of every trim code with cp_out at vout (A)."""
-    log = runner.run("pump_tb", {"vout": f"{vout:.6f}"})
-    return [(printed(log, f"icp_up_ua_t{code}") + printed(log, f"icp_dn_ua_t{code}")) / 2 * 1e-6 for code in range(16)]
+def pump_currents(pump, vout):
+    """Mean of the up and down currents of every trim code with cp_out at vout (A), from the pump grid."""
+    return [float(np.interp(vout, pump["pump_v"], (pump["up"][code] + pump["dn"][code]) / 2)) for code in range(16)]
 
 
-def choose_trim(runner, vctrl, gain_ghz_per_volt, rscale):
+def choose_trim(pump, vctrl, gain_ghz_per_volt, rscale):
     """Trim code whose pump current sets the loop bandwidth aimed at, for N = RATIO."""
     wanted = 2 * math.pi * RATIO * BANDWIDTH / (R1_OHMS * rscale * gain_ghz_per_volt * 1e9)
-    currents = pump_currents(runner, vctrl)
+    currents = pump_currents(pump, vctrl)
     code = min(range(16), key=lambda code: abs(currents[code] - wanted))
     return code, wanted, currents[code]
 
@@ -146,7 +146,7 @@ def ring_snapshot(runner, band, vctrl, top_lines):
 # Closed loop on transistors
 #------------------------------------------------------------------------------
 
-RELEASE    = 2e-9       # div_clr falls in the calibration runs; the ring runs free before it
+CALIBRATION_TIME = 4e-9  # ring running free in the loop deck, divider cleared
 EDGE       = 20e-12     # source edges
 WAVES      = ["ref", "fb", "osc", "vctrl", "isupply"]
 LOGIC_WAVES = ["vc1", "clear", "hold", "lock"]
@@ -207,14 +207,17 @@ def logic_lines(plan, image):
     return lines
 
 
+REF_START = 1e-9       # first reference edge of the loop run
+
+
 def reference_source(first_edge):
     return (f"vref ref_src 0 pulse(0 {{vdd}} {first_edge:.6g} {EDGE:.3g} {EDGE:.3g} "
             f"{REF_PERIOD / 2 - EDGE:.6g} {REF_PERIOD:.4g})")
 
 
 def loop_deck(settings, plan, snapshot, ref_delay, stop, folder, probes=(), logic=None):
-    """The whole loop deck: static controls with div_clr falling at RELEASE, or criquad_ctrl
-    in d_cosim (logic is the compiled wrapper) driving every control."""
+    """The whole loop deck: static controls with the divider cleared, or criquad_ctrl in
+    d_cosim (logic is the compiled wrapper) driving every control."""
     vdd = settings["vdd"]
     ports, lines = flat_top()
     trim, band = plan["trim"], plan["band"]
@@ -232,9 +235,7 @@ def loop_deck(settings, plan, snapshot, ref_delay, stop, folder, probes=(), logi
         deck += ["* static controls"]
         for name, level in levels.items():
             deck += [f"v{name} {name}_src 0 {'{vdd}' if level else 0}", f"r{name} {name}_src {name} 200"]
-        deck += ["", "* divider clear",
-                 f"vdiv_clr div_clr_src 0 pwl(0 {{vdd}} {RELEASE:.4g} {{vdd}} {RELEASE + EDGE:.4g} 0)",
-                 "rdiv_clr div_clr_src div_clr 200"]
+        deck += ["vdiv_clr div_clr_src 0 {vdd}", "rdiv_clr div_clr_src div_clr 200"]
     deck += ["", "* reference", reference_source(ref_delay), "rref ref_src ref_clk 50",
              "", "* criquad, one level down", *lines, "", "* output loads"]
     for output in ("clk_i", "clk_q", "clk_ib", "clk_qb", "fb_clk"):
@@ -282,56 +283,91 @@ def loop_command(args):
     vdd = settings["vdd"]
     vmid, window = vdd / 2, (0.2, vdd - 0.2)
     _, top_lines = flat_top()
+    image = logic_image()
 
     # band, vctrl and trim: searched, or given to rerun a plan while designing
+    pump = blocks.parse_pump_grid(runner.run("pump_grid_tb", {}, expect_end="pump grid finished"))
     if None not in (args.band, args.vctrl, args.trim):
         band, vctrl, trim = args.band, args.vctrl, args.trim
         found = gain = wanted = current = math.nan
     else:
         band, _ = choose_band(runner, vmid)
         vctrl, found, gain = solve_vctrl(runner, band, vmid, window)
-        trim, wanted, current = choose_trim(runner, vctrl, gain, settings["rscale"])
+        trim, wanted, current = choose_trim(pump, vctrl, gain, settings["rscale"])
     plan = {"band": band, "vctrl": vctrl, "trim": trim}
+    ring_vctrl = vctrl
     snapshot = ring_snapshot(runner, band, vctrl, top_lines)
 
-    # calibration: free-running frequency before div_clr falls, and the first fb edge
-    gain = gain if math.isfinite(gain) else DEFAULT_GAIN
-    for attempt in range(3):
-        timing = calibrate(folder / f"calibration{attempt + 1}", settings, plan, snapshot)
-        error = TARGET_GHZ - timing["ghz"]
-        if abs(error) < 5e-4 * TARGET_GHZ:
-            break
-        plan["vctrl"] += error / gain
-    else:
-        raise BenchError(f"the ring runs at {timing['ghz']:.4f} GHz in the loop deck after three corrections")
-    vctrl = plan["vctrl"]
-    ref_delay = timing["fb"] - START_ERROR - timing["receiver"]
-    if ref_delay <= EDGE:
-        raise BenchError(f"the first fb edge comes too early ({timing['fb']:.4g} s) to place a ref edge before it")
+    # calibration in the loop deck, beside the model's own block runs
+    def calibration():
+        slope = gain if math.isfinite(gain) else DEFAULT_GAIN
+        timings = []
+        for attempt in range(3):
+            timings.append(calibrate(folder / f"calibration{attempt + 1}", settings, plan, snapshot))
+            error = TARGET_GHZ - timings[-1]["ghz"]
+            if abs(error) < 5e-4 * TARGET_GHZ:
+                return timings
+            plan["vctrl"] += error / slope
+        raise BenchError(f"the ring runs at {timings[-1]['ghz']:.4f} GHz in the loop deck after three corrections")
 
-    # the loop run
+    timings, runs = blocks.in_parallel(calibration, lambda: model_runs(runner, settings, dict(plan), pump))
+    lock_window = blocks.measure_lock(runner, {})["window"]
+    vctrl = plan["vctrl"]
+    params_path = folder / "model_step.txt"
+    params_path.write_text(model_params(corner, settings, plan, pump, runs, lock_window))
+
+    # the loop run: criquad_ctrl releases the loop after its bias start
     probes, probe_names = supply_probes(top_lines)
-    waves, log, seconds = run_loop(folder / "main", "main", settings, plan, snapshot, ref_delay, RUN_TIME,
-                                   probes, list(probe_names.values()))
+    release_due = REF_START + (BIAS_CYCLES + 1) * REF_PERIOD + 4 * CLOCK_TO_OUTPUT
+    waves, log, seconds = run_loop(folder / "main", "main", settings, plan, snapshot, REF_START,
+                                   release_due + RUN_TIME, probes, list(probe_names.values()), image)
+    release = release_time(waves["time"], waves["hold"], vdd)
+    if release > release_due:
+        raise BenchError(f"the logic released the loop at {release * 1e9:.3f} ns, after {release_due * 1e9:.3f} ns")
     verdict = judge_loop(waves, vdd, probe_names)
+    reference, errors = verdict["reference"], verdict["errors"]
+    index, start_error = start_edge(reference, measure.rising_edges(waves["time"], waves["fb"]), release, REF_PERIOD)
+    deck_errors = errors[index:]
+    if len(deck_errors) < 3 or not all(map(math.isfinite, deck_errors[:3])):
+        raise BenchError("the first three ref edges after the release have no fb edge beside them")
+    logic_lock, lock_time = logic_locked(waves["time"], waves["lock"], vdd)
+    locked = loop_locked(verdict["locked"], logic_lock)
     timepoints = printed(log, "Transient timepoints")
-    write_edges(folder / "loop_edges.csv", waves, verdict)
+
+    # the model from the deck's state at the start edge
+    at_start = {name: float(np.interp(reference[index], waves["time"], waves[name])) for name in ("vctrl", "vc1")}
+    model = model_errors(params_path, plan, start_error, at_start["vctrl"], at_start["vc1"], len(deck_errors))
+    step_error = step_error_pct(deck_errors, model, start_error)
+    write_edges(folder / "loop_edges.csv", waves, verdict, index, model)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     report = {
-        "locked": verdict["locked"],
+        "locked": locked,
+        "measured_lock": verdict["locked"],
+        "logic_lock": int(logic_lock),
+        "logic_lock_ns": (lock_time - release) * 1e9,
+        "step_error_pct": step_error,
         "power_mw": verdict["power_mw"],
         "cpu_minutes": (children.ru_utime + children.ru_stime) / 60,
         "loop_minutes": seconds / 60,
         "timepoints_per_second": timepoints / seconds,
         "transistors": transistor_count("criquad"),
-        "phase_error_1_ps": verdict["errors"][0] * 1e12,
-        "phase_error_2_ps": verdict["errors"][1] * 1e12,
-        "phase_error_3_ps": verdict["errors"][2] * 1e12,
+        "release_ns": release * 1e9,
+        "release_edge_error_ps": errors[index - 1] * 1e12 if index > 0 else math.nan,
+        "start_phase_error_ps": start_error * 1e12,
+        "phase_error_1_ps": deck_errors[0] * 1e12,
+        "phase_error_2_ps": deck_errors[1] * 1e12,
+        "phase_error_3_ps": deck_errors[2] * 1e12,
+        "model_error_2_ps": model[1] * 1e12,
+        "model_error_3_ps": model[2] * 1e12,
         "worst_error_last_ps": verdict["worst_error"] * 1e12,
-        "band": band, "trim": trim, "vctrl_v": vctrl, "ring_bench_ghz": found, "loop_deck_ghz": timing["ghz"],
-        "kvco_ghz_per_v": gain,
-        "icp_wanted_ua": wanted * 1e6, "icp_ua": current * 1e6,
+        "vctrl_start_v": at_start["vctrl"], "vc1_start_v": at_start["vc1"],
+        "band": band, "trim": trim, "vctrl_v": vctrl, "vctrl_ring_bench_v": ring_vctrl,
+        "ring_bench_offset_mv": (vctrl - ring_vctrl) * 1e3, "ring_bench_ghz": found,
+        "loop_deck_ghz_at_ring_vctrl": timings[0]["ghz"], "loop_deck_ghz": timings[-1]["ghz"],
+        "kvco_ghz_per_v": gain, "icp_wanted_ua": wanted * 1e6, "icp_ua": current * 1e6,
+        "hold_v": pump["hold_v"], "divider_delay_ps": runs["divider_delay_s"] * 1e12,
+        "release_delay_ps": runs["release_delay_s"] * 1e12,
     }
     report.update({f"power_{name}_mw": value for name, value in verdict["split"].items()})
     for key, value in report.items():
@@ -339,18 +375,12 @@ def loop_command(args):
 
 
 def calibrate(folder, settings, plan, snapshot):
-    """Free-running ring frequency before div_clr falls, first fb edge, and ref_rx delay."""
-    far = RELEASE + 7e-9
-    waves, _, _ = run_loop(folder, "calibration", settings, plan, snapshot, far, far + 1e-9)
-    time_axis = waves["time"]
-    osc = measure.rising_edges(time_axis, waves["osc"], after=RELEASE / 4)
-    osc = osc[osc < RELEASE]
-    fb = measure.rising_edges(time_axis, waves["fb"], after=RELEASE)
-    ref = measure.rising_edges(time_axis, waves["ref"], after=far - 1e-9)
-    if len(osc) < 3 or len(fb) == 0 or len(ref) == 0:
-        raise BenchError(f"{folder}: the calibration run shows too few ring, fb or ref edges")
-    ghz = (len(osc) - 1) / (osc[-1] - osc[0]) / 1e9
-    return {"ghz": ghz, "fb": fb[0], "receiver": ref[0] - far}
+    """Free-running ring frequency in the loop deck with the divider cleared and hold low."""
+    waves, _, _ = run_loop(folder, "calibration", settings, plan, snapshot, CALIBRATION_TIME + 1e-9, CALIBRATION_TIME)
+    osc = measure.rising_edges(waves["time"], waves["osc"], after=CALIBRATION_TIME / 8)
+    if len(osc) < 3:
+        raise BenchError(f"{folder}: the calibration run shows {len(osc)} ring edges")
+    return {"ghz": (len(osc) - 1) / (osc[-1] - osc[0]) / 1e9}
 
 
 def judge_loop(waves, vdd, probe_names):
@@ -360,8 +390,6 @@ def judge_loop(waves, vdd, probe_names):
     osc = measure.rising_edges(time_axis, waves["osc"])
     ref = ref[ref < time_axis[-1] - REF_PERIOD / 4]
     errors = measure.phase_errors(ref, fb, REF_PERIOD)
-    if len(errors) < 3 or not all(map(math.isfinite, errors[:3])):
-        raise BenchError("the first three ref edges have no fb edge beside them")
     locked, detail = measure.lock_verdict(ref, fb, osc, RATIO, REF_PERIOD, LOCK_CYCLES, LOCK_WINDOW)
     start, stop = ref[-LOCK_CYCLES - 1], ref[-1]
     power = measure.average_power(time_axis, waves["isupply"], vdd, start, stop) * 1e3
@@ -373,14 +401,154 @@ def judge_loop(waves, vdd, probe_names):
             "power_mw": power, "split": split, "detail": detail}
 
 
-def write_edges(path, waves, verdict):
-    """Phase error and vctrl at each ref edge, for the lock transient plot."""
+#------------------------------------------------------------------------------
+# Model of the loop run
+#------------------------------------------------------------------------------
+
+MODEL_PROGRAM = ROOT / "build" / "model" / "criquad_model"
+
+
+def model_runs(runner, settings, plan, pump):
+    """Ring curve, divider timing, detector and ring input of the model, one run at a time."""
+    vdd = settings["vdd"]
+    low, high = blocks.WINDOW_EDGE, vdd - blocks.WINDOW_EDGE
+    ring_v = blocks.curve_points(low, high, pump["hold_v"])
+    band = plan["band"]
+
+    # ring curve and divider timing from one run whose period moves with vctrl
+    curve, waves = blocks.run_ring_batch(runner, [band], ring_v, "ring_curve", blocks.DIVIDER_HOLD)[band]
+    delay, release, _ = blocks.divider_timing(waves, vdd, RATIO)
+
+    detector = {offset: blocks.pfd_case(runner, offset) for offset in (0.0, blocks.PFD_OFFSET, -blocks.PFD_OFFSET)}
+    centre = int(np.argmin([abs(volts - plan["vctrl"]) for volts in pump["pump_v"]]))
+    current = (pump["up"][plan["trim"], centre] + pump["dn"][plan["trim"], centre]) / 2
+    zone, _ = blocks.dead_zone(detector[blocks.PFD_OFFSET]["charge_fc"] * 1e-15,
+                               detector[-blocks.PFD_OFFSET]["charge_fc"] * 1e-15, current)
+    ring_in = blocks.ring_input_capacitance(runner, plan["vctrl"], band)
+    return {"ring_v": ring_v, "curve": curve, "divider_delay_s": delay, "release_delay_s": release,
+            "pfd_reset_s": detector[0.0]["reset_ps"] * 1e-12, "pfd_dead_zone_s": zone,
+            "filter": blocks.filter_values(blocks.netlist_text(), settings, pump["pump_out"], ring_in)}
+
+
+def model_params(corner, settings, plan, pump, runs, lock_window):
+    """Step parameter file of the model at the corner."""
+    vdd, number = settings["vdd"], blocks.number
+    lines = [f"# criquad model step parameters, corner {corner} (written by benches/pll.py loop)",
+             f"corner {corner}", f"vdd {number(vdd)}", f"temp_c {number(settings['temp'])}",
+             f"ref_hz {number(1 / REF_PERIOD)}",
+             f"window_v {number(blocks.WINDOW_EDGE)} {number(vdd - blocks.WINDOW_EDGE)}",
+             f"hold_v {number(pump['hold_v'])}",
+             "filter " + " ".join(number(runs["filter"][part]) for part in blocks.FILTER_PARTS)]
+    lines += [f"{key} {number(runs[key])}" for key in ("pfd_reset_s", "pfd_dead_zone_s")]
+    lines.append(f"lock_window_s {number(lock_window)}")
+    lines += [f"{key} {number(runs[key])}" for key in ("divider_delay_s", "release_delay_s")]
+    lines.append("pump_v " + " ".join(map(number, pump["pump_v"])))
+    for kind in ("up", "dn"):
+        lines += [f"pump_{kind} {code} " + " ".join(map(number, pump[kind][code])) for code in range(16)]
+    lines += ["ring_v " + " ".join(map(number, runs["ring_v"])),
+              f"ring_curve {plan['band']} " + " ".join(map(number, runs["curve"]))]
+    return "\n".join(lines) + "\n"
+
+
+def model_errors(params_path, plan, start_error, vctrl, vc1, cycles):
+    """Phase error at each of cycles ref edges from the model's step run, in seconds."""
+    if not MODEL_PROGRAM.exists():
+        raise BenchError(f"{MODEL_PROGRAM} is missing: run make -C model")
+    command = [str(MODEL_PROGRAM), str(params_path), "--step", "--band", str(plan["band"]), "--trim", str(plan["trim"]),
+               "--ratio", str(RATIO), "--phase-error", f"{start_error:.6e}", "--vctrl", f"{vctrl:.6f}",
+               "--vc1", f"{vc1:.6f}", "--cycles", str(cycles)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        raise BenchError(f"criquad_model --step failed: {(done.stderr or done.stdout).strip()[-300:]}")
+    return parse_step_output(done.stdout, cycles)
+
+
+def parse_step_output(text, cycles):
+    """The "edge k = seconds" lines of a step run, k = 0 to cycles - 1, each once."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*edge\s+(\d+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        index = int(match[1])
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise measure.MeasureError(f"the model gave '{match[2]}' at edge {index}") from None
+        if index in found or not math.isfinite(value):
+            raise measure.MeasureError(f"the model gave edge {index} twice or as {match[2]}")
+        found[index] = value
+    if sorted(found) != list(range(cycles)):
+        raise measure.MeasureError(f"the model gave {len(found)} edges, not edges 0 to {cycles - 1}")
+    return np.array([found[index] for index in range(cycles)])
+
+
+#------------------------------------------------------------------------------
+# Loop release, start error and the comparison with the model
+#------------------------------------------------------------------------------
+
+def falling_crossings(time_axis, value, level):
+    return measure.rising_edges(time_axis, -np.asarray(value, float), level=-level)
+
+
+def release_time(time_axis, hold, vdd):
+    """Time at which hold falls through vdd/2, the loop release; it must fall exactly once."""
+    falls = falling_crossings(time_axis, hold, vdd / 2)
+    if len(falls) != 1:
+        raise measure.MeasureError(f"hold fell {len(falls)} times, not once")
+    return float(falls[0])
+
+
+def start_edge(reference, feedback, release, period):
+    """(index, error) of the first ref edge compared with the pump running.
+
+    That is the ref edge beside the first fb edge after the release, and the
+    error is that fb edge less the ref edge.
+    """
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    later = feedback[feedback > release]
+    if len(later) == 0:
+        raise measure.MeasureError("no fb edge follows the loop release")
+    distance = np.abs(reference - later[0])
+    index = int(np.argmin(distance)) if len(reference) else -1
+    if index < 0 or distance[index] >= period / 2:
+        raise measure.MeasureError(f"the first fb edge after the release, at {later[0]:.6g} s, has no ref edge beside it")
+    return index, float(later[0] - reference[index])
+
+
+def step_error_pct(deck, model, start):
+    """Largest |deck - model| over the start error, in percent, edge by edge."""
+    deck, model = np.asarray(deck, float), np.asarray(model, float)
+    if deck.ndim != 1 or deck.shape != model.shape or len(deck) == 0:
+        raise measure.MeasureError(f"the deck gives {deck.size} edges and the model {model.size}")
+    if not (np.all(np.isfinite(deck)) and np.all(np.isfinite(model))):
+        raise measure.MeasureError("an edge has no phase error in the deck or the model")
+    if not math.isfinite(start) or start == 0:
+        raise measure.MeasureError("the start error is zero or not finite")
+    return float(100 * np.max(np.abs(deck - model)) / abs(start))
+
+
+def logic_locked(time_axis, lock, vdd):
+    """(lock high at the end of the run, time of its first rise or nan)."""
+    rises = measure.rising_edges(time_axis, lock, level=vdd / 2)
+    return bool(np.asarray(lock, float)[-1] > vdd / 2), float(rises[0]) if len(rises) else math.nan
+
+
+def loop_locked(measured, logic_lock):
+    """1 only when the measured lock condition holds and the logic shows lock."""
+    return int(bool(measured) and bool(logic_lock))
+
+
+def write_edges(path, waves, verdict, start=None, model=()):
+    """Phase error and vctrl at each ref edge, and the model's error from the start edge on."""
     ref, errors = verdict["reference"], verdict["errors"]
     vctrl = np.interp(ref, waves["time"], waves["vctrl"])
     with open(path, "w") as stream:
-        stream.write("time_ns,phase_error_ps,vctrl_v\n")
-        for edge, error, level in zip(ref, errors, vctrl):
-            stream.write(f"{edge * 1e9:.4f},{error * 1e12:.3f},{level:.5f}\n")
+        stream.write("time_ns,phase_error_ps,vctrl_v,model_phase_error_ps\n")
+        for index, (edge, error, level) in enumerate(zip(ref, errors, vctrl)):
+            offset = index - start if start is not None else -1
+            modelled = f"{model[offset] * 1e12:.3f}" if 0 <= offset < len(model) else ""
+            stream.write(f"{edge * 1e9:.4f},{error * 1e12:.3f},{level:.5f},{modelled}\n")
 
 
 #------------------------------------------------------------------------------

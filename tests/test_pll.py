@@ -1,0 +1,215 @@
+#------------------------------------------------------------------------------
+# test_pll.py  Known-answer tests of the loop bench figures
+#------------------------------------------------------------------------------
+
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import pll      # noqa: E402
+
+PERIOD = 4e-9
+VDD = 0.7
+
+
+def step_wave(time, when, falling=True):
+    """A logic level that changes once at when, with a 20 ps edge."""
+    share = np.clip((time - when) / 20e-12 + 0.5, 0, 1)
+    return VDD * (1 - share if falling else share)
+
+
+#------------------------------------------------------------------------------
+# step_error_pct
+#------------------------------------------------------------------------------
+
+def test_step_error_known_answer():
+    deck = np.array([200, 150, 100, 60]) * 1e-12
+    model = np.array([200, 140, 110, 60]) * 1e-12
+    assert pll.step_error_pct(deck, model, 200e-12) == pytest.approx(5.0)
+
+
+def test_step_error_takes_the_worst_edge_wherever_it_falls():
+    deck = np.array([200, 150, 100, 60]) * 1e-12
+    early = np.array([230, 150, 100, 55]) * 1e-12
+    late = np.array([205, 150, 100, 30]) * 1e-12
+    assert pll.step_error_pct(deck, early, 200e-12) == pytest.approx(15.0)
+    assert pll.step_error_pct(deck, late, 200e-12) == pytest.approx(15.0)
+    assert pll.step_error_pct(early, deck, 200e-12) == pytest.approx(15.0)
+    assert pll.step_error_pct(late, deck, 200e-12) == pytest.approx(15.0)
+
+
+def test_step_error_is_over_the_size_of_the_start_error():
+    deck = np.array([-250, -200]) * 1e-12
+    model = np.array([-250, -225]) * 1e-12
+    assert pll.step_error_pct(deck, model, -250e-12) == pytest.approx(10.0)
+
+
+def test_step_error_fails_on_unequal_lengths():
+    with pytest.raises(measure.MeasureError):
+        pll.step_error_pct([200e-12, 150e-12, 100e-12], [200e-12, 150e-12], 200e-12)
+    with pytest.raises(measure.MeasureError):
+        pll.step_error_pct([200e-12], [200e-12, 150e-12], 200e-12)
+
+
+def test_step_error_fails_on_a_missing_edge():
+    with pytest.raises(measure.MeasureError):
+        pll.step_error_pct([200e-12, math.nan, 100e-12], [200e-12, 150e-12, 100e-12], 200e-12)
+    with pytest.raises(measure.MeasureError):
+        pll.step_error_pct([200e-12, 150e-12, 100e-12], [200e-12, 150e-12, math.nan], 200e-12)
+
+
+def test_step_error_fails_on_no_edges_or_no_start_error():
+    with pytest.raises(measure.MeasureError):
+        pll.step_error_pct([], [], 200e-12)
+    with pytest.raises(measure.MeasureError):
+        pll.step_error_pct([200e-12], [200e-12], 0.0)
+
+
+#------------------------------------------------------------------------------
+# Model step output
+#------------------------------------------------------------------------------
+
+def test_step_output_is_read_in_edge_order():
+    text = "edge 1 = -2.5e-11\nedge 0 = 2.000000e-10\nedge 2 = 1e-12\n"
+    assert pll.parse_step_output(text, 3) == pytest.approx([200e-12, -25e-12, 1e-12])
+
+
+@pytest.mark.parametrize("text", [
+    "edge 0 = 2e-10\nedge 2 = 1e-12\n",                       # edge 1 missing
+    "edge 0 = 2e-10\nedge 1 = 1e-11\nedge 1 = 1e-11\n",       # edge 1 twice
+    "edge 0 = 2e-10\nedge 1 = abc\nedge 2 = 1e-12\n",         # garbled
+    "edge 0 = 2e-10\nedge 1 = nan\nedge 2 = 1e-12\n",         # not finite
+    "",                                                       # nothing
+])
+def test_step_output_fails_when_an_edge_is_missing_or_garbled(text):
+    with pytest.raises(measure.MeasureError):
+        pll.parse_step_output(text, 3)
+
+
+#------------------------------------------------------------------------------
+# Release and start error
+#------------------------------------------------------------------------------
+
+def test_release_is_where_hold_falls():
+    time = np.arange(0, 100e-9, 5e-12)
+    assert pll.release_time(time, step_wave(time, 69.08e-9), VDD) == pytest.approx(69.08e-9, abs=1e-12)
+
+
+def test_release_fails_unless_hold_falls_once():
+    time = np.arange(0, 100e-9, 5e-12)
+    with pytest.raises(measure.MeasureError):
+        pll.release_time(time, np.full_like(time, VDD), VDD)
+    twice = np.minimum(step_wave(time, 30e-9) + step_wave(time, 40e-9, falling=False), VDD) \
+        * (1 - (step_wave(time, 69e-9, falling=False) / VDD))
+    with pytest.raises(measure.MeasureError):
+        pll.release_time(time, twice, VDD)
+
+
+def test_start_edge_is_beside_the_first_fb_edge_after_the_release():
+    reference = 1.0175e-9 + PERIOD * np.arange(30)
+    # the divider's first fb edge follows the div_clr edge, before hold falls
+    feedback = np.array([65.2825, 69.2668, 73.2327]) * 1e-9
+    index, error = pll.start_edge(reference, feedback, 69.0825e-9, PERIOD)
+    assert index == 17
+    assert error == pytest.approx(69.2668e-9 - reference[17])
+    assert error == pytest.approx(249.3e-12, abs=0.1e-12)
+
+
+def test_start_edge_reads_an_early_fb_edge_as_negative():
+    reference = 1e-9 + PERIOD * np.arange(30)
+    feedback = np.array([68.85, 72.9]) * 1e-9
+    index, error = pll.start_edge(reference, feedback, 68.5e-9, PERIOD)
+    assert index == 17
+    assert error == pytest.approx(-150e-12)
+
+
+def test_start_edge_fails_with_no_fb_edge_after_the_release():
+    reference = 1e-9 + PERIOD * np.arange(30)
+    with pytest.raises(measure.MeasureError):
+        pll.start_edge(reference, np.array([65.3e-9]), 69.1e-9, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        pll.start_edge(reference, np.array([]), 69.1e-9, PERIOD)
+
+
+def test_start_edge_fails_when_no_ref_edge_is_near():
+    reference = 1e-9 + PERIOD * np.arange(10)
+    with pytest.raises(measure.MeasureError):
+        pll.start_edge(reference, np.array([69.3e-9]), 69.1e-9, PERIOD)
+
+
+#------------------------------------------------------------------------------
+# Locked verdict
+#------------------------------------------------------------------------------
+
+def test_logic_lock_is_read_at_the_end_of_the_run():
+    time = np.arange(0, 400e-9, 50e-12)
+    high, rise = pll.logic_locked(time, step_wave(time, 250e-9, falling=False), VDD)
+    assert high and rise == pytest.approx(250e-9, abs=1e-12)
+    lost = step_wave(time, 250e-9, falling=False) * (step_wave(time, 300e-9) / VDD)
+    high, rise = pll.logic_locked(time, lost, VDD)
+    assert not high and rise == pytest.approx(250e-9, abs=1e-12)
+    high, rise = pll.logic_locked(time, np.zeros_like(time), VDD)
+    assert not high and math.isnan(rise)
+
+
+def test_locked_needs_the_measured_lock_and_the_logic_lock():
+    assert pll.loop_locked(1, True) == 1
+    assert pll.loop_locked(1, False) == 0
+    assert pll.loop_locked(0, True) == 0
+    assert pll.loop_locked(0, False) == 0
+
+
+#------------------------------------------------------------------------------
+# Deck and wrapper agree on the bridge vectors
+#------------------------------------------------------------------------------
+
+WIDTHS = {"band_set": 5, "trim_set": 4, "band": 5, "trim": 4}
+
+
+def expanded(body):
+    """Names of a concatenation, buses expanded MSB first."""
+    names = []
+    for word in (item.strip() for item in body.split(",")):
+        names += [f"{word}{bit}" for bit in range(WIDTHS[word] - 1, -1, -1)] if word in WIDTHS else [word]
+    return names
+
+
+def test_deck_bridges_follow_the_wrapper_vectors():
+    text = (ROOT / "tb" / "loop_cosim.sv").read_text()
+    inputs = re.search(r"assign\s*\{([^}]*)\}\s*=\s*bridge_in\s*;", text)
+    outputs = re.search(r"assign\s+controls\s*=\s*\{([^}]*)\}\s*;", text)
+    assert inputs and outputs
+    assert expanded(inputs[1]) == pll.LOGIC_INPUTS
+    assert expanded(outputs[1]) == pll.LOGIC_OUTPUTS
+
+
+def test_deck_inverts_exactly_the_outputs_that_start_high():
+    plan = {"band": 21, "trim": 5, "vctrl": 0.34}
+    line = next(line for line in pll.logic_lines(plan, "image.vvp") if line.startswith("alogic "))
+    outputs = re.findall(r"\[([^\]]*)\]", line)[1].split()
+    inverted = {word[3:] for word in outputs if word.startswith("~")}
+    assert inverted == {"en", "div_clr", "hold", "band4", "band2", "band0", "trim2", "trim0", "m_sel"}
+    assert [word.lstrip("~")[2:] for word in outputs] == pll.LOGIC_OUTPUTS
+
+
+def test_wrapper_start_levels_match_the_deck():
+    text = (ROOT / "tb" / "loop_cosim.sv").read_text()
+    body = re.search(r"assign\s+start\s*=\s*\{([^}]*)\}\s*;", text)[1]
+    band, trim = 21, 5
+    bits = ""
+    for word in (item.strip() for item in body.split(",")):
+        constant = re.fullmatch(r"\d+'b([01]+)", word)
+        if constant:
+            bits += constant[1]
+        else:
+            value = {"band_set": band, "trim_set": trim}[word]
+            bits += format(value, f"0{WIDTHS[word]}b")
+    levels = pll.start_levels({"band": band, "trim": trim})
+    assert bits == "".join(str(levels[name]) for name in pll.LOGIC_OUTPUTS)
