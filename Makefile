@@ -35,12 +35,13 @@ model: setup
 	$(MAKE) -s -C model
 
 include model/logic.mk
+include benches/cosim.mk
 
 #------------------------------------------------------------------------------
 # Main job: the transistor loop at one corner, and its lock transient plot
 #------------------------------------------------------------------------------
 
-loop: setup
+loop: setup model cosim
 	mkdir -p build/loop
 	$(PYTHON) benches/pll.py loop --corner $(CORNER) --out build/loop/$(CORNER) | tee build/loop/$(CORNER).txt
 	$(PYTHON) benches/plot_lock.py build/loop/$(CORNER)/loop_edges.csv doc/lock_transient_$(CORNER).png
@@ -49,11 +50,11 @@ loop: setup
 # Tests and sign-off
 #------------------------------------------------------------------------------
 
-test: setup model
+test: setup model cosim
 	$(PYTHON) -m pytest -q tests tb
 	$(MAKE) -s -C model test
 
-signoff: setup
+signoff: setup model cosim
 	signoff run signoff/criquad.toml
 
 pending:
