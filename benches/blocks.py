@@ -25,6 +25,8 @@ EDGE         = 20e-12     # source edges of the stepped ring run
 RELEASE      = 0.3e-9     # div_clr falls in the stepped ring run
 START        = 0.8e-9     # first segment, from the .ic state
 SETTLE       = 0.3e-9     # after a vctrl step
+SETTLE_BAND  = 0.4e-9     # after a step of band0 to band2
+MEASURE_FAST = 0.75e-9    # two edges or more from 2.7 GHz up
 MEASURE      = 1.0e-9     # edges counted after the settling
 DIVIDER_HOLD = 3.5e-9     # each vctrl step of the divider timing run
 
@@ -214,26 +216,33 @@ def segment_frequencies(time, osc, segments):
     return found
 
 
-def ring_batch_deck(settings, bands, volts, name, measure_time=None):
-    """ring_tb run once a band in one ngspice process, vctrl stepped through volts in each run.
+def ring_steps_deck(settings, steps, name, measure_time=None):
+    """ring_tb in one transient, its band, vctrl and div_clr sources stepped, one (band, vctrl) a segment.
 
-    Each band gets its own transient from the operating point, because the band
-    bank's plates are biased through resistors with time constants up to 5 ns,
-    so a band step inside one transient settles far too slowly.
+    band3 and band4 must not change inside a run: they bias band bank plates
+    through resistors with time constants up to 5 ns, far above SETTLE_BAND.
     """
+    if len({band >> 3 for band, _ in steps}) != 1:
+        raise BenchError("a stepped ring run must keep band3 and band4")
+    vdd = settings["vdd"]
     measure_time = measure_time or MEASURE
     times, windows, start = [], [], 0.0
-    for index, _ in enumerate(volts):
-        length = (START if index == 0 else SETTLE) + measure_time
+    for index, (band, _) in enumerate(steps):
+        settle = START if index == 0 else SETTLE_BAND if band != steps[index - 1][0] else SETTLE
         times.append(start)
-        windows.append((start + length - measure_time, start + length))
-        start += length
-    points = [f"0 {volts[0]:.6g}"]
-    for when, before, after in zip(times[1:], volts[:-1], volts[1:]):
-        points.append(f"{when:.6g} {before:.6g} {when + EDGE:.6g} {after:.6g}")
-    sources = {"vctrl": f"Vctrl vctrl 0 pwl({' '.join(points)})",
+        windows.append((start + settle, start + settle + measure_time))
+        start += settle + measure_time
+
+    def pwl(values):
+        points = [f"0 {values[0]:.6g}"]
+        for when, before, after in zip(times[1:], values[:-1], values[1:]):
+            points.append(f"{when:.6g} {before:.6g} {when + EDGE:.6g} {after:.6g}")
+        return f"pwl({' '.join(points)})"
+
+    sources = {"vctrl": f"Vctrl vctrl 0 {pwl([volts for _, volts in steps])}",
                "vclr": f"Vclr div_clr 0 pwl(0 {{vdd}} {RELEASE:.6g} {{vdd}} {RELEASE + EDGE:.6g} 0)"}
-    sources.update({f"vb{bit}": f"Vb{bit} band{bit} 0 0" for bit in range(5)})
+    for bit in range(5):
+        sources[f"vb{bit}"] = f"Vb{bit} band{bit} 0 {pwl([band_levels(band, vdd)[bit] for band, _ in steps])}"
     kept, control, replaced = [], False, set()
     for line in bench_body("ring_tb").split("\n"):
         word = line.strip().split()[0].lower() if line.strip() else ""
@@ -247,38 +256,37 @@ def ring_batch_deck(settings, bands, volts, name, measure_time=None):
         kept.append(line)
     if replaced != set(sources):
         raise BenchError(f"ring_tb lacks the sources {sorted(set(sources) - replaced)}")
-    vdd = settings["vdd"]
     lines = [f"* {name}", header_text(settings), *cell_lines(), *kept,
-             ".save v(p1) v(n1) v(p2) v(n2) v(fb_p) v(fb_n) v(div_clr)", ".option method=trap",
-             ".control", "set wr_singlescale", "set wr_vecnames"]
-    for band in bands:
-        lines += [f"alter vb{bit} dc = {level:.6g}" for bit, level in enumerate(band_levels(band, vdd))]
-        lines += [f"tran 2p {start:.6g} 0 {MAX_STEP:.3g}",
-                  "let osc = v(p1) - v(n1)", "let ring = v(p2) - v(n2)", "let fb = v(fb_p) - v(fb_n)",
-                  "let clear = v(div_clr)", f"wrdata {name}_{band}.txt osc ring fb clear", "destroy all"]
-    lines += ["rusage time", "echo ring sweep finished", ".endc"]
+             ".save v(p1) v(n1) v(p2) v(n2) v(fb_p) v(fb_n) v(div_clr)",
+             ".option method=trap", f".tran 2p {start:.6g} 0 {MAX_STEP:.3g}",
+             ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             "let osc = v(p1) - v(n1)", "let ring = v(p2) - v(n2)", "let fb = v(fb_p) - v(fb_n)",
+             "let clear = v(div_clr)",
+             f"wrdata {name}.txt osc ring fb clear", "rusage time", "echo ring sweep finished", ".endc"]
     return "\n".join(lines), windows
 
 
-def run_ring_batch(runner, bands, volts, name, measure_time=None):
-    """{band: (Hz at each vctrl step, waves)} from one ngspice process."""
+def run_ring_steps(runner, steps, name, measure_time=None):
+    """Frequency at each (band, vctrl) step, and the waves the divider figures need."""
     folder, _ = runner.deck("ring_tb", {})
-    text, windows = ring_batch_deck(runner.settings, bands, volts, name, measure_time)
+    text, windows = ring_steps_deck(runner.settings, steps, name, measure_time)
     run_ngspice(folder, name, text, expect_end="ring sweep finished")
-    found = {}
+    waves = measure.read_wrdata(folder / f"{name}.txt", ["osc", "ring", "fb", "clear"])
+    return segment_frequencies(waves["time"], waves["osc"], windows), waves
+
+
+def run_band_groups(runner, bands, volts, name, measure_time=None):
+    """{(band, vctrl): Hz}, one run for each group of bands that share band3 and band4, two at a time."""
+    groups = {}
     for band in bands:
-        waves = measure.read_wrdata(folder / f"{name}_{band}.txt", ["osc", "ring", "fb", "clear"])
-        found[band] = (segment_frequencies(waves["time"], waves["osc"], windows), waves)
+        groups.setdefault(band >> 3, []).extend((band, value) for value in volts)
+    jobs = [lambda group=group, steps=steps: (steps, run_ring_steps(runner, steps, f"{name}_{group}",
+                                                                    measure_time)[0])
+            for group, steps in sorted(groups.items())]
+    found = {}
+    for steps, hertz in in_parallel(*jobs):
+        found.update(zip(steps, hertz))
     return found
-
-
-def split_runs(runner, bands, volts, name, measure_time=None):
-    """run_ring_batch over two processes at once."""
-    halves = [part for part in (bands[:(len(bands) + 1) // 2], bands[(len(bands) + 1) // 2:]) if part]
-    results = in_parallel(*[lambda part=part, index=index: run_ring_batch(runner, part, volts, f"{name}{index}",
-                                                                          measure_time)
-                            for index, part in enumerate(halves)])
-    return {band: value for result in results for band, value in result.items()}
 
 
 def divider_timing(waves, vdd, ratio=16):
@@ -297,7 +305,7 @@ def divider_timing(waves, vdd, ratio=16):
         raise BenchError(f"div_clr fell {len(clear)} times in the ring run, not once")
     released = clear[0]
     fb = measure.rising_edges(time, waves["fb"], after=released)
-    if len(fb) < 4:
+    if len(fb) < 3:
         raise BenchError(f"only {len(fb)} fb edges after div_clr fell")
     best = None
     for polarity in (1, -1):
@@ -470,9 +478,9 @@ def measure_blocks(runner, settings):
     hold_v = pump["hold_v"]
     clock = timed("pump grid and detector", clock)
 
-    # every band at the hold level, each from its own operating point
-    ring_hold = {band: found[0][0] for band, found in split_runs(runner, list(range(32)), [hold_v],
-                                                                  "ring_hold").items()}
+    # every band at the hold level
+    ring_hold = {band: hertz for (band, _), hertz in run_band_groups(runner, list(range(32)), [hold_v],
+                                                                    "ring_hold").items()}
     clock = timed("ring at the hold level", clock)
 
     # curves of the bands whose estimated window holds a target, then of the selectable ones
@@ -496,7 +504,7 @@ def measure_blocks(runner, settings):
     clock = timed(f"ring curves of {len(curves)} bands, {len(chosen)} selectable", clock)
 
     # divider delay and release, from a run whose period moves with vctrl
-    _, waves = run_ring_batch(runner, [middle], [low, high, low, high, low], "ring_divider", DIVIDER_HOLD)[middle]
+    _, waves = run_ring_steps(runner, [(middle, volts) for volts in (low, high, low)], "ring_divider", DIVIDER_HOLD)
     delay, release, spread = divider_timing(waves, vdd)
     clock = timed("divider timing", clock)
 
@@ -532,13 +540,12 @@ def measure_curves(runner, bands, ring_v, hold_v, ring_hold):
     """{band: Hz at each ring_v point}; the hold point comes from the hold runs."""
     if not bands:
         return {}
+    if min(ring_hold[band] for band in bands) * MEASURE_FAST < 2:
+        raise BenchError("a curve band runs too slowly for the short measuring window")
     volts = [value for value in ring_v if abs(value - hold_v) > 1e-3]
-    found = split_runs(runner, bands, volts, "ring_curve")
-    curves = {}
-    for band, (hertz, _) in found.items():
-        measured = dict(zip(volts, hertz))
-        curves[band] = [ring_hold[band] if abs(value - hold_v) <= 1e-3 else measured[value] for value in ring_v]
-    return curves
+    found = run_band_groups(runner, bands, volts, "ring_curve", MEASURE_FAST)
+    return {band: [ring_hold[band] if abs(value - hold_v) <= 1e-3 else found[(band, value)] for value in ring_v]
+            for band in bands}
 
 
 def measure_lock(runner, verdicts):
