@@ -1,0 +1,857 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# noise.py  Phase noise estimates of the ring, pump and reference
+#------------------------------------------------------------------------------
+"""Usage:
+    noise.py [--corner tt] [--out DIR] --params PARAMS
+    noise.py [--corner tt] [--out DIR] --band B --vctrl V [--trim T]
+
+Every figure here is an estimate built from simulated sensitivities and
+device noise. None of it is the jitter of a noiseless transient.
+"""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import random
+import re
+import resource
+
+import numpy as np
+
+import deckrun
+from deckrun import BenchError
+
+#------------------------------------------------------------------------------
+# Settings
+#------------------------------------------------------------------------------
+
+KICKS          = 24              # full kicks over one cycle, kick k at phase k/KICKS
+CHECK_PHASES   = (0, 6, 12, 18)  # phases kicked again at half charge
+KICK_CHARGE    = 1e-15           # C, near 2% of the node's charge swing
+KICK_RAMP      = 0.5e-12         # s, trapezoid edges
+KICK_FLAT      = 1.0e-12         # s, trapezoid top
+KICK_SEED      = 7               # order of the kick phases
+SETTLE_S       = 2.5e-9          # unkicked start; the .ic lands near the running waveform
+GAP_CYCLES     = 2.0             # least spacing of two kicks
+RECOVER_CYCLES = 1.0             # crossings this soon after a kick are not fitted
+BASELINE_DEGREE = 8              # slow drift of the unkicked ring (plate and coupling caps)
+LINEAR_LIMIT   = 0.12            # half-kick mismatch allowed, share of the largest response
+TRAN_STEP      = 3.5e-12         # as the ring bench
+NOISE_POINTS   = 96              # frozen stage points over one cycle
+TAIL_TEST_A    = 1e-6            # into vbn_fast, about 10 mV
+STAGES         = 4
+BOLTZMANN      = 1.380649e-23
+NOISE_FREQUENCIES = [10 ** (5 + 0.5 * k) for k in range(11)]   # 100 kHz to 10 GHz, two a decade
+PUMP_FREQUENCIES  = [10 ** (3 + 0.5 * k) for k in range(15)]   # 1 kHz to 10 GHz, two a decade
+FLICKER_AT     = 1e5
+OFFSET         = 1e6
+REF_HZ_DEFAULT = 250e6
+RATIOS         = (16, 12)        # divide ratios whose bands are measured
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+#------------------------------------------------------------------------------
+# Raw files and crossings
+#------------------------------------------------------------------------------
+
+def read_raw(path):
+    """{vector: array} of an ngspice binary raw file with one real plot."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"{path}: no raw file")
+    data = path.read_bytes()
+    head, mark, body = data.partition(b"Binary:\n")
+    if not mark:
+        raise BenchError(f"{path}: not a binary raw file")
+    text = head.decode(errors="replace")
+    variables = re.search(r"No\. Variables:\s*(\d+)", text)
+    points = re.search(r"No\. Points:\s*(\d+)", text)
+    if not variables or not points or "Flags: real" not in text:
+        raise BenchError(f"{path}: garbled raw header")
+    count, length = int(variables[1]), int(points[1])
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+", text.split("Variables:")[-1])
+    if len(names) != count or len(body) < 8 * count * length or length < 2:
+        raise BenchError(f"{path}: garbled raw file")
+    values = np.frombuffer(body[:8 * count * length], dtype="<f8").reshape(length, count)
+    return {name.lower(): values[:, index].copy() for index, name in enumerate(names)}
+
+
+def crossings(times, values, rising=True):
+    """Times where values cross zero in one direction, linearly interpolated."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    before, after = values[:-1], values[1:]
+    if rising:
+        found = np.nonzero((before < 0) & (after >= 0))[0]
+    else:
+        found = np.nonzero((before > 0) & (after <= 0))[0]
+    step = times[found + 1] - times[found]
+    return times[found] - values[found] * step / (values[found + 1] - values[found])
+
+
+#------------------------------------------------------------------------------
+# Impulse sensitivity
+#------------------------------------------------------------------------------
+
+def kick_plan(start, period, reference, kicks=KICKS, check=CHECK_PHASES, seed=KICK_SEED):
+    """[(centre time, charge, grid index)] of the kicks, in time order.
+
+    Kick k lands at phase k/kicks of a cycle counted from a rising p1 - n1
+    crossing at reference, at least GAP_CYCLES after the last kick. The
+    phases are taken in a seeded random order. In phase order the running
+    sum of the steps is smooth and the drift polynomial takes up part of it.
+    A half-size kick is added at each phase in check.
+    """
+    order = [(index, KICK_CHARGE) for index in range(kicks)]
+    order += [(index, KICK_CHARGE / 2) for index in check]
+    random.Random(seed).shuffle(order)
+    plan, last = [], start - GAP_CYCLES * period
+    for index, charge in order:
+        cycle = math.ceil((last + GAP_CYCLES * period - reference) / period - index / kicks)
+        centre = reference + (cycle + index / kicks) * period
+        plan.append((centre, charge, index))
+        last = centre
+    return plan
+
+
+def kick_source(plan):
+    """A PWL current source into p1 with one trapezoid a kick."""
+    points = ["0 0"]
+    width = 2 * KICK_RAMP + KICK_FLAT
+    for centre, charge, _ in plan:
+        level = charge / (KICK_RAMP + KICK_FLAT)
+        start = centre - width / 2
+        for offset, current in ((0, 0), (KICK_RAMP, level), (KICK_RAMP + KICK_FLAT, level), (width, 0)):
+            points.append(f"{start + offset:.9e} {current:.6e}")
+    return "Ikick 0 p1 pwl(" + " ".join(points) + ")"
+
+
+def fit_phase_steps(sequences, kicks, period, degree=BASELINE_DEGREE, recover=RECOVER_CYCLES):
+    """Time step of every kick from crossing sequences, fitted jointly.
+
+    sequences: arrays of crossing times, one for each node pair and direction.
+    kicks: [(start, end)] of each kick. Each sequence is a smooth polynomial in
+    its crossing count plus a step at every kick, shared by all sequences.
+    Crossings from a kick's start to recover periods after its end are left
+    out, because the amplitude is still settling there. Returns (steps in s,
+    later positive, and the rms residual in s).
+    """
+    kicks = list(kicks)
+    first = min(start for start, _ in kicks) - 3 * period
+    rows, targets, offset = [], [], 0
+    columns = len(sequences) * (degree + 1) + len(kicks)
+    for number, times in enumerate(sequences):
+        times = np.asarray(times, float)
+        index = np.arange(len(times), dtype=float)
+        keep = times > first
+        for start, end in kicks:
+            keep &= ~((times > start - 0.02 * period) & (times < end + recover * period))
+        if keep.sum() < degree + 2:
+            raise BenchError("too few crossings left to fit the ring's phase")
+        used = index[keep]
+        middle, half = used.mean(), max((used.max() - used.min()) / 2, 1.0)
+        for count, when in zip(index[keep], times[keep]):
+            row = np.zeros(columns)
+            x = (count - middle) / half
+            row[number * (degree + 1):(number + 1) * (degree + 1)] = [x ** power for power in range(degree + 1)]
+            for kick, (start, end) in enumerate(kicks):
+                row[len(sequences) * (degree + 1) + kick] = 1.0 if when > end else 0.0
+            rows.append(row)
+            targets.append(when - first)
+        offset += 1
+    matrix, target = np.array(rows), np.array(targets)
+    scale = np.abs(matrix).max(axis=0)
+    if np.any(scale == 0):
+        raise BenchError("a kick has no crossing after it to fit")
+    solution, _, rank, _ = np.linalg.lstsq(matrix / scale, target, rcond=None)
+    if rank < columns:
+        raise BenchError("the kick fit is singular: kicks too close or too few crossings")
+    solution /= scale
+    residual = target - matrix @ solution
+    return solution[len(sequences) * (degree + 1):], float(np.sqrt(np.mean(residual ** 2)))
+
+
+def phase_of(time_value, rising_p1):
+    """Phase (0..1) of a time in the cycle that starts at a rising p1 - n1 crossing."""
+    rising_p1 = np.asarray(rising_p1, float)
+    place = np.searchsorted(rising_p1, time_value) - 1
+    if place < 0 or place + 1 >= len(rising_p1):
+        raise BenchError("a kick lies outside the ring's crossings")
+    return (time_value - rising_p1[place]) / (rising_p1[place + 1] - rising_p1[place])
+
+
+def sensitivity_from_steps(steps, charges, period):
+    """Phase per charge (rad/C) of each kick: a later crossing is a phase lag."""
+    return -2 * math.pi * np.asarray(steps, float) / period / np.asarray(charges, float)
+
+
+def on_grid(phases, values, points):
+    """Periodic linear interpolation of samples at phases (0..1) onto k/points."""
+    phases, values = np.asarray(phases, float) % 1.0, np.asarray(values, float)
+    order = np.argsort(phases)
+    return np.interp(np.arange(points) / points, phases[order], values[order], period=1.0)
+
+
+def shifted_half_cycle(values):
+    """Samples on a uniform grid moved by half a cycle (the partner output)."""
+    values = np.asarray(values, float)
+    if len(values) % 2:
+        raise BenchError("the phase grid needs an even number of points")
+    return np.roll(values, -len(values) // 2)
+
+
+#------------------------------------------------------------------------------
+# Phase noise algebra
+#------------------------------------------------------------------------------
+# Phase noise of an oscillator from its impulse sensitivity function and a
+# cyclostationary noise current, after "A Low Power Frequency Synthesizer
+# for Wireless Biotelemetry" (talk slides), section Phase Noise Theory,
+# slides "Oscillators are Time-Variant Systems" and "Hajimiri Phase Noise
+# Model". With h(t, tau) = Gamma(w0 tau)/q_max u(t - tau), phase is the
+# integral of g(theta) i(t), g = Gamma/q_max. For a white current of
+# single-sided density S(theta) and a flicker part K(theta)/f, both held by a
+# fixed source modulated over the cycle (Gamma_eff = Gamma * modulation):
+#
+#   S_phi(f) = A/f^2 + B/f^3      (rad^2/Hz, single-sided, L = S_phi/2)
+#   A = mean(g^2 S) / (2 pi)^2
+#   B = mean(g sqrt(K))^2 / (2 pi)^2
+#
+# For white noise this gives L = Gamma_rms^2/q_max^2 (i^2/df)/(2 dw^2). The
+# slides write 4 dw^2, which counts a sinusoid's squared amplitude as its
+# power in 1 Hz. The estimate keeps the larger value, 3 dB above the slides.
+
+def sphi_coefficients(sensitivity, white, flicker, sign=None):
+    """(A, B) of one noise current over a uniform phase grid.
+
+    sensitivity: g(theta) in rad/C; white: S(theta) in A^2/Hz; flicker:
+    K(theta) in A^2, the flicker density being K/f; sign: +1 or -1 where the
+    slow source reaches the node with reversed polarity (a tail current
+    steered to the other output).
+    """
+    g = np.asarray(sensitivity, float)
+    white, flicker = np.asarray(white, float), np.asarray(flicker, float)
+    sign = np.ones(len(g)) if sign is None else np.asarray(sign, float)
+    if not (len(g) == len(white) == len(flicker) == len(sign)) or len(g) == 0:
+        raise BenchError("sensitivity and noise grids differ in length")
+    if not (np.all(np.isfinite(g)) and np.all(np.isfinite(white)) and np.all(np.isfinite(flicker))):
+        raise BenchError("non-finite sensitivity or noise density")
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise BenchError("negative noise density")
+    a = float(np.mean(g ** 2 * white)) / (2 * math.pi) ** 2
+    b = float(np.mean(g * sign * np.sqrt(flicker))) ** 2 / (2 * math.pi) ** 2
+    return a, b
+
+
+def sphi_at(a, b, frequency):
+    return a / frequency ** 2 + b / frequency ** 3
+
+
+def l_from_sphi(sphi):
+    """L(f) in dBc/Hz from a single-sided S_phi in rad^2/Hz."""
+    if sphi <= 0:
+        raise BenchError("phase noise density must be positive")
+    return 10 * math.log10(sphi / 2)
+
+
+def sphi_from_l(l_dbc):
+    return 2 * 10 ** (l_dbc / 10)
+
+
+def flicker_split(frequencies, density, low=FLICKER_AT, high=1e8):
+    """(white, K) of a density W + K/f read at two frequencies."""
+    frequencies, density = np.asarray(frequencies, float), np.asarray(density, float)
+    at_low = float(np.interp(math.log10(low), np.log10(frequencies), density))
+    at_high = float(np.interp(math.log10(high), np.log10(frequencies), density))
+    flicker = max(at_low - at_high, 0.0) / (1 / low - 1 / high)
+    white = max(at_high - flicker / high, 0.0)
+    return white, flicker
+
+
+def density_at(frequencies, density, frequency):
+    """Log-log interpolation of a density."""
+    return float(10 ** np.interp(math.log10(frequency), np.log10(frequencies), np.log10(density)))
+
+
+#------------------------------------------------------------------------------
+# Ring operating point
+#------------------------------------------------------------------------------
+
+def ring_point(ring, target):
+    """(band, vctrl) that the search and the loop reach for a ring frequency."""
+    hold = ring.get("hold") or {}
+    if not hold:
+        raise BenchError("the ring has no band frequencies")
+    band = min(hold, key=lambda b: abs(hold[b] - target))
+    curve = (ring.get("curves") or {}).get(band)
+    points = ring.get("v") or []
+    if not curve or len(curve) != len(points):
+        raise BenchError(f"band {band} has no curve over the vctrl window")
+    order = np.argsort(curve)
+    vctrl = float(np.interp(target, np.asarray(curve)[order], np.asarray(points)[order]))
+    return int(band), vctrl
+
+
+#------------------------------------------------------------------------------
+# Ring transients
+#------------------------------------------------------------------------------
+
+RING_SAVES = ["v(p1)", "v(n1)", "v(p2)", "v(n2)", "v(p3)", "v(n3)", "v(p4)", "v(n4)", "v(vbn_fast)",
+              "v(xring.xbias)", "v(xring.slow)", "v(xring.low3)"]
+
+
+def ring_run(runner, band, vctrl, stop, extra=""):
+    lines = [extra, f".tran 0.5p {stop:.6e} 0 {TRAN_STEP:.3g}", ".save " + " ".join(RING_SAVES)]
+    folder, text = runner.deck("ring_isf_tb", dict(band=band, vctrl=round(vctrl, 5)), "\n".join(lines))
+    deckrun.run_ngspice(folder, "ring_isf_tb", text, expect_end="isf run done")
+    return read_raw(folder / "isf.raw")
+
+
+def differential(waves, stage):
+    return waves[f"v(p{stage})"] - waves[f"v(n{stage})"]
+
+
+def cycle_points(waves, points):
+    """Voltages of the last whole cycle at phases k/points, and its period."""
+    times = waves["time"]
+    rising = crossings(times, differential(waves, 1))
+    if len(rising) < 4:
+        raise BenchError("the ring did not run in the settling run")
+    start, end = rising[-2], rising[-1]
+    period = end - start
+    at = start + np.arange(points) / points * period
+    sampled = {name: np.interp(at, times, waves[name]) for name in waves if name != "time"}
+    return sampled, period, rising
+
+
+def isf_measure(runner, band, vctrl):
+    """Kicked run of the ring; the sensitivity and operating data on the grid."""
+    settle = ring_run(runner, band, vctrl, SETTLE_S + 0.3e-9)
+    _, period, rising = cycle_points(settle, KICKS)
+    plan = kick_plan(rising[-1] + period, period, rising[-1])
+    waves = ring_run(runner, band, vctrl, plan[-1][0] + 3.5 * period, kick_source(plan))
+    found = isf_analyse(settle, waves, plan)
+    found["settle"] = settle
+    return found
+
+
+def isf_analyse(settle, waves, plan, grid_points=NOISE_POINTS):
+    points, period, _ = cycle_points(settle, grid_points)
+    swing = float(np.ptp(settle["v(p1)"][settle["time"] > SETTLE_S - 1e-9]))
+    times = waves["time"]
+    sequences = []
+    for stage in range(1, STAGES + 1):
+        signal = differential(waves, stage)
+        sequences += [crossings(times, signal, True), crossings(times, signal, False)]
+    half = KICK_RAMP + KICK_FLAT / 2
+    spans = [(centre - half, centre + half) for centre, _, _ in plan]
+    steps, residual = fit_phase_steps(sequences, spans, period)
+    charges = [charge for _, charge, _ in plan]
+    g = sensitivity_from_steps(steps, charges, period)
+    phases = np.array([phase_of(centre, sequences[0]) for centre, _, _ in plan])
+
+    # half-size kicks must give the same sensitivity as the full ones
+    full = [k for k, (_, charge, _) in enumerate(plan) if charge == KICK_CHARGE]
+    check = [k for k, (_, charge, _) in enumerate(plan) if charge != KICK_CHARGE]
+    grid = on_grid(phases[full], g[full], grid_points)
+    largest = float(np.abs(grid).max())
+    fine = on_grid(phases[full], g[full], 1000)
+    mismatch = max(abs(g[k] - fine[int(round(phases[k] * 1000)) % 1000]) for k in check) / largest
+    if mismatch > LINEAR_LIMIT:
+        raise BenchError(f"kicks are not linear: half-size kicks differ by {100 * mismatch:.0f}% of the peak")
+
+    # node capacitance from the step each kick makes, against the same
+    # instants one period earlier
+    v = waves["v(p1)"]
+    capacitance = []
+    for k in full:
+        start, end = spans[k][0] - KICK_RAMP, spans[k][1] + KICK_RAMP
+        jump = (np.interp(end, times, v) - np.interp(start, times, v)
+                - np.interp(end - period, times, v) + np.interp(start - period, times, v))
+        if jump > 0:
+            capacitance.append(plan[k][1] / jump)
+    if len(capacitance) < len(full) // 2:
+        raise BenchError("the kicks made no readable voltage step on p1")
+    node_c = float(np.median(capacitance))
+    # n1 must follow p1 half a cycle later for the partner's sensitivity
+    symmetry = float(np.max(np.abs(points["v(n1)"] - shifted_half_cycle(points["v(p1)"])))) / swing
+    return dict(period=period, points=points, swing=swing, sensitivity=grid, residual=residual, symmetry=symmetry,
+                mismatch=mismatch, node_c=node_c, q_max=node_c * swing, largest_step=float(np.abs(steps).max()),
+                phases=phases, samples=g, plan=plan)
+
+
+#------------------------------------------------------------------------------
+# Frozen stage noise
+#------------------------------------------------------------------------------
+
+GLOBAL_NODES = {"vdd", "vss", "slow", "low3", "xbias", "vbn_fast"}
+STAGE_PORTS = ["p1", "n1", "p4", "n4", "band4", "band3", "band2", "band1", "band0", "slow", "low3", "xbias",
+               "vbn_fast", "vdd", "vss"]
+
+
+def ring_vco_text():
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return (deckrun.SPICE / "ring_vco.sp").read_text()
+
+
+def cut_out(text, name, seeds, shared, ports):
+    """Part of ring_vco as its own subcircuit.
+
+    An element belongs to the part when a drain, source or plate terminal
+    reaches a seed node through nodes that are not shared.
+    """
+    found = deckrun.subcircuits(text)
+    if "ring_vco" not in found:
+        raise BenchError("no ring_vco subcircuit was found")
+    lines = [re.sub(r"\s+\$.*$", "", line) for line in found["ring_vco"][1]]
+    nodes, chosen, grown = set(seeds), [], True
+    while grown:
+        grown = False
+        for line in lines:
+            words = line.split()
+            if line in chosen or len(words) < 4:
+                continue
+            terminals = [words[1], words[3]] if words[0][0] in "nN" else words[1:3]
+            if set(terminals) & nodes:
+                chosen.append(line)
+                nodes |= set(terminals) - set(shared)
+                grown = True
+    used = set()
+    for line in chosen:
+        words = line.split()
+        used |= set(words[1:5] if words[0][0] in "nN" else words[1:3])
+    stray = used - nodes - set(ports)
+    if stray or not any(line.split()[0][0] in "nN" for line in chosen):
+        raise BenchError(f"{name} could not be cut out of ring_vco (stray nodes {sorted(stray)})")
+    return "\n".join([f".subckt {name} " + " ".join(ports), *chosen, f".ends {name}"])
+
+
+def stage_subcircuit(text):
+    return cut_out(text, "ring_stage", {"p1", "n1"}, GLOBAL_NODES, STAGE_PORTS)
+
+
+def tuning_subcircuit(text):
+    return cut_out(text, "ring_tuning", {"xbias"}, {"vdd", "vss", "vctrl"}, ["vctrl", "xbias", "vdd", "vss"])
+
+
+def stage_devices(text):
+    """Roles of the stage's transistors for the flicker signs and the hand estimate.
+
+    Returns {tail: (p-side device, n-side device)} for every device whose
+    gate is a bias line, the cross-pair devices (gate on p1 or n1), every
+    transistor, and the two load resistors.
+    """
+    found = []
+    for line in text.split("\n")[1:-1]:
+        words = line.split()
+        found.append((words[0].lower(), [word.lower() for word in words[1:5]]))
+    transistors = [name for name, _ in found if name[0] == "n"]
+    tails, cross = {}, []
+    for name, nodes in found:
+        if name[0] != "n":
+            continue
+        if nodes[1] in ("vbn_fast", "xbias"):
+            sides = [(other, terminals[0]) for other, terminals in found
+                     if other[0] == "n" and terminals[2] == nodes[0] and terminals[0] in ("p1", "n1")]
+            p_side = [other for other, drain in sides if drain == "p1"]
+            n_side = [other for other, drain in sides if drain == "n1"]
+            if len(p_side) != 1 or len(n_side) != 1:
+                raise BenchError(f"tail {name} does not feed one device on each output")
+            tails[name] = (p_side[0], n_side[0])
+        elif nodes[1] in ("p1", "n1"):
+            cross.append(name)
+    loads = [name for name, nodes in found if name[0] == "r" and {nodes[0], nodes[1]} in ({"vdd", "p1"}, {"vdd", "n1"})]
+    if not tails or not cross or len(loads) != 2:
+        raise BenchError("the stage has no tail, cross pair or load resistors")
+    gates = {name: nodes[1] for name, nodes in found if name[0] == "n"}
+    return dict(tails=tails, cross=cross, transistors=transistors, loads=loads, gates=gates)
+
+
+def stage_noise(runner, band, points, crossing):
+    """Noise of the frozen stage at every grid point.
+
+    Returns the densities of the differential (ip - in) and common ((ip +
+    in)/2) output currents, the flicker density at FLICKER_AT of each
+    transistor's contribution to the differential current, the drain
+    currents of the devices each tail feeds, and gm and load conductance at
+    the grid point crossing for the hand estimate.
+    """
+    count = len(points["v(p1)"])
+    subcircuit = stage_subcircuit(ring_vco_text())
+    roles = stage_devices(subcircuit)
+    steered = sorted({device for pair in roles["tails"].values() for device in pair})
+
+    def frozen(k):
+        values = dict(vinp=points["v(p4)"][k], vinn=points["v(n4)"][k], voutp=points["v(p1)"][k],
+                      voutn=points["v(n1)"][k], vfast=points["v(vbn_fast)"][k], vx=points["v(xring.xbias)"][k],
+                      vslow=points["v(xring.slow)"][k], vlow3=points["v(xring.low3)"][k])
+        return [f"alter {name} dc = {value:.6f}" for name, value in values.items()]
+
+    control = [".control"]
+    for k in range(count):
+        control += frozen(k)
+        control += ["noise v(hp,hn) vinp dec 2 1e5 1e10 1", "setplot noise1",
+                    "let s = onoise_spectrum * onoise_spectrum", f'echo "stage_noise {k} d $&s"']
+        for name in roles["transistors"]:
+            control += [f"let s = onoise_n.xstage.{name}_1overf[0] ^ 2", f'echo "stage_flicker {k} {name} $&s"']
+        control += ["destroy all", "noise v(hc) vinp dec 2 1e5 1e10", "setplot noise1",
+                    "let s = onoise_spectrum * onoise_spectrum", f'echo "stage_noise {k} c $&s"', "destroy all",
+                    "op"]
+        control += [f'echo "stage_ids {k} {name} $&@n.xstage.{name}[ids]"' for name in steered]
+        control += ["alter vinp ac = 0"]
+        for source in ("vfast", "vx"):
+            control += [f"alter {source} ac = 1", "ac lin 1 1e5 1e5", "let h = real(v(hp) - v(hn))",
+                        f'echo "stage_bias {k} {source}_d $&h"', "let h = real(v(hc))",
+                        f'echo "stage_bias {k} {source}_c $&h"', f"alter {source} ac = 0", "destroy all"]
+        control += ["alter vinp ac = 1"]
+    control += frozen(crossing) + ["op"]
+    control += [f'echo "stage_gm {name} $&@n.xstage.{name}[gm]"' for name in list(roles["tails"]) + roles["cross"]]
+    control += [f'echo "stage_load {name} $&@r.xstage.{name}[resistance]"' for name in roles["loads"]]
+    control += ['echo "stage noise done"', ".endc"]
+    params = dict(band=band, vfast=0, vxbias=0, vslow=0, vlow3=0, vp4=0, vn4=0, vp1=0, vn1=0)
+    log = runner.run("ring_stage_noise_tb", params, subcircuit + "\n" + "\n".join(control),
+                     expect_end="stage noise done")
+
+    densities = {"d": np.zeros((count, len(NOISE_FREQUENCIES))), "c": np.zeros((count, len(NOISE_FREQUENCIES)))}
+    seen = set()
+    for k, label, numbers in re.findall(r"(?m)^\"?stage_noise (\d+) ([dc]) ([^\"\n]*)", log):
+        values = [float(word) for word in numbers.split()]
+        if len(values) != len(NOISE_FREQUENCIES):
+            raise BenchError("a stage noise run printed the wrong number of points")
+        densities[label][int(k)] = values
+        seen.add((int(k), label))
+    if len(seen) != 2 * count:
+        raise BenchError(f"stage noise found {len(seen)} of {2 * count} runs")
+    flicker = read_table(log, "stage_flicker", roles["transistors"], count)
+    ids = read_table(log, "stage_ids", steered, count)
+    bias = read_table(log, "stage_bias", ["vfast_d", "vfast_c", "vx_d", "vx_c"], count)
+    gm = {name: abs(float(value)) for name, value in re.findall(r"(?m)^\"?stage_gm (\S+) ([-+0-9.eE]+)", log)}
+    load = [float(value) for value in re.findall(r"(?m)^\"?stage_load \S+ ([-+0-9.eE]+)", log)]
+    if len(gm) != len(roles["tails"]) + len(roles["cross"]) or len(load) != 2 or min(load) <= 0:
+        raise BenchError("the stage run printed no gm or load for the hand estimate")
+    return dict(densities=densities, flicker=flicker, ids=ids, roles=roles, bias=bias,
+                gm=gm, conductance=sum(1 / value for value in load))
+
+
+def read_table(log, label, names, count):
+    """{name: array over the grid} of lines 'label k name value'."""
+    table = {name: np.full(count, np.nan) for name in names}
+    for k, name, value in re.findall(rf"(?m)^\"?{label} (\d+) (\S+) ([-+0-9.eE]+)", log):
+        if name in table and int(k) < count:
+            table[name][int(k)] = float(value)
+    for name, values in table.items():
+        if np.any(np.isnan(values)):
+            raise BenchError(f"the stage run printed no {label} for {name} at every point")
+    return table
+
+
+def stage_sources(densities, frequency):
+    """(white at the ring frequency, flicker K) on the grid for one density table."""
+    white, flicker = [], []
+    for row in densities:
+        if np.any(row <= 0):
+            raise BenchError("a stage noise density is zero or negative")
+        white.append(density_at(NOISE_FREQUENCIES, row, frequency))
+        flicker.append(flicker_split(NOISE_FREQUENCIES, row)[1])
+    return np.array(white), np.array(flicker)
+
+
+def bias_noise(runner, vctrl):
+    """(white, K) of the voltage noise on vbn_fast and xbias, and dxbias/dvctrl."""
+    control = [".control"]
+    for node in ("vbn_fast", "xbias"):
+        control += [f"noise v({node}) vctrl dec 2 1e5 1e10", "setplot noise1",
+                    "let s = onoise_spectrum * onoise_spectrum", f'echo "bias_noise {node} $&s"', "destroy all"]
+    control += ["ac lin 1 1e3 1e3", "let g = real(v(xbias))", 'echo "bias_gain = $&g"', 'echo "bias noise done"',
+                ".endc"]
+    extra = tuning_subcircuit(ring_vco_text()) + "\n" + "\n".join(control)
+    log = runner.run("ring_bias_noise_tb", dict(vctrl=round(vctrl, 5)), extra, expect_end="bias noise done")
+    lines = {}
+    for node, numbers in re.findall(r"(?m)^\"?bias_noise (\S+) ([^\"\n]*)", log):
+        values = np.array([float(word) for word in numbers.split()])
+        if len(values) != len(NOISE_FREQUENCIES) or np.any(values <= 0):
+            raise BenchError(f"the bias noise run printed a garbled spectrum for {node}")
+        # The decoupling rolls vbn_fast off above about 20 MHz, which A/f^2
+        # cannot follow, so the white level is read at 10 MHz, near the loop
+        # bandwidth. It overstates the line above 20 MHz.
+        lines[node] = flicker_split(NOISE_FREQUENCIES, values, high=1e7)
+    if set(lines) != {"vbn_fast", "xbias"}:
+        raise BenchError("the bias noise run missed a line")
+    return lines, deckrun.printed(log, "bias_gain")
+
+
+#------------------------------------------------------------------------------
+# Ring estimate
+#------------------------------------------------------------------------------
+
+def frequency_in(waves, start):
+    """Mean frequency of p1 - n1 from start to the end of a run."""
+    rising = crossings(waves["time"], differential(waves, 1))
+    rising = rising[rising > start]
+    if len(rising) < 4:
+        raise BenchError("too few ring cycles to read a frequency")
+    return (len(rising) - 1) / (rising[-1] - rising[0])
+
+
+def fast_line_slope(runner, band, vctrl, settle):
+    """df/dv(vbn_fast) in Hz/V, from the settling run and one with vbn_fast raised.
+
+    Both runs read the same window, so the start-up drift cancels.
+    """
+    start = SETTLE_S / 2
+    raised = ring_run(runner, band, vctrl, SETTLE_S + 0.3e-9, f"Itest 0 vbn_fast {TAIL_TEST_A:g}")
+    window = [(waves["time"] > start) for waves in (settle, raised)]
+    volts = [float(np.mean(waves["v(vbn_fast)"][keep])) for waves, keep in zip((settle, raised), window)]
+    if volts[1] - volts[0] < 1e-3:
+        raise BenchError("the test current did not move vbn_fast")
+    return (frequency_in(raised, start) - frequency_in(settle, start)) / (volts[1] - volts[0])
+
+
+def ring_estimate(runner, band, vctrl):
+    clock = cpu_seconds()
+    isf = isf_measure(runner, band, vctrl)
+    isf_cpu = cpu_seconds() - clock
+    frequency = 1 / isf["period"]
+    points = isf["points"]
+    crossing = int(np.argmin(np.abs(points["v(p1)"] - points["v(n1)"])))
+    stage = stage_noise(runner, band, points, crossing)
+
+    # p1 and n1 noise as a differential and a common current, taken as
+    # uncorrelated; n1 has p1's sensitivity half a cycle later
+    g_p = isf["sensitivity"]
+    g_n = shifted_half_cycle(g_p)
+    g_d, g_c = (g_p - g_n) / 2, g_p + g_n
+    white_d, flicker_d = stage_sources(stage["densities"]["d"], frequency)
+    white_c, flicker_c = stage_sources(stage["densities"]["c"], frequency)
+    a_d, _ = sphi_coefficients(g_d, white_d, np.zeros(len(g_d)))
+    a_c, b_c = sphi_coefficients(g_c, white_c, flicker_c)
+
+    # Tail currents move every edge of a stage, and the frozen-point product
+    # of sensitivity and steering cancels to within its own error there (it
+    # came out 4.6 to 8.2 GHz/V for vbn_fast at tt against 8.6 from the
+    # transient). The vbn_fast line and each stage's main tail therefore use
+    # the slope read from two transients. The slope includes the ring's
+    # biased loads, which makes the tail share an upper estimate.
+    lines, xbias_gain = bias_noise(runner, vctrl)
+    fast_slope = fast_line_slope(runner, band, vctrl, isf["settle"])
+    tails = stage["roles"]["tails"]
+    main_tail = next(name for name in tails if stage["roles"]["gates"][name] == "vbn_fast")
+
+    # The cross-pair tail follows xbias, whose slope the frozen points give
+    # well (it matches the ring's measured Kvco), so it stays in the sum
+    # below. xbias is shared by all stages and adds coherently.
+    x_slope = STAGES * float(np.mean(g_d * stage["bias"]["vx_d"] + g_c * stage["bias"]["vx_c"])) / (2 * math.pi)
+    line_parts = {}
+    for node, slope in (("vbn_fast", fast_slope), ("xbias", x_slope)):
+        white, flicker = lines[node]
+        line_parts[node] = (slope ** 2 * white, slope ** 2 * flicker)
+
+    # Flicker is slow, so each transistor's share adds coherently over the
+    # cycle. A tail's share reaches the differential current with the sign
+    # of the side its pair steers it to.
+    b_d, shares = 0.0, {}
+    for name, density in stage["flicker"].items():
+        if name == main_tail:
+            tail_slope = fast_slope / (STAGES * stage["gm"][name])
+            share = tail_slope ** 2 * float(np.max(density)) * FLICKER_AT
+        else:
+            sign = np.ones(len(g_d))
+            if name in tails:
+                p_side, n_side = tails[name]
+                sign = np.where(stage["ids"][p_side] >= stage["ids"][n_side], 1.0, -1.0)
+            _, share = sphi_coefficients(g_d, np.zeros(len(g_d)), density * FLICKER_AT, sign)
+        shares[name] = share
+        b_d += share
+    stages_a, stages_b = STAGES * (a_d + a_c), STAGES * (b_d + b_c)
+    a = stages_a + sum(part[0] for part in line_parts.values())
+    b = stages_b + sum(part[1] for part in line_parts.values())
+
+    # hand check: stationary 4kT(2/R + gamma gm) at the output crossing,
+    # gamma = 1, on the differential current with the same sensitivity
+    temperature = runner.settings["temp"] + 273.15
+    hand_white = 4 * BOLTZMANN * temperature * (stage["conductance"] + sum(stage["gm"].values()))
+    hand_a = STAGES * float(np.mean(g_d ** 2)) * hand_white / (2 * math.pi) ** 2
+    gamma = g_p * isf["q_max"]
+    top = max(shares, key=shares.get)
+    return dict(a=a, b=b, frequency=frequency, gamma_rms=float(np.sqrt(np.mean(gamma ** 2))),
+                gamma_dc=float(np.mean(gamma)), q_max=isf["q_max"], node_c=isf["node_c"], swing=isf["swing"],
+                residual=isf["residual"], mismatch=isf["mismatch"], hand_a=hand_a, hand_white=hand_white,
+                crossing_white=float(white_d[crossing]), isf_cpu=isf_cpu, noise_cpu=cpu_seconds() - clock - isf_cpu,
+                sensitivity=g_p, symmetry=isf["symmetry"], share_common=a_c / (a_d + a_c),
+                flicker_top=top, flicker_top_share=shares[top] / b_d if b_d > 0 else 0.0,
+                stages_a=stages_a, stages_b=stages_b, line_parts=line_parts, fast_slope=fast_slope,
+                isf_kvco=x_slope * xbias_gain)
+
+
+#------------------------------------------------------------------------------
+# Pump and reference
+#------------------------------------------------------------------------------
+
+def pump_noise(runner, trim, vout):
+    clock = cpu_seconds()
+    control = [".control", "noise v(hcp) ven dec 2 1e3 1e10", "setplot noise1", "let s = onoise_spectrum * onoise_spectrum",
+               'echo "pump_noise $&s"', "op", "let i = i(vcp)", 'echo "pump_dc $&i"', 'echo "pump noise done"',
+               ".endc"]
+    log = runner.run("pump_noise_tb", dict(trim=trim, vout=round(vout, 4)), "\n".join(control),
+                     expect_end="pump noise done")
+    found = re.findall(r"(?m)^\"?pump_noise ([^\"\n]*)", log)
+    if not found:
+        raise BenchError("the pump noise run printed nothing")
+    density = np.array([float(word) for word in found[-1].split()])
+    if len(density) != len(PUMP_FREQUENCIES) or np.any(density <= 0):
+        raise BenchError("the pump noise run printed a garbled spectrum")
+    white, flicker = flicker_split(PUMP_FREQUENCIES, density, low=1e4, high=1e8)
+    if white <= 0:
+        raise BenchError("the pump noise has no white level")
+    return dict(white=white, corner=flicker / white, density=density, cpu=cpu_seconds() - clock)
+
+
+def ref_noise(runner, ref_hz):
+    """Reference receiver: timing jitter at its threshold, as a phase noise floor."""
+    clock = cpu_seconds()
+    log = runner.run("ref_noise_tb", {}, "", expect_end="ref noise done")
+    total = deckrun.printed(log, "ref_noise_v2")
+    slope = deckrun.printed(log, "ref_slope_v_per_s")
+    if total <= 0 or slope <= 0:
+        raise BenchError("the reference noise run found no noise or no edge")
+    jitter = math.sqrt(total) / slope
+    # one rising edge a reference period samples the broadband noise, so the
+    # timing error is white over 0 to ref/2 with density 2 sigma^2/ref
+    floor = (2 * math.pi * ref_hz) ** 2 * 2 * jitter ** 2 / ref_hz
+    return dict(jitter=jitter, floor=floor, cpu=cpu_seconds() - clock)
+
+
+#------------------------------------------------------------------------------
+# Parameter lines
+#------------------------------------------------------------------------------
+
+def measure(runner, settings, ring, ref_hz=REF_HZ_DEFAULT, ratios=RATIOS):
+    """Parameter lines ring_sphi, ring_noise_band, pump_noise and ref_sphi (estimates).
+
+    The ring is measured on the band that each divide ratio in ratios uses
+    at this corner, and the row takes the band with the higher L(1 MHz).
+    """
+    clock = cpu_seconds()
+    points = []
+    for ratio in ratios:
+        band, vctrl = ring_point(ring, ratio * ref_hz)
+        if all(band != other for _, other, _ in points):
+            points.append((ratio, band, vctrl))
+
+    # one band a thread, so that at most two simulations run at once
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        estimates = list(pool.map(lambda point: ring_estimate(runner, point[1], point[2]), points))
+    parts = []
+    for (ratio, band, vctrl), part in zip(points, estimates):
+        report(f"ring N={ratio} band {band}", part, vctrl)
+        parts.append((band, vctrl, part))
+    band, vctrl, worst = max(parts, key=lambda item: sphi_at(item[2]["a"], item[2]["b"], OFFSET))
+    print(f"# ring row taken at band {band}, the worse of the measured bands")
+    print(f"noise_ring_band = {band}")
+    trim = (ring.get("trim") or {}).get((band, 16), 8)
+    pump = pump_noise(runner, trim, vctrl)
+    ref = ref_noise(runner, ref_hz)
+    print(f"noise_pump_white_a2hz = {pump['white']:.4g}")
+    print(f"noise_pump_flicker_corner_hz = {pump['corner']:.4g}")
+    print(f"noise_ref_sphi_rad2hz = {ref['floor']:.4g}")
+    print(f"noise_ref_jitter_fs = {ref['jitter'] * 1e15:.4g}")
+    print(f"noise_pump_ref_cpu_s = {pump['cpu'] + ref['cpu']:.1f}")
+    print(f"noise_cpu_s = {cpu_seconds() - clock:.1f}")
+    print("# noise figures are estimates from simulated sensitivities and device noise")
+    return {"ring_sphi": f"{worst['a']:.4e} {worst['b']:.4e}", "ring_noise_band": f"{band}",
+            "pump_noise": f"{pump['white']:.4e} {pump['corner']:.4e}", "ref_sphi": f"{ref['floor']:.4e}"}
+
+
+def report(label, part, vctrl):
+    sphi = sphi_at(part["a"], part["b"], OFFSET)
+    print(f"# {label} at vctrl {vctrl:.3f} V, {part['frequency'] / 1e9:.3f} GHz (estimate)")
+    print(f"noise_ring_gamma_rms = {part['gamma_rms']:.4g}")
+    print(f"noise_ring_gamma_dc = {part['gamma_dc']:.4g}")
+    print(f"noise_ring_q_max_fc = {part['q_max'] * 1e15:.4g}")
+    print(f"noise_ring_node_c_ff = {part['node_c'] * 1e15:.4g}")
+    print(f"noise_ring_fit_residual_fs = {part['residual'] * 1e15:.3g}")
+    print(f"noise_ring_half_kick_mismatch_pct = {100 * part['mismatch']:.3g}")
+    print(f"noise_ring_l1mhz_dbc = {l_from_sphi(sphi):.2f}")
+    print(f"noise_ring_flicker_corner_hz = {part['b'] / part['a']:.4g}")
+    print(f"noise_ring_white_l1mhz_dbc = {l_from_sphi(part['a'] / OFFSET ** 2):.2f}")
+    print(f"noise_ring_hand_l1mhz_dbc = {l_from_sphi(part['hand_a'] / OFFSET ** 2):.2f}")
+    print(f"noise_ring_crossing_white_a2hz = {part['crossing_white']:.4g}")
+    print(f"noise_ring_hand_white_a2hz = {part['hand_white']:.4g}")
+    print(f"noise_ring_common_share_pct = {100 * part['share_common']:.3g}")
+    print(f"noise_ring_symmetry_pct = {100 * part['symmetry']:.3g}")
+    print(f"# largest flicker share in a stage: {part['flicker_top']} ({100 * part['flicker_top_share']:.0f}%)")
+    print(f"noise_ring_stages_l1mhz_dbc = {l_from_sphi(sphi_at(part['stages_a'], part['stages_b'], OFFSET)):.2f}")
+    for node, (a, b) in part["line_parts"].items():
+        print(f"noise_ring_{node}_l1mhz_dbc = {l_from_sphi(max(sphi_at(a, b, OFFSET), 1e-300)):.2f}")
+    print(f"noise_ring_isf_kvco_ghz_per_v = {part['isf_kvco'] / 1e9:.4g}")
+    print(f"noise_ring_vbn_fast_ghz_per_v = {part['fast_slope'] / 1e9:.4g}")
+    print(f"noise_ring_isf_cpu_s = {part['isf_cpu']:.1f}")
+    print(f"noise_ring_stage_cpu_s = {part['noise_cpu']:.1f}")
+
+
+#------------------------------------------------------------------------------
+# Command line
+#------------------------------------------------------------------------------
+
+def ring_from_params(path):
+    """The ring dictionary from a model parameter file (ring_hold, ring_v, ring_curve, hold_v, ref_hz)."""
+    ring, ref_hz = {"hold": {}, "curves": {}}, None
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        try:
+            if words[0] == "ring_hold":
+                ring["hold"][int(words[1])] = float(words[2])
+            elif words[0] == "ring_curve":
+                ring["curves"][int(words[1])] = [float(word) for word in words[2:]]
+            elif words[0] == "ring_v":
+                ring["v"] = [float(word) for word in words[1:]]
+            elif words[0] == "hold_v":
+                ring["hold_v"] = float(words[1])
+            elif words[0] == "ref_hz":
+                ref_hz = float(words[1])
+        except (IndexError, ValueError):
+            raise BenchError(f"{path}:{number}: garbled line") from None
+    if not ring["hold"] or not ring["curves"] or "v" not in ring or ref_hz is None:
+        raise BenchError(f"{path}: no ring bands, curves, ring_v or ref_hz")
+    return ring, ref_hz
+
+
+def noise_command(args):
+    name, settings = deckrun.corner_settings(args.corner)
+    folder = deckrun.folder_of(args, "noise", name)
+    runner = deckrun.Runner(folder, settings)
+    if args.params:
+        ring, ref_hz = ring_from_params(args.params)
+        lines = measure(runner, settings, ring, ref_hz=ref_hz)
+    elif args.band is not None and args.vctrl is not None:
+        target = 16 * REF_HZ_DEFAULT
+        ring = {"v": [args.vctrl - 0.01, args.vctrl + 0.01], "hold_v": args.vctrl, "hold": {args.band: target},
+                "curves": {args.band: [0.99 * target, 1.01 * target]}, "trim": {(args.band, 16): args.trim}}
+        lines = measure(runner, settings, ring, ratios=(16,))
+    else:
+        raise BenchError("give a parameter file, or a band and a vctrl")
+    for key, value in lines.items():
+        print(f"{key} {value}")
+
+
+def main():
+    parser = deckrun.corner_arguments(argparse.ArgumentParser(description="phase noise estimates"))
+    parser.add_argument("--params", help="model parameter file whose ring bands and curves are used")
+    parser.add_argument("--band", type=int)
+    parser.add_argument("--vctrl", type=float)
+    parser.add_argument("--trim", type=int, default=8)
+    deckrun.run_main(noise_command, parser.parse_args())
+
+
+if __name__ == "__main__":
+    main()

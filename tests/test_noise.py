@@ -1,0 +1,323 @@
+#------------------------------------------------------------------------------
+# test_noise.py  Impulse sensitivity, phase noise algebra and inputs
+#------------------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import deckrun  # noqa: E402
+import noise  # noqa: E402
+import plot_noise  # noqa: E402
+from deckrun import BenchError  # noqa: E402
+
+PERIOD = 250e-12
+SWING = 0.27
+NODE_C = 170e-15
+PEAK = 6e12                  # rad/C, near the measured ring
+
+
+#------------------------------------------------------------------------------
+# Synthetic ring
+#------------------------------------------------------------------------------
+
+def true_sensitivity(phase):
+    """A known, lopsided sensitivity so that a shift or a sign error shows."""
+    return PEAK * (np.cos(2 * math.pi * phase) + 0.3 * np.sin(4 * math.pi * phase))
+
+
+def ring_waves(stop, plan=(), drift=2e-5, step=0.25e-12):
+    """Eight stage outputs of an ideal ring with a slow drift and kicked phase.
+
+    Every kick moves the phase by true_sensitivity times its charge, counted
+    at the kick's phase, and puts a decaying bump of charge/NODE_C on p1.
+    """
+    times = np.arange(0, stop, step)
+    phase = times / PERIOD * (1 + drift * times / stop)
+    bump = np.zeros_like(times)
+    for centre, charge, _ in plan:
+        kicked = np.interp(centre, times, phase)
+        advance = true_sensitivity(kicked % 1.0) * charge / (2 * math.pi)
+        phase = phase + np.where(times > centre, advance, 0.0)
+        start = centre - noise.KICK_RAMP - noise.KICK_FLAT / 2
+        ramp = np.clip((times - start) / (2 * noise.KICK_RAMP + noise.KICK_FLAT), 0, 1)
+        bump += charge / NODE_C * ramp * np.exp(-np.clip(times - centre, 0, None) / 30e-12)
+    waves = {"time": times}
+    for stage in range(1, 5):
+        angle = 2 * math.pi * (phase - (stage - 1) / 8)
+        waves[f"v(p{stage})"] = 0.52 + SWING / 2 * np.sin(angle)
+        waves[f"v(n{stage})"] = 0.52 - SWING / 2 * np.sin(angle)
+    waves["v(p1)"] = waves["v(p1)"] + bump
+    for name in ("v(vbn_fast)", "v(xring.xbias)", "v(xring.slow)", "v(xring.low3)"):
+        waves[name] = np.full_like(times, 0.3)
+    return waves
+
+
+def plan_for(settle):
+    _, period, rising = noise.cycle_points(settle, noise.KICKS)
+    return noise.kick_plan(rising[-1] + period, period, rising[-1])
+
+
+@pytest.fixture(scope="module")
+def kicked():
+    settle = ring_waves(noise.SETTLE_S + 0.3e-9)
+    plan = plan_for(settle)
+    waves = ring_waves(plan[-1][0] + 3.5 * PERIOD, plan)
+    return plan, noise.isf_analyse(settle, waves, plan)
+
+
+#------------------------------------------------------------------------------
+# Impulse sensitivity from kicks
+#------------------------------------------------------------------------------
+
+def test_kick_plan_lands_on_the_grid_with_gaps():
+    plan = noise.kick_plan(1e-9, PERIOD, 0.9e-9)
+    phases = [((centre - 0.9e-9) / PERIOD) % 1 for centre, _, _ in plan]
+    indices = [index for _, _, index in plan]
+    assert [round(phase * noise.KICKS) % noise.KICKS for phase in phases] == indices
+    gaps = np.diff([centre for centre, _, _ in plan]) / PERIOD
+    assert gaps.min() >= noise.GAP_CYCLES - 1e-9 and gaps.max() < noise.GAP_CYCLES + 1
+    assert sum(1 for _, charge, _ in plan if charge == noise.KICK_CHARGE / 2) == len(noise.CHECK_PHASES)
+
+
+def test_sensitivity_of_a_synthetic_ring_is_recovered(kicked):
+    _, found = kicked
+    grid = np.arange(len(found["sensitivity"])) / len(found["sensitivity"])
+    expected = true_sensitivity(grid)
+    assert np.max(np.abs(found["sensitivity"] - expected)) < 0.03 * PEAK
+
+
+def test_a_kick_that_delays_the_crossing_has_negative_sensitivity():
+    steps = noise.sensitivity_from_steps([1e-13, -1e-13], [1e-15, 1e-15], PERIOD)
+    assert steps[0] < 0 < steps[1]
+    assert steps[1] == pytest.approx(2 * math.pi * 1e-13 / PERIOD / 1e-15)
+
+
+def test_half_charge_gives_the_same_sensitivity(kicked):
+    _, found = kicked
+    assert found["mismatch"] < 0.03
+
+
+def test_node_capacitance_from_the_kick_step(kicked):
+    _, found = kicked
+    assert found["node_c"] == pytest.approx(NODE_C, rel=0.1)
+    assert found["swing"] == pytest.approx(SWING, rel=0.02)
+
+
+def test_phase_steps_need_crossings_after_each_kick():
+    times = np.arange(20) * PERIOD
+    with pytest.raises(BenchError):
+        noise.fit_phase_steps([times] * 8, [(times[-1] + PERIOD, times[-1] + 1.1 * PERIOD)], PERIOD)
+
+
+def test_partner_output_is_half_a_cycle_on():
+    values = np.arange(8.0)
+    assert list(noise.shifted_half_cycle(values)) == [4, 5, 6, 7, 0, 1, 2, 3]
+    with pytest.raises(BenchError):
+        noise.shifted_half_cycle(np.arange(7.0))
+
+
+#------------------------------------------------------------------------------
+# Phase noise algebra
+#------------------------------------------------------------------------------
+
+def test_white_and_flicker_coefficients_by_hand():
+    g = np.array([2e12, -1e12, 3e12, 0.0])
+    white = np.array([1e-22, 2e-22, 4e-22, 8e-22])
+    flicker = np.array([4e-16, 1e-16, 9e-16, 0.0])
+    a, b = noise.sphi_coefficients(g, white, flicker)
+    assert a == pytest.approx((4e2 + 2e2 + 36e2) / 4 / (2 * math.pi) ** 2)
+    assert b == pytest.approx(((4e4 - 1e4 + 9e4) / 4) ** 2 / (2 * math.pi) ** 2)
+
+
+def test_steered_flicker_adds_only_with_its_sign():
+    g = np.array([1e12, 1e12, -1e12, -1e12])
+    flicker = np.full(4, 1e-16)
+    _, unsigned = noise.sphi_coefficients(g, np.zeros(4), flicker)
+    _, signed = noise.sphi_coefficients(g, np.zeros(4), flicker, sign=[1, 1, -1, -1])
+    assert unsigned == 0
+    assert signed == pytest.approx((1e12 * 1e-8) ** 2 / (2 * math.pi) ** 2)
+
+
+def test_white_coefficient_matches_a_phase_random_walk():
+    """Phase driven by g(theta) times white current spreads as 2 pi^2 A t."""
+    rng = np.random.default_rng(5)
+    points, cycles, runs = 32, 400, 400
+    step = PERIOD / points
+    g = true_sensitivity(np.arange(points) / points)
+    density = 4e-22
+    a, _ = noise.sphi_coefficients(g, np.full(points, density), np.zeros(points))
+    current = rng.standard_normal((runs, cycles * points)) * math.sqrt(density / (2 * step))
+    phase = (current * np.tile(g, cycles)).sum(axis=1) * step
+    assert np.var(phase) == pytest.approx(2 * math.pi ** 2 * a * cycles * PERIOD, rel=0.15)
+
+
+def test_l_and_sphi_differ_by_a_factor_of_two():
+    assert noise.l_from_sphi(2e-8) == pytest.approx(-80.0)
+    assert noise.sphi_from_l(-80.0) == pytest.approx(2e-8)
+    assert noise.l_from_sphi(noise.sphi_from_l(-91.3)) == pytest.approx(-91.3)
+    with pytest.raises(BenchError):
+        noise.l_from_sphi(0.0)
+
+
+def test_flicker_split_of_a_known_density():
+    frequencies = np.array(noise.NOISE_FREQUENCIES)
+    white, flicker = noise.flicker_split(frequencies, 3e-22 + 2e-16 / frequencies)
+    assert white == pytest.approx(3e-22, rel=1e-3)
+    assert flicker == pytest.approx(2e-16, rel=1e-3)
+
+
+def test_sphi_at_an_offset():
+    assert noise.sphi_at(1e3, 1e9, 1e6) == pytest.approx(1e-9 + 1e-9)
+
+
+#------------------------------------------------------------------------------
+# Band choice
+#------------------------------------------------------------------------------
+
+RING = {"v": [0.2, 0.35, 0.5], "hold_v": 0.35,
+        "hold": {11: 2.95e9, 12: 3.05e9, 20: 3.9e9, 21: 4.03e9},
+        "curves": {11: [2.8e9, 2.95e9, 3.1e9], 12: [2.9e9, 3.05e9, 3.2e9], 20: [3.75e9, 3.9e9, 4.05e9],
+                   21: [3.85e9, 4.03e9, 4.2e9]}}
+
+
+def test_ring_point_picks_the_nearest_band_and_its_lock_voltage():
+    band, vctrl = noise.ring_point(RING, 4.0e9)
+    assert band == 21
+    assert vctrl == pytest.approx(0.2 + 0.15 * (4.0e9 - 3.85e9) / 0.18e9)
+    assert noise.ring_point(RING, 3.0e9)[0] == 11
+
+
+@pytest.mark.parametrize("noisier", [16, 12])
+def test_the_worse_band_sets_the_row(monkeypatch, noisier):
+    def estimate(runner, band, vctrl):
+        a = 3e5 if (band == 21) == (noisier == 16) else 1e5
+        return dict(a=a, b=1e10)
+    monkeypatch.setattr(noise, "ring_estimate", estimate)
+    monkeypatch.setattr(noise, "report", lambda *args: None)
+    monkeypatch.setattr(noise, "pump_noise", lambda *args: dict(white=4e-22, corner=1e5, cpu=0.0))
+    monkeypatch.setattr(noise, "ref_noise", lambda *args: dict(jitter=1e-13, floor=3e-16, cpu=0.0))
+    lines = noise.measure(None, {}, RING)
+    assert lines["ring_noise_band"] == ("21" if noisier == 16 else "11")
+    assert lines["ring_sphi"].split()[0] == "3.0000e+05"
+
+
+#------------------------------------------------------------------------------
+# Deck pieces and bad inputs
+#------------------------------------------------------------------------------
+
+def test_stage_cut_holds_one_stage_only():
+    text = noise.stage_subcircuit(noise.ring_vco_text())
+    names = {line.split()[0].lower() for line in text.splitlines()[1:-1]}
+    assert {"n1a", "n1b", "n1t", "n1xa", "n1xb", "n1xt", "rl1p", "rl1n"} <= names
+    assert not any(name.startswith(("n2", "n3", "n4", "nvi", "nxd")) for name in names)
+    roles = noise.stage_devices(text)
+    assert roles["tails"]["n1t"] == ("n1b", "n1a")
+
+
+def test_tuning_cut_holds_the_voltage_to_current_branch():
+    text = noise.tuning_subcircuit(noise.ring_vco_text())
+    names = {line.split()[0].lower() for line in text.splitlines()[1:-1]}
+    assert {"rvi", "nvi", "nxd"} <= names
+    assert not any(name.endswith("xt") for name in names)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        noise.read_raw(tmp_path / "none.raw")
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "bad.raw"
+    path.write_bytes(b"Title: x\nNo. Variables: 3\nNo. Points: 10\nVariables:\n\t0\ttime\ttime\nBinary:\n" + b"\0" * 16)
+    with pytest.raises(BenchError):
+        noise.read_raw(path)
+    path.write_bytes(b"no header at all")
+    with pytest.raises(BenchError):
+        noise.read_raw(path)
+
+
+def test_noise_grids_of_unequal_length_fail():
+    with pytest.raises(BenchError):
+        noise.sphi_coefficients(np.ones(4), np.ones(3), np.ones(4))
+    with pytest.raises(BenchError):
+        noise.sphi_coefficients(np.ones(4), -np.ones(4), np.ones(4))
+    with pytest.raises(BenchError):
+        noise.sphi_coefficients(np.array([1, np.nan, 1, 1]), np.ones(4), np.ones(4))
+
+
+def test_a_missing_stage_point_fails():
+    log = "stage_flicker 0 n1t 1e-21\nstage_flicker 1 n1t 2e-21\n"
+    assert list(noise.read_table(log, "stage_flicker", ["n1t"], 2)["n1t"]) == [1e-21, 2e-21]
+    with pytest.raises(BenchError):
+        noise.read_table(log, "stage_flicker", ["n1t"], 3)
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("ref_hz 250e6\nhold_v 0.35\nring_v 0.2 0.5\nring_hold 21 4.0e9\nring_curve 21 3.9e9 4.1e9\n")
+    ring, ref_hz = noise.ring_from_params(path)
+    assert ring["curves"][21] == [3.9e9, 4.1e9] and ref_hz == 250e6
+    path.write_text("ref_hz 250e6\nring_v 0.2 0.5\nring_hold 21 fast\n")
+    with pytest.raises(BenchError):
+        noise.ring_from_params(path)
+    path.write_text("ref_hz 250e6\nring_v 0.2 0.5\n")
+    with pytest.raises(BenchError):
+        noise.ring_from_params(path)
+
+
+#------------------------------------------------------------------------------
+# Phase noise plot
+#------------------------------------------------------------------------------
+
+
+def write_table(path, rows):
+    path.write_text(",".join(plot_noise.COLUMNS) + "\n" + "\n".join(",".join(map(str, row)) for row in rows) + "\n")
+
+
+def test_plot_of_a_table_stays_small(tmp_path):
+    table = tmp_path / "sphi.csv"
+    write_table(table, [[f, 1e5 / f ** 2, 1e-13, 1e-14, 1e-14, 1e5 / f ** 2 + 1.2e-13]
+                        for f in np.logspace(3, 9, 61)])
+    found = plot_noise.read_table(plot_noise.find_table(tmp_path))
+    assert found["ring"][0] == pytest.approx(1e-1)
+    size = plot_noise.plot(found, "test", "Run: test", tmp_path / "out.png")
+    assert 0 < size < plot_noise.SIZE_LIMIT
+
+
+@pytest.mark.parametrize("rows", [
+    [[1e4, 1, 1, 1, 1, 4], [1e3, 1, 1, 1, 1, 4]],
+    [[1e4, 1, 1, 1, 1, 4], [1e5, 1, "x", 1, 1, 4]],
+    [[1e4, 1, 1, 1, 1, 4], [1e5, 1, 1, 1, 4]],
+    [[1e4, -1, 1, 1, 1, 4], [1e5, 1, 1, 1, 1, 4]],
+])
+def test_garbled_tables_fail(tmp_path, rows):
+    table = tmp_path / "sphi.csv"
+    write_table(table, rows)
+    with pytest.raises(plot_noise.PlotError):
+        plot_noise.read_table(table)
+
+
+def test_a_folder_without_a_table_fails(tmp_path):
+    (tmp_path / "cold_starts.csv").write_text("n,ring_scale\n16,1\n")
+    with pytest.raises(plot_noise.PlotError):
+        plot_noise.find_table(tmp_path)
+
+
+def test_unshaped_sources_refer_to_the_carrier(tmp_path):
+    path = tmp_path / "params.txt"
+    lines = ["corner tt", "hold_v 0.35", "pump_v 0.2 0.5", "ring_sphi 1e5 0", "pump_noise 4e-22 0", "ref_sphi 1e-16"]
+    lines += [f"pump_up {code} 1e-4 1e-4" for code in range(16)]
+    path.write_text("\n".join(lines) + "\n")
+    table = plot_noise.unshaped_sources(plot_noise.read_params(path))
+    first = table["frequency_hz"][0]
+    assert table["ring"][0] == pytest.approx(1e5 / first ** 2)
+    assert table["ref"][0] == pytest.approx(256e-16)
+    assert table["pump"][0] == pytest.approx(4e-22 * (2 * math.pi / 1e-4) ** 2 * 256)
+    path.write_text("corner tt\nhold_v 0.35\n")
+    with pytest.raises(plot_noise.PlotError):
+        plot_noise.unshaped_sources(plot_noise.read_params(path))
