@@ -353,7 +353,8 @@ def loop_command(args):
         "timepoints_per_second": timepoints / seconds,
         "transistors": transistor_count("criquad"),
         "release_ns": release * 1e9,
-        "release_edge_error_ps": errors[index - 1] * 1e12 if index > 0 else math.nan,
+        "first_fb_error_ps": errors[np.isfinite(errors)][0] * 1e12,
+        "held_edge_error_ps": errors[index - 1] * 1e12,
         "start_phase_error_ps": start_error * 1e12,
         "phase_error_1_ps": deck_errors[0] * 1e12,
         "phase_error_2_ps": deck_errors[1] * 1e12,
@@ -500,20 +501,17 @@ def release_time(time_axis, hold, vdd):
 
 
 def start_edge(reference, feedback, release, period):
-    """(index, error) of the first ref edge compared with the pump running.
-
-    That is the ref edge beside the first fb edge after the release, and the
-    error is that fb edge less the ref edge.
-    """
-    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
-    later = feedback[feedback > release]
+    """(index, error) of the first ref edge after the loop release, and its fb edge less it."""
+    reference = np.asarray(reference, float)
+    later = np.nonzero(reference > release)[0]
     if len(later) == 0:
-        raise measure.MeasureError("no fb edge follows the loop release")
-    distance = np.abs(reference - later[0])
-    index = int(np.argmin(distance)) if len(reference) else -1
-    if index < 0 or distance[index] >= period / 2:
-        raise measure.MeasureError(f"the first fb edge after the release, at {later[0]:.6g} s, has no ref edge beside it")
-    return index, float(later[0] - reference[index])
+        raise measure.MeasureError("no ref edge follows the loop release")
+    index = int(later[0])
+    error = float(measure.phase_errors(reference[index:index + 1], feedback, period)[0])
+    if not math.isfinite(error):
+        raise measure.MeasureError(f"the first ref edge after the release, at {reference[index]:.6g} s, "
+                                   "has no fb edge beside it")
+    return index, error
 
 
 def step_error_pct(deck, model, start):

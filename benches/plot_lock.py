@@ -21,9 +21,14 @@ def main(source, target):
     time = [float(row["time_ns"]) for row in rows]
     error = [float(row["phase_error_ps"]) for row in rows]
     vctrl = [float(row["vctrl_v"]) * 1e3 for row in rows]
+    modelled = [(float(row["time_ns"]), float(row["model_phase_error_ps"])) for row in rows
+                if row.get("model_phase_error_ps")]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=100)
-    top.plot(time, error, ".-", markersize=3)
+    top.plot(time, error, ".-", markersize=3, label="transistors")
+    if modelled:
+        top.plot(*zip(*modelled), "--", linewidth=1, color="tab:orange", label="model step run")
+        top.legend(fontsize=8)
     top.axhspan(-20, 20, color="0.9")
     top.set_ylabel("fb - ref (ps)")
     top.grid(True, linewidth=0.3)

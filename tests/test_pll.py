@@ -112,14 +112,14 @@ def test_release_fails_unless_hold_falls_once():
         pll.release_time(time, twice, VDD)
 
 
-def test_start_edge_is_beside_the_first_fb_edge_after_the_release():
+def test_start_edge_is_the_first_ref_edge_after_the_release():
     reference = 1.0175e-9 + PERIOD * np.arange(30)
-    # the divider's first fb edge follows the div_clr edge, before hold falls
-    feedback = np.array([65.2825, 69.2668, 73.2327]) * 1e-9
+    # hold falls just after ref edge 17, whose fb edge the pump still sees held
+    feedback = np.array([65.2825, 69.2668, 73.2327, 77.1834]) * 1e-9
     index, error = pll.start_edge(reference, feedback, 69.0825e-9, PERIOD)
-    assert index == 17
-    assert error == pytest.approx(69.2668e-9 - reference[17])
-    assert error == pytest.approx(249.3e-12, abs=0.1e-12)
+    assert index == 18
+    assert error == pytest.approx(73.2327e-9 - reference[18])
+    assert error == pytest.approx(215.2e-12, abs=0.1e-12)
 
 
 def test_start_edge_reads_an_early_fb_edge_as_negative():
@@ -130,15 +130,17 @@ def test_start_edge_reads_an_early_fb_edge_as_negative():
     assert error == pytest.approx(-150e-12)
 
 
-def test_start_edge_fails_with_no_fb_edge_after_the_release():
+def test_start_edge_fails_when_the_first_ref_edge_after_the_release_has_no_fb_edge():
     reference = 1e-9 + PERIOD * np.arange(30)
     with pytest.raises(measure.MeasureError):
         pll.start_edge(reference, np.array([65.3e-9]), 69.1e-9, PERIOD)
     with pytest.raises(measure.MeasureError):
         pll.start_edge(reference, np.array([]), 69.1e-9, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        pll.start_edge(reference, np.array([75.5e-9]), 69.1e-9, PERIOD)
 
 
-def test_start_edge_fails_when_no_ref_edge_is_near():
+def test_start_edge_fails_with_no_ref_edge_after_the_release():
     reference = 1e-9 + PERIOD * np.arange(10)
     with pytest.raises(measure.MeasureError):
         pll.start_edge(reference, np.array([69.3e-9]), 69.1e-9, PERIOD)
