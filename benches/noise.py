@@ -28,19 +28,19 @@ from deckrun import BenchError
 # Settings
 #------------------------------------------------------------------------------
 
-KICKS          = 24              # full kicks over one cycle, kick k at phase k/KICKS
-CHECK_PHASES   = (0, 6, 12, 18)  # phases kicked again at half charge
+KICKS          = 20              # full kicks over one cycle, kick k at phase k/KICKS
+CHECK_PHASES   = (0, 5, 10, 15)  # phases kicked again at half charge
 KICK_CHARGE    = 1e-15           # C, near 2% of the node's charge swing
 KICK_RAMP      = 0.5e-12         # s, trapezoid edges
 KICK_FLAT      = 1.0e-12         # s, trapezoid top
 KICK_SEED      = 7               # order of the kick phases
-SETTLE_S       = 2.5e-9          # unkicked start; the .ic lands near the running waveform
+SETTLE_S       = 2.0e-9          # unkicked start; the .ic lands near the running waveform
 GAP_CYCLES     = 2.0             # least spacing of two kicks
 RECOVER_CYCLES = 1.0             # crossings this soon after a kick are not fitted
 BASELINE_DEGREE = 8              # slow drift of the unkicked ring (plate and coupling caps)
 LINEAR_LIMIT   = 0.12            # half-kick mismatch allowed, share of the largest response
 TRAN_STEP      = 3.5e-12         # as the ring bench
-NOISE_POINTS   = 96              # frozen stage points over one cycle
+NOISE_POINTS   = 64              # frozen stage points over one cycle
 TAIL_TEST_A    = 1e-6            # into vbn_fast, about 10 mV
 STAGES         = 4
 BOLTZMANN      = 1.380649e-23
@@ -101,22 +101,51 @@ def crossings(times, values, rising=True):
 # Impulse sensitivity
 #------------------------------------------------------------------------------
 
-def kick_plan(start, period, reference, kicks=KICKS, check=CHECK_PHASES, seed=KICK_SEED):
-    """[(centre time, charge, grid index)] of the kicks, in time order.
+def crossing_predictor(rising):
+    """Time of the n-th rising p1 - n1 crossing after the last one of a run.
 
-    Kick k lands at phase k/kicks of a cycle counted from a rising p1 - n1
-    crossing at reference, at least GAP_CYCLES after the last kick. The
-    phases are taken in a seeded random order. In phase order the running
-    sum of the steps is smooth and the drift polynomial takes up part of it.
-    A half-size kick is added at each phase in check.
+    The band plates and coupling caps still settle after the unkicked run,
+    so its period keeps growing by a shrinking step. The steps are taken as
+    geometric, which puts the kicks of a 20 ns run within a few percent of
+    a cycle of their phase.
+    """
+    rising = np.asarray(rising, float)
+    if len(rising) < 5:
+        raise BenchError("too few ring cycles to place the kicks")
+    periods = np.diff(rising)
+    steps = np.diff(periods[-4:])
+    ratio = 0.0
+    if np.all(steps > 0) or np.all(steps < 0):
+        ratio = float(np.clip(np.mean(steps[1:] / steps[:-1]), 0.0, 0.9))
+    last = periods[-1]
+    final = last + steps[-1] * ratio / (1 - ratio)
+
+    def predict(n):
+        return rising[-1] + n * final - (final - last) * ratio * (1 - ratio ** n) / (1 - ratio)
+    return predict
+
+
+def kick_plan(start, predict, kicks=KICKS, check=CHECK_PHASES, seed=KICK_SEED):
+    """[(centre time, charge, phase index)] of the kicks, in time order.
+
+    predict(n) is the time of the n-th rising p1 - n1 crossing to come. Kick
+    k lands at phase k/kicks of a cycle, at least GAP_CYCLES after the last
+    kick. The phases are taken in a seeded random order: in phase order the
+    running sum of the steps is smooth and the drift polynomial takes up part
+    of it. A half-size kick is added at each phase in check.
     """
     order = [(index, KICK_CHARGE) for index in range(kicks)]
     order += [(index, KICK_CHARGE / 2) for index in check]
     random.Random(seed).shuffle(order)
-    plan, last = [], start - GAP_CYCLES * period
+    plan, last, cycle = [], None, 0
     for index, charge in order:
-        cycle = math.ceil((last + GAP_CYCLES * period - reference) / period - index / kicks)
-        centre = reference + (cycle + index / kicks) * period
+        while True:
+            period = predict(cycle + 1) - predict(cycle)
+            centre = predict(cycle) + index / kicks * period
+            earliest = start if last is None else last + GAP_CYCLES * period
+            if centre >= earliest:
+                break
+            cycle += 1
         plan.append((centre, charge, index))
         last = centre
     return plan
@@ -146,7 +175,7 @@ def fit_phase_steps(sequences, kicks, period, degree=BASELINE_DEGREE, recover=RE
     """
     kicks = list(kicks)
     first = min(start for start, _ in kicks) - 3 * period
-    rows, targets, offset = [], [], 0
+    rows, targets = [], []
     columns = len(sequences) * (degree + 1) + len(kicks)
     for number, times in enumerate(sequences):
         times = np.asarray(times, float)
@@ -166,7 +195,6 @@ def fit_phase_steps(sequences, kicks, period, degree=BASELINE_DEGREE, recover=RE
                 row[len(sequences) * (degree + 1) + kick] = 1.0 if when > end else 0.0
             rows.append(row)
             targets.append(when - first)
-        offset += 1
     matrix, target = np.array(rows), np.array(targets)
     scale = np.abs(matrix).max(axis=0)
     if np.any(scale == 0):
@@ -217,8 +245,8 @@ def shifted_half_cycle(values):
 # slides "Oscillators are Time-Variant Systems" and "Hajimiri Phase Noise
 # Model". With h(t, tau) = Gamma(w0 tau)/q_max u(t - tau), phase is the
 # integral of g(theta) i(t), g = Gamma/q_max. For a white current of
-# single-sided density S(theta) and a flicker part K(theta)/f, both held by a
-# fixed source modulated over the cycle (Gamma_eff = Gamma * modulation):
+# single-sided density S(theta) and a flicker part K(theta)/f, each a
+# stationary source modulated over the cycle (Gamma_eff = Gamma * modulation):
 #
 #   S_phi(f) = A/f^2 + B/f^3      (rad^2/Hz, single-sided, L = S_phi/2)
 #   A = mean(g^2 S) / (2 pi)^2
@@ -227,6 +255,8 @@ def shifted_half_cycle(values):
 # For white noise this gives L = Gamma_rms^2/q_max^2 (i^2/df)/(2 dw^2). The
 # slides write 4 dw^2, which counts a sinusoid's squared amplitude as its
 # power in 1 Hz. The estimate keeps the larger value, 3 dB above the slides.
+# A slow source with a frequency slope s (Hz per V or A) and density S_v
+# adds S_phi = s^2 S_v / f^2.
 
 def sphi_coefficients(sensitivity, white, flicker, sign=None):
     """(A, B) of one noise current over a uniform phase grid.
@@ -335,7 +365,7 @@ def isf_measure(runner, band, vctrl):
     """Kicked run of the ring; the sensitivity and operating data on the grid."""
     settle = ring_run(runner, band, vctrl, SETTLE_S + 0.3e-9)
     _, period, rising = cycle_points(settle, KICKS)
-    plan = kick_plan(rising[-1] + period, period, rising[-1])
+    plan = kick_plan(rising[-1] + period, crossing_predictor(rising))
     waves = ring_run(runner, band, vctrl, plan[-1][0] + 3.5 * period, kick_source(plan))
     found = isf_analyse(settle, waves, plan)
     found["settle"] = settle
@@ -616,9 +646,7 @@ def fast_line_slope(runner, band, vctrl, settle):
 
 
 def ring_estimate(runner, band, vctrl):
-    clock = cpu_seconds()
     isf = isf_measure(runner, band, vctrl)
-    isf_cpu = cpu_seconds() - clock
     frequency = 1 / isf["period"]
     points = isf["points"]
     crossing = int(np.argmin(np.abs(points["v(p1)"] - points["v(n1)"])))
@@ -684,7 +712,7 @@ def ring_estimate(runner, band, vctrl):
     return dict(a=a, b=b, frequency=frequency, gamma_rms=float(np.sqrt(np.mean(gamma ** 2))),
                 gamma_dc=float(np.mean(gamma)), q_max=isf["q_max"], node_c=isf["node_c"], swing=isf["swing"],
                 residual=isf["residual"], mismatch=isf["mismatch"], hand_a=hand_a, hand_white=hand_white,
-                crossing_white=float(white_d[crossing]), isf_cpu=isf_cpu, noise_cpu=cpu_seconds() - clock - isf_cpu,
+                crossing_white=float(white_d[crossing]),
                 sensitivity=g_p, symmetry=isf["symmetry"], share_common=a_c / (a_d + a_c),
                 flicker_top=top, flicker_top_share=shares[top] / b_d if b_d > 0 else 0.0,
                 stages_a=stages_a, stages_b=stages_b, line_parts=line_parts, fast_slope=fast_slope,
@@ -749,52 +777,56 @@ def measure(runner, settings, ring, ref_hz=REF_HZ_DEFAULT, ratios=RATIOS):
     # one band a thread, so that at most two simulations run at once
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         estimates = list(pool.map(lambda point: ring_estimate(runner, point[1], point[2]), points))
+    ring_cpu = cpu_seconds() - clock
     parts = []
     for (ratio, band, vctrl), part in zip(points, estimates):
-        report(f"ring N={ratio} band {band}", part, vctrl)
+        report(f"N = {ratio}, band {band}", part, vctrl)
         parts.append((band, vctrl, part))
     band, vctrl, worst = max(parts, key=lambda item: sphi_at(item[2]["a"], item[2]["b"], OFFSET))
-    print(f"# ring row taken at band {band}, the worse of the measured bands")
-    print(f"noise_ring_band = {band}")
+
     trim = (ring.get("trim") or {}).get((band, 16), 8)
     pump = pump_noise(runner, trim, vctrl)
     ref = ref_noise(runner, ref_hz)
+    print("# noise figures are estimates from simulated sensitivities and device noise;")
+    print(f"# the ring row is band {band}, the worse of the bands measured")
+    print(f"noise_ring_band = {band}")
+    print(f"noise_ring_l1mhz_dbc = {l_from_sphi(sphi_at(worst['a'], worst['b'], OFFSET)):.2f}")
+    print(f"noise_ring_flicker_corner_hz = {worst['b'] / worst['a']:.4g}")
+    print(f"noise_ring_gamma_rms = {worst['gamma_rms']:.4g}")
+    print(f"noise_ring_gamma_dc = {worst['gamma_dc']:.4g}")
     print(f"noise_pump_white_a2hz = {pump['white']:.4g}")
     print(f"noise_pump_flicker_corner_hz = {pump['corner']:.4g}")
     print(f"noise_ref_sphi_rad2hz = {ref['floor']:.4g}")
     print(f"noise_ref_jitter_fs = {ref['jitter'] * 1e15:.4g}")
-    print(f"noise_pump_ref_cpu_s = {pump['cpu'] + ref['cpu']:.1f}")
+    print(f"noise_ring_cpu_s = {ring_cpu:.1f}")
     print(f"noise_cpu_s = {cpu_seconds() - clock:.1f}")
-    print("# noise figures are estimates from simulated sensitivities and device noise")
     return {"ring_sphi": f"{worst['a']:.4e} {worst['b']:.4e}", "ring_noise_band": f"{band}",
             "pump_noise": f"{pump['white']:.4e} {pump['corner']:.4e}", "ref_sphi": f"{ref['floor']:.4e}"}
 
 
 def report(label, part, vctrl):
-    sphi = sphi_at(part["a"], part["b"], OFFSET)
-    print(f"# {label} at vctrl {vctrl:.3f} V, {part['frequency'] / 1e9:.3f} GHz (estimate)")
-    print(f"noise_ring_gamma_rms = {part['gamma_rms']:.4g}")
-    print(f"noise_ring_gamma_dc = {part['gamma_dc']:.4g}")
-    print(f"noise_ring_q_max_fc = {part['q_max'] * 1e15:.4g}")
-    print(f"noise_ring_node_c_ff = {part['node_c'] * 1e15:.4g}")
-    print(f"noise_ring_fit_residual_fs = {part['residual'] * 1e15:.3g}")
-    print(f"noise_ring_half_kick_mismatch_pct = {100 * part['mismatch']:.3g}")
-    print(f"noise_ring_l1mhz_dbc = {l_from_sphi(sphi):.2f}")
-    print(f"noise_ring_flicker_corner_hz = {part['b'] / part['a']:.4g}")
-    print(f"noise_ring_white_l1mhz_dbc = {l_from_sphi(part['a'] / OFFSET ** 2):.2f}")
-    print(f"noise_ring_hand_l1mhz_dbc = {l_from_sphi(part['hand_a'] / OFFSET ** 2):.2f}")
-    print(f"noise_ring_crossing_white_a2hz = {part['crossing_white']:.4g}")
-    print(f"noise_ring_hand_white_a2hz = {part['hand_white']:.4g}")
-    print(f"noise_ring_common_share_pct = {100 * part['share_common']:.3g}")
-    print(f"noise_ring_symmetry_pct = {100 * part['symmetry']:.3g}")
-    print(f"# largest flicker share in a stage: {part['flicker_top']} ({100 * part['flicker_top_share']:.0f}%)")
-    print(f"noise_ring_stages_l1mhz_dbc = {l_from_sphi(sphi_at(part['stages_a'], part['stages_b'], OFFSET)):.2f}")
+    """The details of one band as comment lines."""
+    def line(name, value):
+        print(f"#   {name:<28} {value}")
+
+    print(f"# ring {label} at vctrl {vctrl:.3f} V, {part['frequency'] / 1e9:.3f} GHz (estimate)")
+    line("L(1 MHz) dBc/Hz", f"{l_from_sphi(sphi_at(part['a'], part['b'], OFFSET)):.2f}")
+    line("flicker corner Hz", f"{part['b'] / part['a']:.4g}")
+    line("white part L(1 MHz)", f"{l_from_sphi(part['a'] / OFFSET ** 2):.2f}")
+    line("stages alone L(1 MHz)", f"{l_from_sphi(sphi_at(part['stages_a'], part['stages_b'], OFFSET)):.2f}")
     for node, (a, b) in part["line_parts"].items():
-        print(f"noise_ring_{node}_l1mhz_dbc = {l_from_sphi(max(sphi_at(a, b, OFFSET), 1e-300)):.2f}")
-    print(f"noise_ring_isf_kvco_ghz_per_v = {part['isf_kvco'] / 1e9:.4g}")
-    print(f"noise_ring_vbn_fast_ghz_per_v = {part['fast_slope'] / 1e9:.4g}")
-    print(f"noise_ring_isf_cpu_s = {part['isf_cpu']:.1f}")
-    print(f"noise_ring_stage_cpu_s = {part['noise_cpu']:.1f}")
+        line(f"{node} line L(1 MHz)", f"{l_from_sphi(max(sphi_at(a, b, OFFSET), 1e-300)):.2f}")
+    line("hand white L(1 MHz)", f"{l_from_sphi(part['hand_a'] / OFFSET ** 2):.2f}")
+    line("Gamma rms, dc", f"{part['gamma_rms']:.4g} {part['gamma_dc']:.4g}")
+    line("q_max fC, node C fF", f"{part['q_max'] * 1e15:.4g} {part['node_c'] * 1e15:.4g}")
+    line("kick fit residual fs", f"{part['residual'] * 1e15:.3g}")
+    line("half-kick mismatch %", f"{100 * part['mismatch']:.3g}")
+    line("n1 vs p1 symmetry %", f"{100 * part['symmetry']:.3g}")
+    line("white at crossing A2/Hz", f"{part['crossing_white']:.4g} (hand {part['hand_white']:.4g})")
+    line("common-mode share %", f"{100 * part['share_common']:.3g}")
+    line("largest stage flicker", f"{part['flicker_top']} {100 * part['flicker_top_share']:.0f}%")
+    line("Kvco from xbias GHz/V", f"{part['isf_kvco'] / 1e9:.4g}")
+    line("vbn_fast slope GHz/V", f"{part['fast_slope'] / 1e9:.4g}")
 
 
 #------------------------------------------------------------------------------

@@ -85,9 +85,10 @@ def unshaped_sources(params, ratio=16):
     """Measured sources with no loop: ring free running, pump, filter R1 and the
     reference referred to the ring's carrier through the divide ratio.
 
-    The pump current noise is referred to phase at the detector through
-    2 pi/Icp (Icp at code 8 and the hold level); the filter resistor is left
-    out because its effect needs the loop.
+    The pump current noise flows only while up and dn are both on, so it is
+    scaled by that duty (pfd_reset_s times ref_hz) and referred to phase at
+    the detector through 2 pi/Icp (Icp at code 8 and the hold level). The
+    filter resistor is left out because its effect needs the loop.
     """
     try:
         ring_a, ring_b = params["ring_sphi"][0][:2]
@@ -96,13 +97,15 @@ def unshaped_sources(params, ratio=16):
         volts = params["pump_v"][0]
         hold_v = params["hold_v"][0][0]
         current = float(np.interp(hold_v, volts, params["pump_up"][8][1:]))
+        duty = params["pfd_reset_s"][0][0] * params["ref_hz"][0][0]
     except (KeyError, IndexError, ValueError):
-        raise PlotError("the parameter file lacks ring_sphi, pump_noise, ref_sphi, pump_v, hold_v or pump_up") from None
-    if current <= 0 or ring_a <= 0 or pump_white <= 0 or ref_floor <= 0:
+        raise PlotError("the parameter file lacks ring_sphi, pump_noise, ref_sphi, pump_v, hold_v, pump_up, "
+                        "pfd_reset_s or ref_hz") from None
+    if min(current, ring_a, pump_white, ref_floor, duty) <= 0 or duty > 1:
         raise PlotError("the parameter file holds a zero or negative source")
     frequency = np.logspace(math.log10(LOW), math.log10(HIGH), 121)
     ring = ring_a / frequency ** 2 + ring_b / frequency ** 3
-    pump = pump_white * (1 + pump_corner / frequency) * (2 * math.pi / current) ** 2 * ratio ** 2
+    pump = duty * pump_white * (1 + pump_corner / frequency) * (2 * math.pi / current) ** 2 * ratio ** 2
     ref = np.full_like(frequency, ref_floor * ratio ** 2)
     table = dict(frequency_hz=frequency, ring=ring, pump=pump, filter=np.zeros_like(frequency), ref=ref)
     table["total"] = ring + pump + ref

@@ -59,7 +59,7 @@ def ring_waves(stop, plan=(), drift=2e-5, step=0.25e-12):
 
 def plan_for(settle):
     _, period, rising = noise.cycle_points(settle, noise.KICKS)
-    return noise.kick_plan(rising[-1] + period, period, rising[-1])
+    return noise.kick_plan(rising[-1] + period, noise.crossing_predictor(rising))
 
 
 @pytest.fixture(scope="module")
@@ -75,13 +75,23 @@ def kicked():
 #------------------------------------------------------------------------------
 
 def test_kick_plan_lands_on_the_grid_with_gaps():
-    plan = noise.kick_plan(1e-9, PERIOD, 0.9e-9)
+    plan = noise.kick_plan(1e-9, lambda n: 0.9e-9 + n * PERIOD)
     phases = [((centre - 0.9e-9) / PERIOD) % 1 for centre, _, _ in plan]
     indices = [index for _, _, index in plan]
     assert [round(phase * noise.KICKS) % noise.KICKS for phase in phases] == indices
     gaps = np.diff([centre for centre, _, _ in plan]) / PERIOD
     assert gaps.min() >= noise.GAP_CYCLES - 1e-9 and gaps.max() < noise.GAP_CYCLES + 1
     assert sum(1 for _, charge, _ in plan if charge == noise.KICK_CHARGE / 2) == len(noise.CHECK_PHASES)
+
+
+def test_crossings_are_predicted_through_a_settling_period():
+    periods = 250e-12 + 2e-12 * 0.8 ** np.arange(40) * -1
+    rising = np.concatenate([[0.0], np.cumsum(periods)])
+    predict = noise.crossing_predictor(rising[:10])
+    assert predict(0) == rising[9]
+    assert predict(30) == pytest.approx(rising[39], abs=0.01 * 250e-12)
+    steady = noise.crossing_predictor(np.arange(8) * PERIOD)
+    assert steady(5) == pytest.approx(12 * PERIOD)
 
 
 def test_sensitivity_of_a_synthetic_ring_is_recovered(kicked):
@@ -196,7 +206,7 @@ def test_ring_point_picks_the_nearest_band_and_its_lock_voltage():
 def test_the_worse_band_sets_the_row(monkeypatch, noisier):
     def estimate(runner, band, vctrl):
         a = 3e5 if (band == 21) == (noisier == 16) else 1e5
-        return dict(a=a, b=1e10)
+        return dict(a=a, b=1e10, gamma_rms=0.4, gamma_dc=0.01)
     monkeypatch.setattr(noise, "ring_estimate", estimate)
     monkeypatch.setattr(noise, "report", lambda *args: None)
     monkeypatch.setattr(noise, "pump_noise", lambda *args: dict(white=4e-22, corner=1e5, cpu=0.0))
@@ -310,14 +320,15 @@ def test_a_folder_without_a_table_fails(tmp_path):
 
 def test_unshaped_sources_refer_to_the_carrier(tmp_path):
     path = tmp_path / "params.txt"
-    lines = ["corner tt", "hold_v 0.35", "pump_v 0.2 0.5", "ring_sphi 1e5 0", "pump_noise 4e-22 0", "ref_sphi 1e-16"]
+    lines = ["corner tt", "hold_v 0.35", "pump_v 0.2 0.5", "ring_sphi 1e5 0", "pump_noise 4e-22 0", "ref_sphi 1e-16",
+             "ref_hz 250e6", "pfd_reset_s 8e-11"]
     lines += [f"pump_up {code} 1e-4 1e-4" for code in range(16)]
     path.write_text("\n".join(lines) + "\n")
     table = plot_noise.unshaped_sources(plot_noise.read_params(path))
     first = table["frequency_hz"][0]
     assert table["ring"][0] == pytest.approx(1e5 / first ** 2)
     assert table["ref"][0] == pytest.approx(256e-16)
-    assert table["pump"][0] == pytest.approx(4e-22 * (2 * math.pi / 1e-4) ** 2 * 256)
+    assert table["pump"][0] == pytest.approx(0.02 * 4e-22 * (2 * math.pi / 1e-4) ** 2 * 256)
     path.write_text("corner tt\nhold_v 0.35\n")
     with pytest.raises(plot_noise.PlotError):
         plot_noise.unshaped_sources(plot_noise.read_params(path))
