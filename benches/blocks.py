@@ -23,6 +23,8 @@ PFD_OFFSET   = 5e-12      # charge slope through zero is taken at +-PFD_OFFSET
 LOCK_BRACKET = (20e-12, 100e-12)   # read clean and unclean by the lock sampler bench
 EDGE         = 20e-12     # source edges of the stepped ring run
 RELEASE      = 0.3e-9     # div_clr falls in the stepped ring run
+RELEASES     = 4          # div_clr releases of the divider timing run, each a quarter period later in phase
+CLEAR_AGAIN  = 0.6e-9     # after a release, div_clr rises again
 START        = 0.8e-9     # first segment, from the .ic state
 SETTLE       = 0.3e-9     # after a vctrl step
 SETTLE_BAND  = 0.4e-9     # after a step of band0 to band2
@@ -216,7 +218,17 @@ def segment_frequencies(time, osc, segments):
     return found
 
 
-def ring_steps_deck(settings, steps, name, measure_time=None):
+def clear_source(releases):
+    """div_clr high from the start, falling at each release and rising CLEAR_AGAIN after all but the last."""
+    points = ["0 {vdd}"]
+    for index, when in enumerate(releases):
+        points.append(f"{when:.6g} {{vdd}} {when + EDGE:.6g} 0")
+        if index + 1 < len(releases):
+            points.append(f"{when + CLEAR_AGAIN:.6g} 0 {when + CLEAR_AGAIN + EDGE:.6g} {{vdd}}")
+    return f"Vclr div_clr 0 pwl({' '.join(points)})"
+
+
+def ring_steps_deck(settings, steps, name, measure_time=None, releases=(RELEASE,)):
     """ring_tb in one transient, its band, vctrl and div_clr sources stepped, one (band, vctrl) a segment.
 
     band3 and band4 must not change inside a run: they bias band bank plates
@@ -240,7 +252,7 @@ def ring_steps_deck(settings, steps, name, measure_time=None):
         return f"pwl({' '.join(points)})"
 
     sources = {"vctrl": f"Vctrl vctrl 0 {pwl([volts for _, volts in steps])}",
-               "vclr": f"Vclr div_clr 0 pwl(0 {{vdd}} {RELEASE:.6g} {{vdd}} {RELEASE + EDGE:.6g} 0)"}
+               "vclr": clear_source(releases)}
     for bit in range(5):
         sources[f"vb{bit}"] = f"Vb{bit} band{bit} 0 {pwl([band_levels(band, vdd)[bit] for band, _ in steps])}"
     kept, control, replaced = [], False, set()
@@ -266,10 +278,10 @@ def ring_steps_deck(settings, steps, name, measure_time=None):
     return "\n".join(lines), windows
 
 
-def run_ring_steps(runner, steps, name, measure_time=None):
+def run_ring_steps(runner, steps, name, measure_time=None, releases=(RELEASE,)):
     """Frequency at each (band, vctrl) step, and the waves the divider figures need."""
     folder, _ = runner.deck("ring_tb", {})
-    text, windows = ring_steps_deck(runner.settings, steps, name, measure_time)
+    text, windows = ring_steps_deck(runner.settings, steps, name, measure_time, releases)
     run_ngspice(folder, name, text, expect_end="ring sweep finished")
     waves = measure.read_wrdata(folder / f"{name}.txt", ["osc", "ring", "fb", "clear"])
     return segment_frequencies(waves["time"], waves["osc"], windows), waves
@@ -290,23 +302,26 @@ def run_band_groups(runner, bands, volts, name, measure_time=None):
 
 
 def divider_timing(waves, vdd, ratio=16):
-    """(divider delay, release delay, delay spread) from a ring run with div_clr falling once, s.
+    """(divider delay, release delay, delay spread, release interval) from a ring run, in seconds.
 
-    The delay is fb's rising crossing less the ring edge that completed the count.
-    That edge is chosen among the last three of either polarity as the one whose
-    delay stays fixed while vctrl steps move the ring period. The divider puts
-    out its first fb edge at the first edge it counts after div_clr falls, and
-    the next one N edges later, so that first edge is count zero. The release
-    delay is the middle of the interval in which div_clr's fall lets it in.
+    The delay is fb's rising crossing less the ring edge that completed the count,
+    taken after the last fall of div_clr. That edge is chosen among the last three
+    of either polarity as the one whose delay stays fixed while vctrl steps move
+    the ring period. The divider puts out its first fb edge at the first edge it
+    counts after div_clr falls, and the next one N edges later, so that first
+    edge is count zero. Each fall of div_clr bounds the release delay to the
+    interval between count zero and the edge before it; the release delay is the
+    middle of the intervals' overlap.
     """
     time = waves["time"]
-    clear = measure.rising_edges(time, -waves["clear"], level=-vdd / 2)
-    if len(clear) != 1:
-        raise BenchError(f"div_clr fell {len(clear)} times in the ring run, not once")
-    released = clear[0]
-    fb = measure.rising_edges(time, waves["fb"], after=released)
+    falls = measure.rising_edges(time, -waves["clear"], level=-vdd / 2)
+    rises = measure.rising_edges(time, waves["clear"], level=vdd / 2)
+    if len(falls) == 0 or len(rises) != len(falls) - 1:
+        raise BenchError(f"div_clr fell {len(falls)} and rose {len(rises)} times in the ring run")
+    fb_all = measure.rising_edges(time, waves["fb"])
+    fb = fb_all[fb_all > falls[-1]]
     if len(fb) < 3:
-        raise BenchError(f"only {len(fb)} fb edges after div_clr fell")
+        raise BenchError(f"only {len(fb)} fb edges after div_clr fell for the last time")
     best = None
     for polarity in (1, -1):
         edges = measure.rising_edges(time, polarity * waves["ring"])
@@ -327,14 +342,25 @@ def divider_timing(waves, vdd, ratio=16):
     spread, delay, edges = best
     if spread > 0.1 * delay + 2e-12:
         raise BenchError(f"the divider delay moves {spread * 1e12:.1f} ps with the ring period")
-    first = int(np.argmin(np.abs(edges - (fb[0] - delay))))
-    if first < 1:
-        raise BenchError("the ring run holds no edge before the first fb edge")
     counts = [int(np.sum((edges > fb[k] - delay / 2 - 1e-15) & (edges <= fb[k + 1] - delay / 2)))
               for k in range(len(fb) - 1)]
     if any(count != ratio for count in counts):
         raise BenchError(f"the divider counted {counts} ring edges between fb edges, not {ratio}")
-    return delay, ((edges[first - 1] + edges[first]) / 2 - released), spread
+
+    # count zero after each release
+    low, high = -math.inf, math.inf
+    for index, released in enumerate(falls):
+        ends = rises[index] if index < len(rises) else math.inf
+        first_fb = fb_all[(fb_all > released) & (fb_all < ends)]
+        if len(first_fb) == 0:
+            raise BenchError(f"no fb edge follows the release at {released:.4g} s before div_clr rises again")
+        zero = int(np.argmin(np.abs(edges - (first_fb[0] - delay))))
+        if zero < 1:
+            raise BenchError("the ring run holds no edge before count zero")
+        low, high = max(low, edges[zero - 1] - released), min(high, edges[zero] - released)
+    if not low < high:
+        raise BenchError(f"the releases disagree on the release delay ({low * 1e12:.1f} to {high * 1e12:.1f} ps)")
+    return delay, (low + high) / 2, spread, high - low
 
 
 def ring_input_capacitance(runner, vctrl, band):
@@ -504,8 +530,12 @@ def measure_blocks(runner, settings):
     clock = timed(f"ring curves of {len(curves)} bands, {len(chosen)} selectable", clock)
 
     # divider delay and release, from a run whose period moves with vctrl
-    _, waves = run_ring_steps(runner, [(middle, volts) for volts in (low, high, low)], "ring_divider", DIVIDER_HOLD)
-    delay, release, spread = divider_timing(waves, vdd)
+    period = 1 / curves[middle][0]
+    step = (math.ceil(0.9e-9 / period) + 1 / RELEASES) * period
+    releases = [RELEASE + index * step for index in range(RELEASES)]
+    _, waves = run_ring_steps(runner, [(middle, volts) for volts in (low, high, low, high)], "ring_divider",
+                              DIVIDER_HOLD, releases)
+    delay, release, spread, release_width = divider_timing(waves, vdd)
     clock = timed("divider timing", clock)
 
     # detector slope through zero and the lock window
@@ -532,6 +562,7 @@ def measure_blocks(runner, settings):
         "figures": {"pfd_slope_ratio": slope, "lock_window_bracket_ps": lock["bracket"] * 1e12,
                     "mismatch": mismatch, "gains": gains, "icp_ref_a": pump["icp_ref"], "ring_in_f": ring_in,
                     "pump_out_f": pump["pump_out"], "divider_delay_spread_s": spread,
+                    "release_interval_s": release_width,
                     "middle_band": middle},
     }
 

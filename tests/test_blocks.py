@@ -157,9 +157,10 @@ def test_divider_timing_finds_the_delay_and_the_first_counted_edge():
     periods = np.concatenate([np.full(40, 250e-12), np.full(40, 270e-12), np.full(40, 240e-12),
                               np.full(40, 262e-12)]) + rng.normal(0, 0.1e-12, 160)
     waves, edges = divider_waves(140e-12, periods)
-    delay, release, spread = blocks.divider_timing(waves, 0.7)
+    delay, release, spread, width = blocks.divider_timing(waves, 0.7)
     assert delay == pytest.approx(140e-12, abs=1e-12)
     assert spread < 2e-12
+    assert width == pytest.approx(edges[5] - edges[4], abs=1e-12)
     # edge 5 is count zero, so release lies between edges 4 and 5 after div_clr falls
     assert release == pytest.approx((edges[4] + edges[5]) / 2 - 0.31e-9, abs=1e-12)
 
@@ -168,6 +169,26 @@ def test_divider_delay_beyond_one_period_is_found():
     periods = np.concatenate([np.full(50, 200e-12), np.full(50, 260e-12), np.full(60, 220e-12)])
     waves, _ = divider_waves(330e-12, periods)
     assert blocks.divider_timing(waves, 0.7)[0] == pytest.approx(330e-12, abs=1e-12)
+
+
+def test_several_releases_narrow_the_release_delay():
+    period, delay, release_delay = 250e-12, 140e-12, 60e-12
+    edges = 0.05e-9 + period * np.arange(160) + np.random.default_rng(3).normal(0, 0.05e-12, 160)
+    edges[100:] += 8e-12 * np.arange(60)
+    time = np.arange(0, edges[-1], 0.25e-12)
+    releases = [0.31e-9 + k * 4.25 * period for k in range(4)]
+    clear = np.full_like(time, 0.7)
+    fb = []
+    for k, released in enumerate(releases):
+        clear[(time >= released) & (time < (released + 0.6e-9 if k < 3 else np.inf))] = 0.0
+        zero = int(np.argmax(edges > released + release_delay))
+        fb += [edges[zero] + delay] if k < 3 else [edges[zero + 16 * n] + delay for n in range(4)]
+    waves = {"time": time, "ring": square(time, edges), "fb": square(time, np.array(fb + [time[-1]])),
+             "clear": clear}
+    found, release, _, width = blocks.divider_timing(waves, 0.7)
+    assert found == pytest.approx(delay, abs=1e-12)
+    assert width == pytest.approx(period / 4, abs=2e-12)
+    assert abs(release - release_delay) <= width / 2 + 1e-13
 
 
 def test_divider_timing_with_a_wrong_count_fails():
