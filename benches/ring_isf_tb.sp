@@ -2,10 +2,11 @@
 *------------------------------------------------------------
 * ring_isf_tb.sp  Ring transient with charge kicks on p1
 *------------------------------------------------------------
-* band, vctrl and the file name raw have no default. The kick source, the
-* .tran line and the saved nodes come from the script, which places every
-* kick on the ring phase of an unkicked run. kit_loads.sp is the kit's
-* BUFx4, which the runner writes into the run folder.
+* band and vctrl have no default. The kick source, the .tran line and the
+* saved nodes come from the script, which places every kick on the ring
+* phase of an unkicked run. kit_loads.sp is the kit's BUFx4, which the
+* runner writes into the run folder. reltol is tightened because a kick
+* moves the crossings by well under a picosecond.
 
 .include ../spice/prescaler.sp
 .include ../spice/counters.sp
