@@ -132,18 +132,23 @@ def kick_plan(start, predict, kicks=KICKS, check=CHECK_PHASES, seed=KICK_SEED):
     k lands at phase k/kicks of a cycle, at least GAP_CYCLES after the last
     kick. The phases are taken in a seeded random order: in phase order the
     running sum of the steps is smooth and the drift polynomial takes up part
-    of it. A half-size kick is added at each phase in check.
+    of it. A half-size kick follows the full kick of each phase in check, so
+    that both land on nearly the same phase.
     """
-    order = [(index, KICK_CHARGE) for index in range(kicks)]
-    order += [(index, KICK_CHARGE / 2) for index in check]
-    random.Random(seed).shuffle(order)
+    phases = list(range(kicks))
+    random.Random(seed).shuffle(phases)
+    order = []
+    for index in phases:
+        order.append((index, KICK_CHARGE))
+        if index in check:
+            order.append((index, KICK_CHARGE / 2))
     plan, last, cycle = [], None, 0
     for index, charge in order:
         while True:
             period = predict(cycle + 1) - predict(cycle)
             centre = predict(cycle) + index / kicks * period
             earliest = start if last is None else last + GAP_CYCLES * period
-            if centre >= earliest:
+            if centre >= earliest - 1e-6 * period:
                 break
             cycle += 1
         plan.append((centre, charge, index))
@@ -387,13 +392,20 @@ def isf_analyse(settle, waves, plan, grid_points=NOISE_POINTS):
     g = sensitivity_from_steps(steps, charges, period)
     phases = np.array([phase_of(centre, sequences[0]) for centre, _, _ in plan])
 
-    # half-size kicks must give the same sensitivity as the full ones
+    # A half-size kick must give the same sensitivity as its full twin, moved
+    # along the measured curve by the small difference in their phases.
     full = [k for k, (_, charge, _) in enumerate(plan) if charge == KICK_CHARGE]
     check = [k for k, (_, charge, _) in enumerate(plan) if charge != KICK_CHARGE]
     grid = on_grid(phases[full], g[full], grid_points)
     largest = float(np.abs(grid).max())
     fine = on_grid(phases[full], g[full], 1000)
-    mismatch = max(abs(g[k] - fine[int(round(phases[k] * 1000)) % 1000]) for k in check) / largest
+    slope = (np.roll(fine, -1) - np.roll(fine, 1)) / 2 * 1000
+    mismatch = 0.0
+    for k in check:
+        twin = next(j for j in full if plan[j][2] == plan[k][2])
+        shift = (phases[k] - phases[twin] + 0.5) % 1.0 - 0.5
+        expected = g[twin] + slope[int(round(phases[twin] * 1000)) % 1000] * shift
+        mismatch = max(mismatch, abs(g[k] - expected) / largest)
     if mismatch > LINEAR_LIMIT:
         raise BenchError(f"kicks are not linear: half-size kicks differ by {100 * mismatch:.0f}% of the peak")
 
