@@ -214,6 +214,13 @@ int run_figures(const Options& options) {
                  << p.at_max.bandwidth_hz * 1e-6 << "," << p.at_min.phase_margin_deg << ","
                  << p.at_max.phase_margin_deg << "," << p.jitter.rj_s * 1e12 << "\n";
     if (!starts_csv || !points_csv) throw std::runtime_error("cannot write the CSV files in " + options.csv_dir);
+
+    // phase noise by source at the point of the worst jitter, with the gain that gave it
+    LoopPoint loop{rj_max->icp_a, rj_max->kvco_min, rj_max->n, loop_delay_s(params), params.ref_hz,
+                   loop_filter(params)};
+    const NoiseSources sources = noise_sources(params, rj_max->target_hz);
+    if (estimate_jitter(loop, sources).rj_s < rj_max->jitter.rj_s) loop.kvco_hz_per_v = rj_max->kvco_max;
+    write_sphi_csv(options.csv_dir + "/phase_noise.csv", loop, sources, 1e4, 1e8);
   }
 
   // A start that never locks is a figure (lock_time_us at the limit), not a failed run.
