@@ -594,7 +594,8 @@ def model_command(args):
     if not any(name == "pm_min_deg" for name, _ in figures):
         raise BenchError("criquad_model printed no pm_min_deg")
     for name, value in figures:
-        print(f"{name} = {value}")
+        if re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", value):
+            print(f"{name} = {value}")
 
     own = values["figures"]
     mismatch, code, volts = own["mismatch"]
