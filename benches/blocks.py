@@ -387,8 +387,9 @@ def ring_input_capacitance(runner, vctrl, band):
 # Detector and lock sampler
 #------------------------------------------------------------------------------
 
-def pfd_case(runner, offset):
-    log = runner.run("pfd_tb", {"offset": f"{offset:.6g}"}, expect_end="pfd run finished")
+def pfd_case(runner, offset, coarse=False):
+    """Detector figures at one offset; coarse runs at the ring runs' step ceiling, enough for lock_clean."""
+    log = runner.run("pfd_tb", {"offset": f"{offset:.6g}"}, expect_end="pfd run finished", step=coarse)
     return {name: printed(log, name) for name in ("reset_ps", "charge_fc", "clean", "full")}
 
 
@@ -584,7 +585,8 @@ def measure_lock(runner, verdicts):
     bracket = {1: list(LOCK_BRACKET), -1: list(LOCK_BRACKET)}
     for _ in range(2):
         offsets = {sign: sign * sum(bracket[sign]) / 2 for sign in (1, -1)}
-        results = in_parallel(*[lambda offset=offsets[sign]: pfd_case(runner, offset) for sign in (1, -1)])
+        results = in_parallel(*[lambda offset=offsets[sign]: pfd_case(runner, offset, coarse=True)
+                                for sign in (1, -1)])
         for sign, result in zip((1, -1), results):
             if result["full"] < 0.5:
                 raise BenchError(f"lock_clean sits between levels at {offsets[sign] * 1e12:.0f} ps")
