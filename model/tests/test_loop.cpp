@@ -229,10 +229,10 @@ void test_pump_limits() {
   check::expect(open[5] < 0.5 * open[0], "20 ps corrected without a dead zone");
   check::near(dead[5], dead[0], 2e-12, "20 ps left alone inside a 50 ps dead zone");
 
-  // up held high for a whole period with the ring pinned: cp_out stops short of vdd
+  // ring pinned 10% slow, so up widens until it is high for whole periods: cp_out stops short of vdd
   Params q = Params::read(kGoodFile);
   Loop loop(q);
-  loop.pin_ring(16 * q.ref_hz);
+  loop.pin_ring(0.9 * 16 * q.ref_hz);
   loop.run_cycles(4);
   loop.write_register(kBandSet, 21);
   loop.write_register(kTrimSet, 15);
