@@ -146,10 +146,11 @@ def ring_snapshot(runner, band, vctrl, top_lines):
 # Closed loop on transistors
 #------------------------------------------------------------------------------
 
-CALIBRATION_TIME = 4e-9  # ring running free in the loop deck, divider cleared
-EDGE       = 20e-12     # source edges
-WAVES      = ["ref", "fb", "osc", "vctrl", "isupply"]
-LOGIC_WAVES = ["vc1", "clear", "hold", "lock"]
+CALIBRATION_TIME = 4e-9     # ring running free in the loop deck, divider cleared
+REF_START        = 1e-9     # first reference edge of the loop run
+EDGE             = 20e-12   # source edges
+WAVES            = ["ref", "fb", "osc", "vctrl", "isupply"]
+LOGIC_WAVES      = ["vc1", "clear", "hold", "lock"]
 
 # criquad_ctrl through d_cosim: controls leave a flop, cross a 20 ps edge and the
 # deck's 200 ohm into the pins; the clocks enter through a buffer
@@ -205,9 +206,6 @@ def logic_lines(plan, image):
               "clogic_clean lock_clean 0 0.5f"]
     lines += [f"r{name} {name}_src {name} 200" for name in LOGIC_OUTPUTS if name != "lock"]
     return lines
-
-
-REF_START = 1e-9       # first reference edge of the loop run
 
 
 def reference_source(first_edge):
@@ -416,9 +414,15 @@ def model_runs(runner, settings, plan, pump):
     ring_v = blocks.curve_points(low, high, pump["hold_v"])
     band = plan["band"]
 
-    # ring curve and divider timing from one run whose period moves with vctrl
-    curve, waves = blocks.run_ring_batch(runner, [band], ring_v, "ring_curve", blocks.DIVIDER_HOLD)[band]
-    delay, release, _ = blocks.divider_timing(waves, vdd, RATIO)
+    # ring curve, then divider timing as the model bench takes it: releases a
+    # quarter ring period apart in phase, vctrl stepped to move the period
+    curve, _ = blocks.run_ring_steps(runner, [(band, volts) for volts in ring_v], "ring_curve")
+    period = 1 / curve[0]
+    step = (math.ceil(0.9e-9 / period) + 1 / blocks.RELEASES) * period
+    releases = [blocks.RELEASE + index * step for index in range(blocks.RELEASES)]
+    _, waves = blocks.run_ring_steps(runner, [(band, volts) for volts in (low, high, low, high)], "ring_divider",
+                                     blocks.DIVIDER_HOLD, releases)
+    delay, release = blocks.divider_timing(waves, vdd, RATIO)[:2]
 
     detector = {offset: blocks.pfd_case(runner, offset) for offset in (0.0, blocks.PFD_OFFSET, -blocks.PFD_OFFSET)}
     centre = int(np.argmin([abs(volts - plan["vctrl"]) for volts in pump["pump_v"]]))
