@@ -613,7 +613,12 @@ def model_command(args):
         "hold_v": values["hold_v"],
         "divider_delay_ps": values["divider_delay_s"] * 1e12,
         "release_delay_ps": values["release_delay_s"] * 1e12,
+        "release_interval_ps": own["release_interval_s"] * 1e12,
         "selectable_bands": len(values["ring_curve"]),
+        "kvco_min_ghz_per_v": min(low for low, _ in own["gains"].values()) / 1e9,
+        "kvco_max_ghz_per_v": max(high for _, high in own["gains"].values()) / 1e9,
+        "ring_input_ff": own["ring_in_f"] * 1e15,
+        "pump_output_ff": own["pump_out_f"] * 1e15,
         "cpu_minutes": deckrun.cpu_minutes(),
     }
     for key, value in report.items():
