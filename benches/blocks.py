@@ -29,7 +29,7 @@ START        = 0.8e-9     # first segment, from the .ic state
 SETTLE       = 0.3e-9     # after a vctrl step
 SETTLE_BAND  = 0.4e-9     # after a step of band0 to band2
 MEASURE_FAST = 0.75e-9    # two edges or more from 2.7 GHz up
-MEASURE      = 1.0e-9     # edges counted after the settling
+MEASURE      = 1.6e-9     # two edges or more down to 1.3 GHz (band 0 runs near 1.6 GHz at ss)
 DIVIDER_HOLD = 3.5e-9     # each vctrl step of the divider timing run
 
 #------------------------------------------------------------------------------

@@ -121,9 +121,15 @@ int run_figures(const Options& options) {
   const Params params = Params::read(options.params);
 
   // cold starts
+  // A ratio that no pair of bands brackets at the hold level has no midway case,
+  // and its cold starts on the measured ring show whether it locks at all.
   std::vector<ColdStart> starts;
+  std::vector<int> unbracketed;
   for (int n = 12; n <= 16; ++n) {
-    for (const double scale : {1.0, midway_scale(params, n)}) {
+    std::vector<double> scales{1.0};
+    if (bands_bracket(params, n)) scales.push_back(midway_scale(params, n));
+    else unbracketed.push_back(n);
+    for (const double scale : scales) {
       for (const double phase : {0.0, 0.25, 0.5, 0.75}) starts.push_back(run_cold_start(params, n, scale, phase));
     }
   }
@@ -144,12 +150,16 @@ int run_figures(const Options& options) {
   controller.run_cycles(4);
   const TrimLaw law = read_trim_law(controller);
 
+  // A ratio that no band reaches inside its window has no loop point; it is
+  // printed, and its cold starts fail the lock time.
   std::vector<BandPoint> points;
+  std::vector<int> unreached;
   for (int n = 12; n <= 16; ++n) {
     const std::vector<int> bands = window_bands(params, n);
-    if (bands.empty()) throw std::runtime_error("no measured band reaches N = " + std::to_string(n));
+    if (bands.empty()) unreached.push_back(n);
     for (const int band : bands) points.push_back(band_point(params, law, band, n));
   }
+  if (points.empty()) throw std::runtime_error("no measured band reaches any ratio from 12 to 16");
 
   const BandPoint* bw_min = &points.front();
   const BandPoint* bw_max = &points.front();
@@ -173,6 +183,10 @@ int run_figures(const Options& options) {
   print("cold_starts", static_cast<double>(starts.size()));
   print("cold_start_cpu_ms", 1e3 * cpu_s / starts.size());
   print("cold_start_events", events / starts.size());
+  print("ratios_unbracketed", static_cast<double>(unbracketed.size()));
+  for (const int n : unbracketed) print(("unbracketed_n" + std::to_string(n)).c_str(), 1);
+  print("ratios_unreached", static_cast<double>(unreached.size()));
+  for (const int n : unreached) print(("unreached_n" + std::to_string(n)).c_str(), 1);
   print("bw_min_mhz", bw_min->at_min.bandwidth_hz * 1e-6);
   print("bw_min_band", bw_min->band);
   print("bw_min_n", bw_min->n);

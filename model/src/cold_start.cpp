@@ -19,6 +19,11 @@ int divide_register(int n) {
   return (m << 3) | s;
 }
 
+bool bands_bracket(const Params& params, int n) {
+  const double target = n * params.ref_hz;
+  return params.ring_hz(0, params.hold_v) <= target && target < params.ring_hz(kBands - 1, params.hold_v);
+}
+
 double midway_scale(const Params& params, int n) {
   const double target = n * params.ref_hz;
   for (int band = 0; band + 1 < kBands; ++band) {

@@ -32,6 +32,9 @@ ColdStart run_cold_start(const Params& params, int n, double ring_scale, double 
                          const LockRule& rule = LockRule());
 
 // Ring scale that puts n * ref_hz midway between the two bands nearest to it at hold_v
+// Whether two neighbouring bands bracket n * ref_hz at hold_v
+bool bands_bracket(const Params& params, int n);
+
 double midway_scale(const Params& params, int n);
 
 // DIVIDE register value for N = 4M + S, preferring M = 4 for N = 16
