@@ -26,29 +26,46 @@ Efast   drain_f 0 vbn_fast 0 1
 Nunit_s drain_s vbn_slow 0 0 nmos_lvt l=40n nfin=2
 Eslow   drain_s 0 vbn_slow 0 1
 
+* Ring tail gates, whose leakage crosses the vbn_fast filter resistor
+Ntails  drain_t vbn_fast 0 0 nmos_lvt l=40n nfin=680
+Vtails  drain_t 0 0.15
+
 * Wire load on the nets made here
 Cw1 vbn_fast 0 {cwire}
 Cw2 vbn_slow 0 {cwire}
 Cw3 vbp      0 {cwire}
 Cw4 icp_ref  0 {cwire}
 Cw5 cp       0 {cwire}
+Cw6 drain_t  0 {cwire}
 
 .option method=trap
 .control
-* Start-up: time from en rising (5 ns) to 1% of the final level. en falls
-* at 205 ns, and the supply current is read 100 ns later.
+* Settled levels from the operating point with en high
+op
+let a = v(vbn_fast)
+set final_f = "$&a"
+let a = v(vbn_slow)
+set final_s = "$&a"
+
+* Start-up: time from en rising (5 ns) to 99% of the settled level, and
+* the error left at 150 ns. The vbn_fast filter holds an error for tens of
+* microseconds, so it is read against the operating point. en falls at
+* 205 ns, and the supply current is averaged over 80 to 100 ns later,
+* because trap integration rings it by a few microamps from point to
+* point.
 tran 20p 305n
-meas tran vf_end find v(vbn_fast) at=150n
-meas tran vs_end find v(vbn_slow) at=150n
-let level_f = 0.99*vf_end
-let level_s = 0.99*vs_end
+let level_f = 0.99*$final_f
+let level_s = 0.99*$final_s
 meas tran t_fast when v(vbn_fast)=level_f rise=1
 meas tran t_slow when v(vbn_slow)=level_s rise=1
+meas tran vf_end find v(vbn_fast) at=150n
 let a = (t_fast-5n)*1e9
 echo "startup_fast_ns = $&a"
 let a = (t_slow-5n)*1e9
 echo "startup_slow_ns = $&a"
-meas tran i_off find i(vsup) at=305n
+let a = (vf_end-$final_f)*1e3
+echo "settle_fast_mv = $&a"
+meas tran i_off avg i(vsup) from=285n to=305n
 let a = -i_off*1e6
 echo "off_supply_ua = $&a"
 

@@ -27,14 +27,76 @@ Nsd   st  ng  vss vss nmos_lvt l=40n nfin=2            $ holds st near 6 mV when
 *------------------------------------------------------------
 * Tail bias outputs
 *------------------------------------------------------------
-* The decoupling sets the start-up time (about 26 ns at tt) and keeps
-* ring kicks off the tail gates.
-Npf  vbn_fast vbp      vdd vdd pmos_lvt l=40n nfin=8   $ 20 uA
-Nnf  vbn_fast vbn_fast vss vss nmos_lvt l=40n nfin=2   $ unit diode
-Cf   vbn_fast vss {0.8p*cscale}                       $ start-up within 35 ns at ss
+* The ring turns vbn_fast into frequency at 6 to 9 GHz/V, and the core and
+* diode noise on it was 47 nV/rtHz, flat to 20 MHz. Rflt and Cflt filter it
+* with a pole near 10 kHz. Above the pole the noise of Rflt falls as
+* 1/sqrt(R) at a fixed C, hence the large R. vbn_fast carries no DC current
+* but gate leakage, about 0.2 mV across Rflt at ss.
+Npf  vbn_d    vbp      vdd vdd pmos_lvt l=40n nfin=8   $ 20 uA
+Nnf  vbn_d    vbn_d    vss vss nmos_lvt l=40n nfin=2   $ unit diode
+Rflt vbn_d    vbn_fast {1.5meg*rscale}
+Cflt vbn_fast vss      {10p*cscale}
 Nps  vbn_slow vbp      vdd vdd pmos_lvt l=41n nfin=4   $ 10 uA, long by 1 nm for the diode's lower drain voltage
 Nns  vbn_slow vbn_slow vss vss nmos_lvt l=40n nfin=2   $ unit diode
-Cs   vbn_slow vss {0.5p*cscale}                       $ same time constant at half the current
+Cs   vbn_slow vss      {0.5p*cscale}                  $ start-up within 35 ns at ss
+
+*------------------------------------------------------------
+* Filter start-up
+*------------------------------------------------------------
+* Cflt would take tens of microseconds to charge through Rflt. For about
+* 55 ns after en rises (boost high), a copy of the output branch 48 times
+* as wide drives vbn_fast through Ns1 and Ns2. The copy runs at the
+* density of Npf and Nnf, so it leaves vbn_fast within 0.3 mV of vbn_d.
+* Boost is also high while en is low, which empties Cflt into Nnb.
+
+* boost = not (en and en delayed)
+Rd   en     ed     {500k*rscale}                      $ boost lasts 56 ns at tt, 83 ns at ss
+Cd   ed     vss    {170f*cscale}
+Ndr  ed     en_n   vss vss nmos_lvt l=20n nfin=1       $ clears the delay at once when en falls
+Ni1p edn    ed     vdd vdd pmos_lvt l=20n nfin=1
+Ni1n edn    ed     vss vss nmos_lvt l=20n nfin=1
+Ni2p edb    edn    vdd vdd pmos_lvt l=20n nfin=1
+Ni2n edb    edn    vss vss nmos_lvt l=20n nfin=1
+Ng1p boost  en     vdd vdd pmos_lvt l=20n nfin=1
+Ng2p boost  edb    vdd vdd pmos_lvt l=20n nfin=1
+Ng1n boost  en     gs  vss nmos_lvt l=20n nfin=1
+Ng2n gs     edb    vss vss nmos_lvt l=20n nfin=1
+Ni3p run    boost  vdd vdd pmos_lvt l=20n nfin=1
+Ni3n run    boost  vss vss nmos_lvt l=20n nfin=1
+Ni4p en_n   en     vdd vdd pmos_lvt l=20n nfin=1
+Ni4n en_n   en     vss vss nmos_lvt l=20n nfin=1
+
+* copy enable, later than the switches
+* The copy turns off only after Ns2 has opened, and Ngbo pulls gb up only
+* after the gate switch has opened, so neither step reaches vbn_fast or vbp.
+Ni5p copy_n boost  vdd vdd pmos_lvt l=20n nfin=1
+Ni5n copy_n boost  vss vss nmos_lvt l=20n nfin=1
+Ni6p copy   copy_n vdd vdd pmos_lvt l=20n nfin=1
+Ni6n copy   copy_n vss vss nmos_lvt l=20n nfin=1
+Ccp  copy_n vss    {5f*cscale}
+Ni7p late_n copy   vdd vdd pmos_lvt l=20n nfin=1
+Ni7n late_n copy   vss vss nmos_lvt l=20n nfin=1
+Ni8p late   late_n vdd vdd pmos_lvt l=20n nfin=1
+Ni8n late   late_n vss vss nmos_lvt l=20n nfin=1
+Clt  late_n vss    {5f*cscale}
+
+* output copy
+* The copy is switched at its gate. A switch in its source or drain would
+* carry 1 mA and shift its level by millivolts.
+Ngbn gb     copy   vbp vss nmos_lvt l=20n nfin=2
+Ngbp gb     copy_n vbp vdd pmos_lvt l=20n nfin=2
+Ngbo gb     late   vdd vdd pmos_lvt l=20n nfin=1
+Npb  vbn_c  gb     vdd vdd pmos_lvt l=40n nfin=384     $ 48 Npf
+Nnb  vbn_c  vbn_c  vss vss nmos_lvt l=40n nfin=96      $ 48 Nnf
+
+* T switch to vbn_fast
+* While running, Ngd holds vm at vbn_d, so the open Ns2 sees no drain
+* voltage and leaks nothing into Rflt. A single switch leaked 3 nA at ss.
+Ns1n vbn_c  boost  vm       vss nmos_lvt l=20n nfin=48
+Ns1p vbn_c  run    vm       vdd pmos_lvt l=20n nfin=128
+Ns2n vm     boost  vbn_fast vss nmos_lvt l=20n nfin=48
+Ns2p vm     run    vbn_fast vdd pmos_lvt l=20n nfin=128
+Ngd  vm     boost  vbn_d    vdd pmos_lvt l=20n nfin=1
 
 *------------------------------------------------------------
 * Pump reference
@@ -54,4 +116,19 @@ Cw1  ng vss {cwire}
 Cw2  sr vss {cwire}
 Cw3  st vss {cwire}
 Cw4  cx vss {cwire}
+Cw5  vbn_d  vss {cwire}
+Cw6  ed     vss {cwire}
+Cw7  edn    vss {cwire}
+Cw8  edb    vss {cwire}
+Cw9  boost  vss {cwire}
+Cw10 run    vss {cwire}
+Cw11 gs     vss {cwire}
+Cw12 en_n   vss {cwire}
+Cw13 copy_n vss {cwire}
+Cw14 copy   vss {cwire}
+Cw15 late_n vss {cwire}
+Cw16 late   vss {cwire}
+Cw17 gb     vss {cwire}
+Cw18 vbn_c  vss {cwire}
+Cw19 vm     vss {cwire}
 .ends
