@@ -50,8 +50,8 @@ Cs   vbn_slow vss      {0.5p*cscale}                  $ start-up within 35 ns at
 * Boost is also high while en is low, which empties Cflt into Nnb.
 
 * boost = not (en and en delayed)
-Rd   en     ed     {500k*rscale}                      $ boost lasts 56 ns at tt, 83 ns at ss
-Cd   ed     vss    {170f*cscale}
+Rd   en     ed     {50k*rscale}                       $ low, so that gmin stepping keeps ed near en
+Cd   ed     vss    {1.7p*cscale}                      $ boost lasts 56 ns at tt, 83 ns at ss
 Ndr  ed     en_n   vss vss nmos_lvt l=20n nfin=1       $ clears the delay at once when en falls
 Ni1p edn    ed     vdd vdd pmos_lvt l=20n nfin=1
 Ni1n edn    ed     vss vss nmos_lvt l=20n nfin=1
@@ -69,16 +69,20 @@ Ni4n en_n   en     vss vss nmos_lvt l=20n nfin=1
 * copy enable, later than the switches
 * The copy turns off only after Ns2 has opened, and Ngbo pulls gb up only
 * after the gate switch has opened, so neither step reaches vbn_fast or vbp.
+* The capacitors also slow these edges. A 50 ps edge on copy stopped the
+* ff transient with a time step too small.
 Ni5p copy_n boost  vdd vdd pmos_lvt l=20n nfin=1
 Ni5n copy_n boost  vss vss nmos_lvt l=20n nfin=1
 Ni6p copy   copy_n vdd vdd pmos_lvt l=20n nfin=1
 Ni6n copy   copy_n vss vss nmos_lvt l=20n nfin=1
 Ccp  copy_n vss    {5f*cscale}
+Ccq  copy   vss    {5f*cscale}
 Ni7p late_n copy   vdd vdd pmos_lvt l=20n nfin=1
 Ni7n late_n copy   vss vss nmos_lvt l=20n nfin=1
 Ni8p late   late_n vdd vdd pmos_lvt l=20n nfin=1
 Ni8n late   late_n vss vss nmos_lvt l=20n nfin=1
 Clt  late_n vss    {5f*cscale}
+Clu  late   vss    {5f*cscale}
 
 * output copy
 * The copy is switched at its gate. A switch in its source or drain would
