@@ -12,7 +12,7 @@ APT      := python3-venv python3-numpy python3-matplotlib python3-pytest rsync m
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup model loop test check signoff pending clean
+.PHONY: setup model trim-law loop test check signoff pending clean
 
 #------------------------------------------------------------------------------
 # Tools
@@ -33,6 +33,10 @@ $(VENV)/.done:
 
 model: setup
 	$(MAKE) -s -C model
+
+# Trim law registers' reset values, fitted on the recorded corner parameters
+trim-law: model
+	build/model/fit_trim tests/cases/params_tt.txt tests/cases/params_ss.txt tests/cases/params_ff.txt
 
 include model/logic.mk
 include benches/cosim.mk

@@ -4,7 +4,7 @@
 # Included by the top Makefile, so paths are from the repository root.
 
 LOGIC_BENCH  := build/model/logic_bench
-LOGIC_PARAMS ?= tests/cases/logic_stress_tt.txt
+LOGIC_PARAMS ?= tests/cases/params_tt.txt tests/cases/logic_stress_tt.txt
 
 .PHONY: logic-bench logic-reset
 

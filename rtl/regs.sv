@@ -3,14 +3,15 @@
 //------------------------------------------------------------------------------
 
 module regs #(
-  // Trim law defaults, to be set from the model
+  // Trim law defaults from build/model/fit_trim on the model bench's tt, ss
+  // and ff parameter files (make trim-law)
   parameter logic [3:0] TRIM_BASE_RESET  = 4'd8,
-  parameter logic [7:0] TRIM_SLOPE_RESET = 8'sd0,
-  parameter logic [4:0] OFFSET_12_RESET  = 5'd16,
-  parameter logic [4:0] OFFSET_13_RESET  = 5'd16,
-  parameter logic [4:0] OFFSET_14_RESET  = 5'd16,
-  parameter logic [4:0] OFFSET_15_RESET  = 5'd16,
-  parameter logic [4:0] OFFSET_16_RESET  = 5'd16
+  parameter logic [7:0] TRIM_SLOPE_RESET = 8'sd3,
+  parameter logic [4:0] OFFSET_12_RESET  = 5'd13,
+  parameter logic [4:0] OFFSET_13_RESET  = 5'd13,
+  parameter logic [4:0] OFFSET_14_RESET  = 5'd15,
+  parameter logic [4:0] OFFSET_15_RESET  = 5'd17,
+  parameter logic [4:0] OFFSET_16_RESET  = 5'd19
 ) (
   input  logic       clk,
   input  logic       rst_n,
