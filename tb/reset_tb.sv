@@ -86,9 +86,12 @@ module reset_tb;
       4'd2:    reset_read = 8'd16;
       4'd3:    reset_read = 8'd8;
       4'd4:    reset_read = 8'd8;
-      4'd5:    reset_read = 8'd0;
-      4'd6, 4'd7, 4'd8, 4'd9, 4'd10:
-               reset_read = 8'd16;
+      4'd5:    reset_read = 8'd3;
+      4'd6:    reset_read = 8'd13;
+      4'd7:    reset_read = 8'd13;
+      4'd8:    reset_read = 8'd15;
+      4'd9:    reset_read = 8'd17;
+      4'd10:   reset_read = 8'd19;
       4'd12:   reset_read = 8'd16;
       4'd13:   reset_read = 8'd8;
       4'd15:   reset_read = 8'hC4;
