@@ -28,14 +28,13 @@ Nsd   st  ng  vss vss nmos_lvt l=40n nfin=2            $ holds st near 6 mV when
 * Tail bias outputs
 *------------------------------------------------------------
 * The ring turns vbn_fast into frequency at 6 to 9 GHz/V, and the core and
-* diode noise on it was 47 nV/rtHz, flat to 20 MHz. Rflt and Cflt filter it
-* with a pole near 10 kHz. Above the pole the noise of Rflt falls as
-* 1/sqrt(R) at a fixed C, hence the large R. vbn_fast carries no DC current
-* but gate leakage, about 0.2 mV across Rflt at ss.
+* diode put 47 nV/rtHz on it, flat to 20 MHz. Rflt and Cflt filter it with
+* a pole near 10 kHz. vbn_fast carries no DC current but gate leakage,
+* which leaves it 0.1 to 0.4 mV below vbn_d.
 Npf  vbn_d    vbp      vdd vdd pmos_lvt l=40n nfin=8   $ 20 uA
 Nnf  vbn_d    vbn_d    vss vss nmos_lvt l=40n nfin=2   $ unit diode
-Rflt vbn_d    vbn_fast {1.5meg*rscale}
-Cflt vbn_fast vss      {10p*cscale}
+Rflt vbn_d    vbn_fast {1.5meg*rscale}                $ its own noise above the pole falls as 1/sqrt(R) at fixed C
+Cflt vbn_fast vss      {10p*cscale}                   $ 19 nV/rtHz left at 100 kHz, mostly Rflt
 Nps  vbn_slow vbp      vdd vdd pmos_lvt l=41n nfin=4   $ 10 uA, long by 1 nm for the diode's lower drain voltage
 Nns  vbn_slow vbn_slow vss vss nmos_lvt l=40n nfin=2   $ unit diode
 Cs   vbn_slow vss      {0.5p*cscale}                  $ start-up within 35 ns at ss
@@ -43,8 +42,8 @@ Cs   vbn_slow vss      {0.5p*cscale}                  $ start-up within 35 ns at
 *------------------------------------------------------------
 * Filter start-up
 *------------------------------------------------------------
-* Cflt would take tens of microseconds to charge through Rflt. For about
-* 55 ns after en rises (boost high), a copy of the output branch 48 times
+* Cflt would take tens of microseconds to charge through Rflt. For 36 to
+* 83 ns after en rises (boost high), a copy of the output branch 48 times
 * as wide drives vbn_fast through Ns1 and Ns2. The copy runs at the
 * density of Npf and Nnf, so it leaves vbn_fast within 0.3 mV of vbn_d.
 * Boost is also high while en is low, which empties Cflt into Nnb.
@@ -90,13 +89,13 @@ Clu  late   vss    {5f*cscale}
 Ngbn gb     copy   vbp vss nmos_lvt l=20n nfin=2
 Ngbp gb     copy_n vbp vdd pmos_lvt l=20n nfin=2
 Ngbo gb     late   vdd vdd pmos_lvt l=20n nfin=1
-Npb  vbn_c  gb     vdd vdd pmos_lvt l=40n nfin=384     $ 48 Npf
+Npb  vbn_c  gb     vdd vdd pmos_lvt l=40n nfin=384     $ 48 Npf, charges Cflt within 25 ns at ss
 Nnb  vbn_c  vbn_c  vss vss nmos_lvt l=40n nfin=96      $ 48 Nnf
 
 * T switch to vbn_fast
 * While running, Ngd holds vm at vbn_d, so the open Ns2 sees no drain
 * voltage and leaks nothing into Rflt. A single switch leaked 3 nA at ss.
-Ns1n vbn_c  boost  vm       vss nmos_lvt l=20n nfin=48
+Ns1n vbn_c  boost  vm       vss nmos_lvt l=20n nfin=48   $ NMOS for the low start, PMOS near 0.45 V
 Ns1p vbn_c  run    vm       vdd pmos_lvt l=20n nfin=128
 Ns2n vm     boost  vbn_fast vss nmos_lvt l=20n nfin=48
 Ns2p vm     run    vbn_fast vdd pmos_lvt l=20n nfin=128
