@@ -85,3 +85,46 @@ still judged unlocked. The lock verdict counted fb edges strictly between the fi
 edge of the window, so an error that changed sign across the window (fb early at its start, late at its
 end) dropped one edge at each end. The verdict now takes every fb edge within half a reference period of
 the 33 reference edges that bound the window, and a unit test holds a window whose error changes sign.
+
+## 16 Ring bench biased from an ideal source
+ring_tb biased the ring from an ideal 20 uA and loaded it with capacitors, and the ring in the loop deck
+ran 1.8% fast against it at tt. At crossings where a constant-gm bias moves with R and with the corner,
+the gap would reach 7 to 12%. ring_tb now biases the ring from cgm_bias and loads it exactly as criquad
+does: four cml2cmos into the kit BUFx4 and 2 fF, the divider counting at N = 16 with its fb converter,
+and the stage-4 dummy. At tt, band 21 and the vctrl that ring_tb finds for 4.000 GHz, the loop deck now
+runs 0.14% slow (full loop bench at tt), and one calibration correction of 4 mV closes it.
+
+## 17 Pump ran a whole period at loop release
+The first model runs of the release showed cp_out reaching 0.67 V before the first fb edge. div_clr and
+hold fell on the same ref edge, and the detector's up output, set by the ref edge during the cleared
+cycle, drove the pump until the first fb edge about a period later. hold now falls one ref edge after
+div_clr, so the stale up pulse is ended by the first fb edge while the pump is still held, and the loop
+starts from the small phase error that the release leaves.
+
+## 18 Controller not reset at time zero
+In the model, Verilator starts every flop at zero without an edge on rst_n, so the asynchronous reset
+never acted and TRIM_BASE read 0. In the loop deck's Icarus image, rst_n declared with the value 0 gave
+no falling edge either, and DIVIDE came up unknown. The model now pulses rst_n at time zero, and the
+loop deck's wrapper starts rst_n unknown and drives it low.
+
+## 19 Band steps inside one transient read 12% off
+Stepping the band from 16 to 0 inside one ring transient read 12% off, because the band bank's plate
+biases settle through resistors with time constants up to 5 ns after band3 or band4 change. The model
+bench now steps only band0 to band2 and vctrl inside a transient, one transient for each group of eight
+bands, which agrees with one run a band within 0.23%.
+
+## 20 Ring segments at ss held one edge
+The model bench stopped at ss because a 1 ns segment of the stepped ring run held one rising edge of
+band 0, which runs near 1.6 GHz there. Each segment is now 1.6 ns long, two edges or more down to
+1.3 GHz.
+
+## 21 Model stopped on a ratio that no band reaches
+At ff band 0 runs at 3.24 GHz at the hold level and 3.05 GHz at 0.2 V, so no band reaches N = 12, and the
+model stopped on the missing pair of bands. It now prints the ratios that no band reaches, and their
+cold starts count as not locked, so the lock time row shows the fault. The ring's range at ff is open in
+signoff/pending.
+
+## 22 Model comparison started at a held edge
+The first comparison of the loop bench with the model's step run gave 13.6%, because it started at the
+first ref edge after div_clr fell, while hold still kept the pump off, so the model lost the charge of
+that edge. It now starts at the first ref edge after hold falls, which gave 2.4% on the same run.
