@@ -128,3 +128,14 @@ signoff/pending.
 The first comparison of the loop bench with the model's step run gave 13.6%, because it started at the
 first ref edge after div_clr fell, while hold still kept the pump off, so the model lost the charge of
 that edge. It now starts at the first ref edge after hold falls, which gave 2.4% on the same run.
+
+## 23 Ring phase noise set by its tail bias
+The noise bench's estimate of the ring at tt was L(1 MHz) = -69.6 dBc/Hz against the -79 dBc/Hz that
+the jitter budget allows, while the ring stages alone gave -87.8 dBc/Hz. cgm_bias put 47 nV/rtHz on
+vbn_fast, flat to 20 MHz, mostly from the core devices, and the ring turns vbn_fast into frequency at
+8.6 GHz/V. vbn_fast is now filtered by 1.5 Mohm and 10 pF, and a copy of the output branch 48 times as
+wide charges the filter for 36 to 83 ns after en rises, so the bias still starts in 10 to 23 ns. The
+estimate now gives -83.9, -86.1 and -82.8 dBc/Hz at tt, ss and ff. A single switch from the copy leaked
+3 nA into the filter resistor at ss and moved vbn_fast by 4 mV, so the copy reaches vbn_fast through a T
+switch whose middle node is held at the unfiltered level while running. The start-up block makes each
+operating point of the pump grid bench take longer to find (128 CPU s at ss against 22 s before).
