@@ -33,6 +33,12 @@ inline void relative(double value, double expected, double tolerance, const std:
   near(value, expected, std::fabs(expected) * tolerance, what);
 }
 
+inline void equal(int value, int expected, const std::string& what) {
+  const bool ok = value == expected;
+  if (!ok) std::printf("     %s: got %d, expected %d\n", what.c_str(), value, expected);
+  expect(ok, what);
+}
+
 // Passes when body throws an exception whose message contains text
 template <typename Exception>
 void throws(const std::function<void()>& body, const std::string& text, const std::string& what) {
@@ -49,6 +55,12 @@ void throws(const std::function<void()>& body, const std::string& text, const st
     return;
   }
   expect(false, what + " (nothing thrown)");
+}
+
+// Any message passes
+template <typename Exception>
+void throws(const std::function<void()>& body, const std::string& what) {
+  throws<Exception>(body, "", what);
 }
 
 // Runs a test body, counting an escaped exception as a failure

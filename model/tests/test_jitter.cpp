@@ -12,6 +12,7 @@
 #include <stdlib.h>
 #include <unistd.h>
 
+#include "check.h"
 #include "jitter.h"
 
 using namespace criquad;
@@ -19,29 +20,6 @@ using namespace criquad;
 namespace {
 
 constexpr double kPi = 3.14159265358979323846;
-int failures = 0;
-
-void check(bool condition, const std::string& what) {
-  std::printf("%s  %s\n", condition ? "pass" : "FAIL", what.c_str());
-  if (!condition) ++failures;
-}
-
-void check_ratio(double value, double expected, double tolerance, const std::string& what) {
-  char figures[96];
-  std::snprintf(figures, sizeof figures, " = %.8g (expected %.8g, relative %.1e)", value, expected, tolerance);
-  check(std::fabs(value / expected - 1.0) <= tolerance, what + figures);
-}
-
-template <typename Action>
-bool throws(Action action) {
-  try {
-    action();
-  } catch (const JitterError&) {
-    return true;
-  }
-  return false;
-}
-
 LoopPoint plan_point() {
   return LoopPoint{100e-6, 1.2e9, 16, 0.5 / 250e6 + 150e-12, 250e6, {9.2e3, 7.9e-12, 160e-15, 25e3, 40e-15}};
 }
@@ -62,7 +40,7 @@ void test_profiles() {
   // a/f^2: integral a (1/f1 - 1/f2)
   const double a = 1e3;
   const double free_running = integrate_sphi([&](double f) { return a / (f * f); }, f1, f2);
-  check_ratio(free_running, a * (1.0 / f1 - 1.0 / f2), 1e-9, "a/f^2 from 1 to 100 MHz (rad^2)");
+  check::relative(free_running, a * (1.0 / f1 - 1.0 / f2), 1e-9, "a/f^2 from 1 to 100 MHz (rad^2)");
 
   // a/f^2 times |f/(f + j fc)|^2 is a/(f^2 + fc^2), whose integral is
   // (a/fc) (atan(f2/fc) - atan(f1/fc))
@@ -73,18 +51,19 @@ void test_profiles() {
         return a / (f * f) * high_pass;
       },
       f1, f2);
-  check_ratio(shaped, a / corner * (std::atan(f2 / corner) - std::atan(f1 / corner)), 1e-5,
-              "a/f^2 through a first-order high-pass at 10 MHz (rad^2)");
+  check::relative(shaped, a / corner * (std::atan(f2 / corner) - std::atan(f1 / corner)), 1e-5,
+                  "a/f^2 through a first-order high-pass at 10 MHz (rad^2)");
 
   const double floor = 3e-14;
-  check_ratio(integrate_sphi([&](double) { return floor; }, f1, f2), floor * (f2 - f1), 1e-12, "flat profile (rad^2)");
+  check::relative(integrate_sphi([&](double) { return floor; }, f1, f2), floor * (f2 - f1), 1e-12,
+                  "flat profile (rad^2)");
 
   // zero on part of the band
   const double gated = integrate_sphi([&](double f) { return f < 10e6 ? 0.0 : floor; }, f1, f2, 1000);
-  check_ratio(gated, floor * (f2 - 10e6), 1e-2, "profile that is zero below 10 MHz (rad^2)");
+  check::relative(gated, floor * (f2 - 10e6), 1e-2, "profile that is zero below 10 MHz (rad^2)");
 
-  check_ratio(rms_jitter_s(free_running, 4e9), std::sqrt(a * (1.0 / f1 - 1.0 / f2)) / (2.0 * kPi * 4e9), 1e-12,
-              "rms jitter of the a/f^2 profile at 4 GHz (s)");
+  check::relative(rms_jitter_s(free_running, 4e9), std::sqrt(a * (1.0 / f1 - 1.0 / f2)) / (2.0 * kPi * 4e9), 1e-12,
+                  "rms jitter of the a/f^2 profile at 4 GHz (s)");
 }
 
 //------------------------------------------------------------------------------
@@ -94,33 +73,34 @@ void test_profiles() {
 // ring integrated from 1 to 100 MHz at 4 GHz gives 6.28 ps (4.44 ps if L were
 // integrated in place of S_phi)
 void test_sideband() {
-  check_ratio(sphi_from_ssb_dbc(-79.0), 2.0 * std::pow(10.0, -7.9), 1e-12, "S_phi of -79 dBc/Hz");
-  check_ratio(ssb_dbc_from_sphi(sphi_from_ssb_dbc(-79.0)), -79.0, 1e-12, "dBc/Hz round trip");
-  check_ratio(ssb_from_sphi(2e-8), 1e-8, 1e-12, "L is half of S_phi");
+  check::relative(sphi_from_ssb_dbc(-79.0), 2.0 * std::pow(10.0, -7.9), 1e-12, "S_phi of -79 dBc/Hz");
+  check::near(ssb_dbc_from_sphi(sphi_from_ssb_dbc(-79.0)), -79.0, 79.0 * 1e-12, "dBc/Hz round trip");
+  check::relative(ssb_from_sphi(2e-8), 1e-8, 1e-12, "L is half of S_phi");
 
   const double a = sphi_from_ssb_dbc(-79.0) * 1e12;
   const double rj = rms_jitter_s(integrate_sphi([&](double f) { return a / (f * f); }, 1e6, 100e6), 4e9);
   std::printf("ring at -79 dBc/Hz, open loop, 1 to 100 MHz: %.4f ps\n", rj * 1e12);
-  check_ratio(rj, 6.2816e-12, 1e-3, "open ring jitter at -79 dBc/Hz (s)");
+  check::relative(rj, 6.2816e-12, 1e-3, "open ring jitter at -79 dBc/Hz (s)");
 }
 
 //------------------------------------------------------------------------------
 // Refused input
 //------------------------------------------------------------------------------
 void test_refused() {
-  check(throws([] { integrate_sphi([](double) { return 1.0; }, 1e6, 1e6); }), "empty band refused");
-  check(throws([] { integrate_sphi([](double) { return 1.0; }, 0.0, 1e6); }), "zero lower edge refused");
-  check(throws([] { integrate_sphi([](double f) { return f > 5e6 ? -1e-12 : 1e-12; }, 1e6, 1e7); }),
-        "negative density refused");
-  check(throws([] { integrate_sphi([](double) { return std::nan(""); }, 1e6, 1e7); }), "not-a-number refused");
-  check(throws([] { rms_jitter_s(1e-4, 0.0); }), "zero carrier refused");
-  check(throws([] { pump_duty(5e-9, 250e6); }), "pump duty above 1 refused");
+  check::throws<JitterError>([] { integrate_sphi([](double) { return 1.0; }, 1e6, 1e6); }, "empty band refused");
+  check::throws<JitterError>([] { integrate_sphi([](double) { return 1.0; }, 0.0, 1e6); }, "zero lower edge refused");
+  check::throws<JitterError>([] { integrate_sphi([](double f) { return f > 5e6 ? -1e-12 : 1e-12; }, 1e6, 1e7); },
+                             "negative density refused");
+  check::throws<JitterError>([] { integrate_sphi([](double) { return std::nan(""); }, 1e6, 1e7); },
+                             "not-a-number refused");
+  check::throws<JitterError>([] { rms_jitter_s(1e-4, 0.0); }, "zero carrier refused");
+  check::throws<JitterError>([] { pump_duty(5e-9, 250e6); }, "pump duty above 1 refused");
 
   NoiseSources sources = plan_sources();
   sources.ref_sphi = -1e-15;
-  check(throws([&] { estimate_jitter(plan_point(), sources); }), "negative reference floor refused");
-  check(throws([&] { write_sphi_csv("/nonexistent/folder/sphi.csv", plan_point(), plan_sources()); }),
-        "unwritable CSV refused");
+  check::throws<JitterError>([&] { estimate_jitter(plan_point(), sources); }, "negative reference floor refused");
+  check::throws<JitterError>([&] { write_sphi_csv("/nonexistent/folder/sphi.csv", plan_point(), plan_sources()); },
+                             "unwritable CSV refused");
 }
 
 //------------------------------------------------------------------------------
@@ -134,16 +114,16 @@ void test_loop() {
               100 * estimate.share_ring, 100 * estimate.share_pump, 100 * estimate.share_filter,
               100 * estimate.share_ref);
   const double shares = estimate.share_ring + estimate.share_pump + estimate.share_filter + estimate.share_ref;
-  check(std::fabs(shares - 1.0) < 1e-12, "shares sum to 100%");
-  check(estimate.share_ring > estimate.share_pump && estimate.share_ring > 0.5, "ring dominates the plan loop");
-  check_ratio(estimate.carrier_hz, 4e9, 1e-12, "carrier is N times the reference (Hz)");
+  check::expect(std::fabs(shares - 1.0) < 1e-12, "shares sum to 100%");
+  check::expect(estimate.share_ring > estimate.share_pump && estimate.share_ring > 0.5, "ring dominates the plan loop");
+  check::relative(estimate.carrier_hz, 4e9, 1e-12, "carrier is N times the reference (Hz)");
 
   // the loop lowers the ring's own jitter
   const double open = rms_jitter_s(
       integrate_sphi([&](double f) { return sources.ring_sphi_a / (f * f) + sources.ring_sphi_b / (f * f * f); },
                      1e6, 100e6),
       4e9);
-  check(estimate.rj_s < open, "closed loop below the open ring");
+  check::expect(estimate.rj_s < open, "closed loop below the open ring");
 }
 
 // With the loop gain near zero the ring passes unchanged:
@@ -157,12 +137,12 @@ void test_open_ring() {
   const double expected =
       sources.ring_sphi_a * (1 / f1 - 1 / f2) + sources.ring_sphi_b / 2 * (1 / (f1 * f1) - 1 / (f2 * f2));
   const JitterEstimate estimate = estimate_jitter(point, sources, f1, f2);
-  check_ratio(estimate.variance_rad2 * estimate.share_ring, expected, 1e-6,
-              "ring through a zero loop equals the open ring (rad^2)");
+  check::relative(estimate.variance_rad2 * estimate.share_ring, expected, 1e-6,
+                  "ring through a zero loop equals the open ring (rad^2)");
 
   point.filter.r1 = 0.0;
   point.filter.r3 = 0.0;
-  check_ratio(estimate_jitter(point, sources, f1, f2).share_ring, 1.0, 1e-12, "ring share with silent resistors");
+  check::relative(estimate_jitter(point, sources, f1, f2).share_ring, 1.0, 1e-12, "ring share with silent resistors");
 }
 
 // A loop far wider than the band passes N^2 times the reference floor and
@@ -173,14 +153,14 @@ void test_wide_loop() {
 
   NoiseSources reference{0.0, 0.0, 0.0, 0.0, 0.0, 25.0, 1e-15};
   JitterEstimate estimate = estimate_jitter(point, reference, f1, f2);
-  check_ratio(estimate.variance_rad2 * estimate.share_ref, 256.0 * 1e-15 * (f2 - f1), 1e-3,
-              "reference through a wide loop is N^2 times its floor (rad^2)");
+  check::relative(estimate.variance_rad2 * estimate.share_ref, 256.0 * 1e-15 * (f2 - f1), 1e-3,
+                  "reference through a wide loop is N^2 times its floor (rad^2)");
 
   NoiseSources pump{0.0, 0.0, 1e-23, 0.0, 0.018, 25.0, 0.0};
   const double pump_gain = 2.0 * kPi * point.n / point.icp_a;
   estimate = estimate_jitter(point, pump, f1, f2);
-  check_ratio(estimate.variance_rad2 * estimate.share_pump, 0.018 * 1e-23 * pump_gain * pump_gain * (f2 - f1), 1e-3,
-              "pump noise through a wide loop, duty 1.8% (rad^2)");
+  check::relative(estimate.variance_rad2 * estimate.share_pump, 0.018 * 1e-23 * pump_gain * pump_gain * (f2 - f1), 1e-3,
+                  "pump noise through a wide loop, duty 1.8% (rad^2)");
 
   // R1 noise then reaches the output as N Y1 v / (icp/2pi), with Y1 the
   // admittance of R1 and C1 in series, so its integral is
@@ -189,7 +169,8 @@ void test_wide_loop() {
   const double zero_hz = 1.0 / (2.0 * kPi * point.filter.r1 * point.filter.c1);
   const double r1_expected = four_kt / point.filter.r1 * pump_gain * pump_gain *
                              ((f2 - f1) - zero_hz * (std::atan(f2 / zero_hz) - std::atan(f1 / zero_hz)));
-  check_ratio(estimate.variance_rad2 * estimate.share_filter, r1_expected, 1e-3, "R1 noise through a wide loop (rad^2)");
+  check::relative(estimate.variance_rad2 * estimate.share_filter, r1_expected, 1e-3,
+                  "R1 noise through a wide loop (rad^2)");
 }
 
 // Far above the loop a resistor's 4kTR reaches the phase as kvco/f
@@ -201,8 +182,8 @@ void test_resistor() {
   const double kvco_over_f = point.kvco_hz_per_v / f;
   const double expected =
       four_kt * point.filter.r3 * std::norm(r3_noise_to_vctrl(point.filter, f)) * kvco_over_f * kvco_over_f;
-  check_ratio(output_sphi(point, sources, f).filter_r3, expected, 1e-3, "R3 noise far above the loop (rad^2/Hz)");
-  check_ratio(four_kt, 1.6466e-20, 1e-4, "4kT at 25 C (J)");
+  check::relative(output_sphi(point, sources, f).filter_r3, expected, 1e-3, "R3 noise far above the loop (rad^2/Hz)");
+  check::relative(four_kt, 1.6466e-20, 1e-4, "4kT at 25 C (J)");
 }
 
 // Sources of a corner, ring density scaled from its measured band
@@ -221,15 +202,15 @@ void test_corner_sources() {
   params.ref_sphi = 1.0e-15;
 
   NoiseSources sources = noise_sources(params, 3.5e9);
-  check_ratio(sources.ring_sphi_a, 1.2e3, 1e-12, "ring a at the measured band");
-  check_ratio(sources.ring_sphi_b, 4.0e9, 1e-12, "ring b at the measured band");
-  check_ratio(sources.pump_duty, 0.018, 1e-12, "pump duty of a 72 ps reset at 250 MHz");
-  check_ratio(sources.temp_c, 105.0, 1e-12, "temperature carried");
+  check::relative(sources.ring_sphi_a, 1.2e3, 1e-12, "ring a at the measured band");
+  check::relative(sources.ring_sphi_b, 4.0e9, 1e-12, "ring b at the measured band");
+  check::relative(sources.pump_duty, 0.018, 1e-12, "pump duty of a 72 ps reset at 250 MHz");
+  check::relative(sources.temp_c, 105.0, 1e-12, "temperature carried");
   sources = noise_sources(params, 7.0e9);
-  check_ratio(sources.ring_sphi_a, 4.8e3, 1e-12, "ring a at twice the measured frequency");
+  check::relative(sources.ring_sphi_a, 4.8e3, 1e-12, "ring a at twice the measured frequency");
 
   params.ring_noise_band = 20;
-  check(throws([&] { noise_sources(params, 3.5e9); }), "measured band without a frequency refused");
+  check::throws<JitterError>([&] { noise_sources(params, 3.5e9); }, "measured band without a frequency refused");
 }
 
 //------------------------------------------------------------------------------
@@ -238,7 +219,7 @@ void test_corner_sources() {
 void test_csv() {
   char name[] = "/tmp/criquad_sphi_XXXXXX";
   const int descriptor = mkstemp(name);
-  check(descriptor >= 0, "temporary CSV file");
+  check::expect(descriptor >= 0, "temporary CSV file");
   if (descriptor < 0) return;
   close(descriptor);
   const std::string path = name;
@@ -246,7 +227,7 @@ void test_csv() {
   std::ifstream stream(path);
   std::string line;
   std::getline(stream, line);
-  check(line == "frequency_hz,ring,pump,filter,ref,total", "CSV header");
+  check::expect(line == "frequency_hz,ring,pump,filter,ref,total", "CSV header");
   int rows = 0;
   bool sums = true;
   while (std::getline(stream, line)) {
@@ -258,24 +239,23 @@ void test_csv() {
       sums = false;
     ++rows;
   }
-  check(rows == 41, "CSV rows for four decades at 10 a decade");
-  check(sums, "CSV total is the sum of the sources");
+  check::expect(rows == 41, "CSV rows for four decades at 10 a decade");
+  check::expect(sums, "CSV total is the sum of the sources");
   std::remove(path.c_str());
 }
 
 }  // namespace
 
 int main() {
-  test_profiles();
-  test_sideband();
-  test_refused();
-  test_loop();
-  test_open_ring();
-  test_wide_loop();
-  test_resistor();
-  test_corner_sources();
-  test_csv();
+  check::run("profiles", test_profiles);
+  check::run("sideband", test_sideband);
+  check::run("refused", test_refused);
+  check::run("loop", test_loop);
+  check::run("open ring", test_open_ring);
+  check::run("wide loop", test_wide_loop);
+  check::run("resistor", test_resistor);
+  check::run("corner sources", test_corner_sources);
+  check::run("csv", test_csv);
   std::printf("rj_note = %s\n", kRjNote);
-  std::printf("%s: %d failure(s)\n", failures ? "FAIL" : "pass", failures);
-  return failures ? 1 : 0;
+  return check::finish();
 }

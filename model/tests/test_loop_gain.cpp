@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "check.h"
 #include "loop_gain.h"
 
 using namespace criquad;
@@ -14,19 +15,6 @@ using namespace criquad;
 namespace {
 
 constexpr double kPi = 3.14159265358979323846;
-int failures = 0;
-
-void check(bool condition, const std::string& what) {
-  std::printf("%s  %s\n", condition ? "pass" : "FAIL", what.c_str());
-  if (!condition) ++failures;
-}
-
-void check_near(double value, double expected, double tolerance, const std::string& what) {
-  char figures[96];
-  std::snprintf(figures, sizeof figures, " = %.8g (expected %.8g +- %.3g)", value, expected, tolerance);
-  check(std::fabs(value - expected) <= tolerance, what + figures);
-}
-
 double degrees(double radians) { return radians * 180.0 / kPi; }
 
 // Phase margin of a loop whose filter poles do not interact: the zero R1 C1,
@@ -66,11 +54,12 @@ void test_old_filter() {
   const Margin margin = open_loop_margin(point);
   std::printf("old filter: R1 %.1f ohm, C1 %.4g F, C2 %.4g F, R3 %.4g ohm, C3 %.4g F\n", r1, c1, c2, r3, c3);
   std::printf("old filter: fc %.3f MHz, pm %.2f deg\n", margin.bandwidth_hz / 1e6, margin.phase_margin_deg);
-  check_near(margin.bandwidth_hz / 1e6, 10.2, 0.1, "old filter bandwidth (MHz)");
-  check_near(margin.phase_margin_deg, 43.8, 0.2, "old filter phase margin (deg)");
-  check_near(margin.phase_margin_deg, closed_form_margin_deg(point, margin.bandwidth_hz), 0.5,
-             "old filter margin against the closed form (deg)");
-  check(std::fabs(std::abs(open_loop_gain(point, margin.bandwidth_hz)) - 1.0) < 1e-9, "|G| is 1 at the crossover");
+  check::near(margin.bandwidth_hz / 1e6, 10.2, 0.1, "old filter bandwidth (MHz)");
+  check::near(margin.phase_margin_deg, 43.8, 0.2, "old filter phase margin (deg)");
+  check::near(margin.phase_margin_deg, closed_form_margin_deg(point, margin.bandwidth_hz), 0.5,
+              "old filter margin against the closed form (deg)");
+  check::expect(std::fabs(std::abs(open_loop_gain(point, margin.bandwidth_hz)) - 1.0) < 1e-9,
+                "|G| is 1 at the crossover");
 }
 
 //------------------------------------------------------------------------------
@@ -88,15 +77,15 @@ void test_second_order() {
   const double pm = degrees(std::atan(std::sqrt(omega_squared) * tau));
 
   const Margin margin = open_loop_margin(point);
-  check_near(margin.bandwidth_hz / fc, 1.0, 1e-9, "second-order bandwidth against closed form (ratio)");
-  check_near(margin.phase_margin_deg, pm, 1e-6, "second-order phase margin against closed form (deg)");
+  check::near(margin.bandwidth_hz / fc, 1.0, 1e-9, "second-order bandwidth against closed form (ratio)");
+  check::near(margin.phase_margin_deg, pm, 1e-6, "second-order phase margin against closed form (deg)");
   for (double f : {1e5, 3e6, 4e7}) {
-    check_near(open_loop_phase_deg(point, f), -180.0 + degrees(std::atan(2.0 * kPi * f * tau)), 1e-9,
-               "second-order phase at " + std::to_string(int(f)) + " Hz (deg)");
+    check::near(open_loop_phase_deg(point, f), -180.0 + degrees(std::atan(2.0 * kPi * f * tau)), 1e-9,
+                "second-order phase at " + std::to_string(int(f)) + " Hz (deg)");
   }
 
   // R1 noise reaches vctrl undivided when no current flows
-  check_near(std::abs(r1_noise_to_vctrl(point.filter, 2e6)), 1.0, 1e-12, "R1 noise to vctrl without C2 and R3");
+  check::near(std::abs(r1_noise_to_vctrl(point.filter, 2e6)), 1.0, 1e-12, "R1 noise to vctrl without C2 and R3");
 }
 
 //------------------------------------------------------------------------------
@@ -107,10 +96,10 @@ void test_plan_filter() {
   const Margin margin = open_loop_margin(point);
   std::printf("plan filter: fc %.3f MHz, pm %.2f deg (delay %.0f ps)\n", margin.bandwidth_hz / 1e6,
               margin.phase_margin_deg, point.delay_s * 1e12);
-  check(margin.bandwidth_hz > 10e6 && margin.bandwidth_hz < 12e6, "plan filter bandwidth near 11 MHz");
-  check(margin.phase_margin_deg >= 57.0 && margin.phase_margin_deg <= 64.0, "plan filter margin 57 to 64 deg");
-  check_near(margin.phase_margin_deg, closed_form_margin_deg(point, margin.bandwidth_hz), 1.5,
-             "plan filter margin against the closed form (deg)");
+  check::expect(margin.bandwidth_hz > 10e6 && margin.bandwidth_hz < 12e6, "plan filter bandwidth near 11 MHz");
+  check::expect(margin.phase_margin_deg >= 57.0 && margin.phase_margin_deg <= 64.0, "plan filter margin 57 to 64 deg");
+  check::near(margin.phase_margin_deg, closed_form_margin_deg(point, margin.bandwidth_hz), 1.5,
+              "plan filter margin against the closed form (deg)");
 }
 
 //------------------------------------------------------------------------------
@@ -123,16 +112,16 @@ void test_signs() {
   LoopPoint doubled = point;
   doubled.icp_a *= 2.0;
   const Margin stronger = open_loop_margin(doubled);
-  check(stronger.bandwidth_hz > 1.3 * base.bandwidth_hz && stronger.bandwidth_hz < 2.5 * base.bandwidth_hz,
-        "doubling icp raises the bandwidth 1.3 to 2.5 times");
+  check::expect(stronger.bandwidth_hz > 1.3 * base.bandwidth_hz && stronger.bandwidth_hz < 2.5 * base.bandwidth_hz,
+                "doubling icp raises the bandwidth 1.3 to 2.5 times");
 
   LoopPoint undelayed = point;
   undelayed.delay_s = 0.0;
   const Margin prompt = open_loop_margin(undelayed);
   const double delay_loss = 360.0 * base.bandwidth_hz * point.delay_s;
-  check(prompt.phase_margin_deg > base.phase_margin_deg, "a delay lowers the phase margin");
-  check_near(prompt.phase_margin_deg - base.phase_margin_deg, delay_loss, 1e-6, "delay costs 360 f T degrees");
-  check_near(prompt.bandwidth_hz, base.bandwidth_hz, 1e-3, "a delay leaves the bandwidth");
+  check::expect(prompt.phase_margin_deg > base.phase_margin_deg, "a delay lowers the phase margin");
+  check::near(prompt.phase_margin_deg - base.phase_margin_deg, delay_loss, 1e-6, "delay costs 360 f T degrees");
+  check::near(prompt.bandwidth_hz, base.bandwidth_hz, 1e-3, "a delay leaves the bandwidth");
 }
 
 //------------------------------------------------------------------------------
@@ -141,23 +130,17 @@ void test_signs() {
 void test_spread() {
   std::vector<Margin> margins{{10.8e6, 60.0}, {8.1e6, 55.0}, {14.2e6, 58.0}, {9.0e6, 61.0}};
   MarginSpread spread = margin_spread(margins);
-  check(spread.bw_min_hz == 8.1e6 && spread.bw_min_index == 1, "lowest bandwidth picked");
-  check(spread.bw_max_hz == 14.2e6 && spread.bw_max_index == 2, "highest bandwidth picked");
-  check(spread.pm_min_deg == 55.0 && spread.pm_min_index == 1, "lowest margin picked");
+  check::expect(spread.bw_min_hz == 8.1e6 && spread.bw_min_index == 1, "lowest bandwidth picked");
+  check::expect(spread.bw_max_hz == 14.2e6 && spread.bw_max_index == 2, "highest bandwidth picked");
+  check::expect(spread.pm_min_deg == 55.0 && spread.pm_min_index == 1, "lowest margin picked");
 
   std::vector<Margin> reversed(margins.rbegin(), margins.rend());
   spread = margin_spread(reversed);
-  check(spread.bw_min_hz == 8.1e6 && spread.bw_min_index == 2, "lowest bandwidth picked, reversed");
-  check(spread.bw_max_hz == 14.2e6 && spread.bw_max_index == 1, "highest bandwidth picked, reversed");
-  check(spread.pm_min_deg == 55.0 && spread.pm_min_index == 2, "lowest margin picked, reversed");
+  check::expect(spread.bw_min_hz == 8.1e6 && spread.bw_min_index == 2, "lowest bandwidth picked, reversed");
+  check::expect(spread.bw_max_hz == 14.2e6 && spread.bw_max_index == 1, "highest bandwidth picked, reversed");
+  check::expect(spread.pm_min_deg == 55.0 && spread.pm_min_index == 2, "lowest margin picked, reversed");
 
-  bool refused = false;
-  try {
-    margin_spread({});
-  } catch (const LoopError&) {
-    refused = true;
-  }
-  check(refused, "empty list refused");
+  check::throws<LoopError>([] { margin_spread({}); }, "empty list refused");
 }
 
 //------------------------------------------------------------------------------
@@ -167,66 +150,59 @@ void test_transfers() {
   const LoopPoint point = plan_point();
   const LoopFilter& filter = point.filter;
 
-  check_near(std::abs(ref_to_output(point, 1e4)), point.n, 1e-3 * point.n, "reference gain N well inside the loop");
-  check(std::abs(ref_to_output(point, 1e9)) < 0.05, "reference rejected far outside the loop");
-  check(std::abs(ring_to_output(point, 1e4)) < 1e-3, "ring suppressed well inside the loop");
-  check_near(std::abs(ring_to_output(point, 1e9)), 1.0, 0.02, "ring passes far outside the loop");
+  check::near(std::abs(ref_to_output(point, 1e4)), point.n, 1e-3 * point.n, "reference gain N well inside the loop");
+  check::expect(std::abs(ref_to_output(point, 1e9)) < 0.05, "reference rejected far outside the loop");
+  check::expect(std::abs(ring_to_output(point, 1e4)) < 1e-3, "ring suppressed well inside the loop");
+  check::near(std::abs(ring_to_output(point, 1e9)), 1.0, 0.02, "ring passes far outside the loop");
 
   // inside the loop the pump noise is cancelled by the pump itself: 2 pi N / icp
   const double pump_low = 2.0 * kPi * point.n / point.icp_a;
-  check_near(std::abs(pump_to_output(point, 1e4)) / pump_low, 1.0, 1e-3, "pump noise gain 2 pi N / icp at low f");
+  check::near(std::abs(pump_to_output(point, 1e4)) / pump_low, 1.0, 1e-3, "pump noise gain 2 pi N / icp at low f");
 
   // at low frequency R3 noise divides across C3 and the cp_out capacitance
   const double divider = (filter.c1 + filter.c2) / (filter.c1 + filter.c2 + filter.c3);
-  check_near(std::abs(r3_noise_to_vctrl(filter, 1e3)), divider, 1e-6, "R3 noise divider at low f");
+  check::near(std::abs(r3_noise_to_vctrl(filter, 1e3)), divider, 1e-6, "R3 noise divider at low f");
 
   // between the zero and the poles R1 noise reaches vctrl divided by C1 and C2 alone
   const double f_mid = 1.0 / (2.0 * kPi * std::sqrt(filter.r1 * filter.c1 * filter.r1 * filter.c2));
   const double r1_mid = std::abs(r1_noise_to_vctrl(filter, f_mid));
-  check(r1_mid > 0.5 && r1_mid < 1.0, "R1 noise to vctrl between the zero and the pole");
+  check::expect(r1_mid > 0.5 && r1_mid < 1.0, "R1 noise to vctrl between the zero and the pole");
 
   // far above the loop the output phase of a vctrl disturbance is kvco / f
   const double f_high = 1e9;
   const double expected = point.kvco_hz_per_v / f_high * std::abs(r3_noise_to_vctrl(filter, f_high));
-  check_near(std::abs(r3_to_output(point, f_high)) / expected, 1.0, 0.02, "R3 noise to phase is kvco/f above the loop");
+  check::near(std::abs(r3_to_output(point, f_high)) / expected, 1.0, 0.02,
+              "R3 noise to phase is kvco/f above the loop");
 }
 
 //------------------------------------------------------------------------------
 // Refused points
 //------------------------------------------------------------------------------
 void test_refused() {
-  const auto refused = [](LoopPoint point) {
-    try {
-      open_loop_margin(point);
-    } catch (const LoopError&) {
-      return true;
-    }
-    return false;
-  };
   LoopPoint point = plan_point();
+  const auto analyse = [&] { open_loop_margin(point); };
   point.icp_a = 0.0;
-  check(refused(point), "zero pump current refused");
+  check::throws<LoopError>(analyse, "zero pump current refused");
   point = plan_point();
   point.filter.c1 = -1e-12;
-  check(refused(point), "negative C1 refused");
+  check::throws<LoopError>(analyse, "negative C1 refused");
   point = plan_point();
   point.kvco_hz_per_v = std::nan("");
-  check(refused(point), "not-a-number gain refused");
+  check::throws<LoopError>(analyse, "not-a-number gain refused");
   point = plan_point();
   point.icp_a = 1e-30;
-  check(refused(point), "a loop gain that never reaches 1 refused");
+  check::throws<LoopError>(analyse, "a loop gain that never reaches 1 refused");
 }
 
 }  // namespace
 
 int main() {
-  test_old_filter();
-  test_second_order();
-  test_plan_filter();
-  test_signs();
-  test_spread();
-  test_transfers();
-  test_refused();
-  std::printf("%s: %d failure(s)\n", failures ? "FAIL" : "pass", failures);
-  return failures ? 1 : 0;
+  check::run("old filter", test_old_filter);
+  check::run("second order", test_second_order);
+  check::run("plan filter", test_plan_filter);
+  check::run("signs", test_signs);
+  check::run("spread", test_spread);
+  check::run("transfers", test_transfers);
+  check::run("refused", test_refused);
+  return check::finish();
 }

@@ -8,33 +8,13 @@
 #include <string>
 #include <vector>
 
+#include "check.h"
 #include "params.h"
 #include "trim_law.h"
 
 using namespace criquad;
 
 namespace {
-
-int failures = 0;
-
-void check(bool condition, const std::string& what) {
-  std::printf("%s  %s\n", condition ? "pass" : "FAIL", what.c_str());
-  if (!condition) ++failures;
-}
-
-void check_equal(int value, int expected, const std::string& what) {
-  check(value == expected, what + " = " + std::to_string(value) + " (expected " + std::to_string(expected) + ")");
-}
-
-template <typename Action>
-bool throws(Action action) {
-  try {
-    action();
-  } catch (const TrimError&) {
-    return true;
-  }
-  return false;
-}
 
 //------------------------------------------------------------------------------
 // Synthetic corner
@@ -96,49 +76,50 @@ std::vector<Params> synthetic_corners(double gain_factor) {
 void test_shift() {
   const int values[][2] = {{0, 0}, {7, 0}, {8, 1}, {15, 1}, {-1, -1}, {-7, -1}, {-8, -1}, {-9, -2}, {-3968, -496}};
   for (const auto& pair : values)
-    check_equal(shift_right_3(pair[0]), pair[1], "shift of " + std::to_string(pair[0]) + " floors");
+    check::equal(shift_right_3(pair[0]), pair[1], "shift of " + std::to_string(pair[0]) + " floors");
 }
 
 void test_law() {
   TrimLaw law{8, -3, {10, 11, 12, 13, 16}};
-  check_equal(trim_code(law, 17, 16), 7, "product -3 floors to -1 (truncation gives 8)");
+  check::equal(trim_code(law, 17, 16), 7, "product -3 floors to -1 (truncation gives 8)");
   law.slope = 3;
-  check_equal(trim_code(law, 17, 16), 8, "product 3 floors to 0");
+  check::equal(trim_code(law, 17, 16), 8, "product 3 floors to 0");
 
   law = TrimLaw{9, 20, {16, 16, 16, 16, 16}};
-  check_equal(trim_code(law, 13, 12), 1, "product -60 floors to -8 (truncation gives 2)");
+  check::equal(trim_code(law, 13, 12), 1, "product -60 floors to -8 (truncation gives 2)");
   law.base = 4;
-  check_equal(trim_code(law, 19, 12), 11, "product 60 gives 7");
+  check::equal(trim_code(law, 19, 12), 11, "product 60 gives 7");
 
   // each ratio takes its own offset
   law = TrimLaw{8, 16, {10, 11, 12, 13, 14}};
   for (int n = 12; n <= 16; ++n)
-    check_equal(trim_code(law, 12, n), std::clamp(8 + 2 * (12 - (n - 2)), 0, 15), "offset of N " + std::to_string(n));
+    check::equal(trim_code(law, 12, n), std::clamp(8 + 2 * (12 - (n - 2)), 0, 15), "offset of N " + std::to_string(n));
 
   // clamps at both ends, from both directions of the product
-  check_equal(trim_code(TrimLaw{0, -128, {0, 0, 0, 0, 0}}, 31, 12), 0, "large negative product clamps at 0");
-  check_equal(trim_code(TrimLaw{0, 127, {31, 31, 31, 31, 31}}, 0, 12), 0, "negative distance clamps at 0");
-  check_equal(trim_code(TrimLaw{15, 127, {0, 0, 0, 0, 0}}, 31, 12), 15, "large positive product clamps at 15");
-  check_equal(trim_code(TrimLaw{15, -128, {31, 31, 31, 31, 31}}, 0, 12), 15, "negative slope and distance clamp at 15");
-  check_equal(trim_code(TrimLaw{2, -8, {16, 16, 16, 16, 16}}, 19, 14), 0, "small sum below 0 clamps");
-  check_equal(trim_code(TrimLaw{14, 8, {16, 16, 16, 16, 16}}, 18, 14), 15, "small sum above 15 clamps");
+  check::equal(trim_code(TrimLaw{0, -128, {0, 0, 0, 0, 0}}, 31, 12), 0, "large negative product clamps at 0");
+  check::equal(trim_code(TrimLaw{0, 127, {31, 31, 31, 31, 31}}, 0, 12), 0, "negative distance clamps at 0");
+  check::equal(trim_code(TrimLaw{15, 127, {0, 0, 0, 0, 0}}, 31, 12), 15, "large positive product clamps at 15");
+  check::equal(trim_code(TrimLaw{15, -128, {31, 31, 31, 31, 31}}, 0, 12), 15,
+               "negative slope and distance clamp at 15");
+  check::equal(trim_code(TrimLaw{2, -8, {16, 16, 16, 16, 16}}, 19, 14), 0, "small sum below 0 clamps");
+  check::equal(trim_code(TrimLaw{14, 8, {16, 16, 16, 16, 16}}, 18, 14), 15, "small sum above 15 clamps");
 }
 
 void test_refused() {
   const TrimLaw law;
-  check(throws([&] { trim_code(law, 10, 11); }), "N 11 refused");
-  check(throws([&] { trim_code(law, 10, 17); }), "N 17 refused");
-  check(throws([&] { trim_code(law, 32, 12); }), "band 32 refused");
-  check(throws([&] { trim_code(law, -1, 12); }), "band -1 refused");
-  check(throws([&] { trim_code(TrimLaw{16, 0, {}}, 10, 12); }), "base 16 refused");
-  check(throws([&] { trim_code(TrimLaw{8, 128, {}}, 10, 12); }), "slope 128 refused");
-  check(throws([&] { trim_code(TrimLaw{8, -129, {}}, 10, 12); }), "slope -129 refused");
-  check(throws([&] { trim_code(TrimLaw{8, 0, {16, 16, 32, 16, 16}}, 10, 12); }), "offset 32 refused");
-  check(throws([] { fit_trim_law({}); }), "fit without corners refused");
+  check::throws<TrimError>([&] { trim_code(law, 10, 11); }, "N 11 refused");
+  check::throws<TrimError>([&] { trim_code(law, 10, 17); }, "N 17 refused");
+  check::throws<TrimError>([&] { trim_code(law, 32, 12); }, "band 32 refused");
+  check::throws<TrimError>([&] { trim_code(law, -1, 12); }, "band -1 refused");
+  check::throws<TrimError>([&] { trim_code(TrimLaw{16, 0, {}}, 10, 12); }, "base 16 refused");
+  check::throws<TrimError>([&] { trim_code(TrimLaw{8, 128, {}}, 10, 12); }, "slope 128 refused");
+  check::throws<TrimError>([&] { trim_code(TrimLaw{8, -129, {}}, 10, 12); }, "slope -129 refused");
+  check::throws<TrimError>([&] { trim_code(TrimLaw{8, 0, {16, 16, 32, 16, 16}}, 10, 12); }, "offset 32 refused");
+  check::throws<TrimError>([] { fit_trim_law({}); }, "fit without corners refused");
 
   Params garbled = synthetic_corners(1.0)[1];
   std::swap(garbled.ring_hold[20], garbled.ring_hold[21]);
-  check(throws([&] { selectable_bands(garbled, 16); }), "ring_hold out of order refused");
+  check::throws<TrimError>([&] { selectable_bands(garbled, 16); }, "ring_hold out of order refused");
 }
 
 //------------------------------------------------------------------------------
@@ -149,20 +130,20 @@ void test_points() {
 
   // 4 GHz is 2.1 GHz x 1.032^20.45
   const std::vector<int> bands = selectable_bands(tt, 16);
-  check(bands == std::vector<int>({20, 21}), "N 16 brackets bands 20 and 21 at tt");
+  check::expect(bands == std::vector<int>({20, 21}), "N 16 brackets bands 20 and 21 at tt");
   Params slow = tt;
   for (double& hz : slow.ring_hold) hz *= 2.0;
-  check(selectable_bands(slow, 12) == std::vector<int>({0}), "target below band 0 selects band 0 alone");
+  check::expect(selectable_bands(slow, 12) == std::vector<int>({0}), "target below band 0 selects band 0 alone");
 
   const std::vector<LoopPoint> points = window_points(tt, 20, 16, 8);
-  check_equal(int(points.size()), 6, "six ring_v segments inside the window");
+  check::equal(int(points.size()), 6, "six ring_v segments inside the window");
   const double icp = 0.5 * (tt.icp_up(8, 0.225) + tt.icp_dn(8, 0.225));
-  check(std::fabs(points[0].icp_a / icp - 1.0) < 1e-12, "pump current is the mean of up and dn at the segment");
-  check(std::fabs(points[0].delay_s - 2.15e-9) < 1e-15, "delay is half a reference period plus the divider");
-  check(points.front().kvco_hz_per_v > points.back().kvco_hz_per_v, "local gain falls across the window");
+  check::expect(std::fabs(points[0].icp_a / icp - 1.0) < 1e-12, "pump current is the mean of up and dn at the segment");
+  check::expect(std::fabs(points[0].delay_s - 2.15e-9) < 1e-15, "delay is half a reference period plus the divider");
+  check::expect(points.front().kvco_hz_per_v > points.back().kvco_hz_per_v, "local gain falls across the window");
 
   const BandMargin margin = band_margin(tt, 20, 16, 8);
-  check(margin.bw_max_hz > 1.1 * margin.bw_min_hz, "window gain spread widens the bandwidth range");
+  check::expect(margin.bw_max_hz > 1.1 * margin.bw_min_hz, "window gain spread widens the bandwidth range");
 }
 
 //------------------------------------------------------------------------------
@@ -175,8 +156,8 @@ void test_fit() {
   std::printf("fit: base %d slope %d offsets %d %d %d %d %d, distance %.4f\n", fit.law.base, fit.law.slope,
               fit.law.offsets[0], fit.law.offsets[1], fit.law.offsets[2], fit.law.offsets[3], fit.law.offsets[4],
               fit.distance);
-  check(fit.meets, "synthetic corners meet 8 to 16 MHz and 50 deg");
-  check_equal(int(fit.points.size()), 29, "every corner, ratio and selectable band is a point");
+  check::expect(fit.meets, "synthetic corners meet 8 to 16 MHz and 50 deg");
+  check::equal(int(fit.points.size()), 29, "every corner, ratio and selectable band is a point");
 
   // the fit's figures are those of the law applied afresh
   double worst = 1e9;
@@ -186,38 +167,37 @@ void test_fit() {
       worst = std::min(worst, limit_distance(point, limits));
       inside = inside && point.bw_min_hz >= 8e6 && point.bw_max_hz <= 16e6 && point.pm_min_deg >= 50.0;
     }
-  check(std::fabs(worst - fit.distance) < 1e-12, "fit distance equals the law applied afresh");
-  check(inside, "every point inside the limits");
+  check::expect(std::fabs(worst - fit.distance) < 1e-12, "fit distance equals the law applied afresh");
+  check::expect(inside, "every point inside the limits");
 
   double placeholder = 1e9;
   for (const Params& params : corners)
     for (const BandMargin& point : band_margins(params, TrimLaw())) placeholder = std::min(placeholder, limit_distance(point, limits));
-  check(placeholder < fit.distance, "fit beats the placeholder law");
+  check::expect(placeholder < fit.distance, "fit beats the placeholder law");
 
   // a ring three times too steep can't be trimmed into the limits
   const TrimFit steep = fit_trim_law(synthetic_corners(3.0), limits);
-  check(!steep.meets && steep.distance < 0.0, "three times the gain is reported as unmet");
+  check::expect(!steep.meets && steep.distance < 0.0, "three times the gain is reported as unmet");
 }
 
 void test_distance() {
   const TrimLimits limits;
   const BandMargin centred{"tt", 16, 20, 8, 10e6, 12e6, 60.0};
-  check(std::fabs(limit_distance(centred, limits) - std::log(1.2)) < 1e-12, "distance from 60 deg is log 1.2");
+  check::expect(std::fabs(limit_distance(centred, limits) - std::log(1.2)) < 1e-12, "distance from 60 deg is log 1.2");
   const BandMargin low{"tt", 16, 20, 8, 7e6, 12e6, 60.0};
-  check(std::fabs(limit_distance(low, limits) - std::log(7.0 / 8.0)) < 1e-12, "7 MHz is below the limit");
+  check::expect(std::fabs(limit_distance(low, limits) - std::log(7.0 / 8.0)) < 1e-12, "7 MHz is below the limit");
   const BandMargin high{"tt", 16, 20, 8, 10e6, 18e6, 60.0};
-  check(std::fabs(limit_distance(high, limits) - std::log(16.0 / 18.0)) < 1e-12, "18 MHz is above the limit");
+  check::expect(std::fabs(limit_distance(high, limits) - std::log(16.0 / 18.0)) < 1e-12, "18 MHz is above the limit");
 }
 
 }  // namespace
 
 int main() {
-  test_shift();
-  test_law();
-  test_refused();
-  test_points();
-  test_distance();
-  test_fit();
-  std::printf("%s: %d failure(s)\n", failures ? "FAIL" : "pass", failures);
-  return failures ? 1 : 0;
+  check::run("shift", test_shift);
+  check::run("law", test_law);
+  check::run("refused", test_refused);
+  check::run("points", test_points);
+  check::run("distance", test_distance);
+  check::run("fit", test_fit);
+  return check::finish();
 }
