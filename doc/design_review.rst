@@ -33,9 +33,11 @@ and the table says so.
      - C1/C2 near 50, the zero near fc/5 and the R3C3 pole near 15 fc
        (R1 9.2 kOhm, C1 7.9 pF, C2 160 fF, R3 25 kOhm, C3 40 fF, parasitics
        included), built into ``loop_filter``.
-     - The filter values are in ``spice/loop_filter.sp``. The model bench
-       (pm_min_deg over bands, N and corners) and the open-loop phase unit
-       test are not built yet and are pending.
+     - Model bench pm_min_deg over every band and N at tt, ss and ff (row
+       phase_margin), with the sampling delay, the R3C3 pole and the
+       measured divider delay in the open-loop gain. The unit test
+       ``test_loop_gain`` rebuilds the old filter from its ratios and gets
+       43.8 degrees at 10.2 MHz against the closed form.
    * - DR2
      - A plain constant-gm reference lets Icp·R1 grow 1.27 to 1.38 times from
        0 to 105 °C, which a band-only trim cannot see, so bw_max reaches
@@ -43,8 +45,11 @@ and the table says so.
      - high
      - icp_ref is PTAT plus CTAT through the filter's resistor type, within
        ±5% over temperature.
-     - The bias bench prints icp_ref·R at 0 and 105 °C. The project row on it
-       is pending until the bias bench is a signoff bench.
+     - The model bench takes the pump current of every trim code and the
+       filter values at each corner, and prints icp_ref·R1 (icp_r_v); the
+       bandwidth rows hold at tt, ss and ff. The bias bench prints icp_ref·R
+       at 0 and 105 °C, and that project row stays pending until the bias
+       bench is a sign-off bench.
    * - DR3
      - A five-step search ends on one side of the target, so at ss a binary
        bank leaves the band 4.2 to 6.3% off while a band reaches only ±3%.
@@ -52,9 +57,11 @@ and the table says so.
      - Sixth search step against the neighbour, a graded bank with steps under
        3.6% at ss, every band reaching ±4% about f(vmid), a degenerated V-to-I
        stage for a flat Kvco.
-     - The loop bench runs the same search on the ring at each corner. The
-       ring bench rows (reach, Kvco ratio) and the logic bench cases are
-       pending.
+     - criquad_ctrl runs the five binary steps and the neighbour step. The
+       logic bench cases ``midway_*``, ``near_lower_*``, ``near_upper_*`` and
+       ``on_band_*`` put the target midway, 1.5% from a band and on a band
+       with the fb start phase swept (row logic_bench). The ring bench rows
+       (reach, Kvco ratio) are pending.
    * - DR4
      - Band loads are capacitors, scaled by cscale 0.8 at ff, so a slowest
        band of 2.4 GHz at tt reaches only 3.23 GHz at ff.
@@ -70,8 +77,12 @@ and the table says so.
      - high
      - Lock on phase from lock_clean (32 clean cycles), loss of lock on
        fb − ref or unclean cycles, a lock-wait time-out, fb-domain resets.
-     - lock_sampler bench (row lock_sampler_reads at every corner). The logic
-       bench cases and the Icarus reset test are pending with the logic.
+     - lock_sampler bench (row lock_sampler_reads at every corner). Logic
+       bench cases ``pinned_0p8pct`` (lock stays low), ``drift_step_0p8pct``
+       (loss of lock within one window), ``write_divide_same`` in mid-search,
+       ``lock_wait_timeout`` and ``fb_stopped`` (row logic_bench). The Icarus
+       reset test drops rst_n in every state with fb_clk running and still
+       (row logic_reset).
    * - DR6
      - The divider had no clear, so the first fb edge lands anywhere in 0 to
        4 ns and unused states can persist.
@@ -96,8 +107,12 @@ and the table says so.
      - high
      - Ring budget of −79 dBc/Hz at 1 MHz with flicker, a slow tail bias for
        the counters, PFD and lock sampler, a 9.4 mW table.
-     - Loop bench prints power_mw with the split by block (5.66 mW at tt).
-       The jitter integrator test and the ISF bench are pending.
+     - Loop bench prints power_mw with the split by block. The unit test
+       ``test_jitter`` integrates a/f² alone and through a first-order
+       high-pass against closed forms, tight enough to catch a factor of 2.
+       The model bench estimates the ring from 24 charge kicks and .noise at
+       64 points of one cycle, adds the pump, filter and reference, and
+       prints rj_ps with its split at tt, ss and ff (row random_jitter).
    * - DR9
      - The 20-minute loop run was unmeasured and the loop bench reran every
        block bench, so 30 minutes of CI could not hold.
@@ -114,7 +129,10 @@ and the table says so.
      - medium
      - trim = base + slope·(band − offset(N))/8, with five offsets set by the
        model.
-     - Model sweep of all five N at each corner, pending with the model.
+     - The model bench runs cold starts at all five N at tt, ss and ff and
+       prints the final band and vctrl of each. The trim law's base, slope
+       and five offsets are fitted over the three corners' recorded
+       parameters by ``make trim-law`` and are the registers' reset values.
 
 2 Findings of the second review
 ===============================
@@ -159,16 +177,95 @@ table below keeps the cases that held for the plan.
        65.1 can read 62 and 66, so the better band is off by two and cal_fail
        holds a loop that would lock.
      - medium
-     - Not built yet. cal_fail is set only when the kept count is off by more
-       than two, and the lock-wait time-out catches the rest.
-     - Logic bench sweep of the fb start phase with bands midway about the
-       target, pending with the logic.
+     - cal_fail is set only when the kept count is off by more than two, and
+       the lock-wait time-out catches the rest.
+     - Logic bench cases ``midway_n12_phase0`` to ``midway_n16_phase7``, eight
+       fb start phases with the target midway between two bands, on the
+       recorded tt parameters and on a stressed set with 3.6% band steps
+       (row logic_bench).
    * - SR4
      - The 8.2 to 13.8 MHz bandwidth budget counts only the trim residual. A
        ±20% gain change over the vctrl window, which the trim cannot see,
        gives 6.6 to 16.5 MHz.
      - medium
-     - Not built yet. The model computes bandwidth and margin with the lowest
-       and highest local gain of each band's window. The ring measured
-       −5.3% to +4.2% of gain over the window in band 21 at tt.
-     - Model bench rows over the local gain, pending with the model.
+     - The model computes bandwidth and margin with the lowest and the
+       highest local gain of each band's window, from band curves measured
+       at five vctrl points on every band that the window of N = 12 to 16
+       holds.
+     - Model bench rows bandwidth_low, bandwidth_high and phase_margin at tt,
+       ss and ff.
+
+3 Findings of the review of the first cut
+=========================================
+
+After the first transistor loop locked at tt, ss and ff, its netlists,
+benches and waveforms were read and the loop bench was run at further points
+of the specification's ranges. The table below gives the cases that this
+showed and where each stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR11
+     - The ring's V-to-I stage is referenced to vdd while the filter holds
+       vctrl against vss, so band 21 at tt moves −3.2% over the supply range
+       at fixed vctrl.
+     - high
+     - Not fixed yet. The tuning must be referenced to vss.
+     - Ring bench supply row, pending (row_drift_hold).
+   * - DR12
+     - ring_tb biased the ring from an ideal 20 µA with capacitor loads, and
+       the loop's ring ran 1.8% fast at tt and 7 to 12% fast at two
+       crossings.
+     - high
+     - ring_tb, the pump grid and the PFD bench bias their blocks from
+       cgm_bias and load them as in criquad.
+     - Loop bench at tt: the loop deck runs 0.14% from ring_tb. The model and
+       loop benches at tt, ss and ff. The loop bench at the crossings,
+       outside CI, is pending (corner_crossings).
+   * - DR13
+     - The search holds vctrl at vdd/2 while the tuning follows vss, leaving
+       3.9% of reach against the 5.2% that search error and drift need.
+     - high
+     - Not fixed yet. The hold level of charge_pump is still vdd/2.
+     - Drift-hold row, pending (row_drift_hold).
+   * - DR14
+     - A tt floor of 2.2 GHz loses 3.0 GHz at ff.
+     - high
+     - The floor stays near 2.1 GHz at tt. Band 0 still runs 3.24 GHz at the
+       hold level and 3.05 GHz at 0.2 V at ff, so N = 12 is out of reach
+       there.
+     - Model bench at ff (ratios_unreached, lock_time); range rows pending.
+   * - DR15
+     - A discarded first count and seven handshakes bring the lock time to
+       2.53 to 2.57 µs.
+     - high
+     - The fb count is a free-running Gray counter read at both ends of each
+       window, so no window is thrown away and no handshake adds to a step.
+       At loop release div_clr is pulsed and released from a ref edge, and
+       hold falls one edge later.
+     - Model bench lock_time_us at every N with four ring start phases, on
+       the measured ring and with the target midway between two bands, at
+       tt, ss and ff (row lock_time).
+   * - DR16
+     - With icp_ref·R constant the trim range does not hold bandwidth at ff
+       with the window's high-gain end.
+     - medium
+     - The trim law is fitted over the corners with each band's lowest and
+       highest gain.
+     - Model bench bw_min_mhz and bw_max_mhz at tt, ss and ff.
+   * - DR17
+     - Full sweeps on every bench and a model-row fault reach about 380 CPU
+       minutes.
+     - medium
+     - The model bench measures every band once at the hold level and only
+       the bands whose window holds a target over the window, in stepped
+       transients of eight bands.
+     - Every bench prints cpu_minutes. The README records the CI run's
+       minutes and CPU minutes.
