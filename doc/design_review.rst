@@ -119,9 +119,10 @@ and the table says so.
      - medium
      - The tt loop is timed first. The loop bench characterises only what its
        run needs (band, vctrl, pump trim) and runs 300 ns.
-     - Loop bench prints cpu_minutes, loop_minutes and time points a second
-       (19.9 CPU minutes and 58 points a second at tt, so the whole loop
-       runs at every corner).
+     - Loop bench prints cpu_minutes, loop_minutes and time points a second.
+       With the logic in the deck it took 24.5 to 25.8 CPU minutes a corner
+       at 76 to 77 points a second (CI run on 594df21), so the whole loop
+       runs at every corner.
    * - DR10
      - At one corner N = 12 and N = 16 land about eleven band codes apart, so
        a trim law in the band code alone mistakes the divide ratio for the
@@ -226,7 +227,8 @@ showed and where each stands.
      - high
      - ring_tb, the pump grid and the PFD bench bias their blocks from
        cgm_bias and load them as in criquad.
-     - Loop bench at tt: the loop deck runs 0.14% from ring_tb. The model and
+     - Loop bench at tt: at ring_tb's vctrl the loop deck runs 0.15% slow
+       (CI run on 594df21). The model and
        loop benches at tt, ss and ff. The loop bench at the crossings,
        outside CI, is pending (corner_crossings).
    * - DR13

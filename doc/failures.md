@@ -92,7 +92,7 @@ ran 1.8% fast against it at tt. At crossings where a constant-gm bias moves with
 the gap would reach 7 to 12%. ring_tb now biases the ring from cgm_bias and loads it exactly as criquad
 does: four cml2cmos into the kit BUFx4 and 2 fF, the divider counting at N = 16 with its fb converter,
 and the stage-4 dummy. At tt, band 21 and the vctrl that ring_tb finds for 4.000 GHz, the loop deck now
-runs 0.14% slow (full loop bench at tt), and one calibration correction of 4 mV closes it.
+runs 0.15% slow (loop bench at tt in the CI run on 594df21), and one calibration correction closes it.
 
 ## 17 Pump ran a whole period at loop release
 The first model runs of the release showed cp_out reaching 0.67 V before the first fb edge. div_clr and
