@@ -3,6 +3,7 @@
 # pll.py  Model and closed transistor loop benches
 #------------------------------------------------------------------------------
 """Usage:
+    pll.py model [--corner tt] [--out DIR]
     pll.py loop [--corner tt] [--out DIR] [--band B --vctrl V --trim T]
 """
 
@@ -630,7 +631,7 @@ def model_command(args):
 #------------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="criquad closed transistor loop")
+    parser = argparse.ArgumentParser(description="criquad loop model and closed transistor loop")
     commands = parser.add_subparsers(dest="command", required=True)
     loop = corner_arguments(commands.add_parser("loop"))
     loop.add_argument("--band", type=int, help="skip the search: band, vctrl and trim of an earlier run")
