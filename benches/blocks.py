@@ -436,10 +436,18 @@ def number(value):
     return f"{value:.6g}"
 
 
-def params_text(values, header):
-    """The model parameter file: one key a line, then its numbers in SI units."""
-    missing = [key for key in ["corner", "window_v", "filter", "pump_v", "pump_up", "pump_dn", "ring_hold",
-                               "ring_v", "ring_curve"] + SCALARS + NOISE_KEYS if key not in values]
+STEP_ONLY = ["icp_r_v", "ring_hold"] + NOISE_KEYS     # cold-start keys that a step file leaves out
+
+
+def params_text(values, header, step=False):
+    """The model parameter file: one key a line, then its numbers in SI units.
+
+    A step file, for the loop bench's comparison, leaves out the keys that only
+    the cold starts read.
+    """
+    needed = ["corner", "window_v", "filter", "pump_v", "pump_up", "pump_dn", "ring_hold", "ring_v",
+              "ring_curve"] + SCALARS + NOISE_KEYS
+    missing = [key for key in needed if key not in values and not (step and key in STEP_ONLY)]
     if missing:
         raise BenchError(f"the parameter file lacks {', '.join(missing)}")
     points = len(values["pump_v"])
@@ -456,11 +464,12 @@ def params_text(values, header):
         if len(table) != 16 or any(len(row) != points for row in table):
             raise BenchError(f"{kind} is not 16 codes of {points} points")
         lines += [f"{kind} {code} " + " ".join(map(number, row)) for code, row in enumerate(table)]
-    lines.append(f"icp_r_v {number(values['icp_r_v'])}")
-    hold = values["ring_hold"]
-    if sorted(hold) != list(range(32)):
-        raise BenchError("ring_hold does not hold all 32 bands")
-    lines += [f"ring_hold {band} {number(hold[band])}" for band in range(32)]
+    if not step:
+        lines.append(f"icp_r_v {number(values['icp_r_v'])}")
+        hold = values["ring_hold"]
+        if sorted(hold) != list(range(32)):
+            raise BenchError("ring_hold does not hold all 32 bands")
+        lines += [f"ring_hold {band} {number(hold[band])}" for band in range(32)]
     lines.append("ring_v " + " ".join(map(number, values["ring_v"])))
     if not values["ring_curve"]:
         raise BenchError("no band curve was measured")
@@ -468,7 +477,7 @@ def params_text(values, header):
         if len(curve) != len(values["ring_v"]):
             raise BenchError(f"the curve of band {band} does not match ring_v")
         lines.append(f"ring_curve {band} " + " ".join(map(number, curve)))
-    for key in NOISE_KEYS:
+    for key in [] if step else NOISE_KEYS:
         words = str(values[key]).split()
         if not words:
             raise BenchError(f"{key} is empty")

@@ -438,22 +438,15 @@ def model_runs(runner, settings, plan, pump):
 
 def model_params(corner, settings, plan, pump, runs, lock_window):
     """Step parameter file of the model at the corner."""
-    vdd, number = settings["vdd"], blocks.number
-    lines = [f"# criquad model step parameters, corner {corner} (written by benches/pll.py loop)",
-             f"corner {corner}", f"vdd {number(vdd)}", f"temp_c {number(settings['temp'])}",
-             f"ref_hz {number(1 / REF_PERIOD)}",
-             f"window_v {number(blocks.WINDOW_EDGE)} {number(vdd - blocks.WINDOW_EDGE)}",
-             f"hold_v {number(pump['hold_v'])}",
-             "filter " + " ".join(number(runs["filter"][part]) for part in blocks.FILTER_PARTS)]
-    lines += [f"{key} {number(runs[key])}" for key in ("pfd_reset_s", "pfd_dead_zone_s")]
-    lines.append(f"lock_window_s {number(lock_window)}")
-    lines += [f"{key} {number(runs[key])}" for key in ("divider_delay_s", "release_delay_s")]
-    lines.append("pump_v " + " ".join(map(number, pump["pump_v"])))
-    for kind in ("up", "dn"):
-        lines += [f"pump_{kind} {code} " + " ".join(map(number, pump[kind][code])) for code in range(16)]
-    lines += ["ring_v " + " ".join(map(number, runs["ring_v"])),
-              f"ring_curve {plan['band']} " + " ".join(map(number, runs["curve"]))]
-    return "\n".join(lines) + "\n"
+    vdd = settings["vdd"]
+    values = {"corner": corner, "vdd": vdd, "temp_c": settings["temp"], "ref_hz": 1 / REF_PERIOD,
+              "window_v": [blocks.WINDOW_EDGE, vdd - blocks.WINDOW_EDGE], "hold_v": pump["hold_v"],
+              "lock_window_s": lock_window, "pump_v": pump["pump_v"], "pump_up": pump["up"], "pump_dn": pump["dn"],
+              "ring_curve": {plan["band"]: runs["curve"]}}
+    values.update({key: runs[key] for key in ("filter", "ring_v", "pfd_reset_s", "pfd_dead_zone_s",
+                                              "divider_delay_s", "release_delay_s")})
+    header = [f"criquad model step parameters, corner {corner} (written by benches/pll.py loop)"]
+    return blocks.params_text(values, header, step=True)
 
 
 def model_errors(params_path, plan, start_error, vctrl, vc1, cycles):

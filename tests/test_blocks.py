@@ -338,6 +338,24 @@ def test_a_garbled_parameter_fails(key, bad):
         blocks.params_text(values, [])
 
 
+def test_step_file_leaves_out_the_cold_start_keys():
+    values = known_values()
+    for key in blocks.STEP_ONLY:
+        del values[key]
+    lines = blocks.params_text(values, ["step"], step=True).splitlines()
+    assert not any(line.split()[0] in blocks.STEP_ONLY for line in lines)
+    assert lines[-1] == "ring_curve 18 3.8e+09 4e+09 4.2e+09"
+    assert "lock_window_s 5e-11" in lines
+
+
+@pytest.mark.parametrize("key", ["lock_window_s", "ring_curve", "pump_dn"])
+def test_step_file_without_a_step_key_fails(key):
+    values = known_values()
+    del values[key]
+    with pytest.raises(BenchError):
+        blocks.params_text(values, [], step=True)
+
+
 def test_a_band_missing_from_the_hold_sweep_fails():
     values = known_values()
     del values["ring_hold"][7]
