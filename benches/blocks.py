@@ -363,6 +363,20 @@ def divider_timing(waves, vdd, ratio=16):
     return delay, (low + high) / 2, spread, high - low
 
 
+def measure_divider(runner, band, low, high, low_hz, ratio=16):
+    """Divider delay and release from a run whose period moves with vctrl.
+
+    div_clr is released RELEASES times, each a quarter ring period later in
+    phase, and vctrl is stepped between the window ends to move the period.
+    """
+    period = 1 / low_hz
+    step = (math.ceil(0.9e-9 / period) + 1 / RELEASES) * period
+    releases = [RELEASE + index * step for index in range(RELEASES)]
+    _, waves = run_ring_steps(runner, [(band, volts) for volts in (low, high, low, high)], "ring_divider",
+                              DIVIDER_HOLD, releases)
+    return divider_timing(waves, runner.settings["vdd"], ratio)
+
+
 def ring_input_capacitance(runner, vctrl, band):
     """Capacitance into the ring's vctrl at its operating point, less the wire load, F."""
     folder, _ = runner.deck("ring_tb", {})
@@ -539,13 +553,7 @@ def measure_blocks(runner, settings):
         raise BenchError("the selectable bands keep growing past the measured ones")
     clock = timed(f"ring curves of {len(curves)} bands, {len(chosen)} selectable", clock)
 
-    # divider delay and release, from a run whose period moves with vctrl
-    period = 1 / curves[middle][0]
-    step = (math.ceil(0.9e-9 / period) + 1 / RELEASES) * period
-    releases = [RELEASE + index * step for index in range(RELEASES)]
-    _, waves = run_ring_steps(runner, [(middle, volts) for volts in (low, high, low, high)], "ring_divider",
-                              DIVIDER_HOLD, releases)
-    delay, release, spread, release_width = divider_timing(waves, vdd)
+    delay, release, spread, release_width = measure_divider(runner, middle, low, high, curves[middle][0])
     clock = timed("divider timing", clock)
 
     # detector slope through zero and the lock window

@@ -415,15 +415,9 @@ def model_runs(runner, settings, plan, pump):
     ring_v = blocks.curve_points(low, high, pump["hold_v"])
     band = plan["band"]
 
-    # ring curve, then divider timing as the model bench takes it: releases a
-    # quarter ring period apart in phase, vctrl stepped to move the period
+    # ring curve, then divider timing as the model bench takes it
     curve, _ = blocks.run_ring_steps(runner, [(band, volts) for volts in ring_v], "ring_curve")
-    period = 1 / curve[0]
-    step = (math.ceil(0.9e-9 / period) + 1 / blocks.RELEASES) * period
-    releases = [blocks.RELEASE + index * step for index in range(blocks.RELEASES)]
-    _, waves = blocks.run_ring_steps(runner, [(band, volts) for volts in (low, high, low, high)], "ring_divider",
-                                     blocks.DIVIDER_HOLD, releases)
-    delay, release = blocks.divider_timing(waves, vdd, RATIO)[:2]
+    delay, release = blocks.measure_divider(runner, band, low, high, curve[0], RATIO)[:2]
 
     detector = {offset: blocks.pfd_case(runner, offset) for offset in (0.0, blocks.PFD_OFFSET, -blocks.PFD_OFFSET)}
     centre = int(np.argmin([abs(volts - plan["vctrl"]) for volts in pump["pump_v"]]))
