@@ -37,6 +37,14 @@ CORNERS = {
     "ff": dict(process="ff", vdd=0.735, temp=0,   rscale=0.8, cscale=0.8, cwire=1.5e-16),
 }
 
+# Crossings that the specification's ranges allow, run outside sign-off
+CROSSINGS = {
+    "ss_cold":    dict(process="ss", vdd=0.665, temp=0,   rscale=1.2, cscale=1.2, cwire=1.5e-16),
+    "ff_hot_low": dict(process="ff", vdd=0.665, temp=105, rscale=0.8, cscale=0.8, cwire=1.5e-16),
+    "ss_rc_low":  dict(process="ss", vdd=0.665, temp=105, rscale=0.8, cscale=0.8, cwire=1.5e-16),
+    "ff_rc_high": dict(process="ff", vdd=0.735, temp=0,   rscale=1.2, cscale=1.2, cwire=1.5e-16),
+}
+
 
 class BenchError(Exception):
     """A simulation failed or a measure found nothing: the bench exits non-zero."""
@@ -53,7 +61,7 @@ def corner_settings(name):
                 raise BenchError(f"signoff set no {key} for corner {os.environ['SIGNOFF_CORNER']}")
             settings[key] = float(value)
         return os.environ["SIGNOFF_CORNER"], settings
-    return name, dict(CORNERS[name])
+    return name, dict(CORNERS.get(name) or CROSSINGS[name])
 
 
 #------------------------------------------------------------------------------
@@ -304,7 +312,7 @@ def run_cases(runner, name, cases):
 #------------------------------------------------------------------------------
 
 def corner_arguments(parser):
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS) + sorted(CROSSINGS))
     parser.add_argument("--out")
     return parser
 
