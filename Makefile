@@ -39,7 +39,7 @@ trim-law: model
 	build/model/fit_trim tests/cases/params_tt.txt tests/cases/params_ss.txt tests/cases/params_ff.txt
 
 include model/logic.mk
-include benches/cosim.mk
+include $(sort $(wildcard benches/*.mk))
 
 #------------------------------------------------------------------------------
 # Main job: the transistor loop at one corner, and its lock transient plot
