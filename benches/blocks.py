@@ -218,6 +218,41 @@ def segment_frequencies(time, osc, segments):
     return found
 
 
+def period_frequencies(time, signals, segments):
+    """Frequency in each window from the whole periods of several stage outputs, Hz.
+
+    A period runs from one zero crossing of a signal to its next crossing in the
+    same direction. Half periods are not used because the divider loads stage 2
+    unevenly, which makes the two halves differ by a few tenths of a percent.
+    """
+    crossings = [np.sort(np.concatenate([measure.rising_edges(time, signal), measure.rising_edges(time, -signal)]))
+                 for signal in signals]
+    found = []
+    for start, stop in segments:
+        periods, span = 0, 0.0
+        for edges in crossings:
+            inside = edges[(edges >= start) & (edges <= stop)]
+            whole = (len(inside) - 1) // 2
+            if whole > 0:
+                periods += whole
+                span += inside[2 * whole] - inside[0]
+        if periods == 0:
+            raise BenchError(f"the ring shows no whole period from {start:.4g} s to {stop:.4g} s")
+        found.append(periods / span)
+    return found
+
+
+def segment_swings(time, osc, segments):
+    """Differential peak swing of osc in each window, V."""
+    found = []
+    for start, stop in segments:
+        inside = osc[(time >= start) & (time <= stop)]
+        if len(inside) < 2:
+            raise BenchError(f"the ring run holds no points from {start:.4g} s to {stop:.4g} s")
+        found.append(float(np.ptp(inside)) / 2)
+    return found
+
+
 def clear_source(releases):
     """div_clr high from the start, falling at each release and rising CLEAR_AGAIN after all but the last."""
     points = ["0 {vdd}"]
@@ -228,22 +263,27 @@ def clear_source(releases):
     return f"Vclr div_clr 0 pwl({' '.join(points)})"
 
 
-def ring_steps_deck(settings, steps, name, measure_time=None, releases=(RELEASE,)):
+def ring_steps_deck(settings, steps, name, measure_time=None, releases=(RELEASE,), changes=None):
     """ring_tb in one transient, its band, vctrl and div_clr sources stepped, one (band, vctrl) a segment.
 
+    measure_time is one window for every step or a list with one per step.
+    changes are corner settings (vdd, temp) that differ from the runner's.
     band3 and band4 must not change inside a run: they bias band bank plates
     through resistors with time constants up to 5 ns, far above SETTLE_BAND.
     """
     if len({band >> 3 for band, _ in steps}) != 1:
         raise BenchError("a stepped ring run must keep band3 and band4")
-    vdd = settings["vdd"]
-    measure_time = measure_time or MEASURE
+    vdd = dict(settings, **(changes or {}))["vdd"]
+    if measure_time is None or isinstance(measure_time, (int, float)):
+        measure_time = [measure_time or MEASURE] * len(steps)
+    if len(measure_time) != len(steps):
+        raise BenchError(f"{len(measure_time)} measuring windows for {len(steps)} ring steps")
     times, windows, start = [], [], 0.0
-    for index, (band, _) in enumerate(steps):
+    for index, ((band, _), length) in enumerate(zip(steps, measure_time)):
         settle = START if index == 0 else SETTLE_BAND if band != steps[index - 1][0] else SETTLE
         times.append(start)
-        windows.append((start + settle, start + settle + measure_time))
-        start += settle + measure_time
+        windows.append((start + settle, start + settle + length))
+        start += settle + length
 
     def pwl(values):
         points = [f"0 {values[0]:.6g}"]
@@ -268,35 +308,52 @@ def ring_steps_deck(settings, steps, name, measure_time=None, releases=(RELEASE,
         kept.append(line)
     if replaced != set(sources):
         raise BenchError(f"ring_tb lacks the sources {sorted(set(sources) - replaced)}")
-    lines = [f"* {name}", header_text(settings), *cell_lines(), *kept,
-             ".save v(p1) v(n1) v(p2) v(n2) v(fb_p) v(fb_n) v(div_clr)",
+    lines = [f"* {name}", header_text(settings, changes), *cell_lines(), *kept,
+             ".save v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4) v(fb_p) v(fb_n) v(div_clr)",
              ".option method=trap", f".tran 2p {start:.6g} 0 {MAX_STEP:.3g}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
-             "let osc = v(p1) - v(n1)", "let ring = v(p2) - v(n2)", "let fb = v(fb_p) - v(fb_n)",
-             "let clear = v(div_clr)",
-             f"wrdata {name}.txt osc ring fb clear", "rusage time", "echo ring sweep finished", ".endc"]
+             "let osc = v(p1) - v(n1)", "let ring = v(p2) - v(n2)", "let third = v(p3) - v(n3)",
+             "let fourth = v(p4) - v(n4)", "let fb = v(fb_p) - v(fb_n)", "let clear = v(div_clr)",
+             f"wrdata {name}.txt osc ring third fourth fb clear", "rusage time", "echo ring sweep finished", ".endc"]
     return "\n".join(lines), windows
 
 
-def run_ring_steps(runner, steps, name, measure_time=None, releases=(RELEASE,)):
-    """Frequency at each (band, vctrl) step, and the waves the divider figures need."""
+def run_ring_steps(runner, steps, name, measure_time=None, releases=(RELEASE,), changes=None):
+    """Frequency at each (band, vctrl) step, and the waves the divider figures need.
+
+    The waves also carry the measuring windows (windows) and the swing of stage 1
+    in each (swings).
+    """
     folder, _ = runner.deck("ring_tb", {})
-    text, windows = ring_steps_deck(runner.settings, steps, name, measure_time, releases)
+    text, windows = ring_steps_deck(runner.settings, steps, name, measure_time, releases, changes)
     run_ngspice(folder, name, text, expect_end="ring sweep finished")
-    waves = measure.read_wrdata(folder / f"{name}.txt", ["osc", "ring", "fb", "clear"])
-    return segment_frequencies(waves["time"], waves["osc"], windows), waves
+    waves = measure.read_wrdata(folder / f"{name}.txt", ["osc", "ring", "third", "fourth", "fb", "clear"])
+    waves["windows"] = windows
+    waves["swings"] = segment_swings(waves["time"], waves["osc"], windows)
+    stages = [waves[stage] for stage in ("osc", "ring", "third", "fourth")]
+    return period_frequencies(waves["time"], stages, windows), waves
 
 
-def run_band_groups(runner, bands, volts, name, measure_time=None):
+def run_step_groups(runner, groups, name, measure_time=None, changes=None):
+    """[(steps, Hz, swings)] of each step list in its own run, two runs at a time.
+
+    measure_time is one window, or a function of the step list giving one per step.
+    """
+    def job(index, steps):
+        length = measure_time(steps) if callable(measure_time) else measure_time
+        hertz, waves = run_ring_steps(runner, steps, f"{name}_{index}", length, changes=changes)
+        return steps, hertz, waves["swings"]
+    return in_parallel(*[lambda index=index, steps=steps: job(index, steps) for index, steps in enumerate(groups)])
+
+
+def run_band_groups(runner, bands, volts, name, measure_time=None, changes=None):
     """{(band, vctrl): Hz}, one run for each group of bands that share band3 and band4, two at a time."""
     groups = {}
     for band in bands:
         groups.setdefault(band >> 3, []).extend((band, value) for value in volts)
-    jobs = [lambda group=group, steps=steps: (steps, run_ring_steps(runner, steps, f"{name}_{group}",
-                                                                    measure_time)[0])
-            for group, steps in sorted(groups.items())]
     found = {}
-    for steps, hertz in in_parallel(*jobs):
+    for steps, hertz, _ in run_step_groups(runner, [steps for _, steps in sorted(groups.items())], name,
+                                           measure_time, changes):
         found.update(zip(steps, hertz))
     return found
 
