@@ -14,11 +14,11 @@ R3 vdd out_p {runit/units*rscale}                    $ 0.28 V swing
 R4 vdd out_n {runit/units*rscale}                    $ matches R3
 
 * pair
-N1 out_n in tail vss nmos_lvt l=20n nfin={2*units}   $ full gate drive from the CMOS input
-N2 out_p ref tail vss nmos_lvt l=20n nfin={2*units}  $ off by 0.2 V when in is high
+N1 out_n in tail vss nmos_lvt l=20n nfin={2*units} asej={2*units*9.18e-16} adej={2*units*9.18e-16} psej={2*units*27e-9+68e-9} pdej={2*units*27e-9+68e-9}   $ full gate drive from the CMOS input
+N2 out_p ref tail vss nmos_lvt l=20n nfin={2*units} asej={2*units*9.18e-16} adej={2*units*9.18e-16} psej={2*units*27e-9+68e-9} pdej={2*units*27e-9+68e-9}  $ off by 0.2 V when in is high
 
 * tail
-N3 tail vbn vss vss nmos_lvt l=40n nfin={2*units}    $ one bias unit per units step
+N3 tail vbn vss vss nmos_lvt l=40n nfin={2*units} asej={2*units*9.18e-16} adej={2*units*9.18e-16} psej={2*units*27e-9+68e-9} pdej={2*units*27e-9+68e-9}    $ one bias unit per units step
 
 C1 ref vss {cwire}
 C2 tail vss {cwire}

@@ -32,10 +32,10 @@ Xslave mi_p mi_n rst_p rst_n low vdd low vdd clean_p clean_n vbn_slow vdd vss sc
 * CMOS output
 * The pull-up sees only the 0.28 V swing of clean_p, so it is a wide slvt device
 * against a small sink, and the inverter restores full levels.
-N1 busy clean_p vdd vdd pmos_slvt l=20n nfin=4       $ outruns the sink with 0.28 V of gate drive
-N2 busy vbn_slow vss vss nmos_lvt l=40n nfin=1       $ half a bias unit, 5 uA
-N3 lock_clean busy vdd vdd pmos_lvt l=20n nfin=1     $ drives one logic input
-N4 lock_clean busy vss vss nmos_lvt l=20n nfin=1     $ with N3
+N1 busy clean_p vdd vdd pmos_slvt l=20n nfin=4 asej={4*9.18e-16} adej={4*9.18e-16} psej={4*27e-9+68e-9} pdej={4*27e-9+68e-9}       $ outruns the sink with 0.28 V of gate drive
+N2 busy vbn_slow vss vss nmos_lvt l=40n nfin=1 asej={1*9.18e-16} adej={1*9.18e-16} psej={1*27e-9+68e-9} pdej={1*27e-9+68e-9}       $ half a bias unit, 5 uA
+N3 lock_clean busy vdd vdd pmos_lvt l=20n nfin=1 asej={1*9.18e-16} adej={1*9.18e-16} psej={1*27e-9+68e-9} pdej={1*27e-9+68e-9}     $ drives one logic input
+N4 lock_clean busy vss vss nmos_lvt l=20n nfin=1 asej={1*9.18e-16} adej={1*9.18e-16} psej={1*27e-9+68e-9} pdej={1*27e-9+68e-9}     $ with N3
 
 C1 low vss {cwire}
 C2 idle_p vss {cwire}

@@ -15,11 +15,11 @@ R3 vdd ref_p {runit/units*rscale}                         $ 0.28 V swing, 3.75k 
 R4 vdd ref_n {runit/units*rscale}                         $ matches R3
 
 * pair
-N1 ref_n ref_clk tail vss nmos_lvt l=20n nfin={2*units}   $ full gate drive from the CMOS input
-N2 ref_p ref tail vss nmos_lvt l=20n nfin={2*units}       $ off by 0.2 V when ref_clk is high
+N1 ref_n ref_clk tail vss nmos_lvt l=20n nfin={2*units} asej={2*units*9.18e-16} adej={2*units*9.18e-16} psej={2*units*27e-9+68e-9} pdej={2*units*27e-9+68e-9}   $ full gate drive from the CMOS input
+N2 ref_p ref tail vss nmos_lvt l=20n nfin={2*units} asej={2*units*9.18e-16} adej={2*units*9.18e-16} psej={2*units*27e-9+68e-9} pdej={2*units*27e-9+68e-9}       $ off by 0.2 V when ref_clk is high
 
 * tail
-N3 tail vbn_slow vss vss nmos_lvt l=40n nfin={2*units}    $ 80 uA at the default units=8
+N3 tail vbn_slow vss vss nmos_lvt l=40n nfin={2*units} asej={2*units*9.18e-16} adej={2*units*9.18e-16} psej={2*units*27e-9+68e-9} pdej={2*units*27e-9+68e-9}    $ 80 uA at the default units=8
 
 C2 ref vss {cwire}
 C3 tail vss {cwire}
