@@ -2,10 +2,11 @@ pump_grid_tb  Charge pump currents of every trim code over vctrl, hold level and
 *------------------------------------------------------------
 * pump_grid_tb.sp  Pump currents per code and vctrl, hold level
 *------------------------------------------------------------
-* Nine cp_out points run from 0.05 V to vdd-0.05 V; points 3 to 7 span the
-* window 0.2 V to vdd-0.2 V. Each current is an operating point with up or
-* dn held asserted, as in pump_tb. The hold level is read from a second pump
-* in hold with both inputs idle, loaded by the loop filter as in criquad.
+* Nine cp_out points run from 0.05 V to vdd-0.05 V, and points 3 to 7 span
+* the window 0.2 V to vdd-0.2 V, the inner three rounded to 5 mV. Each
+* current is read with up or dn held asserted, as in pump_tb. The hold level
+* is read from a second pump in hold with both inputs idle, loaded by the
+* loop filter as in criquad.
 
 .param scl_low={vdd-0.28}
 
@@ -72,21 +73,30 @@ let a = abs(imag(i(vcp)))/(2*pi*100e6)
 echo "pump_out_f = $&a"
 op
 
-* cp_out points
+* cp_out points on the 5 mV steps of the sweeps
+* Each code and direction is one dc sweep. Every separate op here starts
+* from scratch with gmin stepping, and 288 of them took 3.5 CPU minutes.
+let step = 0.005
 let span = v(vdd_bias)-0.4
-let a = 0.2+span/4
-set p4 = "$&a"
-let a = 0.2+span/2
-set p5 = "$&a"
-let a = 0.2+3*span/4
-set p6 = "$&a"
-let a = v(vdd_bias)-0.2
-set p7 = "$&a"
-let a = v(vdd_bias)-0.1
-set p8 = "$&a"
-let a = v(vdd_bias)-0.05
-set p9 = "$&a"
-echo "pump_v = 0.05 0.1 0.2 $p4 $p5 $p6 $p7 $p8 $p9"
+let a = v(vdd_bias)-0.05+step/2
+set top = "$&a"
+let a = floor((0.1-0.05)/step+0.5)
+set k2 = "$&a"
+let a = floor((0.2-0.05)/step+0.5)
+set k3 = "$&a"
+let a = floor((0.15+span/4)/step+0.5)
+set k4 = "$&a"
+let a = floor((0.15+span/2)/step+0.5)
+set k5 = "$&a"
+let a = floor((0.15+3*span/4)/step+0.5)
+set k6 = "$&a"
+let a = floor((v(vdd_bias)-0.25)/step+0.5)
+set k7 = "$&a"
+let a = floor((v(vdd_bias)-0.15)/step+0.5)
+set k8 = "$&a"
+let a = floor((v(vdd_bias)-0.1)/step+0.5)
+set k9 = "$&a"
+set points = ( 0 $k2 $k3 $k4 $k5 $k6 $k7 $k8 $k9 )
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let x = floor($code/8)*$vdd_v
@@ -97,28 +107,46 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vtrim1 dc = $&x
   let x = ($code - 2*floor($code/2))*$vdd_v
   alter vtrim0 dc = $&x
+
+  * up asserted
+  alter vup_p dc = $vdd_v
+  alter vup_n dc = $low
+  dc vcp 0.05 $top 0.005
+  if $code = 0
+    set k = 0
+    foreach index $points
+      let kk = $k + 1
+      set k = "$&kk"
+      let a = v(cp)[$index]
+      set v$k = "$&a"
+    end
+    echo "pump_v = $v1 $v2 $v3 $v4 $v5 $v6 $v7 $v8 $v9"
+  end
   set k = 0
-  foreach vnow 0.05 0.1 0.2 $p4 $p5 $p6 $p7 $p8 $p9
+  foreach index $points
     let kk = $k + 1
     set k = "$&kk"
-    alter vcp dc = $vnow
-    alter vup_p dc = $vdd_v
-    alter vup_n dc = $low
-    op
-    let a = i(vcp)
-    set iup = "$&a"
-    alter vup_p dc = $low
-    alter vup_n dc = $vdd_v
-    alter vdn_p dc = $vdd_v
-    alter vdn_n dc = $low
-    op
-    let a = -i(vcp)
-    set idn = "$&a"
-    alter vdn_p dc = $low
-    alter vdn_n dc = $vdd_v
-    echo "pump_up $code $k $iup"
-    echo "pump_dn $code $k $idn"
+    let a = i(vcp)[$index]
+    set current = "$&a"
+    echo "pump_up $code $k $current"
   end
+  alter vup_p dc = $low
+  alter vup_n dc = $vdd_v
+
+  * dn asserted
+  alter vdn_p dc = $vdd_v
+  alter vdn_n dc = $low
+  dc vcp 0.05 $top 0.005
+  set k = 0
+  foreach index $points
+    let kk = $k + 1
+    set k = "$&kk"
+    let a = -i(vcp)[$index]
+    set current = "$&a"
+    echo "pump_dn $code $k $current"
+  end
+  alter vdn_p dc = $low
+  alter vdn_n dc = $vdd_v
 end
 echo "pump grid finished"
 rusage time

@@ -1,0 +1,79 @@
+spur_tb  Vctrl ripple of the detector, pump and filter at one vctrl
+*------------------------------------------------------------
+* spur_tb.sp  Vctrl ripple of the detector, pump and filter
+*------------------------------------------------------------
+
+.option method=trap minbreak=1e-14
+.param offset=0 period=4n cycles=10 code=15 vstart={vdd/2} step=3p
+
+*------------------------------------------------------------
+* Supplies and bias
+*------------------------------------------------------------
+vdd  vdd 0 {vdd}
+ven  en  0 {vdd}
+Xbias en vbn_fast vbn_slow vbp icp_ref vdd 0 cgm_bias
+
+*------------------------------------------------------------
+* Reference and feedback through the reference receiver
+*------------------------------------------------------------
+* Both clocks come from 100 ohm drivers with 20 ps edges. The fb edge is
+* placed offset after the ref edge, so a positive offset is a lag.
+vref ref_src 0 pulse(0 {vdd} 1n 20p 20p {period/2-20p} {period})
+vfb  fb_src  0 pulse(0 {vdd} {1n+offset} 20p 20p {period/2-20p} {period})
+Rref ref_src ref_clk {100*rscale}
+Rfb  fb_src  fb_clk  {100*rscale}
+Xrxr ref_clk ref_p ref_n vbn_slow vdd 0 ref_rx
+Xrxf fb_clk  fb_p  fb_n  vbn_slow vdd 0 ref_rx
+
+*------------------------------------------------------------
+* Detector and its lock sampler load
+*------------------------------------------------------------
+.include ../spice/pfd.sp
+.include ../spice/lock_sampler.sp
+Xpfd  ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n vbn_slow vdd 0 pfd
+Xlock ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n lock_clean vbn_slow vdd 0 lock_sampler
+Clogic lock_clean 0 {1f*cscale}
+
+*------------------------------------------------------------
+* Pump and loop filter
+*------------------------------------------------------------
+* The filter starts at vstart and the ring's tuning gates load vctrl with
+* the 5 fF that loop_filter counts in C3.
+vtrim3 trim3 0 {vdd*floor(code/8)}
+vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
+vhold  hold  0 0
+Xpump up_p up_n dn_p dn_n trim3 trim2 trim1 trim0 hold cp_out icp_ref vbp vdd 0 charge_pump
+Xlf   cp_out vctrl 0 loop_filter
+Cring vctrl 0 {5f*cscale}
+.ic v(xlf.vc1)={vstart} v(cp_out)={vstart} v(vctrl)={vstart}
+.probe i(Xlf,1)
+
+* wire load on the nets made here
+Cw1  up_p     0 {cwire}
+Cw2  up_n     0 {cwire}
+Cw3  dn_p     0 {cwire}
+Cw4  dn_n     0 {cwire}
+Cw5  ref_p    0 {cwire}
+Cw6  ref_n    0 {cwire}
+Cw7  fb_p     0 {cwire}
+Cw8  fb_n     0 {cwire}
+Cw9  vbn_fast 0 {cwire}
+Cw10 vbn_slow 0 {cwire}
+Cw11 vbp      0 {cwire}
+Cw12 icp_ref  0 {cwire}
+Cw13 cp_out   0 {cwire}
+Cw14 vctrl    0 {cwire}
+Cw15 ref_clk  0 {cwire}
+Cw16 fb_clk   0 {cwire}
+
+.tran 1p {1n+cycles*period-period/8} 0 {step}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata spur_wave v(vctrl) i(xlf:cp_out)
+echo "spur run finished"
+.endc
+.end
