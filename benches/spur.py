@@ -22,9 +22,11 @@ SETTLE         = 2         # cycles before any sum: detector start, then the R1C
 CYCLES         = 2         # whole reference cycles in the charge and Fourier sums
 SAMPLES        = 400       # uniform samples per period for the Fourier sum
 CODE           = 15        # highest pump current, the largest ripple of the codes (290 against 110 uV at ss)
-FIRST_STEP     = 2e-12     # second offset of the search
+FIRST_SLOPE    = 50e-6     # charge slope that places the second offset of the search, mid-range of the codes
+FIRST_STEP     = 2e-12     # least second offset
 TOLERANCE      = 0.1e-12   # search ends when the charge left is worth less than this offset
-RUNS           = 5
+RUNS           = 6
+LIMIT          = 0.9 * PERIOD  # largest fb lag or lead the search tries
 WAVE           = ["v(vctrl)", "i(xlf:cp_out)"]
 
 #------------------------------------------------------------------------------
@@ -99,32 +101,72 @@ def spur_dbc(kvco, amplitude, ref_hz=REF_HZ):
 # Static offset
 #------------------------------------------------------------------------------
 
-def find_offset(charge_at, step=FIRST_STEP, tolerance=TOLERANCE, runs=RUNS):
-    """(offset, charge, slope, result) at which charge_at(offset) is zero, by secant steps.
+def find_offset(charge_at, guess=FIRST_SLOPE, step=FIRST_STEP, tolerance=TOLERANCE, runs=RUNS, limit=LIMIT):
+    """(offset, charge, slope, result) at which charge_at(offset) is zero.
 
-    charge_at returns (charge per cycle, result). The search starts from offsets
-    0 and step. A lag of fb must add charge, so a slope that is not positive
-    stops the search, as does a charge left above slope * tolerance after runs.
+    charge_at returns (charge per cycle, result). The search starts from offset
+    0 and then the offset that a slope of guess would need, at least step away.
+    It takes secant steps, kept within +-limit, until two offsets bracket the
+    zero, and then regula falsi steps inside the bracket (Illinois variant).
+    slope is that of the first two offsets. A lag of fb must add charge, so a
+    slope or bracket that falls stops the search, as does a charge left above
+    slope * tolerance after runs.
     """
     points = []
-    offset = 0.0
-    for _ in range(runs):
+
+    def measured(offset):
         charge, result = charge_at(offset)
         if not math.isfinite(charge):
             raise measure.MeasureError(f"the charge at offset {offset * 1e12:.3f} ps is not a number")
         points.append((offset, charge, result))
-        if len(points) == 1:
-            offset = step
-            continue
-        (before, charge_before, _), (last, charge_last, _) = points[-2], points[-1]
-        slope = (charge_last - charge_before) / (last - before)
-        if not slope > 0:
-            raise measure.MeasureError(f"the charge falls or stays as fb lags more (slope {slope:.3g} A)")
+        return offset, charge
+
+    def clipped(offset):
+        return max(-limit, min(limit, offset))
+
+    first = measured(0.0)
+    second = -first[1] / guess
+    if abs(second) < step:
+        second = math.copysign(step, second)
+    latest = [first, measured(clipped(second))]
+    slope = (latest[1][1] - first[1]) / latest[1][0]
+    if not slope > 0:
+        raise measure.MeasureError(f"the charge falls or stays as fb lags more (slope {slope:.3g} A)")
+    below = above = None
+    weight = {-1: 1.0, 1: 1.0}
+    kept = 0
+    while True:
+        for offset, charge in latest:
+            if charge < 0 and (below is None or offset > below[0]):
+                below = (offset, charge)
+            if charge > 0 and (above is None or offset < above[0]):
+                above = (offset, charge)
+        bracket = below is not None and above is not None
+        if bracket and not below[0] < above[0]:
+            raise measure.MeasureError(f"the charge falls as fb lags from {above[0] * 1e12:.3f} "
+                                       f"to {below[0] * 1e12:.3f} ps")
         best = min(points, key=lambda point: abs(point[1]))
         if abs(best[1]) <= slope * tolerance and len(points) > 2:
             return best[0], best[1], slope, best[2]
-        offset = last - charge_last / slope
-    raise measure.MeasureError(f"the static offset search left {abs(best[1]) * 1e18:.3g} aC after {runs} runs")
+        if len(points) >= runs:
+            raise measure.MeasureError(f"the static offset search left {abs(best[1]) * 1e18:.3g} aC "
+                                       f"after {runs} runs")
+        if bracket:
+            # Illinois: the end that stays twice counts half, so that it cannot stall the bracket
+            low, high = below[1] * weight[-1], above[1] * weight[1]
+            found = measured((below[0] * high - above[0] * low) / (high - low))
+            side = -1 if found[1] < 0 else 1
+            weight[side] = 1.0
+            if side == kept:
+                weight[-side] /= 2
+            kept = side
+            latest = [found]
+        else:
+            (before, charge_before), (last, charge_last) = latest[-2:]
+            offset = last - charge_last * (last - before) / (charge_last - charge_before)
+            if abs(offset) > limit and abs(last) >= limit:
+                raise measure.MeasureError(f"no zero of the charge within {limit * 1e12:.0f} ps of offset")
+            latest = [latest[-1], measured(clipped(offset))]
 
 
 #------------------------------------------------------------------------------

@@ -178,3 +178,33 @@ def test_search_stops_on_a_curve_that_jumps_across_zero():
 def test_search_stops_on_a_charge_that_is_not_a_number():
     with pytest.raises(measure.MeasureError):
         spur.find_offset(lambda offset: (float("nan"), None))
+
+
+def test_search_reaches_a_zero_far_into_the_cycle():
+    offset, charge, slope, result = spur.find_offset(pump_curve(2.6e-9, slope=40e-6, bend=2e3))
+    assert offset == pytest.approx(2.6e-9, abs=0.1e-12)
+
+
+def test_search_tries_the_guessed_slope_second():
+    tried = []
+
+    def charge_at(offset):
+        tried.append(offset)
+        return 90e-6 * (offset - 5e-12), None
+    spur.find_offset(charge_at, guess=50e-6)
+    assert tried[:2] == pytest.approx([0.0, 9e-12], abs=1e-18)
+
+
+def test_search_brackets_a_curve_that_flattens_past_the_zero():
+    flat = lambda offset: (min(60e-6 * (offset - 1.8e-9), 10e-15), None)
+    offset, charge, slope, result = spur.find_offset(flat, runs=8)
+    assert offset == pytest.approx(1.8e-9, abs=0.2e-12)
+
+
+def test_search_stops_when_the_bracket_falls():
+    def turning(offset):
+        if offset < 0:
+            return 10e-18, None
+        return (-100e-18 + 25e-6 * offset if offset <= 3e-12 else -80e-18), None
+    with pytest.raises(measure.MeasureError, match="falls as fb lags"):
+        spur.find_offset(turning)
