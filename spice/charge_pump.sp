@@ -37,21 +37,22 @@ Nbit3  b3 trim3 vss vss nmos_lvt l=20n nfin=4 asej={4*9.18e-16} adej={4*9.18e-16
 *------------------------------------------------------------
 * The two reference PMOS work into a copy of the up steering pair (gates
 * gun and gup), so their drains sit at the same voltage as the up source.
-* The down diode works the same way into a copy of the down pair. Every
-* source and switch is twice the width that its current needs, because the
-* lower density leaves more of the 0.2 V at each window end to the switch,
-* which then stays saturated there and holds the source drain still.
-Npref   r1   pdia vdd vdd pmos_lvt  l=40n nfin=16 asej={16*9.18e-16} adej={16*9.18e-16} psej={16*27e-9+68e-9} pdej={16*27e-9+68e-9}        $ 1/10 of Npup
-Nprepa  pdia gun  r1  vdd pmos_slvt l=20n nfin=16 asej={16*9.18e-16} adej={16*9.18e-16} psej={16*27e-9+68e-9} pdej={16*27e-9+68e-9}        $ 1/10 of the up steering pair
-Nprepb  pdia gup  r1  vdd pmos_slvt l=20n nfin=16 asej={16*9.18e-16} adej={16*9.18e-16} psej={16*27e-9+68e-9} pdej={16*27e-9+68e-9}        $ 1/10 of the up steering pair
-Npcopy  r2   pdia vdd vdd pmos_lvt  l=40n nfin=16 asej={16*9.18e-16} adej={16*9.18e-16} psej={16*27e-9+68e-9} pdej={16*27e-9+68e-9}        $ copy of Idac for the down side
-Npcrepa ndia gun  r2  vdd pmos_slvt l=20n nfin=16 asej={16*9.18e-16} adej={16*9.18e-16} psej={16*27e-9+68e-9} pdej={16*27e-9+68e-9}        $ same drain voltage as Npref
-Npcrepb ndia gup  r2  vdd pmos_slvt l=20n nfin=16 asej={16*9.18e-16} adej={16*9.18e-16} psej={16*27e-9+68e-9} pdej={16*27e-9+68e-9}        $ same drain voltage as Npref
-Nndia   nmid ndia vss vss nmos_lvt  l=40n nfin=16 asej={16*9.18e-16} adej={16*9.18e-16} psej={16*27e-9+68e-9} pdej={16*27e-9+68e-9}        $ down reference diode
-Nnrepa  ndia gdp  nmid vss nmos_slvt l=20n nfin=16 asej={16*9.18e-16} adej={16*9.18e-16} psej={16*27e-9+68e-9} pdej={16*27e-9+68e-9}       $ 1/10 of the down steering pair
-Nnrepb  ndia gdn  nmid vss nmos_slvt l=20n nfin=16 asej={16*9.18e-16} adej={16*9.18e-16} psej={16*27e-9+68e-9} pdej={16*27e-9+68e-9}       $ 1/10 of the down steering pair
-Npup    su   pdia vdd vdd pmos_lvt  l=40n nfin=160 asej={160*9.18e-16} adej={160*9.18e-16} psej={160*27e-9+68e-9} pdej={160*27e-9+68e-9}       $ 10x, weak inversion
-Nndn    sd   ndia vss vss nmos_lvt  l=40n nfin=159 asej={159*9.18e-16} adej={159*9.18e-16} psej={159*27e-9+68e-9} pdej={159*27e-9+68e-9}       $ 10x less 0.6%, centres the mismatch at ss
+* The down diode works the same way into a copy of the down pair. Wider
+* sources and switches (160 fins) cut the mismatch at ss from 4.0 to 2.9%,
+* but their drain and source capacitance on su and sd, which swing while
+* the pair crosses over in short pulses, raised the detector's charge slope
+* at ss from 1.18 to 1.25 times the DC current.
+Npref   r1   pdia vdd vdd pmos_lvt  l=40n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ 1/10 of Npup
+Nprepa  pdia gun  r1  vdd pmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ 1/10 of the up steering pair
+Nprepb  pdia gup  r1  vdd pmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ 1/10 of the up steering pair
+Npcopy  r2   pdia vdd vdd pmos_lvt  l=40n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ copy of Idac for the down side
+Npcrepa ndia gun  r2  vdd pmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ same drain voltage as Npref
+Npcrepb ndia gup  r2  vdd pmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ same drain voltage as Npref
+Nndia   nmid ndia vss vss nmos_lvt  l=40n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ down reference diode
+Nnrepa  ndia gdp  nmid vss nmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}       $ 1/10 of the down steering pair
+Nnrepb  ndia gdn  nmid vss nmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}       $ 1/10 of the down steering pair
+Npup    su   pdia vdd vdd pmos_lvt  l=40n nfin=80 asej={80*9.18e-16} adej={80*9.18e-16} psej={80*27e-9+68e-9} pdej={80*27e-9+68e-9}       $ 10x, weak inversion
+Nndn    sd   ndia vss vss nmos_lvt  l=40n nfin=79 asej={79*9.18e-16} adej={79*9.18e-16} psej={79*27e-9+68e-9} pdej={79*27e-9+68e-9}       $ 10x less 1.25%, centres the mismatch at ss
 
 *------------------------------------------------------------
 * Up steering
@@ -60,28 +61,28 @@ Nndn    sd   ndia vss vss nmos_lvt  l=40n nfin=159 asej={159*9.18e-16} adej={159
 * shift lifts the source drain su, and the switch then leaves saturation
 * near the window top. The 100 fF bypass carries the edges and the
 * 0.1 uA follower holds the DC level.
-Nupcp  cp_out gun su vdd pmos_slvt l=20n nfin=160 asej={160*9.18e-16} adej={160*9.18e-16} psej={160*27e-9+68e-9} pdej={160*27e-9+68e-9}        $ weak inversion
-Nupdp  vss    gup su vdd pmos_slvt l=20n nfin=160 asej={160*9.18e-16} adej={160*9.18e-16} psej={160*27e-9+68e-9} pdej={160*27e-9+68e-9}        $ dumps the up current to vss
+Nupcp  cp_out gun su vdd pmos_slvt l=20n nfin=80 asej={80*9.18e-16} adej={80*9.18e-16} psej={80*27e-9+68e-9} pdej={80*27e-9+68e-9}        $ weak inversion
+Nupdp  vss    gup su vdd pmos_slvt l=20n nfin=80 asej={80*9.18e-16} adej={80*9.18e-16} psej={80*27e-9+68e-9} pdej={80*27e-9+68e-9}        $ dumps the up current to vss
 Nfupn  vdd up_n gun vss nmos_slvt l=20n nfin=16 asej={16*9.18e-16} adej={16*9.18e-16} psej={16*27e-9+68e-9} pdej={16*27e-9+68e-9}          $ deep weak inversion, near zero shift at ss
 Nfupp  vdd up_p gup vss nmos_slvt l=20n nfin=16 asej={16*9.18e-16} adej={16*9.18e-16} psej={16*27e-9+68e-9} pdej={16*27e-9+68e-9}          $ matches Nfupn
 Rfupn  gun vss  {4meg*rscale}                            $ follower current, 0.1 uA
 Rfupp  gup vss  {4meg*rscale}                            $ follower current, 0.1 uA
-Cfupn  up_n gun {100f*cscale}                            $ ten times the steering gate load
-Cfupp  up_p gup {100f*cscale}                            $ ten times the steering gate load
+Cfupn  up_n gun {100f*cscale}                            $ 20 times the steering gate load
+Cfupp  up_p gup {100f*cscale}                            $ 20 times the steering gate load
 
 *------------------------------------------------------------
 * Down steering
 *------------------------------------------------------------
 * Gates shifted down about 0.35 V so that sd sits near 0.18 V and the pair
 * stays saturated down to cp_out = 0.2 V.
-Ndncp  cp_out gdp sd vss nmos_slvt l=20n nfin=160 asej={160*9.18e-16} adej={160*9.18e-16} psej={160*27e-9+68e-9} pdej={160*27e-9+68e-9}        $ weak inversion
-Ndndp  vdd    gdn sd vss nmos_slvt l=20n nfin=160 asej={160*9.18e-16} adej={160*9.18e-16} psej={160*27e-9+68e-9} pdej={160*27e-9+68e-9}        $ draws the down current from vdd
+Ndncp  cp_out gdp sd vss nmos_slvt l=20n nfin=80 asej={80*9.18e-16} adej={80*9.18e-16} psej={80*27e-9+68e-9} pdej={80*27e-9+68e-9}        $ weak inversion
+Ndndp  vdd    gdn sd vss nmos_slvt l=20n nfin=80 asej={80*9.18e-16} adej={80*9.18e-16} psej={80*27e-9+68e-9} pdej={80*27e-9+68e-9}        $ draws the down current from vdd
 Nfdnp  vdd dn_p gdp vss nmos_lvt l=20n nfin=1 asej={1*9.18e-16} adej={1*9.18e-16} psej={1*27e-9+68e-9} pdej={1*27e-9+68e-9}            $ 0.35 V shift at 6 uA
 Nfdnn  vdd dn_n gdn vss nmos_lvt l=20n nfin=1 asej={1*9.18e-16} adej={1*9.18e-16} psej={1*27e-9+68e-9} pdej={1*27e-9+68e-9}            $ 0.35 V shift at 6 uA
 Rfdnp  gdp vss  {50k*rscale}                             $ follower current, 6 uA
 Rfdnn  gdn vss  {50k*rscale}                             $ follower current, 6 uA
-Cfdnp  dn_p gdp {100f*cscale}                            $ ten times the steering gate load
-Cfdnn  dn_n gdn {100f*cscale}                            $ ten times the steering gate load
+Cfdnp  dn_p gdp {100f*cscale}                            $ 20 times the steering gate load
+Cfdnn  dn_n gdn {100f*cscale}                            $ 20 times the steering gate load
 
 *------------------------------------------------------------
 * Hold
