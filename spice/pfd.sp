@@ -22,8 +22,8 @@ Xfs dm_p dm_n fb_p fb_n rst_p rst_n low vdd dn_p dn_n vbn_slow vdd vss scl_latch
 * reached their high level, which sets the 40 to 100 ps overlap and removes the dead zone.
 Xand up_p up_n dn_p dn_n both_p both_n vbn_slow vdd vss scl_gate units=1 runit=28k $ light load on up and dn
 Xbuf both_p both_n vdd low rst_p rst_n vbn_slow vdd vss scl_gate units=4 runit=28k $ drives 80 fins of clear gates
-C1 both_p vss {0.6f*cscale}                          $ 70 ps reset overlap at tt with the pump load
-C2 both_n vss {0.6f*cscale}                          $ matches C1
+C1 both_p vss {0.3f*cscale}                          $ 70 ps reset overlap at tt with the pump load
+C2 both_n vss {0.3f*cscale}                          $ matches C1
 
 C3 low vss {cwire}
 C4 um_p vss {cwire}
