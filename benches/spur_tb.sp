@@ -3,7 +3,9 @@ spur_tb  Vctrl ripple of the detector, pump and filter at one vctrl
 * spur_tb.sp  Vctrl ripple of the detector, pump and filter
 *------------------------------------------------------------
 
-.option method=trap minbreak=1e-14
+* itl1=500 because with the default 100 steps the operating point failed
+* on a leaking pump, through gmin and source stepping alike.
+.option method=trap minbreak=1e-14 itl1=500
 .param offset=0 period=4n cycles=10 code=15 vstart={vdd/2} step=3p
 
 *------------------------------------------------------------
