@@ -3,11 +3,15 @@
 # ring.py  Ring bands, reach, gain, pushing and drift hold
 #------------------------------------------------------------------------------
 """Usage:
-    ring.py [--corner tt] [--out DIR] [--full]
+    ring.py [--corner tt] [--out DIR]
+    ring.py --full [--corner tt] [--out DIR]
+    ring.py --report SWEEP.json ... > doc/ring_sweep.txt
 """
 
 import argparse
+import json
 import math
+import pathlib
 import sys
 
 import numpy as np
@@ -22,23 +26,28 @@ SUPPLIES     = (0.665, 0.735)
 DRIFT_ENDS   = ({"vdd": 0.735, "temp": 0}, {"vdd": 0.665, "temp": 105})
 COUNT_ERROR  = 1 / 64
 TUNE_ERROR   = 0.002
+TUNE_STEP    = 0.015       # V, spacing of the vctrl trials around the first estimate
 BANDS        = list(range(32))
+FULL_POINTS  = 9
 
-# Band estimate for the measuring windows only
+# Band law, used only to size the measuring windows and the first band guess
 BAND0_HZ     = 2.1e9       # band 0 at the hold level, tt
 BAND31_HZ    = 5.5e9
-SPEED        = {"tt": 1.0, "ss": 0.75, "ff": 1.4}
-SLOWEST      = {"tt": 0.62, "ss": 0.45, "ff": 0.85}   # lowest speed against the estimate, window and drift included
-PERIODS      = 1.3         # one whole period of some stage, plus the wait for its first crossing
-LEAD_IN      = 1.0e-9      # first step of a run, not measured
+SPEED        = {"tt": 1.0, "ss": 0.72, "ff": 1.42}
+PERIODS      = 1.25        # one whole period of some stage, plus the wait for its first crossing
+SURE         = 0.85        # the lowest frequency a step can show, as a share of its estimate
+STEEPEST     = 0.7         # 1/V, the largest gain against f, for the estimate below the hold level
+HOLD_GUESS   = 0.33        # V, the hold level assumed by the estimate
 
 #------------------------------------------------------------------------------
 # Figures from band curves
 #------------------------------------------------------------------------------
 
 def check_curve(name, values):
+    if not values:
+        raise BenchError(f"{name} holds no band")
     for key, value in values.items():
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise BenchError(f"{name} of band {key} is {value!r}, not a frequency")
 
 
@@ -75,7 +84,7 @@ def reach(low, hold, high):
     """(least reach in %, band, side) about each band's frequency at the hold level; side is -1 or +1."""
     for name, values in (("the window bottom", low), ("the hold level", hold), ("the window top", high)):
         check_curve(name, values)
-    if not set(low) == set(hold) == set(high) or not low:
+    if not set(low) == set(hold) == set(high):
         raise BenchError("the reach needs the window ends and the hold level of the same bands")
     worst = None
     for band in sorted(hold):
@@ -92,15 +101,14 @@ def gain_spread(curves):
     """
     worst = None
     for band, (volts, hertz) in sorted(curves.items()):
-        volts, hertz = np.asarray(volts, float), np.asarray(hertz, float)
         blocks.curve_gain(volts, hertz)
+        volts, hertz = np.asarray(volts, float), np.asarray(hertz, float)
         if len(volts) < 3:
             raise BenchError(f"band {band} has {len(volts)} points, too few for a gain spread")
         mean = (hertz[-1] - hertz[0]) / (volts[-1] - volts[0])
         if mean <= 0:
             raise BenchError(f"band {band} does not rise with vctrl")
-        local = np.diff(hertz) / np.diff(volts)
-        deviation = 100 * np.abs(local / mean - 1)
+        deviation = 100 * np.abs(np.diff(hertz) / np.diff(volts) / mean - 1)
         index = int(np.argmax(deviation))
         if worst is None or deviation[index] > worst[0]:
             worst = (float(deviation[index]), band, float((volts[index] + volts[index + 1]) / 2))
@@ -113,8 +121,8 @@ def pushing(lower, upper, nominal):
     """(largest frequency change in % of the nominal one, band) from the lower to the upper supply."""
     for name, values in (("the lower supply", lower), ("the upper supply", upper), ("the nominal supply", nominal)):
         check_curve(name, values)
-    if not set(lower) == set(upper) or not set(lower) <= set(nominal) or not lower:
-        raise BenchError("pushing needs both supplies of the same bands")
+    if set(lower) != set(upper) or not set(lower) <= set(nominal):
+        raise BenchError("pushing needs both supplies and the nominal one of the same bands")
     worst = None
     for band in sorted(lower):
         change = 100 * (upper[band] - lower[band]) / nominal[band]
@@ -124,7 +132,7 @@ def pushing(lower, upper, nominal):
 
 
 def search_errors(hold, band):
-    """(error down, error up) of a search that ends on band: half the step to each neighbour plus a count."""
+    """(error down, error up) of a search that ends on band: half the step to each neighbour plus one count."""
     below = hold[band] - hold[band - 1] if band - 1 in hold else None
     above = hold[band + 1] - hold[band] if band + 1 in hold else None
     if below is None and above is None:
@@ -134,6 +142,12 @@ def search_errors(hold, band):
     if below <= 0 or above <= 0:
         raise BenchError(f"the bands next to band {band} do not step upward")
     return below / (2 * hold[band]) + COUNT_ERROR, above / (2 * hold[band]) + COUNT_ERROR
+
+
+def chosen_bands(hold, targets=TARGETS):
+    """The band whose frequency at the hold level lies nearest each target."""
+    check_curve("the search hold level", hold)
+    return sorted({min(hold, key=lambda band: abs(hold[band] - target)) for target in targets})
 
 
 def drift_margin(search_hold, held_low, held_high, bands):
@@ -146,6 +160,8 @@ def drift_margin(search_hold, held_low, held_high, bands):
     for name, values in (("the search hold level", search_hold), ("the held window bottom", held_low),
                          ("the held window top", held_high)):
         check_curve(name, values)
+    if not bands:
+        raise BenchError("no band for the drift hold")
     worst = None
     for band in bands:
         if band not in held_low or band not in held_high or band not in search_hold:
@@ -155,8 +171,6 @@ def drift_margin(search_hold, held_low, held_high, bands):
             margin = 100 * ((needed - held_low[band]) if side < 0 else (held_high[band] - needed)) / needed
             if worst is None or margin < worst[0]:
                 worst = (margin, band, side)
-    if worst is None:
-        raise BenchError("no band for the drift hold")
     return worst
 
 
@@ -176,31 +190,38 @@ def hold_level(runner, vdd=None, temp=None):
     return volts
 
 
-def estimate_hz(band, settings):
-    """Lowest frequency the band is expected to show anywhere in this bench."""
-    speed = SLOWEST.get(settings["process"].lower(), min(SLOWEST.values()))
+def window_ends(settings):
+    return EDGE, settings["vdd"] - EDGE
+
+
+def estimate_hz(band, settings, speed=None):
+    """Band frequency at the hold level from the band law and the corner's process, or a measured speed."""
+    speed = speed or SPEED.get(settings["process"].lower(), min(SPEED.values()))
     return BAND0_HZ * (BAND31_HZ / BAND0_HZ) ** (band / 31) * speed
 
 
-def windows_for(settings, known=None):
-    """Measuring window of each step: PERIODS periods of its expected lowest frequency."""
+def windows_for(settings, known=None, speed=None):
+    """Measuring window of each step: PERIODS periods of the lowest frequency the step can show.
+
+    A step without a known frequency is estimated from the band law, falling
+    at the steepest gain below the hold level and flat above it.
+    """
     def lengths(steps):
-        found = [LEAD_IN]
-        for band, volts in steps[1:]:
-            hertz = known.get((band, volts)) if known else None
-            hertz = 0.85 * hertz if hertz else estimate_hz(band, settings)
-            found.append(PERIODS / hertz)
+        found = []
+        for band, volts in steps:
+            hertz = (known or {}).get((band, volts))
+            if not hertz:
+                hertz = estimate_hz(band, settings, speed) * (1 - STEEPEST * max(HOLD_GUESS - volts, 0))
+            found.append(PERIODS / (SURE * hertz))
         return found
     return lengths
 
 
-def measure_points(runner, points, name, changes=None, known=None, swings=None):
-    """{(band, vctrl): Hz} of (band, vctrl) points, a run for each band group.
+def group_steps(points):
+    """Step lists of (band, vctrl) points, one for each band group.
 
-    Within a group the vctrl order snakes from band to band, so that each band
-    change comes without a vctrl step. Each run repeats its first step, because
-    the band bank plates are still drifting from the initial state during the
-    first nanoseconds.
+    Within a group the vctrl order snakes from band to band, so that a band
+    change comes without a vctrl step.
     """
     groups = {}
     for band, volts in sorted(set(points)):
@@ -210,14 +231,47 @@ def measure_points(runner, points, name, changes=None, known=None, swings=None):
         steps = []
         for index, (band, volts) in enumerate(sorted(bands.items())):
             steps += [(band, value) for value in sorted(volts, reverse=index % 2 == 1)]
-        runs.append(steps[:1] + steps)
-    found = {}
-    settings = dict(runner.settings, **(changes or {}))
-    for steps, hertz, swing in blocks.run_step_groups(runner, runs, name, windows_for(settings, known), changes):
-        found.update(zip(steps[1:], hertz[1:]))
+        runs.append(steps)
+    return runs
+
+
+def measure_sets(runner, sets, swings=None, speed=None):
+    """[{(band, vctrl): Hz}] of point sets, each (name, points, changes, known), two runs at a time.
+
+    changes are the supply and temperature of a set, known maps points to a
+    frequency seen before, which shortens their windows, and speed scales the
+    band law for the others.
+    """
+    jobs, found = [], [{} for _ in sets]
+    for index, (name, points, changes, known) in enumerate(sets):
+        settings = dict(runner.settings, **(changes or {}))
+        for part, steps in enumerate(group_steps(points)):
+            jobs.append((index, f"{name}_{part}", steps, changes, windows_for(settings, known, speed)(steps)))
+
+    def run(job):
+        index, name, steps, changes, lengths = job
+        hertz, waves = blocks.run_ring_steps(runner, steps, name, lengths, changes=changes)
+        return index, steps, hertz, waves["swings"]
+    for index, steps, hertz, swing in blocks.in_parallel(*[lambda job=job: run(job) for job in jobs]):
+        found[index].update(zip(steps, hertz))
         if swings is not None:
-            swings.extend(swing[1:])
+            swings.extend(swing)
     return found
+
+
+def measure_points(runner, points, name, changes=None, known=None, swings=None, speed=None):
+    """{(band, vctrl): Hz} of (band, vctrl) points, one run for each band group."""
+    return measure_sets(runner, [(name, points, changes, known)], swings, speed)[0]
+
+
+def corner_speed(runner, hold):
+    """Speed of this corner against the band law, from band 16 at the hold level.
+
+    The windows of the full band sweep are sized from it, because the band law
+    alone would have to allow for the whole process, load and wire spread.
+    """
+    hertz = measure_points(runner, [(16, hold)], "speed")[(16, hold)]
+    return hertz / estimate_hz(16, runner.settings, 1.0)
 
 
 def sweep(runner, bands, volts, name):
@@ -225,60 +279,61 @@ def sweep(runner, bands, volts, name):
     return measure_points(runner, [(band, value) for band in bands for value in volts], name)
 
 
-def window_ends(runner):
-    vdd = runner.settings["vdd"]
-    return EDGE, vdd - EDGE
-
-
 def tune(runner, target_hz):
     """(band, vctrl, Hz) of the band whose window holds the target nearest its middle, vctrl within 0.2%."""
-    low, high = window_ends(runner)
-    hold = hold_level(runner)
-    speed = SPEED.get(runner.settings["process"].lower(), 1.0)
-    guess = round(31 * math.log(target_hz / (BAND0_HZ * speed)) / math.log(BAND31_HZ / BAND0_HZ))
-    wanted = {band for band in range(guess - 3, guess + 4) if 0 <= band <= 31}
-    curves = {}
-    for _ in range(5):
-        found = sweep(runner, sorted(wanted - set(curves)), [low, hold, high], "tune_bands")
-        curves.update({band: [found[(band, value)] for value in (low, hold, high)] for band in wanted - set(curves)})
-        holding = [band for band, hertz in curves.items() if hertz[0] <= target_hz <= hertz[-1]]
+    low, high = window_ends(runner.settings)
+    guess = round(31 * math.log(target_hz / estimate_hz(0, runner.settings)) / math.log(BAND31_HZ / BAND0_HZ))
+    wanted = {band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 31}
+    ends = {}
+    for _ in range(6):
+        found = sweep(runner, sorted(wanted - set(ends)), [low, high], "tune_bands")
+        ends.update({band: (found[(band, low)], found[(band, high)]) for band in wanted - set(ends)})
+        holding = [band for band, (bottom, top) in ends.items() if bottom <= target_hz <= top]
         if holding:
-            best = min(holding, key=lambda band: abs(math.log(target_hz ** 2 / (curves[band][0] * curves[band][-1]))))
-            wanted = {band for band in (best - 1, best + 1) if 0 <= band <= 31} - set(curves)
+            best = min(holding, key=lambda band: abs(math.log(target_hz ** 2 / (ends[band][0] * ends[band][1]))))
+            wanted = {band for band in (best - 1, best + 1) if 0 <= band <= 31
+                      and (band > best) == (target_hz > math.sqrt(ends[best][0] * ends[best][1]))} - set(ends)
             if not wanted:
                 break
-        elif all(hertz[-1] < target_hz for hertz in curves.values()) and max(curves) < 31:
-            wanted = set(range(max(curves) + 1, min(max(curves) + 4, 32)))
-        elif all(hertz[0] > target_hz for hertz in curves.values()) and min(curves) > 0:
-            wanted = set(range(max(min(curves) - 3, 0), min(curves)))
+        elif all(top < target_hz for _, top in ends.values()) and max(ends) < 31:
+            wanted = {max(ends) + 1, min(max(ends) + 2, 31)}
+        elif all(bottom > target_hz for bottom, _ in ends.values()) and min(ends) > 0:
+            wanted = {min(ends) - 1, max(min(ends) - 2, 0)}
         else:
             raise BenchError(f"no band holds {target_hz / 1e9:.4f} GHz inside the window")
     else:
         raise BenchError(f"the band choice for {target_hz / 1e9:.4f} GHz did not settle")
 
-    # vctrl by interpolation, then checked
-    volts, hertz = [low, hold, high], list(curves[best])
-    for attempt in range(4):
-        order = np.argsort(hertz)
-        trial = float(np.interp(target_hz, np.asarray(hertz)[order], np.asarray(volts)[order]))
-        found = measure_points(runner, [(best, trial)], f"tune_{attempt}")[(best, trial)]
-        if abs(found / target_hz - 1) <= TUNE_ERROR:
-            return best, trial, float(found)
-        volts.append(trial)
-        hertz.append(found)
-        nearest = sorted(np.argsort(np.abs(np.asarray(hertz) - target_hz))[:2])
-        volts, hertz = [volts[index] for index in nearest], [hertz[index] for index in nearest]
+    # vctrl from the window ends, then three trials around it, then one check
+    bottom, top = ends[best]
+    centre = low + (high - low) * (target_hz - bottom) / (top - bottom)
+    trials = [min(max(centre + step, low), high) for step in (-TUNE_STEP, 0.0, TUNE_STEP)]
+    known = {(best, volts): bottom + (top - bottom) * (volts - low) / (high - low) for volts in trials}
+    found = measure_points(runner, [(best, volts) for volts in trials], "tune_trials", known=known)
+    points = sorted((volts, hertz) for (_, volts), hertz in found.items()) + [(low, bottom), (high, top)]
+    for attempt in range(3):
+        nearest = min(points, key=lambda point: abs(point[1] / target_hz - 1))
+        if abs(nearest[1] / target_hz - 1) <= TUNE_ERROR:
+            return best, float(nearest[0]), float(nearest[1])
+        points.sort()
+        volts, hertz = np.array(points).T
+        if not np.all(np.diff(hertz) > 0):
+            raise BenchError(f"band {best} does not rise with vctrl near {target_hz / 1e9:.4f} GHz")
+        trial = float(np.interp(target_hz, hertz, volts))
+        hertz = measure_points(runner, [(best, trial)], f"tune_check{attempt}",
+                               known={(best, trial): target_hz})[(best, trial)]
+        points.append((trial, hertz))
     raise BenchError(f"band {best} did not come within {TUNE_ERROR:.1%} of {target_hz / 1e9:.4f} GHz")
 
 
 def highest_gain(runner):
     """{"gain", "band", "vctrl"} of the steepest segment of the fastest bands over the window.
 
-    The bands change the ring's load capacitance while vctrl changes its
-    conductance, so the gain in Hz/V rises with the band and the top ones hold
-    the highest.
+    The bands change the ring's load capacitance while vctrl moves current
+    between the pairs, so the gain in Hz/V rises with the band and the top
+    ones hold the highest.
     """
-    low, high = window_ends(runner)
+    low, high = window_ends(runner.settings)
     volts = list(np.linspace(low, high, 5))
     found = sweep(runner, [30, 31], volts, "gain")
     best = None
@@ -295,66 +350,102 @@ def highest_gain(runner):
 # Bench
 #------------------------------------------------------------------------------
 
-def ring_command(args):
-    corner, settings = corner_settings(args.corner)
-    runner = Runner(folder_of(args, "ring", corner), settings)
-    vdd = settings["vdd"]
-    low, high = EDGE, vdd - EDGE
+def condition_runs(runner, conditions, points, name, known, swings):
+    """{index: {(band, vctrl): Hz}} of point lists at several supply and temperature changes."""
+    chosen = [index for index in range(len(conditions)) if points[index]]
+    found = measure_sets(runner, [(f"{name}{index}", points[index], conditions[index], known[index])
+                                  for index in chosen], swings)
+    return dict(zip(chosen, found))
+
+
+def ring_figures(runner, every_band=False):
+    """Every figure of the ring bench at the runner's corner, and the curves behind them."""
+    settings = runner.settings
+    vdd, temp = settings["vdd"], settings["temp"]
+    low, high = window_ends(settings)
     hold = hold_level(runner)
     swings = []
 
     # every band at the window ends and the hold level
-    nominal = measure_points(runner, [(band, value) for band in BANDS for value in (low, hold, high)], "bands",
-                             swings=swings)
+    ring_v = list(np.linspace(low, high, FULL_POINTS)) if every_band else [low, hold, high]
+    speed = corner_speed(runner, hold)
+    nominal = measure_points(runner, [(band, value) for band in BANDS for value in ring_v + [hold]], "bands",
+                             swings=swings, speed=speed)
     low_hz = {band: nominal[(band, low)] for band in BANDS}
     hold_hz = {band: nominal[(band, hold)] for band in BANDS}
     high_hz = {band: nominal[(band, high)] for band in BANDS}
-    chosen = blocks.selectable_bands(low_hz, high_hz, TARGETS)
-    print(f"selectable bands {chosen}", file=sys.stderr)
+    selectable = blocks.selectable_bands(low_hz, high_hz, TARGETS)
+    judged = BANDS if every_band else selectable
 
-    # gain points, supplies and drift ends of the selectable bands
-    ring_v = blocks.curve_points(low, high, hold)
-    extra = [(band, value) for band in chosen for value in ring_v if (band, value) not in nominal]
-    nominal.update(measure_points(runner, extra, "curves", known=nominal, swings=swings))
-    curves = {band: (ring_v, [nominal[(band, value)] for value in ring_v]) for band in chosen}
+    # gain points, supplies and the drift hold levels
+    curve_v = ring_v if every_band else blocks.curve_points(low, high, hold)
+    drift = [dict(changes, level=hold_level(runner, **changes)) for changes in DRIFT_ENDS]
+    conditions = [None] + [{"vdd": supply} for supply in SUPPLIES] + [{"vdd": end["vdd"], "temp": end["temp"]}
+                                                                       for end in drift]
+    same = [False] + [abs(supply - vdd) < 1e-6 for supply in SUPPLIES] + \
+           [abs(end["vdd"] - vdd) < 1e-6 and abs(end["temp"] - temp) < 1e-6 for end in drift]
+    points = [[(band, value) for band in judged for value in curve_v if (band, value) not in nominal]]
+    points += [[] if same[1 + index] else [(band, hold) for band in judged] for index in range(len(SUPPLIES))]
+    drift_v = [[end["level"]] + ([low, end["vdd"] - EDGE] if every_band else []) for end in drift]
+    points += [[] if same[3 + index] else [(band, value) for band in judged for value in drift_v[index]]
+               for index in range(len(drift))]
+    guess = {(band, value): nominal.get((band, value), hold_hz[band]) for band in judged
+             for value in curve_v + [low, high] + [end["level"] for end in drift] + [end["vdd"] - EDGE for end in drift]}
+    found = condition_runs(runner, conditions, points, "judged", [guess] * len(conditions), swings)
+    nominal.update(found.get(0, {}))
+    curves = {band: (curve_v, [nominal[(band, value)] for value in curve_v]) for band in judged}
+    supplied = [{band: hold_hz[band] if same[1 + index] else found[1 + index][(band, hold)] for band in judged}
+                for index in range(len(SUPPLIES))]
 
-    supplied = {}
-    for supply in SUPPLIES:
-        if abs(supply - vdd) < 1e-6:
-            supplied[supply] = {band: hold_hz[band] for band in chosen}
-            continue
-        found = measure_points(runner, [(band, hold) for band in chosen], f"supply_{supply * 1000:.0f}",
-                               {"vdd": supply}, known=nominal, swings=swings)
-        supplied[supply] = {band: found[(band, hold)] for band in chosen}
+    # drift hold: bands chosen at each extreme, held at the other
+    at_end = []
+    for index, end in enumerate(drift):
+        if same[3 + index]:
+            at_end.append({"hold": hold_hz, "low": low_hz, "high": high_hz, "level": hold})
+        else:
+            at_end.append({"hold": {band: found[3 + index][(band, end["level"])] for band in judged},
+                           "low": {}, "high": {}, "level": end["level"]})
+    searched = [chosen_bands(at_end[index]["hold"]) for index in range(len(drift))]
+    for index, end in enumerate(drift):
+        if every_band and not same[3 + index]:
+            at_end[index]["low"] = {band: found[3 + index][(band, low)] for band in judged}
+            at_end[index]["high"] = {band: found[3 + index][(band, end["vdd"] - EDGE)] for band in judged}
+    ends = [[] if same[3 + index] or every_band else
+            [(band, value) for band in searched[1 - index] for value in (low, end["vdd"] - EDGE)]
+            for index, end in enumerate(drift)]
+    found = condition_runs(runner, [None, None, None] + conditions[3:], [[], [], []] + ends, "held",
+                           [guess] * len(conditions), swings)
+    for index, end in enumerate(drift):
+        if ends[index]:
+            at_end[index]["low"] = {band: found[3 + index][(band, low)] for band in searched[1 - index]}
+            at_end[index]["high"] = {band: found[3 + index][(band, end["vdd"] - EDGE)] for band in searched[1 - index]}
+    held = [judged if every_band else searched[index] for index in range(len(drift))]
+    margins = [drift_margin(at_end[index]["hold"], at_end[1 - index]["low"], at_end[1 - index]["high"],
+                            held[index]) + (index,) for index in range(len(drift))]
 
-    ends = []
-    for changes in DRIFT_ENDS:
-        if abs(changes["vdd"] - vdd) < 1e-6 and abs(changes["temp"] - settings["temp"]) < 1e-6:
-            ends.append({"hold": hold_hz, "low": low_hz, "high": high_hz})
-            continue
-        level = hold_level(runner, **changes)
-        top = changes["vdd"] - EDGE
-        known = {(band, value): nominal[(band, old)] for band in chosen
-                 for value, old in ((low, low), (level, hold), (top, high))}
-        found = measure_points(runner, [(band, value) for band in chosen for value in (low, level, top)],
-                               f"drift_{changes['temp']}", changes, known=known, swings=swings)
-        ends.append({"hold": {band: found[(band, level)] for band in chosen},
-                     "low": {band: found[(band, low)] for band in chosen},
-                     "high": {band: found[(band, top)] for band in chosen}})
+    return {"hold": hold, "window": [low, high], "nominal": nominal, "low": low_hz, "mid": hold_hz, "high": high_hz,
+            "selectable": selectable, "curves": curves, "supplied": supplied, "drift": drift, "at_end": at_end,
+            "searched": searched, "margins": margins, "swings": swings}
 
-    # figures
-    fmin, fmin_band, fmax, fmax_band = frequency_range(low_hz, high_hz)
-    share, share_band = overlap(low_hz, high_hz)
-    reached, reach_band, reach_side = reach(low_hz, hold_hz, high_hz)
-    spread, spread_band, spread_v = gain_spread(curves)
-    push, push_band = pushing(supplied[SUPPLIES[0]], supplied[SUPPLIES[1]], hold_hz)
-    drifts = [drift_margin(ends[search]["hold"], ends[1 - search]["low"], ends[1 - search]["high"], chosen)
-              + (search,) for search in (0, 1)]
-    margin, drift_band, drift_side, drift_search = min(drifts)
-    gains = [gain for band in chosen for gain in blocks.curve_gain(*curves[band])]
+
+def ring_command(args):
+    corner, settings = corner_settings(args.corner)
+    runner = Runner(folder_of(args, "ring", corner), settings)
+    found = ring_figures(runner, every_band=args.full)
+    low, high = found["window"]
+
+    fmin, fmin_band, fmax, fmax_band = frequency_range(found["low"], found["high"])
+    share, share_band = overlap(found["low"], found["high"])
+    reached, reach_band, reach_side = reach(found["low"], found["mid"], found["high"])
+    spread, spread_band, spread_v = gain_spread(found["curves"])
+    push, push_band = pushing(found["supplied"][0], found["supplied"][1], found["mid"])
+    margin, drift_band, drift_side, drift_search = min(found["margins"])
+    gains = [gain for band in found["curves"] for gain in blocks.curve_gain(*found["curves"][band])]
+    search = found["drift"][drift_search]
+    print(f"selectable bands {found['selectable']}, searched at the drift ends {found['searched']}", file=sys.stderr)
 
     figures = [
-        ("hold_v", hold, ".4f"), ("fmin_ghz", fmin / 1e9, ".4f"), ("fmin_band", fmin_band, "d"),
+        ("hold_v", found["hold"], ".4f"), ("fmin_ghz", fmin / 1e9, ".4f"), ("fmin_band", fmin_band, "d"),
         ("fmax_ghz", fmax / 1e9, ".4f"), ("fmax_band", fmax_band, "d"),
         ("overlap_pct", share, ".2f"), ("overlap_band", share_band, "d"),
         ("reach_pct", reached, ".2f"), ("reach_band", reach_band, "d"),
@@ -362,16 +453,53 @@ def ring_command(args):
         ("kvco_spread_pct", spread, ".2f"), ("kvco_band", spread_band, "d"), ("kvco_vctrl", spread_v, ".4f"),
         ("gain_min_hz_per_v", min(gains), ".4g"), ("gain_max_hz_per_v", max(gains), ".4g"),
         ("pushing_pct", abs(push), ".3f"), ("pushing_signed_pct", push, ".3f"), ("pushing_band", push_band, "d"),
-        ("pushing_vctrl", hold, ".4f"),
-        ("drift_margin_pct", margin, ".2f"), ("drift_band", drift_band, "d"),
-        ("drift_search_vdd", DRIFT_ENDS[drift_search]["vdd"], ".3f"),
-        ("drift_side", drift_side, "d"),
-        ("swing_min_v", min(swings), ".4f"), ("swing_max_v", max(swings), ".4f"),
-        ("selectable_bands", len(chosen), "d"),
+        ("pushing_vctrl", found["hold"], ".4f"),
+        ("drift_margin_pct", margin, ".2f"), ("drift_band", drift_band, "d"), ("drift_side", drift_side, "d"),
+        ("drift_search_vdd", search["vdd"], ".3f"), ("drift_search_temp", search["temp"], ".0f"),
+        ("drift_search_vctrl", search["level"], ".4f"),
+        ("swing_min_v", min(found["swings"]), ".4f"), ("swing_max_v", max(found["swings"]), ".4f"),
+        ("selectable_bands", len(found["selectable"]), "d"),
     ]
     for name, value, form in figures:
         print(f"{name} = {value:{form}}")
+    if args.full:
+        record = {"corner": corner, "settings": settings, "hold": found["hold"], "window": [low, high],
+                  "curves": {band: [list(map(float, volts)), list(map(float, hertz))]
+                             for band, (volts, hertz) in found["curves"].items()},
+                  "supplied": [{band: float(value) for band, value in part.items()} for part in found["supplied"]],
+                  "drift": found["drift"], "figures": {name: value for name, value, _ in figures}}
+        path = runner.folder / "ring_sweep.json"
+        path.write_text(json.dumps(record, indent=1))
+        print(f"sweep written to {path}", file=sys.stderr)
     print(f"cpu_minutes = {cpu_minutes():.4g}")
+
+
+#------------------------------------------------------------------------------
+# Recorded full sweep
+#------------------------------------------------------------------------------
+
+def sweep_report(paths):
+    """Text of doc/ring_sweep.txt from the full sweeps of several corners."""
+    lines = ["# Generated by `make ring-sweep` (benches/ring.py --full, then benches/ring.py --report); do not edit.",
+             "# Every band over its vctrl window at each corner, supply pushing at the hold level, and the",
+             "# bench figures taken over all bands.", ""]
+    for path in paths:
+        record = json.loads(pathlib.Path(path).read_text())
+        settings = record["settings"]
+        lines.append(f"## {record['corner']}: {settings['vdd']} V, {settings['temp']} C, "
+                     f"rscale {settings['rscale']}, cscale {settings['cscale']}, cwire {settings['cwire']:.3g} F, "
+                     f"hold level {record['hold']:.4f} V")
+        volts = next(iter(record["curves"].values()))[0]
+        lines.append("band " + " ".join(f"{value:7.4f}" for value in volts) + "   GHz at vctrl (V); pushing %")
+        for band in sorted(record["curves"], key=int):
+            hertz = record["curves"][band][1]
+            lower, upper = record["supplied"][0][band], record["supplied"][1][band]
+            middle = float(np.interp(record["hold"], volts, hertz))
+            lines.append(f"{int(band):4d} " + " ".join(f"{value / 1e9:7.4f}" for value in hertz)
+                         + f"   {100 * (upper - lower) / middle:+.2f}")
+        lines.append("figures: " + ", ".join(f"{name} {value:.4g}" for name, value in record["figures"].items()))
+        lines.append("")
+    return "\n".join(lines)
 
 
 #------------------------------------------------------------------------------
@@ -380,7 +508,13 @@ def ring_command(args):
 
 def main():
     parser = corner_arguments(argparse.ArgumentParser(description="criquad ring bands over the vctrl window"))
-    run_main(ring_command, parser.parse_args())
+    parser.add_argument("--full", action="store_true", help="every band at nine vctrl points, pushing and drift on all")
+    parser.add_argument("--report", nargs="+", metavar="SWEEP", help="print the recorded sweep of these full runs")
+    args = parser.parse_args()
+    if args.report:
+        run_main(lambda _: print(sweep_report(args.report)), args)
+    else:
+        run_main(ring_command, args)
 
 
 if __name__ == "__main__":

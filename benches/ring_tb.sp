@@ -86,8 +86,9 @@ Cw20 vbp      0 {cwire}
 Cw21 icp_ref  0 {cwire}
 Cw22 vctrl    0 {cwire}
 
-* start near the running waveform, which saves about 2 ns of growth
-.ic v(p1)=0.655 v(n1)=0.405 v(p2)=0.618 v(n2)=0.442 v(p3)=0.53 v(n3)=0.53 v(p4)=0.442 v(n4)=0.618
+* Start at the running mean with a small push. A full-swing start kicks the
+* band bank plates away from their bias, and they drift back for several ns.
+.ic v(p1)={vdd-0.15} v(n1)={vdd-0.23} v(p2)={vdd-0.19} v(n2)={vdd-0.19} v(p3)={vdd-0.23} v(n3)={vdd-0.15} v(p4)={vdd-0.19} v(n4)={vdd-0.19}
 
 *------------------------------------------------------------
 * Run and measures

@@ -1,0 +1,261 @@
+#------------------------------------------------------------------------------
+# test_ring.py  Ring bench figures on curves with known answers
+#------------------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import ring  # noqa: E402
+from deckrun import BenchError  # noqa: E402
+
+
+def bands(first, step, count, span):
+    """Window ends of bands whose hold frequency rises by step from first, each span wide about it."""
+    hold = {band: first * (1 + step) ** band for band in range(count)}
+    low = {band: value * (1 - span) for band, value in hold.items()}
+    high = {band: value * (1 + span) for band, value in hold.items()}
+    return low, hold, high
+
+
+# Range and overlap
+
+def test_range_takes_the_lowest_bottom_and_highest_top():
+    low, _, high = bands(2e9, 0.03, 32, 0.06)
+    assert ring.frequency_range(low, high) == pytest.approx((2e9 * 0.94, 0, 2e9 * 1.03 ** 31 * 1.06, 31))
+
+
+def test_overlap_is_a_share_of_the_wider_band():
+    # band 0 spans 2.0 to 2.4 GHz and band 1 spans 2.3 to 2.5 GHz: 0.1 GHz over the wider 0.4 GHz
+    low, high = {0: 2.0e9, 1: 2.3e9}, {0: 2.4e9, 1: 2.5e9}
+    assert ring.overlap(low, high) == pytest.approx((25.0, 0))
+    # the same pair with the wider band on top gives the same share
+    low, high = {0: 2.1e9, 1: 2.3e9}, {0: 2.4e9, 1: 2.7e9}
+    assert ring.overlap(low, high) == pytest.approx((25.0, 0))
+
+
+@pytest.mark.parametrize("gap", [0, 2])
+def test_overlap_picks_the_worst_pair_in_either_place(gap):
+    low, _, high = bands(2e9, 0.03, 6, 0.06)
+    pair = gap if gap == 0 else 4
+    low[pair + 1] = high[pair] - 0.1 * (high[pair] - low[pair])
+    assert ring.overlap(low, high) == pytest.approx((10.0, pair))
+
+
+def test_bands_that_do_not_meet_give_a_negative_overlap():
+    low, high = {0: 2.0e9, 1: 2.5e9}, {0: 2.4e9, 1: 2.8e9}
+    assert ring.overlap(low, high)[0] == pytest.approx(-100 * 0.1 / 0.4)
+
+
+def test_a_missing_band_fails_the_overlap():
+    low, _, high = bands(2e9, 0.03, 4, 0.06)
+    del low[2], high[2]
+    with pytest.raises(BenchError):
+        ring.overlap(low, high)
+
+
+# Reach
+
+def test_reach_takes_the_shorter_side():
+    low, hold, high = {5: 0.95e9}, {5: 1e9}, {5: 1.08e9}
+    assert ring.reach(low, hold, high) == pytest.approx((5.0, 5, -1))
+    low, hold, high = {5: 0.90e9}, {5: 1e9}, {5: 1.04e9}
+    assert ring.reach(low, hold, high) == pytest.approx((4.0, 5, 1))
+
+
+def test_reach_is_relative_to_the_hold_frequency():
+    # 0.3 GHz below and 0.4 GHz above 4 GHz is 7.5% and 10%, not 7.5% of the top
+    assert ring.reach({1: 3.7e9}, {1: 4e9}, {1: 4.4e9})[0] == pytest.approx(7.5)
+
+
+@pytest.mark.parametrize("worst", [3, 12])
+def test_reach_picks_the_worst_band_in_either_place(worst):
+    low, hold, high = bands(2e9, 0.03, 16, 0.06)
+    low[worst] = hold[worst] * 0.97
+    assert ring.reach(low, hold, high) == pytest.approx((3.0, worst, -1))
+
+
+def test_a_frequency_that_is_not_a_number_fails_the_reach():
+    with pytest.raises(BenchError):
+        ring.reach({1: 3.7e9}, {1: math.nan}, {1: 4.4e9})
+    with pytest.raises(BenchError):
+        ring.reach({1: 3.7e9}, {2: 4e9}, {1: 4.4e9})
+
+
+# Gain spread
+
+def test_a_straight_curve_has_no_spread():
+    volts = [0.2, 0.275, 0.35, 0.425, 0.5]
+    hertz = [3e9 + 2e9 * (value - 0.2) for value in volts]
+    assert ring.gain_spread({7: (volts, hertz)})[0] == pytest.approx(0, abs=1e-9)
+
+
+def test_gain_spread_against_the_mean_over_the_window():
+    # segments of 1, 2, 2 and 3 GHz/V over 0.1 V each: mean 2 GHz/V, worst 50% in the last segment
+    volts = [0.2, 0.3, 0.4, 0.5, 0.6]
+    hertz = [3.0e9, 3.1e9, 3.3e9, 3.5e9, 3.8e9]
+    assert ring.gain_spread({4: (volts, hertz)}) == pytest.approx((50.0, 4, 0.55))
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_gain_spread_picks_the_worse_band(order):
+    volts = [0.2, 0.3, 0.4]
+    mild = [3.0e9, 3.19e9, 3.4e9]
+    steep = [3.0e9, 3.1e9, 3.4e9]
+    curves = dict(zip(order, (mild, steep)))
+    spread, band, _ = ring.gain_spread({band: (volts, hertz) for band, hertz in curves.items()})
+    # slopes of 1 and 3 GHz/V about a mean of 2 GHz/V, against 1.9 and 2.1 for the mild one
+    assert band == order[1]
+    assert spread == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("curve", [
+    ([0.2, 0.3], [3e9, 3.1e9]),
+    ([0.2, 0.3, 0.3], [3e9, 3.1e9, 3.2e9]),
+    ([0.2, 0.3, 0.4], [3e9, math.nan, 3.2e9]),
+    ([0.2, 0.3, 0.4], [3.2e9, 3.1e9, 3.0e9]),
+])
+def test_a_bad_curve_fails_the_gain_spread(curve):
+    with pytest.raises(BenchError):
+        ring.gain_spread({3: curve})
+
+
+# Pushing
+
+def test_pushing_is_the_change_over_the_nominal_frequency():
+    found = ring.pushing({9: 3.96e9}, {9: 4.00e9}, {9: 4.0e9})
+    assert found == pytest.approx((1.0, 9))
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_pushing_keeps_the_sign_of_the_largest_change(order):
+    nominal = {1: 4e9, 2: 4e9}
+    lower = dict(zip(order, (4.01e9, 3.99e9)))
+    upper = dict(zip(order, (3.99e9, 4.00e9)))
+    change, band = ring.pushing(lower, upper, nominal)
+    assert band == order[0]
+    assert change == pytest.approx(-0.5)
+
+
+def test_pushing_without_both_supplies_fails():
+    with pytest.raises(BenchError):
+        ring.pushing({1: 4e9, 2: 4e9}, {1: 4e9}, {1: 4e9, 2: 4e9})
+    with pytest.raises(BenchError):
+        ring.pushing({1: 4e9}, {1: "4e9"}, {1: 4e9})
+
+
+# Drift hold
+
+def test_search_error_is_half_each_step_plus_one_count():
+    hold = {4: 3.0e9, 5: 3.1e9, 6: 3.3e9}
+    down, up = ring.search_errors(hold, 5)
+    assert down == pytest.approx(0.05 / 3.1 + 1 / 64)
+    assert up == pytest.approx(0.10 / 3.1 + 1 / 64)
+
+
+def test_search_error_at_the_edge_takes_the_other_step():
+    down, up = ring.search_errors({4: 3.0e9, 5: 3.1e9}, 5)
+    assert up == pytest.approx(down)
+    with pytest.raises(BenchError):
+        ring.search_errors({5: 3.1e9}, 5)
+
+
+def test_chosen_bands_are_the_nearest_to_each_target():
+    hold = {band: 2.9e9 * 1.03 ** band for band in range(12)}
+    picked = ring.chosen_bands(hold, [3.0e9, 3.5e9])
+    assert picked == [1, 6]
+
+
+def test_drift_margin_against_the_window_ends():
+    # steps of 3.2%: error 1.6% + 1/64 each side of 4 GHz
+    search = {9: 4e9 / 1.032, 10: 4e9, 11: 4e9 * 1.032}
+    error = 0.016 + 1 / 64
+    held_low, held_high = {10: 3.7e9}, {10: 4.3e9}
+    margin, band, side = ring.drift_margin(search, held_low, held_high, [10])
+    needed_down = 4e9 * (1 - 0.5 * (1 - 1 / 1.032) - 1 / 64)
+    needed_up = 4e9 * (1 + error)
+    assert (band, side) == (10, 1)
+    assert margin == pytest.approx(min(100 * (needed_down - 3.7e9) / needed_down,
+                                       100 * (4.3e9 - needed_up) / needed_up))
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_drift_margin_finds_the_short_side(side):
+    search = {4: 3.88e9, 5: 4e9, 6: 4.12e9}
+    low, high = {5: 3.5e9}, {5: 4.5e9}
+    if side < 0:
+        low[5] = 3.8e9
+    else:
+        high[5] = 4.2e9
+    margin, band, found = ring.drift_margin(search, low, high, [5])
+    assert found == side
+    assert margin < 3
+
+
+def test_a_band_held_beyond_its_window_has_a_negative_margin():
+    search = {4: 3.88e9, 5: 4e9, 6: 4.12e9}
+    margin, _, side = ring.drift_margin(search, {5: 3.95e9}, {5: 4.5e9}, [5])
+    assert side == -1
+    assert margin < 0
+
+
+def test_a_drift_band_without_held_points_fails():
+    search = {4: 3.88e9, 5: 4e9, 6: 4.12e9}
+    with pytest.raises(BenchError):
+        ring.drift_margin(search, {}, {5: 4.5e9}, [5])
+    with pytest.raises(BenchError):
+        ring.drift_margin(search, {5: 3.5e9}, {5: 4.5e9}, [])
+
+
+# Windows and the recorded sweep
+
+def test_windows_hold_a_period_of_the_slowest_expected_frequency():
+    settings = {"process": "ss"}
+    lengths = ring.windows_for(settings, known={(3, 0.33): 2e9})([(3, 0.33), (3, 0.2)])
+    assert lengths[0] == pytest.approx(ring.PERIODS / (ring.SURE * 2e9))
+    assert lengths[1] > 1 / (ring.estimate_hz(3, settings) * 0.9)
+
+
+def test_a_garbled_sweep_record_fails(tmp_path):
+    path = tmp_path / "ring_sweep.json"
+    path.write_text("{\"corner\": \"tt\", \"curves\": ")
+    with pytest.raises(ValueError):
+        ring.sweep_report([path])
+    with pytest.raises(OSError):
+        ring.sweep_report([tmp_path / "missing.json"])
+
+
+# Stage periods and swing
+
+def stage(time, period, delay, duty=0.5):
+    """+0.1 V for duty of each period after delay, -0.1 V otherwise, with 2 ps ramps."""
+    phase = np.mod(time - delay, period) / period
+    return np.interp(phase, [0, 2e-12 / period, duty, duty + 2e-12 / period, 1], [-0.1, 0.1, 0.1, -0.1, -0.1])
+
+
+def test_periods_of_uneven_halves_give_the_true_frequency():
+    import blocks
+    time = np.arange(0, 3e-9, 0.5e-12)
+    signals = [stage(time, 250e-12, 0.0, duty=0.4), stage(time, 250e-12, 70e-12, duty=0.6)]
+    found = blocks.period_frequencies(time, signals, [(0.1e-9, 0.45e-9), (1.0e-9, 2.9e-9)])
+    assert found == pytest.approx([4e9, 4e9], rel=1e-3)
+
+
+def test_a_window_shorter_than_a_period_fails():
+    import blocks
+    time = np.arange(0, 2e-9, 0.5e-12)
+    with pytest.raises(BenchError):
+        blocks.period_frequencies(time, [stage(time, 400e-12, 0.0)], [(0.1e-9, 0.3e-9)])
+
+
+def test_swing_is_half_the_differential_peak_to_peak():
+    import blocks
+    time = np.arange(0, 2e-9, 1e-12)
+    osc = 0.28 * np.sin(2 * np.pi * 4e9 * time)
+    assert blocks.segment_swings(time, osc, [(0.5e-9, 1.5e-9)]) == pytest.approx([0.28], rel=1e-3)
+    with pytest.raises(BenchError):
+        blocks.segment_swings(time, osc, [(3e-9, 4e-9)])
