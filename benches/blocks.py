@@ -31,6 +31,7 @@ SETTLE_BAND  = 0.4e-9     # after a step of band0 to band2
 MEASURE_FAST = 0.75e-9    # two edges or more from 2.7 GHz up
 MEASURE      = 1.6e-9     # two edges or more down to 1.3 GHz (band 0 runs near 1.6 GHz at ss)
 DIVIDER_HOLD = 3.5e-9     # each vctrl step of the divider timing run
+RETRY_STEP   = 3.5e-12    # step ceiling of a ring run repeated after a time step too small
 
 #------------------------------------------------------------------------------
 # Numbers from text
@@ -326,7 +327,17 @@ def run_ring_steps(runner, steps, name, measure_time=None, releases=(RELEASE,), 
     """
     folder, _ = runner.deck("ring_tb", {})
     text, windows = ring_steps_deck(runner.settings, steps, name, measure_time, releases, changes)
-    run_ngspice(folder, name, text, expect_end="ring sweep finished")
+    try:
+        run_ngspice(folder, name, text, expect_end="ring sweep finished")
+    except BenchError as error:
+        # The clock converters' edges can fall inside one 5 ps step on the
+        # fastest bands and stall the solver. Such a run is repeated once at
+        # RETRY_STEP, which moves the frequency by about 0.1%.
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"{name}: repeated at a {RETRY_STEP * 1e12:.1f} ps step ceiling", file=sys.stderr)
+        text = re.sub(r"(?m)^(\.tran \S+ \S+ \S+ )\S+$", rf"\g<1>{RETRY_STEP:.3g}", text)
+        run_ngspice(folder, name, text, expect_end="ring sweep finished")
     waves = measure.read_wrdata(folder / f"{name}.txt", ["osc", "ring", "third", "fourth", "fb", "clear"])
     waves["windows"] = windows
     waves["swings"] = segment_swings(waves["time"], waves["osc"], windows)

@@ -57,7 +57,7 @@ Clqb   clk_qb_load 0 2f
 
 * divider on stage 2 with its fb converter, matched dummy on stage 4
 Xdiv   p2 n2 m_sel s1 s0 div_clr fb_p fb_n vbn_fast vbn_slow vdd_div 0 divider
-Xfb    fb_p fb_n fb_clk vbn_fast vdd_buf 0 cml2cmos
+Xfb    fb_p fb_n fb_clk vbn_fast vdd_buf 0 cml2cmos nfin=6 tau=20n
 Xlfb   fb_clk vdd_load 0 fb_clk_load BUFx4_ASAP7_75t_R
 Clfb   fb_clk_load 0 2f
 Xdum   p4 n4 dum_p dum_n vbn_fast vdd_buf 0 scl_buffer
