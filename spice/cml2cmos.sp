@@ -19,10 +19,10 @@
 .subckt cml2cmos in_p in_n out vbn_fast vdd vss nfin=72 tau=3n
 Cc     in_p   gate   {30f*cscale}                             $ three times the gate load
 Rf     mid    gate   {tau/30f*rscale}                         $ the gate bias settles in about 1 ns
-N1n    mid    gate   vss   vss  nmos_slvt l=20n nfin={2*nfin}  $ twice N1p, which cuts the rising-edge spread by a tenth
-N1p    mid    gate   vdd   vdd  pmos_slvt l=20n nfin={nfin}    $ slvt for overdrive at mid-rail
-N2n    out    mid    vss   vss  nmos_slvt l=20n nfin=12        $ twice N2p, which brings the duty cycle back near 50%
-N2p    out    mid    vdd   vdd  pmos_slvt l=20n nfin=6         $ 4 to 5 ps edges into BUFx4
+N1n    mid    gate   vss   vss  nmos_slvt l=20n nfin={2*nfin} asej={2*nfin*9.18e-16} adej={2*nfin*9.18e-16} psej={2*nfin*27e-9+68e-9} pdej={2*nfin*27e-9+68e-9}  $ twice N1p, which cuts the rising-edge spread by a tenth
+N1p    mid    gate   vdd   vdd  pmos_slvt l=20n nfin={nfin} asej={nfin*9.18e-16} adej={nfin*9.18e-16} psej={nfin*27e-9+68e-9} pdej={nfin*27e-9+68e-9}    $ slvt for overdrive at mid-rail
+N2n    out    mid    vss   vss  nmos_slvt l=20n nfin=12 asej={12*9.18e-16} adej={12*9.18e-16} psej={12*27e-9+68e-9} pdej={12*27e-9+68e-9}        $ twice N2p, which brings the duty cycle back near 50%
+N2p    out    mid    vdd   vdd  pmos_slvt l=20n nfin=6 asej={6*9.18e-16} adej={6*9.18e-16} psej={6*27e-9+68e-9} pdej={6*27e-9+68e-9}         $ 4 to 5 ps edges into BUFx4
 Cw1    gate   vss    {cwire}
 Cw2    mid    vss    {cwire}
 .ends cml2cmos

@@ -28,7 +28,7 @@ xbuf_i   p1 n1 clk_i vbn_fast vdd vss                                   cml2cmos
 xbuf_ib  n1 p1 clk_ib vbn_fast vdd vss                                  cml2cmos
 xbuf_q   p3 n3 clk_q vbn_fast vdd vss                                   cml2cmos
 xbuf_qb  n3 p3 clk_qb vbn_fast vdd vss                                  cml2cmos
-xbuf_fb  fb_p fb_n fb_clk vbn_fast vdd vss                              cml2cmos
+xbuf_fb  fb_p fb_n fb_clk vbn_fast vdd vss                              cml2cmos nfin=6 tau=20n
 
 * wire load on the nets made here
 cw01 vbn_fast vss {cwire}
