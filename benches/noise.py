@@ -41,7 +41,7 @@ BASELINE_DEGREE = 8              # slow drift of the unkicked ring (plate and co
 LINEAR_LIMIT   = 0.12            # half-kick mismatch allowed, share of the largest response
 TRAN_STEP      = 3.5e-12         # as the ring bench
 NOISE_POINTS   = 64              # frozen stage points over one cycle
-TAIL_TEST_A    = 5e-9            # into vbn_fast through its 1.5 Mohm filter, about 7.5 mV at tt
+LINE_TEST_V    = 7.5e-3          # V, each bias line raised by a current of this over its impedance
 STAGES         = 4
 BOLTZMANN      = 1.380649e-23
 NOISE_FREQUENCIES = [10 ** (5 + 0.5 * k) for k in range(11)]   # 100 kHz to 10 GHz, two a decade
@@ -338,12 +338,14 @@ def ring_point(ring, target):
 # Ring transients
 #------------------------------------------------------------------------------
 
-RING_SAVES = ["v(p1)", "v(n1)", "v(p2)", "v(n2)", "v(p3)", "v(n3)", "v(p4)", "v(n4)", "v(vbn_fast)",
-              "v(xring.xbias)", "v(xring.slow)", "v(xring.low3)"]
+def ring_saves():
+    text = ring_vco_text()
+    outputs = [f"v({side}{stage})" for stage in range(1, STAGES + 1) for side in "pn"]
+    return outputs + [line_vector(line, text) for line in stage_lines(text)] + ["v(xring.slow)", "v(xring.low3)"]
 
 
 def ring_run(runner, band, vctrl, stop, extra=""):
-    lines = [extra, f".tran 0.5p {stop:.6e} 0 {TRAN_STEP:.3g}", ".save " + " ".join(RING_SAVES)]
+    lines = [extra, f".tran 0.5p {stop:.6e} 0 {TRAN_STEP:.3g}", ".save " + " ".join(ring_saves())]
     folder, text = runner.deck("ring_isf_tb", dict(band=band, vctrl=round(vctrl, 5)), "\n".join(lines))
     deckrun.run_ngspice(folder, "ring_isf_tb", text, expect_end="isf run done")
     return read_raw(folder / "isf.raw")
@@ -433,9 +435,10 @@ def isf_analyse(settle, waves, plan, grid_points=NOISE_POINTS):
 # Frozen stage noise
 #------------------------------------------------------------------------------
 
-GLOBAL_NODES = {"vdd", "vss", "slow", "low3", "xbias", "vbn_fast"}
-STAGE_PORTS = ["p1", "n1", "p4", "n4", "band4", "band3", "band2", "band1", "band0", "slow", "low3", "xbias",
-               "vbn_fast", "vdd", "vss"]
+RAILS = {"vdd", "vss"}
+BAND_NODES = {"slow", "low3"}
+STAGE_OUTSIDE = ["p1", "n1", "p4", "n4", "band4", "band3", "band2", "band1", "band0", "slow", "low3"]
+FAST_LINE = "vbn_fast"
 
 
 def ring_vco_text():
@@ -444,16 +447,20 @@ def ring_vco_text():
     return (deckrun.SPICE / "ring_vco.sp").read_text()
 
 
-def cut_out(text, name, seeds, shared, ports):
-    """Part of ring_vco as its own subcircuit.
-
-    An element belongs to the part when a drain, source or plate terminal
-    reaches a seed node through nodes that are not shared.
-    """
+def ring_lines(text):
+    """Element lines of ring_vco, comments dropped."""
     found = deckrun.subcircuits(text)
     if "ring_vco" not in found:
         raise BenchError("no ring_vco subcircuit was found")
-    lines = [re.sub(r"\s+\$.*$", "", line) for line in found["ring_vco"][1]]
+    return [re.sub(r"\s+\$.*$", "", line) for line in found["ring_vco"][1]], found["ring_vco"][0]
+
+
+def grow(lines, seeds, shared, gates=False):
+    """(chosen lines, nodes) reached from seeds through drains, sources and plates.
+
+    With gates set, the gate of every chosen transistor is followed too.
+    Shared nodes are never followed.
+    """
     nodes, chosen, grown = set(seeds), [], True
     while grown:
         grown = False
@@ -461,11 +468,24 @@ def cut_out(text, name, seeds, shared, ports):
             words = line.split()
             if line in chosen or len(words) < 4:
                 continue
-            terminals = [words[1], words[3]] if words[0][0] in "nN" else words[1:3]
+            transistor = words[0][0] in "nN"
+            terminals = [words[1], words[3]] if transistor else words[1:3]
             if set(terminals) & nodes:
                 chosen.append(line)
-                nodes |= set(terminals) - set(shared)
+                reached = set(words[1:4]) if transistor and gates else set(terminals)
+                nodes |= reached - set(shared)
                 grown = True
+    return chosen, nodes
+
+
+def cut_out(text, name, seeds, shared, ports, gates=False):
+    """Part of ring_vco as its own subcircuit.
+
+    An element belongs to the part when a drain, source or plate terminal
+    reaches a seed node through nodes that are not shared.
+    """
+    lines, _ = ring_lines(text)
+    chosen, nodes = grow(lines, seeds, shared, gates)
     used = set()
     for line in chosen:
         words = line.split()
@@ -476,16 +496,53 @@ def cut_out(text, name, seeds, shared, ports):
     return "\n".join([f".subckt {name} " + " ".join(ports), *chosen, f".ends {name}"])
 
 
-def stage_subcircuit(text):
-    return cut_out(text, "ring_stage", {"p1", "n1"}, GLOBAL_NODES, STAGE_PORTS)
+def stage_lines(text):
+    """Bias lines of stage 1: the gates of its devices whose source is vss, vbn_fast first."""
+    lines, _ = ring_lines(text)
+    chosen, _ = grow(lines, {"p1", "n1"}, RAILS | BAND_NODES)
+    found = []
+    for line in chosen:
+        words = line.split()
+        if words[0][0] in "nN" and words[3] == "vss" and words[2] not in found:
+            found.append(words[2])
+    if FAST_LINE not in found:
+        raise BenchError(f"no stage tail hangs on {FAST_LINE}")
+    return [FAST_LINE] + [line for line in found if line != FAST_LINE]
+
+
+def stage_ports(lines):
+    return STAGE_OUTSIDE + list(lines) + ["vdd", "vss"]
+
+
+def stage_subcircuit(text, lines=None):
+    lines = stage_lines(text) if lines is None else lines
+    return cut_out(text, "ring_stage", {"p1", "n1"}, RAILS | BAND_NODES | set(lines), stage_ports(lines))
+
+
+def tuning_lines(text):
+    """The stage lines that ring_vco makes itself, which the tuning block drives."""
+    _, ports = ring_lines(text)
+    lines = [line for line in stage_lines(text) if line not in ports]
+    if not lines:
+        raise BenchError("no stage line is driven inside ring_vco")
+    return lines
 
 
 def tuning_subcircuit(text):
-    return cut_out(text, "ring_tuning", {"xbias"}, {"vdd", "vss", "vctrl"}, ["vctrl", "xbias", "vdd", "vss"])
+    """Everything that drives the internal lines, cut at vctrl, vbn_fast and the rails."""
+    lines = tuning_lines(text)
+    ports = ["vctrl", *lines, FAST_LINE, "vdd", "vss"]
+    return cut_out(text, "ring_tuning", set(lines), RAILS | {"vctrl", FAST_LINE}, ports, gates=True)
 
 
-def stage_devices(text):
-    """Roles of the stage's transistors for the flicker signs and the hand estimate.
+def line_vector(line, text=None):
+    """The saved vector of a bias line in the ring bench."""
+    _, ports = ring_lines(ring_vco_text() if text is None else text)
+    return f"v({line})" if line in ports else f"v(xring.{line})"
+
+
+def stage_devices(text, lines):
+    """Roles of the stage's transistors for the flicker shares and the hand estimate.
 
     Returns {tail: (p-side device, n-side device)} for every device whose
     gate is a bias line, the cross-pair devices (gate on p1 or n1), every
@@ -500,7 +557,7 @@ def stage_devices(text):
     for name, nodes in found:
         if name[0] != "n":
             continue
-        if nodes[1] in ("vbn_fast", "xbias"):
+        if nodes[1] in lines:
             sides = [(other, terminals[0]) for other, terminals in found
                      if other[0] == "n" and terminals[2] == nodes[0] and terminals[0] in ("p1", "n1")]
             p_side = [other for other, drain in sides if drain == "p1"]
@@ -517,24 +574,31 @@ def stage_devices(text):
     return dict(tails=tails, cross=cross, transistors=transistors, loads=loads, gates=gates)
 
 
+def line_source(line):
+    return f"vline_{line}"
+
+
 def stage_noise(runner, band, points, crossing):
     """Noise of the frozen stage at every grid point.
 
     Returns the densities of the differential (ip - in) and common ((ip +
     in)/2) output currents, the flicker density at FLICKER_AT of each
-    transistor's contribution to the differential current, the drain
-    currents of the devices each tail feeds, and gm and load conductance at
-    the grid point crossing for the hand estimate.
+    transistor's contribution to the differential current and of each
+    tail's to the common current, the response of both currents to every
+    bias line, and gm and load conductance at the grid point crossing.
     """
     count = len(points["v(p1)"])
-    subcircuit = stage_subcircuit(ring_vco_text())
-    roles = stage_devices(subcircuit)
-    steered = sorted({device for pair in roles["tails"].values() for device in pair})
+    text = ring_vco_text()
+    lines = stage_lines(text)
+    subcircuit = stage_subcircuit(text, lines)
+    roles = stage_devices(subcircuit, lines)
+    sources = [f"{line_source(line)} {line} 0 dc 0" for line in lines]
+    instance = "Xstage " + " ".join(stage_ports(lines)[:-1]) + " 0 ring_stage"
 
     def frozen(k):
         values = dict(vinp=points["v(p4)"][k], vinn=points["v(n4)"][k], voutp=points["v(p1)"][k],
-                      voutn=points["v(n1)"][k], vfast=points["v(vbn_fast)"][k], vx=points["v(xring.xbias)"][k],
-                      vslow=points["v(xring.slow)"][k], vlow3=points["v(xring.low3)"][k])
+                      voutn=points["v(n1)"][k], vslow=points["v(xring.slow)"][k], vlow3=points["v(xring.low3)"][k])
+        values.update({line_source(line): points[line_vector(line, text)][k] for line in lines})
         return [f"alter {name} dc = {value:.6f}" for name, value in values.items()]
 
     control = [".control"]
@@ -544,23 +608,25 @@ def stage_noise(runner, band, points, crossing):
                     "let s = onoise_spectrum * onoise_spectrum", f'echo "stage_noise {k} d $&s"']
         for name in roles["transistors"]:
             control += [f"let s = onoise_n.xstage.{name}_1overf[0] ^ 2", f'echo "stage_flicker {k} {name} $&s"']
-        control += ["destroy all", "noise v(hc) vinp dec 2 1e5 1e10", "setplot noise1",
-                    "let s = onoise_spectrum * onoise_spectrum", f'echo "stage_noise {k} c $&s"', "destroy all",
-                    "op"]
-        control += [f'echo "stage_ids {k} {name} $&@n.xstage.{name}[ids]"' for name in steered]
+        control += ["destroy all", "noise v(hc) vinp dec 2 1e5 1e10 1", "setplot noise1",
+                    "let s = onoise_spectrum * onoise_spectrum", f'echo "stage_noise {k} c $&s"']
+        for name in roles["tails"]:
+            control += [f"let s = onoise_n.xstage.{name}_1overf[0] ^ 2", f'echo "stage_common {k} {name} $&s"']
+        control += ["destroy all", "op"]
         control += ["alter vinp ac = 0"]
-        for source in ("vfast", "vx"):
+        for line in lines:
+            source = line_source(line)
             control += [f"alter {source} ac = 1", "ac lin 1 1e5 1e5", "let h = real(v(hp) - v(hn))",
-                        f'echo "stage_bias {k} {source}_d $&h"', "let h = real(v(hc))",
-                        f'echo "stage_bias {k} {source}_c $&h"', f"alter {source} ac = 0", "destroy all"]
+                        f'echo "stage_bias {k} {line}_d $&h"', "let h = real(v(hc))",
+                        f'echo "stage_bias {k} {line}_c $&h"', f"alter {source} ac = 0", "destroy all"]
         control += ["alter vinp ac = 1"]
     control += frozen(crossing) + ["op"]
     control += [f'echo "stage_gm {name} $&@n.xstage.{name}[gm]"' for name in list(roles["tails"]) + roles["cross"]]
     control += [f'echo "stage_load {name} $&@r.xstage.{name}[resistance]"' for name in roles["loads"]]
     control += ['echo "stage noise done"', ".endc"]
-    params = dict(band=band, vfast=0, vxbias=0, vslow=0, vlow3=0, vp4=0, vn4=0, vp1=0, vn1=0)
-    log = runner.run("ring_stage_noise_tb", params, subcircuit + "\n" + "\n".join(control),
-                     expect_end="stage noise done")
+    params = dict(band=band, vslow=0, vlow3=0, vp4=0, vn4=0, vp1=0, vn1=0)
+    extra = "\n".join([subcircuit, *sources, instance, *control])
+    log = runner.run("ring_stage_noise_tb", params, extra, expect_end="stage noise done")
 
     densities = {"d": np.zeros((count, len(NOISE_FREQUENCIES))), "c": np.zeros((count, len(NOISE_FREQUENCIES)))}
     seen = set()
@@ -573,13 +639,15 @@ def stage_noise(runner, band, points, crossing):
     if len(seen) != 2 * count:
         raise BenchError(f"stage noise found {len(seen)} of {2 * count} runs")
     flicker = read_table(log, "stage_flicker", roles["transistors"], count)
-    ids = read_table(log, "stage_ids", steered, count)
-    bias = read_table(log, "stage_bias", ["vfast_d", "vfast_c", "vx_d", "vx_c"], count)
+    common = read_table(log, "stage_common", list(roles["tails"]), count)
+    bias = read_table(log, "stage_bias", [f"{line}_{part}" for line in lines for part in "dc"], count)
     gm = {name: abs(float(value)) for name, value in re.findall(r"(?m)^\"?stage_gm (\S+) ([-+0-9.eE]+)", log)}
     load = [float(value) for value in re.findall(r"(?m)^\"?stage_load \S+ ([-+0-9.eE]+)", log)]
     if len(gm) != len(roles["tails"]) + len(roles["cross"]) or len(load) != 2 or min(load) <= 0:
         raise BenchError("the stage run printed no gm or load for the hand estimate")
-    return dict(densities=densities, flicker=flicker, ids=ids, roles=roles, bias=bias,
+    if min(gm[name] for name in roles["tails"]) <= 0:
+        raise BenchError("a stage tail has no gm at the crossing")
+    return dict(densities=densities, flicker=flicker, common=common, roles=roles, bias=bias, lines=lines,
                 gm=gm, conductance=sum(1 / value for value in load))
 
 
@@ -606,28 +674,90 @@ def stage_sources(densities, frequency):
     return np.array(white), np.array(flicker)
 
 
-def bias_noise(runner, vctrl):
-    """(white, K) of the voltage noise on vbn_fast and xbias, and dxbias/dvctrl."""
-    control = [".control"]
-    for node in ("vbn_fast", "xbias"):
-        control += [f"noise v({node}) vctrl dec 2 1e5 1e10", "setplot noise1",
-                    "let s = onoise_spectrum * onoise_spectrum", f'echo "bias_noise {node} $&s"', "destroy all"]
-    control += ["ac lin 1 1e3 1e3", "let g = real(v(xbias))", 'echo "bias_gain = $&g"', 'echo "bias noise done"',
-                ".endc"]
-    extra = tuning_subcircuit(ring_vco_text()) + "\n" + "\n".join(control)
-    log = runner.run("ring_bias_noise_tb", dict(vctrl=round(vctrl, 5)), extra, expect_end="bias noise done")
-    lines = {}
-    for node, numbers in re.findall(r"(?m)^\"?bias_noise (\S+) ([^\"\n]*)", log):
-        values = np.array([float(word) for word in numbers.split()])
-        if len(values) != len(NOISE_FREQUENCIES) or np.any(values <= 0):
-            raise BenchError(f"the bias noise run printed a garbled spectrum for {node}")
-        # The decoupling rolls vbn_fast off above about 20 MHz, which A/f^2
-        # cannot follow, so the white level is read at 10 MHz, near the loop
-        # bandwidth. It overstates the line above 20 MHz.
-        lines[node] = flicker_split(NOISE_FREQUENCIES, values, high=1e7)
-    if set(lines) != {"vbn_fast", "xbias"}:
-        raise BenchError("the bias noise run missed a line")
-    return lines, deckrun.printed(log, "bias_gain")
+def tuning_instance(text):
+    lines = tuning_lines(text)
+    return "Xtune vctrl " + " ".join(lines) + f" {FAST_LINE} vdd_ring 0 ring_tuning", [FAST_LINE] + lines
+
+
+def line_impedances(runner, vctrl):
+    """({line: ohms at 1 kHz}, {line: dv/dvctrl}) of the bias lines, from cgm_bias and the tuning block."""
+    text = ring_vco_text()
+    instance, lines = tuning_instance(text)
+    control = [".control", "op", "ac lin 1 1e3 1e3"]
+    for line in lines:
+        control += [f'let g = real(v({line}))', f'echo "line_gain {line} $&g"']
+    control += ["alter vctrl ac = 0"]
+    for line in lines:
+        control += [f"alter iline_{line} ac = 1", "ac lin 1 1e3 1e3", f"let z = real(v({line}))",
+                    f'echo "line_impedance {line} $&z"', f"alter iline_{line} ac = 0", "destroy all"]
+    control += ['echo "line impedance done"', ".endc"]
+    probes = [f"iline_{line} 0 {line} dc 0 ac 0" for line in lines]
+    extra = "\n".join([tuning_subcircuit(text), instance, *probes, *control])
+    log = runner.run("ring_bias_noise_tb", dict(vctrl=round(vctrl, 5)), extra, expect_end="line impedance done")
+    gains = read_table(log.replace("line_gain ", "line_gain 0 "), "line_gain", lines, 1)
+    ohms = read_table(log.replace("line_impedance ", "line_impedance 0 "), "line_impedance", lines, 1)
+    for line in lines:
+        if not ohms[line][0] > 0:
+            raise BenchError(f"the bias line {line} has no positive impedance")
+    return {line: float(ohms[line][0]) for line in lines}, {line: float(gains[line][0]) for line in lines}
+
+
+def bias_noise(runner, vctrl, slopes):
+    """Frequency noise that the bias lines put on the ring, by source block.
+
+    The lines drive a sum weighted by the ring's slope to each (in GHz/V),
+    so noise that reaches several lines (Iv on av and bx, vbn_fast on bx
+    through If) is counted once with its sign. Returns {group: (white, K)}
+    of S_f in Hz^2/Hz for cgm_bias (bias), the tuning block (tuning) and
+    their sum (total).
+    """
+    text = ring_vco_text()
+    instance, lines = tuning_instance(text)
+    if set(slopes) != set(lines):
+        raise BenchError("the slopes and the bias lines differ")
+    adders, last = [], "0"
+    for index, line in enumerate(lines):
+        node = "fline" if index == len(lines) - 1 else f"fsum{index}"
+        adders.append(f"esum{index} {node} {last} {line} 0 {slopes[line] / 1e9:.6e}")
+        last = node
+    control = [".control", "noise v(fline) vctrl dec 2 1e5 1e10 1", "setplot noise1", "set filetype=binary",
+               "write bias_noise.raw", 'echo "bias noise done"', ".endc"]
+    extra = "\n".join([tuning_subcircuit(text), instance, *adders, *control])
+    folder, deck = runner.deck("ring_bias_noise_tb", dict(vctrl=round(vctrl, 5)), extra)
+    deckrun.run_ngspice(folder, "ring_bias_noise_tb", deck, expect_end="bias noise done")
+    spectra = read_raw(folder / "bias_noise.raw")
+    return line_groups(spectra)
+
+
+def line_groups(spectra):
+    """{bias, tuning, total: (white, K)} in Hz^2/Hz from a noise1 plot of the weighted line sum."""
+    if "onoise_spectrum" not in spectra or "frequency" not in spectra:
+        raise BenchError("the bias noise run wrote no output spectrum")
+    frequencies = spectra["frequency"]
+    if len(frequencies) != len(NOISE_FREQUENCIES):
+        raise BenchError("the bias noise run wrote the wrong number of points")
+    total = spectra["onoise_spectrum"] ** 2 * 1e18
+    groups = {"bias": np.zeros(len(total)), "tuning": np.zeros(len(total))}
+    names = [name for name in spectra if name.startswith("onoise_") and name != "onoise_spectrum"]
+
+    # every device has its own total beside one vector a noise source
+    devices = [name for name in names if not any(name.startswith(other + "_") for other in names)]
+    for name in devices:
+        values = spectra[name]
+        owner = "tuning" if ".xtune." in name else "bias" if ".xbias." in name else None
+        if owner is None:
+            raise BenchError(f"the bias noise source {name} belongs to no block")
+        groups[owner] += values ** 2 * 1e18
+    if np.any(total <= 0) or np.max(np.abs(groups["bias"] + groups["tuning"] - total) / total) > 0.02:
+        raise BenchError("the bias noise sources do not add up to the output noise")
+
+    # The decoupling rolls vbn_fast off above about 20 MHz, which A/f^2
+    # cannot follow, so the white level is read at 10 MHz, near the loop
+    # bandwidth. It overstates the line above 20 MHz.
+    found = {"total": flicker_split(frequencies, total, high=1e7)}
+    for group, values in groups.items():
+        found[group] = flicker_split(frequencies, np.maximum(values, 1e-300), high=1e7)
+    return found
 
 
 #------------------------------------------------------------------------------
@@ -643,18 +773,37 @@ def frequency_in(waves, start):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
-def fast_line_slope(runner, band, vctrl, settle):
-    """df/dv(vbn_fast) in Hz/V, from the settling run and one with vbn_fast raised.
+def line_slopes(runner, band, vctrl, settle, impedances):
+    """({line: df/dv in Hz/V}, line moves, frequency shifts) of the ring, from transients.
 
-    Both runs read the same window, so the start-up drift cancels.
+    Each run raises one line by a test current sized from its impedance.
+    A raised line also moves the lines it feeds (av sets part of bx, and
+    vbn_fast sets If), so the slopes come from solving the moves of every
+    line in every run. Every run reads the same window as the settling run,
+    so the start-up drift cancels.
     """
+    text = ring_vco_text()
+    lines = list(impedances)
     start = SETTLE_S / 2
-    raised = ring_run(runner, band, vctrl, SETTLE_S + 0.3e-9, f"Itest 0 vbn_fast {TAIL_TEST_A:g}")
-    window = [(waves["time"] > start) for waves in (settle, raised)]
-    volts = [float(np.mean(waves["v(vbn_fast)"][keep])) for waves, keep in zip((settle, raised), window)]
-    if volts[1] - volts[0] < 1e-3:
-        raise BenchError("the test current did not move vbn_fast")
-    return (frequency_in(raised, start) - frequency_in(settle, start)) / (volts[1] - volts[0])
+    keep = settle["time"] > start
+    base = np.array([np.mean(settle[line_vector(line, text)][keep]) for line in lines])
+    base_frequency = frequency_in(settle, start)
+    moves, shifts = [], []
+    for index, line in enumerate(lines):
+        node = line_vector(line, text)[2:-1]
+        current = LINE_TEST_V / impedances[line]
+        raised = ring_run(runner, band, vctrl, SETTLE_S + 0.3e-9, f"Itest 0 {node} {current:.4e}")
+        keep = raised["time"] > start
+        move = np.array([np.mean(raised[line_vector(other, text)][keep]) for other in lines]) - base
+        if move[index] < 0.2 * LINE_TEST_V:
+            raise BenchError(f"the test current did not move {line}")
+        moves.append(move)
+        shifts.append(frequency_in(raised, start) - base_frequency)
+    moves = np.array(moves)
+    if np.linalg.cond(moves) > 100:
+        raise BenchError("the line moves are too alike to separate the slopes")
+    slopes = np.linalg.solve(moves, np.array(shifts))
+    return {line: float(slope) for line, slope in zip(lines, slopes)}, moves, shifts
 
 
 def ring_estimate(runner, band, vctrl):
@@ -663,56 +812,48 @@ def ring_estimate(runner, band, vctrl):
     points = isf["points"]
     crossing = int(np.argmin(np.abs(points["v(p1)"] - points["v(n1)"])))
     stage = stage_noise(runner, band, points, crossing)
+    tails, gates = stage["roles"]["tails"], stage["roles"]["gates"]
 
     # p1 and n1 noise as a differential and a common current, taken as
     # uncorrelated; n1 has p1's sensitivity half a cycle later
     g_p = isf["sensitivity"]
     g_n = shifted_half_cycle(g_p)
     g_d, g_c = (g_p - g_n) / 2, g_p + g_n
-    white_d, flicker_d = stage_sources(stage["densities"]["d"], frequency)
+    zeros = np.zeros(len(g_d))
+    white_d, _ = stage_sources(stage["densities"]["d"], frequency)
     white_c, flicker_c = stage_sources(stage["densities"]["c"], frequency)
-    a_d, _ = sphi_coefficients(g_d, white_d, np.zeros(len(g_d)))
-    a_c, b_c = sphi_coefficients(g_c, white_c, flicker_c)
+    tail_common = sum(stage["common"][name] for name in tails) * FLICKER_AT
+    a_d, _ = sphi_coefficients(g_d, white_d, zeros)
+    a_c, b_c = sphi_coefficients(g_c, white_c, np.maximum(flicker_c - tail_common, 0.0))
 
     # Tail currents move every edge of a stage, and the frozen-point product
-    # of sensitivity and steering cancels to within its own error there (it
-    # came out 4.6 to 8.2 GHz/V for vbn_fast at tt against 8.6 from the
-    # transient). The vbn_fast line and each stage's main tail therefore use
-    # the slope read from two transients. The slope includes the ring's
-    # biased loads, which makes the tail share an upper estimate.
-    lines, xbias_gain = bias_noise(runner, vctrl)
-    fast_slope = fast_line_slope(runner, band, vctrl, isf["settle"])
-    tails = stage["roles"]["tails"]
-    main_tail = next(name for name in tails if stage["roles"]["gates"][name] == "vbn_fast")
-
-    # The cross-pair tail follows xbias, whose slope the frozen points give
-    # well (it matches the ring's measured Kvco), so it stays in the sum
-    # below. xbias is shared by all stages and adds coherently.
-    x_slope = STAGES * float(np.mean(g_d * stage["bias"]["vx_d"] + g_c * stage["bias"]["vx_c"])) / (2 * math.pi)
-    line_parts = {}
-    for node, slope in (("vbn_fast", fast_slope), ("xbias", x_slope)):
-        white, flicker = lines[node]
-        line_parts[node] = (slope ** 2 * white, slope ** 2 * flicker)
+    # of sensitivity and steering cancels to within its own error there. The
+    # bias lines and the flicker of every tail therefore use the ring's
+    # slope to each line, read from transients. The slopes include the
+    # ring's biased loads, which makes the tail shares upper estimates.
+    impedances, gains = line_impedances(runner, vctrl)
+    slopes, moves, shifts = line_slopes(runner, band, vctrl, isf["settle"], impedances)
+    line_noise = bias_noise(runner, vctrl, slopes)
+    frozen_slopes = {line: STAGES * float(np.mean(g_d * stage["bias"][f"{line}_d"] + g_c * stage["bias"][f"{line}_c"]))
+                     / (2 * math.pi) for line in stage["lines"]}
 
     # Flicker is slow, so each transistor's share adds coherently over the
-    # cycle. A tail's share reaches the differential current with the sign
-    # of the side its pair steers it to.
-    b_d, shares = 0.0, {}
+    # cycle. A tail's drain noise is twice its share of the common current
+    # and acts as a gate shift of its own stage alone.
+    b_d, shares, tail_parts = 0.0, {}, {}
     for name, density in stage["flicker"].items():
-        if name == main_tail:
-            tail_slope = fast_slope / (STAGES * stage["gm"][name])
-            share = tail_slope ** 2 * float(np.max(density)) * FLICKER_AT
+        if name in tails:
+            drain = 4 * float(np.mean(stage["common"][name])) * FLICKER_AT
+            share = (slopes[gates[name]] / (STAGES * stage["gm"][name])) ** 2 * drain
+            tail_parts[name] = STAGES * share
         else:
-            sign = np.ones(len(g_d))
-            if name in tails:
-                p_side, n_side = tails[name]
-                sign = np.where(stage["ids"][p_side] >= stage["ids"][n_side], 1.0, -1.0)
-            _, share = sphi_coefficients(g_d, np.zeros(len(g_d)), density * FLICKER_AT, sign)
+            _, share = sphi_coefficients(g_d, zeros, density * FLICKER_AT)
+            b_d += share
         shares[name] = share
-        b_d += share
-    stages_a, stages_b = STAGES * (a_d + a_c), STAGES * (b_d + b_c)
-    a = stages_a + sum(part[0] for part in line_parts.values())
-    b = stages_b + sum(part[1] for part in line_parts.values())
+    stages_a = STAGES * (a_d + a_c)
+    stages_b = STAGES * (b_d + b_c) + sum(tail_parts.values())
+    a = stages_a + line_noise["total"][0]
+    b = stages_b + line_noise["total"][1]
 
     # hand check: stationary 4kT(2/R + gamma gm) at the output crossing,
     # gamma = 1, on the differential current with the same sensitivity
@@ -721,14 +862,19 @@ def ring_estimate(runner, band, vctrl):
     hand_a = STAGES * float(np.mean(g_d ** 2)) * hand_white / (2 * math.pi) ** 2
     gamma = g_p * isf["q_max"]
     top = max(shares, key=shares.get)
+    parts = {"stage white": (stages_a, 0.0), "stage flicker, pairs and loads": (0.0, STAGES * (b_d + b_c))}
+    for name, value in tail_parts.items():
+        parts[f"tail {name} flicker ({gates[name]})"] = (0.0, value)
+    parts["cgm_bias on the lines"] = line_noise["bias"]
+    parts["tuning block on the lines"] = line_noise["tuning"]
     return dict(a=a, b=b, frequency=frequency, gamma_rms=float(np.sqrt(np.mean(gamma ** 2))),
                 gamma_dc=float(np.mean(gamma)), q_max=isf["q_max"], node_c=isf["node_c"], swing=isf["swing"],
                 residual=isf["residual"], mismatch=isf["mismatch"], hand_a=hand_a, hand_white=hand_white,
                 crossing_white=float(white_d[crossing]),
                 sensitivity=g_p, symmetry=isf["symmetry"], share_common=a_c / (a_d + a_c),
-                flicker_top=top, flicker_top_share=shares[top] / b_d if b_d > 0 else 0.0,
-                stages_a=stages_a, stages_b=stages_b, line_parts=line_parts, fast_slope=fast_slope,
-                isf_kvco=x_slope * xbias_gain)
+                flicker_top=top, flicker_top_share=shares[top] / sum(shares.values()) if sum(shares.values()) else 0.0,
+                stages_a=stages_a, stages_b=stages_b, parts=parts, slopes=slopes, frozen_slopes=frozen_slopes,
+                moves=moves, shifts=shifts, line_kvco=sum(slopes[line] * gains[line] for line in slopes))
 
 
 #------------------------------------------------------------------------------
@@ -826,8 +972,8 @@ def report(label, part, vctrl):
     line("flicker corner Hz", f"{part['b'] / part['a']:.4g}")
     line("white part L(1 MHz)", f"{l_from_sphi(part['a'] / OFFSET ** 2):.2f}")
     line("stages alone L(1 MHz)", f"{l_from_sphi(sphi_at(part['stages_a'], part['stages_b'], OFFSET)):.2f}")
-    for node, (a, b) in part["line_parts"].items():
-        line(f"{node} line L(1 MHz)", f"{l_from_sphi(max(sphi_at(a, b, OFFSET), 1e-300)):.2f}")
+    for name, (a, b) in part["parts"].items():
+        line(f"{name} L(1 MHz)", f"{l_from_sphi(max(sphi_at(a, b, OFFSET), 1e-300)):.2f}")
     line("hand white L(1 MHz)", f"{l_from_sphi(part['hand_a'] / OFFSET ** 2):.2f}")
     line("Gamma rms, dc", f"{part['gamma_rms']:.4g} {part['gamma_dc']:.4g}")
     line("q_max fC, node C fF", f"{part['q_max'] * 1e15:.4g} {part['node_c'] * 1e15:.4g}")
@@ -837,8 +983,9 @@ def report(label, part, vctrl):
     line("white at crossing A2/Hz", f"{part['crossing_white']:.4g} (hand {part['hand_white']:.4g})")
     line("common-mode share %", f"{100 * part['share_common']:.3g}")
     line("largest stage flicker", f"{part['flicker_top']} {100 * part['flicker_top_share']:.0f}%")
-    line("Kvco from xbias GHz/V", f"{part['isf_kvco'] / 1e9:.4g}")
-    line("vbn_fast slope GHz/V", f"{part['fast_slope'] / 1e9:.4g}")
+    for name, slope in part["slopes"].items():
+        line(f"{name} slope GHz/V", f"{slope / 1e9:.4g} (frozen points {part['frozen_slopes'][name] / 1e9:.4g})")
+    line("Kvco from the slopes GHz/V", f"{part['line_kvco'] / 1e9:.4g}")
 
 
 #------------------------------------------------------------------------------

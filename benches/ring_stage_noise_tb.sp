@@ -2,21 +2,21 @@
 *------------------------------------------------------------
 * ring_stage_noise_tb.sp  Frozen ring stage, short-circuit noise
 *------------------------------------------------------------
-* The stage (ring_stage) and the control block with one .noise per phase
-* point come from the script, which cuts the stage out of ring_vco and takes
-* every forced voltage from a running ring. The outputs are held by sources,
-* so the current through each is the stage's short-circuit noise current.
+* The stage (ring_stage), a source on each of its bias lines, its instance
+* and the control block with one .noise per phase point come from the
+* script, which cuts the stage out of ring_vco, finds its bias lines from
+* the tails, and takes every forced voltage from a running ring. The
+* outputs are held by sources, so the current through each is the stage's
+* short-circuit noise current.
 * The held levels are ideal: a source adds no noise of its own and reads
 * the Norton current exactly.
 
 .option sparse
 
 *------------------------------------------------------------
-* Supplies, bias and band
+* Supplies and band
 *------------------------------------------------------------
 Vdd    vdd   0 {vdd}
-Vfast  vbn_fast 0 {vfast}
-Vx     xbias 0 {vxbias}
 Vslow  slow  0 {vslow}
 Vlow3  low3  0 {vlow3}
 Vb4    band4 0 {vdd*(floor(band/16)-2*floor(band/32))}
@@ -32,7 +32,6 @@ Vinp   p4 0 dc {vp4} ac 1
 Vinn   n4 0 dc {vn4}
 Voutp  p1 0 dc {vp1}
 Voutn  n1 0 dc {vn1}
-Xstage p1 n1 p4 n4 band4 band3 band2 band1 band0 slow low3 xbias vbn_fast vdd 0 ring_stage
 
 * noiseless readings of the held currents: v(hp, hn) is ip - in, hc is
 * their mean

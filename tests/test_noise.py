@@ -52,7 +52,7 @@ def ring_waves(stop, plan=(), drift=2e-5, step=0.25e-12):
         waves[f"v(p{stage})"] = 0.52 + SWING / 2 * np.sin(angle)
         waves[f"v(n{stage})"] = 0.52 - SWING / 2 * np.sin(angle)
     waves["v(p1)"] = waves["v(p1)"] + bump
-    for name in ("v(vbn_fast)", "v(xring.xbias)", "v(xring.slow)", "v(xring.low3)"):
+    for name in ("v(vbn_fast)", "v(xring.av)", "v(xring.bx)", "v(xring.slow)", "v(xring.low3)"):
         waves[name] = np.full_like(times, 0.3)
     return waves
 
@@ -220,20 +220,163 @@ def test_the_worse_band_sets_the_row(monkeypatch, noisier):
 # Deck pieces and bad inputs
 #------------------------------------------------------------------------------
 
-def test_stage_cut_holds_one_stage_only():
-    text = noise.stage_subcircuit(noise.ring_vco_text())
+def small_ring(line="av", fast="vbn_fast", stray=False):
+    """ring_vco text with the tuning block and four bare stages, one tail line renamed at will."""
+    body = [f"Nv pv vctrl sv vss nmos_slvt l=60n nfin=96", "Rv sv vss 8k", "Npv pv pv vdd vdd pmos_slvt l=100n nfin=80",
+            f"Npa {line} pv vdd vdd pmos_slvt l=100n nfin=80", f"Nad {line} {line} vss vss nmos_lvt l=40n nfin=4",
+            f"Nbs bx {line} vss vss nmos_lvt l=40n nfin=4", f"Nfx fc {fast} vss vss nmos_lvt l=40n nfin=5",
+            f"Nfc pf {fast} fc vss nmos_slvt l=20n nfin=40", "Npf pf pf vdd vdd pmos_lvt l=100n nfin=40",
+            "Npb bx pf vdd vdd pmos_lvt l=100n nfin=40", "Nbd bx bx vss vss nmos_lvt l=40n nfin=4",
+            "Cwt3 av vss {cwire}"]
+    for stage in range(1, 5):
+        before = 4 if stage == 1 else stage - 1
+        first, second = (f"n{before}", f"p{before}") if stage == 1 else (f"p{before}", f"n{before}")
+        body += [f"Rl{stage}p vdd p{stage} 255", f"Rl{stage}n vdd n{stage} 255",
+                 f"N{stage}a n{stage} {first} t{stage} vss nmos_slvt l=20n nfin=320",
+                 f"N{stage}b p{stage} {second} t{stage} vss nmos_slvt l=20n nfin=320",
+                 f"N{stage}t t{stage} {fast} vss vss nmos_slvt l=40n nfin=69",
+                 f"N{stage}u t{stage} {line} vss vss nmos_lvt l=40n nfin=55",
+                 f"N{stage}xa n{stage} p{stage} x{stage} vss nmos_slvt l=20n nfin=48",
+                 f"N{stage}xb p{stage} n{stage} x{stage} vss nmos_slvt l=20n nfin=48",
+                 f"N{stage}xt x{stage} bx vss vss nmos_lvt l=40n nfin=21  $ tail of the cross pair"]
+    if stray:
+        body.append("N1s t1 spare x1 vss nmos_lvt l=40n nfin=4")
+    ports = "vctrl band4 band3 band2 band1 band0 p1 n1 p2 n2 p3 n3 p4 n4 vbn_fast vdd vss"
+    return "\n".join([f".subckt ring_vco {ports}", *body, ".ends ring_vco"])
+
+
+def test_lines_and_tails_of_a_small_ring():
+    text = small_ring()
+    assert noise.stage_lines(text) == ["vbn_fast", "av", "bx"]
+    assert noise.tuning_lines(text) == ["av", "bx"]
+    cut = noise.stage_subcircuit(text)
+    assert cut.splitlines()[0].split()[-5:] == ["vbn_fast", "av", "bx", "vdd", "vss"]
+    names = {line.split()[0].lower() for line in cut.splitlines()[1:-1]}
+    assert names == {"rl1p", "rl1n", "n1a", "n1b", "n1t", "n1u", "n1xa", "n1xb", "n1xt"}
+    roles = noise.stage_devices(cut, noise.stage_lines(text))
+    assert roles["tails"] == {"n1t": ("n1b", "n1a"), "n1u": ("n1b", "n1a"), "n1xt": ("n1xb", "n1xa")}
+    assert roles["cross"] == ["n1xa", "n1xb"]
+    assert noise.line_vector("av", text) == "v(xring.av)" and noise.line_vector("vbn_fast", text) == "v(vbn_fast)"
+
+
+def test_tuning_cut_of_a_small_ring_drives_both_lines():
+    text = noise.tuning_subcircuit(small_ring())
+    assert text.splitlines()[0] == ".subckt ring_tuning vctrl av bx vbn_fast vdd vss"
     names = {line.split()[0].lower() for line in text.splitlines()[1:-1]}
-    assert {"n1a", "n1b", "n1t", "n1xa", "n1xb", "n1xt", "rl1p", "rl1n"} <= names
-    assert not any(name.startswith(("n2", "n3", "n4", "nvi", "nxd")) for name in names)
-    roles = noise.stage_devices(text)
+    assert names == {"nv", "rv", "npv", "npa", "nad", "nbs", "nfx", "nfc", "npf", "npb", "nbd", "cwt3"}
+
+
+def test_a_renamed_line_is_found_from_the_tails():
+    text = small_ring(line="vtune")
+    assert noise.stage_lines(text) == ["vbn_fast", "vtune", "bx"]
+    assert "vtune" in noise.tuning_subcircuit(text).splitlines()[0].split()
+
+
+def test_a_ring_without_a_vbn_fast_tail_or_with_a_stray_node_fails():
+    with pytest.raises(BenchError):
+        noise.stage_lines(small_ring(fast="vslowbias"))
+    with pytest.raises(BenchError, match="spare"):
+        noise.stage_subcircuit(small_ring(stray=True))
+
+
+def test_stage_cut_holds_one_stage_only():
+    text = noise.ring_vco_text()
+    cut = noise.stage_subcircuit(text)
+    names = {line.split()[0].lower() for line in cut.splitlines()[1:-1]}
+    assert {"n1a", "n1b", "n1t", "n1u", "n1xa", "n1xb", "n1xt", "rl1p", "rl1n"} <= names
+    assert not any(name.startswith(("n2", "n3", "n4", "nv", "npa", "nbs", "nfx")) for name in names)
+    roles = noise.stage_devices(cut, noise.stage_lines(text))
     assert roles["tails"]["n1t"] == ("n1b", "n1a")
+    assert roles["gates"]["n1u"] == "av" and roles["gates"]["n1xt"] == "bx"
 
 
 def test_tuning_cut_holds_the_voltage_to_current_branch():
     text = noise.tuning_subcircuit(noise.ring_vco_text())
     names = {line.split()[0].lower() for line in text.splitlines()[1:-1]}
-    assert {"rvi", "nvi", "nxd"} <= names
-    assert not any(name.endswith("xt") for name in names)
+    assert {"nv", "rv", "npa", "nad", "nbs", "nfx", "npb", "nbd"} <= names
+    assert not any(name.endswith(("xt", "u")) for name in names)
+
+
+#------------------------------------------------------------------------------
+# Bias line slopes and noise
+#------------------------------------------------------------------------------
+
+SLOPES = {"vbn_fast": 9e9, "av": 14e9, "bx": -6e9}
+COUPLING = {"vbn_fast": {"bx": 0.3}, "av": {"bx": -0.8}, "bx": {}}
+
+
+def line_ring(lines, raised):
+    """Waves of a ring whose frequency follows the lines with SLOPES; raised is {line: volts pushed}."""
+    volts = {"vbn_fast": 0.35, "av": 0.3, "bx": 0.32}
+    for line, push in raised.items():
+        volts[line] += push
+        for other, gain in COUPLING[line].items():
+            volts[other] += gain * push
+    frequency = 4e9 + sum(SLOPES[line] * (volts[line] - value) for line, value in
+                          {"vbn_fast": 0.35, "av": 0.3, "bx": 0.32}.items())
+    times = np.arange(0, noise.SETTLE_S + 0.3e-9, 0.25e-12)
+    waves = {"time": times}
+    for stage in range(1, 5):
+        angle = 2 * math.pi * (frequency * times - (stage - 1) / 8)
+        waves[f"v(p{stage})"] = 0.52 + 0.1 * np.sin(angle)
+        waves[f"v(n{stage})"] = 0.52 - 0.1 * np.sin(angle)
+    for line in lines:
+        waves[noise.line_vector(line, small_ring())] = np.full_like(times, volts[line])
+    return waves
+
+
+def test_line_slopes_are_separated_from_coupled_moves(monkeypatch):
+    impedances = {"vbn_fast": 1.5e6, "av": 3.5e3, "bx": 3.5e3}
+    monkeypatch.setattr(noise, "ring_vco_text", small_ring)
+
+    def run(runner, band, vctrl, stop, extra=""):
+        node, current = extra.split()[2], float(extra.split()[3])
+        line = node.replace("xring.", "")
+        return line_ring(impedances, {line: current * impedances[line]})
+    monkeypatch.setattr(noise, "ring_run", run)
+    slopes, moves, _ = noise.line_slopes(None, 20, 0.36, line_ring(impedances, {}), impedances)
+    for line, slope in SLOPES.items():
+        assert slopes[line] == pytest.approx(slope, rel=0.02)
+    assert moves[1][2] == pytest.approx(-0.8 * noise.LINE_TEST_V, rel=1e-3)
+
+
+def test_a_line_that_does_not_move_fails(monkeypatch):
+    impedances = {"vbn_fast": 1.5e6, "av": 3.5e3, "bx": 3.5e3}
+    monkeypatch.setattr(noise, "ring_vco_text", small_ring)
+    monkeypatch.setattr(noise, "ring_run", lambda *args: line_ring(impedances, {}))
+    with pytest.raises(BenchError):
+        noise.line_slopes(None, 20, 0.36, line_ring(impedances, {}), impedances)
+
+
+def noise_plot(scale_bias=1.0, missing=False, stranger=False):
+    frequencies = np.array(noise.NOISE_FREQUENCIES)
+    bias = 1e-10 * (2e-9 + 1e-3 / frequencies) * scale_bias
+    tuning = 1e-10 * (4e-9 + 3e-3 / frequencies)
+    spectra = {"frequency": frequencies, "onoise_spectrum": np.sqrt(bias + tuning)}
+    spectra["onoise_n.xbias.nd1"] = np.sqrt(bias)
+    spectra["onoise_n.xbias.nd1_1overf"] = np.sqrt(0.9 * bias)
+    spectra["onoise_n.xbias.nd1_id"] = np.sqrt(0.1 * bias)
+    spectra["onoise_n.xtune.nv"] = np.sqrt(tuning / 2)
+    spectra["onoise_r.xtune.rv"] = np.sqrt(tuning / 2)
+    if missing:
+        del spectra["onoise_r.xtune.rv"]
+    if stranger:
+        spectra["onoise_n.xring.n1a"] = np.sqrt(bias)
+    return spectra
+
+
+def test_line_noise_is_split_by_block_and_counted_once():
+    found = noise.line_groups(noise_plot())
+    assert found["total"][1] == pytest.approx(4e-3 * 1e-10 * 1e18, rel=0.02)
+    assert found["bias"][1] == pytest.approx(1e-3 * 1e-10 * 1e18, rel=0.02)
+    assert found["tuning"][1] == pytest.approx(3e-3 * 1e-10 * 1e18, rel=0.02)
+    assert found["tuning"][0] == pytest.approx(4e-9 * 1e-10 * 1e18, rel=0.05)
+
+
+@pytest.mark.parametrize("kind", ["missing", "stranger"])
+def test_line_noise_that_does_not_add_up_fails(kind):
+    with pytest.raises(BenchError):
+        noise.line_groups(noise_plot(**{kind: True}))
 
 
 def test_missing_raw_file_fails(tmp_path):
