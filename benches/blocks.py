@@ -28,7 +28,7 @@ CLEAR_AGAIN  = 0.6e-9     # after a release, div_clr rises again
 START        = 0.8e-9     # first segment, from the .ic state
 SETTLE       = 0.3e-9     # after a vctrl step
 SETTLE_BAND  = 0.4e-9     # after a step of band0 to band2
-MEASURE_FAST = 0.75e-9    # two edges or more from 2.7 GHz up
+MEASURE_FAST = 0.75e-9    # shortest curve window, 2.5 periods at 3.3 GHz
 MEASURE      = 1.6e-9     # two edges or more down to 1.3 GHz (band 0 runs near 1.6 GHz at ss)
 DIVIDER_HOLD = 3.5e-9     # each vctrl step of the divider timing run
 RETRY_STEP   = 3.5e-12    # step ceiling of a ring run repeated after a time step too small
@@ -657,10 +657,11 @@ def measure_curves(runner, bands, ring_v, hold_v, ring_hold):
     """{band: Hz at each ring_v point}; the hold point comes from the hold runs."""
     if not bands:
         return {}
-    if min(ring_hold[band] for band in bands) * MEASURE_FAST < 2:
-        raise BenchError("a curve band runs too slowly for the short measuring window")
+    # the window's low end runs up to 15% below the hold level
+    slowest = 0.85 * min(ring_hold[band] for band in bands)
+    measure_time = max(MEASURE_FAST, 2.5 / slowest)
     volts = [value for value in ring_v if abs(value - hold_v) > 1e-3]
-    found = run_band_groups(runner, bands, volts, "ring_curve", MEASURE_FAST)
+    found = run_band_groups(runner, bands, volts, "ring_curve", measure_time)
     return {band: [ring_hold[band] if abs(value - hold_v) <= 1e-3 else found[(band, value)] for value in ring_v]
             for band in bands}
 
