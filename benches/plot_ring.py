@@ -14,6 +14,7 @@ import sys
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 SIZE_LIMIT = 60_000   # bytes
 
@@ -21,7 +22,7 @@ SIZE_LIMIT = 60_000   # bytes
 def plot(record, out):
     settings = record["settings"]
     low, high = record["window"]
-    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=90)
+    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=80)
     for band in sorted(record["curves"], key=int):
         volts, hertz = record["curves"][band]
         axes.plot(volts, [value / 1e9 for value in hertz], color="tab:blue" if int(band) % 2 else "tab:cyan",
@@ -37,8 +38,12 @@ def plot(record, out):
                    f"(hold level dashed, 3 to 4 GHz shaded)", fontsize=8)
     axes.grid(linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(out, dpi=90)
+    figure.savefig(out, dpi=80)
     plt.close(figure)
+
+    # 64 colours are plenty for lines on white and keep the file small
+    with Image.open(out) as image:
+        image.convert("RGB").convert("P", palette=Image.Palette.ADAPTIVE, colors=64).save(out, optimize=True)
     size = pathlib.Path(out).stat().st_size
     if size > SIZE_LIMIT:
         raise SystemExit(f"plot_ring: {out} is {size} bytes, over {SIZE_LIMIT}")
