@@ -36,6 +36,7 @@ START        = 4.0e-9                 # mismatch-free run from the operating poi
 START_STEP   = 3.5e-12
 KICK         = 100e-6                 # current that starts the ring, A
 SETTLE       = 2.0e-9                 # seeded run before its measured periods
+STRETCH      = (1.0, 1.5)             # run lengths, the second for seeds that run slow (seed 140 by 16% at tt)
 PERIODS      = 4                      # measured clk_i periods of a seeded run, even to cancel the step pattern
 STEP         = 2.5e-12                # 3.5 ps let the interval errors wander 0.12 degree from period to period
 TUNE_STEP    = 3.5e-12                # ring.tune's step ceiling when its 5 ps runs stop
@@ -187,7 +188,8 @@ def intervals(edges, periods=None):
 
     edges holds the rising edges of each output. Every clk_i period must hold
     exactly one edge of each other output, in that order, or the measure fails,
-    so a missing, doubled or swapped output never passes.
+    so a missing, doubled or swapped output never passes. With periods given,
+    exactly the first that many whole periods are averaged.
     """
     first, second, third, fourth = (np.asarray(edges[name], float) for name in OUTPUTS)
     if len(first) < 2:
@@ -202,8 +204,10 @@ def intervals(edges, periods=None):
         if np.any(np.diff(times) <= 0):
             raise measure.MeasureError(f"the outputs rise out of order in the clk_i period from {start:.6g} s")
         found.append(360 * np.diff(times) / (stop - start))
-    if periods is not None and len(found) < periods:
-        raise measure.MeasureError(f"{len(found)} whole clk_i periods, fewer than {periods}")
+    if periods is not None:
+        if len(found) < periods:
+            raise measure.MeasureError(f"{len(found)} whole clk_i periods, fewer than {periods}")
+        found = found[:periods]
     return np.mean(found, axis=0)
 
 
@@ -416,16 +420,19 @@ def run_seed(runner, cells, seed, band, vctrl, hertz, start, slopes):
             gate = f"{instance}.gate"
             state[gate] = snapshot[gate] + sum(slopes[device] * value for device, value in offsets[copy].items())
     period = 1 / hertz
-    stop = SETTLE + (PERIODS + 1.5) * period
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran 1p {stop:.6g} {SETTLE:.6g} {STEP:.3g}",
-               f"wrdata quad.txt {' '.join(f'v({name})' for name in OUTPUTS)}",
-               "echo \"quad run finished\"", ".endc"]
-    extra = "\n".join([copies_text(cells, offsets), *[f".ic v({node})={value:.6f}" for node, value in state.items()],
-                       *control])
-    folder = run_deck(runner, {"band": band, "vctrl": f"{vctrl:.6f}", "kick": 0}, extra, f"seed{seed}",
-                      "quad run finished")
-    return intervals(output_edges(folder / "quad.txt", runner.settings["vdd"] / 2), PERIODS) - 90
+    copies = copies_text(cells, offsets)
+    start_lines = [f".ic v({node})={value:.6f}" for node, value in state.items()]
+    for stretch in STRETCH:
+        stop = SETTLE + (PERIODS + 1.5) * period * stretch
+        control = [".control", "set wr_singlescale", "set wr_vecnames",
+                   f"tran 1p {stop:.6g} {SETTLE:.6g} {STEP:.3g}",
+                   f"wrdata quad.txt {' '.join(f'v({name})' for name in OUTPUTS)}",
+                   "echo \"quad run finished\"", ".endc"]
+        folder = run_deck(runner, {"band": band, "vctrl": f"{vctrl:.6f}", "kick": 0},
+                          "\n".join([copies, *start_lines, *control]), f"seed{seed}", "quad run finished")
+        edges = output_edges(folder / "quad.txt", runner.settings["vdd"] / 2)
+        if len(edges["clk_i"]) > PERIODS or stretch == STRETCH[-1]:
+            return intervals(edges, PERIODS) - 90
 
 
 #------------------------------------------------------------------------------

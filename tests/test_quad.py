@@ -80,6 +80,13 @@ def test_a_silent_output_fails():
         quad.intervals(edges)
 
 
+def test_only_the_periods_asked_for_are_averaged():
+    edges = edges_from([90, 90, 90, 90], periods=6)
+    edges["clk_q"][4] += 10e-12
+    assert quad.intervals(edges, periods=4) == pytest.approx([90, 90, 90, 90], abs=1e-9)
+    assert quad.intervals(edges)[0] > 90.5
+
+
 def test_too_few_periods_fail():
     with pytest.raises(measure.MeasureError):
         quad.intervals(edges_from([90, 90, 90, 90], periods=3), periods=4)
