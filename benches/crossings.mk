@@ -8,6 +8,6 @@
 crossings: setup model cosim
 	-$(PYTHON) benches/crossings.py --out doc/crossings.txt
 
-# The transistor loop at each crossing, 25 CPU minutes a run
+# The transistor loop at each crossing, about 25 CPU minutes a run
 crossings-loop: setup model cosim
-	-$(PYTHON) benches/crossings.py --benches loop --jobs 1 --out doc/crossings_loop.txt
+	-$(PYTHON) benches/crossings.py --benches loop --jobs 4 --out doc/crossings_loop.txt

@@ -44,21 +44,21 @@ def parse_rows(text, bench, corner):
     return rows
 
 
-def run_bench(bench, corners):
-    results = []
-    for corner in corners:
-        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
-                              capture_output=True, text=True)
-        text = done.stdout + done.stderr
-        try:
-            if done.returncode:
-                raise CrossingError(f"{bench} at {corner} exited {done.returncode}: "
-                                    + " / ".join(text.strip().splitlines()[-3:]))
-            results.append((bench, corner, parse_rows(text, bench, corner), None))
-        except CrossingError as error:
-            results.append((bench, corner, [], str(error)))
-        print(f"{bench} {corner}: {'failed' if results[-1][3] else 'ran'}", file=sys.stderr, flush=True)
-    return results
+def run_bench(bench, corner):
+    """One bench at one crossing, in a folder of its own so that runs can overlap."""
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner,
+                           "--out", f"build/signoff/crossings/{bench}_{corner}"], cwd=ROOT,
+                          capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    try:
+        if done.returncode:
+            raise CrossingError(f"{bench} at {corner} exited {done.returncode}: "
+                                + " / ".join(text.strip().splitlines()[-3:]))
+        result = (bench, corner, parse_rows(text, bench, corner), None)
+    except CrossingError as error:
+        result = (bench, corner, [], str(error))
+    print(f"{bench} {corner}: {'failed' if result[3] else 'ran'}", file=sys.stderr, flush=True)
+    return result
 
 
 #------------------------------------------------------------------------------
@@ -92,8 +92,8 @@ def main():
     args = parser.parse_args()
     benches, corners = args.benches.split(","), args.corners.split(",")
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        found = list(pool.map(lambda bench: run_bench(bench, corners), benches))
-    results = [item for group in found for item in group]
+        results = list(pool.map(lambda pair: run_bench(*pair), [(bench, corner) for bench in benches
+                                                                  for corner in corners]))
     text, missed = table_text(results, " ".join(["crossings.py"] + sys.argv[1:]))
     (ROOT / args.out).write_text(text)
     sys.stdout.write(text)
