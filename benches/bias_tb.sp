@@ -40,34 +40,67 @@ Cw6 drain_t  0 {cwire}
 
 .option method=trap
 .control
-* Settled levels from the operating point with en high
+* Settled levels with en high
 op
 let a = v(vbn_fast)
 set final_f = "$&a"
 let a = v(vbn_slow)
 set final_s = "$&a"
+let a = v(en)
+set en_high = "$&a"
 
-* Start-up: time from en rising (5 ns) to 99% of the settled level, and
-* the error left at 150 ns. The vbn_fast filter holds an error for tens of
-* microseconds, so it is read against the operating point. en falls at
-* 205 ns, and the supply current is averaged over 80 to 100 ns later,
-* because trap integration rings it by a few microamps from point to
-* point.
+* Start-up from the powered-down operating point
+* en rises at 5 ns. Start-up ends when a tail reference last enters the band
+* of 1% about its settled level, and the error left at 150 ns is read too.
+* en falls at 205 ns, and the supply current and vbn_fast are read 80 to
+* 100 ns later. The supply current is averaged because trap integration
+* rings it by a few microamps from point to point.
+alter ven dc = 0
 tran 20p 305n
-let level_f = 0.99*$final_f
-let level_s = 0.99*$final_s
-meas tran t_fast when v(vbn_fast)=level_f rise=1
-meas tran t_slow when v(vbn_slow)=level_s rise=1
+let low_f = 0.99*$final_f
+let high_f = 1.01*$final_f
+let low_s = 0.99*$final_s
+let high_s = 1.01*$final_s
+meas tran v_start find v(vbn_fast) at=4n
+meas tran fast_top max v(vbn_fast) from=5n to=200n
+meas tran slow_top max v(vbn_slow) from=5n to=200n
+meas tran fast_last find v(vbn_fast) at=200n
+meas tran slow_last find v(vbn_slow) at=200n
+if fast_last < low_f or fast_last > high_f or slow_last < low_s or slow_last > high_s
+  echo "Error: a tail reference is outside 1% of its settled level at 200 ns"
+end
+meas tran t_fast when v(vbn_fast)=low_f rise=last from=5n to=200n
+meas tran t_slow when v(vbn_slow)=low_s rise=last from=5n to=200n
+if fast_top > high_f
+  meas tran t_fast_over when v(vbn_fast)=high_f fall=last from=5n to=200n
+  if t_fast_over > t_fast
+    let t_fast = t_fast_over
+  end
+end
+if slow_top > high_s
+  meas tran t_slow_over when v(vbn_slow)=high_s fall=last from=5n to=200n
+  if t_slow_over > t_slow
+    let t_slow = t_slow_over
+  end
+end
 meas tran vf_end find v(vbn_fast) at=150n
+meas tran vf_off find v(vbn_fast) at=305n
+meas tran i_off avg i(vsup) from=285n to=305n
+let a = v_start*1e3
+echo "powered_down_fast_mv = $&a"
 let a = (t_fast-5n)*1e9
 echo "startup_fast_ns = $&a"
 let a = (t_slow-5n)*1e9
 echo "startup_slow_ns = $&a"
+let a = 100*(fast_top/$final_f - 1)
+echo "overshoot_fast_pct = $&a"
 let a = (vf_end-$final_f)*1e3
 echo "settle_fast_mv = $&a"
-meas tran i_off avg i(vsup) from=285n to=305n
 let a = -i_off*1e6
 echo "off_supply_ua = $&a"
+let a = vf_off*1e3
+echo "off_fast_mv = $&a"
+alter ven dc = $en_high
 
 * Operating point at the corner temperature, then at 0 and 105 C
 op
@@ -79,6 +112,8 @@ let a = v(vbn_fast)
 echo "vbn_fast_v = $&a"
 let a = v(vbn_slow)
 echo "vbn_slow_v = $&a"
+let a = v(vbp)
+echo "vbp_v = $&a"
 let a = i(vicp)*1e6
 echo "icp_ref_ua = $&a"
 let a = -i(vsup)*v(vdd)*1e3

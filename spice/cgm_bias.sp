@@ -42,64 +42,60 @@ Cs   vbn_slow vss      {0.5p*cscale}                  $ start-up within 35 ns at
 *------------------------------------------------------------
 * Filter start-up
 *------------------------------------------------------------
-* Cflt would take tens of microseconds to charge through Rflt. For 36 to
-* 83 ns after en rises (boost high), a copy of the output branch 48 times
-* as wide drives vbn_fast through Ns1 and Ns2. The copy runs at the
-* density of Npf and Nnf, so it leaves vbn_fast within 0.3 mV of vbn_d.
-* Boost is also high while en is low, which empties Cflt into Nnb.
+* Cflt would take tens of microseconds to charge through Rflt. When en
+* rises, a copy of the output branch 16 times as wide is tied to vbn_d and
+* vbn_d is tied to vbn_fast, which settles vbn_fast within 40 ns at every
+* corner and crossing. The copy runs at the density of Npf and Nnf, so the
+* shared level is that of vbn_d. The switches open 65 to 170 ns after en
+* rises, and the copy is turned off about twice as late. With en low every
+* switch is open and Cflt drains through Rflt into Nnf.
+*
+* Gmin stepping loads every node with up to 1 mS before it finds the
+* operating point. The nodes that sit high there (run and copy_n) are
+* therefore driven by PMOS of 32 fins, and the timing nodes rest at vss, so
+* the stepping never closes the switches. With weaker drivers the stepping
+* took up to four times as many iterations.
+*
+* en reaches this block through Ck and Ckc alone. A resistor in series with
+* them, or a discharge switch on vbn_fast driven from en, stopped the
+* start-up transient with a time step too small at some crossings.
 
-* boost = not (en and en delayed)
-Rd   en     ed     {50k*rscale}                       $ low, so that gmin stepping keeps ed near en
-Cd   ed     vss    {1.7p*cscale}                      $ boost lasts 56 ns at tt, 83 ns at ss
-Ndr  ed     en_n   vss vss nmos_lvt l=20n nfin=1       $ clears the delay at once when en falls
-Ni1p edn    ed     vdd vdd pmos_lvt l=20n nfin=1
-Ni1n edn    ed     vss vss nmos_lvt l=20n nfin=1
-Ni2p edb    edn    vdd vdd pmos_lvt l=20n nfin=1
-Ni2n edb    edn    vss vss nmos_lvt l=20n nfin=1
-Ng1p boost  en     vdd vdd pmos_lvt l=20n nfin=1
-Ng2p boost  edb    vdd vdd pmos_lvt l=20n nfin=1
-Ng1n boost  en     gs  vss nmos_lvt l=20n nfin=1
-Ng2n gs     edb    vss vss nmos_lvt l=20n nfin=1
-Ni3p run    boost  vdd vdd pmos_lvt l=20n nfin=1
-Ni3n run    boost  vss vss nmos_lvt l=20n nfin=1
-Ni4p en_n   en     vdd vdd pmos_lvt l=20n nfin=1
-Ni4n en_n   en     vss vss nmos_lvt l=20n nfin=1
+* switch timing
+Ck   en        kick      {0.1p*cscale}
+Rk   kick      vss       {2meg*rscale}                $ switches open 114 ns after en at tt
+Npk  kick      kick      vss vdd pmos_lvt l=20n nfin=2  $ a PMOS, so no junction conducts when en falls and kick dips to -0.5 V
+Ni2p run       kick      vdd vdd pmos_lvt l=20n nfin=32
+Ni2n run       kick      vss vss nmos_lvt l=20n nfin=8
+Ni3p boost     run       vdd vdd pmos_lvt l=20n nfin=2
+Ni3n boost     run       vss vss nmos_lvt l=20n nfin=2
 
-* copy enable, later than the switches
-* The copy turns off only after Ns2 has opened, and Ngbo pulls gb up only
-* after the gate switch has opened, so neither step reaches vbn_fast or vbp.
-* The capacitors also slow these edges. A 50 ps edge on copy stopped the
-* ff transient with a time step too small.
-Ni5p copy_n boost  vdd vdd pmos_lvt l=20n nfin=1
-Ni5n copy_n boost  vss vss nmos_lvt l=20n nfin=1
-Ni6p copy   copy_n vdd vdd pmos_lvt l=20n nfin=1
-Ni6n copy   copy_n vss vss nmos_lvt l=20n nfin=1
-Ccp  copy_n vss    {5f*cscale}
-Ccq  copy   vss    {5f*cscale}
-Ni7p late_n copy   vdd vdd pmos_lvt l=20n nfin=1
-Ni7n late_n copy   vss vss nmos_lvt l=20n nfin=1
-Ni8p late   late_n vdd vdd pmos_lvt l=20n nfin=1
-Ni8n late   late_n vss vss nmos_lvt l=20n nfin=1
-Clt  late_n vss    {5f*cscale}
-Clu  late   vss    {5f*cscale}
+* copy timing
+Ckc  en        kick_copy {0.1p*cscale}
+Rkc  kick_copy vss       {4meg*rscale}                $ twice the switch time constant
+Npkc kick_copy kick_copy vss vdd pmos_lvt l=20n nfin=2
+Ni4p copy_n    kick_copy vdd vdd pmos_lvt l=20n nfin=32
+Ni4n copy_n    kick_copy vss vss nmos_lvt l=20n nfin=8
+Ni5p copy      copy_n    vdd vdd pmos_lvt l=20n nfin=2
+Ni5n copy      copy_n    vss vss nmos_lvt l=20n nfin=2
+Ccn  copy_n    vss       {5f*cscale}
+Ccp  copy      vss       {5f*cscale}
 
 * output copy
-* The copy is switched at its gate. A switch in its source or drain would
-* carry 1 mA and shift its level by millivolts.
-Ngbn gb     copy   vbp vss nmos_lvt l=20n nfin=2
-Ngbp gb     copy_n vbp vdd pmos_lvt l=20n nfin=2
-Ngbo gb     late   vdd vdd pmos_lvt l=20n nfin=1
-Npb  vbn_c  gb     vdd vdd pmos_lvt l=40n nfin=384     $ 48 Npf, charges Cflt within 25 ns at ss
-Nnb  vbn_c  vbn_c  vss vss nmos_lvt l=40n nfin=96      $ 48 Nnf
+* The copy gate is passed by an NMOS alone. A PMOS half turns on again
+* when Ngu lifts gb at the end, and the pair then drives vbp.
+Ngu  gb        copy      vdd vdd pmos_lvt l=20n nfin=2
+Ngn  gb        copy      vbp vss nmos_lvt l=20n nfin=2
+Npb  vbn_c     gb        vdd vdd pmos_lvt l=40n nfin=128  $ 16 Npf, charges Cflt in about 15 ns
+Nnb  vbn_c     vbn_c     vss vss nmos_lvt l=40n nfin=32   $ 16 Nnf
+Ncl  vbn_c     run       vss vss nmos_lvt l=20n nfin=1    $ left to leakage, vbn_c stalled the last gmin steps at ff 0 C
 
-* T switch to vbn_fast
-* While running, Ngd holds vm at vbn_d, so the open Ns2 sees no drain
-* voltage and leaks nothing into Rflt. A single switch leaked 3 nA at ss.
-Ns1n vbn_c  boost  vm       vss nmos_lvt l=20n nfin=48   $ NMOS for the low start, PMOS near 0.45 V
-Ns1p vbn_c  run    vm       vdd pmos_lvt l=20n nfin=128
-Ns2n vm     boost  vbn_fast vss nmos_lvt l=20n nfin=48
-Ns2p vm     run    vbn_fast vdd pmos_lvt l=20n nfin=128
-Ngd  vm     boost  vbn_d    vdd pmos_lvt l=20n nfin=1
+* tie and bypass
+* Nbyp and Nbyn bypass Rflt. Once running they see no more than the
+* 0.4 mV across Rflt, so they add no leakage to vbn_fast.
+Ntp  vbn_c     run       vbn_d    vdd pmos_slvt l=20n nfin=128  $ PMOS near 0.45 V
+Ntn  vbn_c     boost     vbn_d    vss nmos_rvt l=20n nfin=32    $ NMOS for the low start, rvt to keep leakage off vbn_d
+Nbyp vbn_d     run       vbn_fast vdd pmos_slvt l=20n nfin=128
+Nbyn vbn_d     boost     vbn_fast vss nmos_slvt l=20n nfin=32
 
 *------------------------------------------------------------
 * Pump reference
@@ -115,23 +111,17 @@ Np4  icp_ref vbp vdd vdd pmos_lvt l=40n nfin=6         $ 1.5 Ic
 Nm4  icp_ref cx  vss vss nmos_lvt l=40n nfin=16        $ takes back the Nm3 current
 
 * Wire load
-Cw1  ng vss {cwire}
-Cw2  sr vss {cwire}
-Cw3  st vss {cwire}
-Cw4  cx vss {cwire}
-Cw5  vbn_d  vss {cwire}
-Cw6  ed     vss {cwire}
-Cw7  edn    vss {cwire}
-Cw8  edb    vss {cwire}
-Cw9  boost  vss {cwire}
-Cw10 run    vss {cwire}
-Cw11 gs     vss {cwire}
-Cw12 en_n   vss {cwire}
-Cw13 copy_n vss {cwire}
-Cw14 copy   vss {cwire}
-Cw15 late_n vss {cwire}
-Cw16 late   vss {cwire}
-Cw17 gb     vss {cwire}
-Cw18 vbn_c  vss {cwire}
-Cw19 vm     vss {cwire}
+Cw1  ng        vss {cwire}
+Cw2  sr        vss {cwire}
+Cw3  st        vss {cwire}
+Cw4  cx        vss {cwire}
+Cw5  vbn_d     vss {cwire}
+Cw6  kick      vss {cwire}
+Cw7  run       vss {cwire}
+Cw8  boost     vss {cwire}
+Cw9  kick_copy vss {cwire}
+Cw10 copy_n    vss {cwire}
+Cw11 copy      vss {cwire}
+Cw12 gb        vss {cwire}
+Cw13 vbn_c     vss {cwire}
 .ends
