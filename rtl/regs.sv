@@ -5,13 +5,13 @@
 module regs #(
   // Trim law defaults from build/model/fit_trim on the model bench's tt, ss
   // and ff parameter files (make trim-law)
-  parameter logic [3:0] TRIM_BASE_RESET  = 4'd8,
-  parameter logic [7:0] TRIM_SLOPE_RESET = 8'sd3,
-  parameter logic [4:0] OFFSET_12_RESET  = 5'd13,
-  parameter logic [4:0] OFFSET_13_RESET  = 5'd13,
-  parameter logic [4:0] OFFSET_14_RESET  = 5'd15,
-  parameter logic [4:0] OFFSET_15_RESET  = 5'd17,
-  parameter logic [4:0] OFFSET_16_RESET  = 5'd19
+  parameter logic [3:0] TRIM_BASE_RESET  = 4'd6,
+  parameter logic [7:0] TRIM_SLOPE_RESET = 8'sd1,
+  parameter logic [4:0] OFFSET_12_RESET  = 5'd24,
+  parameter logic [4:0] OFFSET_13_RESET  = 5'd20,
+  parameter logic [4:0] OFFSET_14_RESET  = 5'd28,
+  parameter logic [4:0] OFFSET_15_RESET  = 5'd25,
+  parameter logic [4:0] OFFSET_16_RESET  = 5'd27
 ) (
   input  logic       clk,
   input  logic       rst_n,
