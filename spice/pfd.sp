@@ -10,11 +10,11 @@ R1 vdd low {280k*rscale}                             $ 0.28 V below vdd, 1 uA
 R2 low vss {420k*rscale}                             $ with R1
 
 * reference flip-flop
-Xrm vdd low ref_n ref_p rst_p rst_n low vdd um_p um_n vbn_slow vdd vss scl_latch units=1 runit=30k $ drives one slave input
+Xrm vdd low ref_n ref_p rst_p rst_n low vdd um_p um_n vbn_slow vdd vss scl_latch units=2 runit=30k $ two units, so the reset clears it at ss with its junction load
 Xrs um_p um_n ref_p ref_n rst_p rst_n low vdd up_p up_n vbn_slow vdd vss scl_latch units=4 runit=30k $ full swing into the pump inputs within the reset
 
 * feedback flip-flop
-Xfm vdd low fb_n fb_p rst_p rst_n low vdd dm_p dm_n vbn_slow vdd vss scl_latch units=1 runit=30k $ drives one slave input
+Xfm vdd low fb_n fb_p rst_p rst_n low vdd dm_p dm_n vbn_slow vdd vss scl_latch units=2 runit=30k $ matches Xrm
 Xfs dm_p dm_n fb_p fb_n rst_p rst_n low vdd dn_p dn_n vbn_slow vdd vss scl_latch units=4 runit=30k $ matches Xrs
 
 * reset
