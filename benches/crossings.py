@@ -50,13 +50,12 @@ def run_bench(bench, corner):
                            "--out", f"build/signoff/crossings/{bench}_{corner}"], cwd=ROOT,
                           capture_output=True, text=True)
     text = done.stdout + done.stderr
+    # signoff sim exits non-zero when a row is missed, so the rows are read whenever the bench printed them
     try:
-        if done.returncode:
-            raise CrossingError(f"{bench} at {corner} exited {done.returncode}: "
-                                + " / ".join(text.strip().splitlines()[-3:]))
         result = (bench, corner, parse_rows(text, bench, corner), None)
     except CrossingError as error:
-        result = (bench, corner, [], str(error))
+        last = " / ".join(text.strip().splitlines()[-3:])
+        result = (bench, corner, [], f"{error} (exit {done.returncode}: {last})")
     print(f"{bench} {corner}: {'failed' if result[3] else 'ran'}", file=sys.stderr, flush=True)
     return result
 
