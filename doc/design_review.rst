@@ -54,22 +54,25 @@ and the table says so.
      - A five-step search ends on one side of the target, so at ss a binary
        bank leaves the band 4.2 to 6.3% off while a band reaches only ±3%.
      - high
-     - Sixth search step against the neighbour, a graded bank with steps under
-       3.6% at ss, every band reaching ±4% about f(vmid), a degenerated V-to-I
-       stage for a flat Kvco.
+     - Sixth search step against the neighbour, a graded bank with steps near
+       3.2%, every band reaching ±5.2% about its frequency at the hold level,
+       and a degenerated V-to-I stage for a flat Kvco.
      - criquad_ctrl runs the five binary steps and the neighbour step. The
        logic bench cases ``midway_*``, ``near_lower_*``, ``near_upper_*`` and
        ``on_band_*`` put the target midway, 1.5% from a band and on a band
-       with the fb start phase swept (row logic_bench). The ring bench rows
-       (reach, Kvco ratio) are pending.
+       with the fb start phase swept (row logic_bench). The ring bench at tt,
+       ss and ff gives each band's reach (row_band_reach, at least 5.2%) and
+       the gain spread over the window (row_kvco_ratio, at most 20%).
    * - DR4
      - Band loads are capacitors, scaled by cscale 0.8 at ff, so a slowest
        band of 2.4 GHz at tt reaches only 3.23 GHz at ff.
      - high
-     - The typical span is set from each end's worst corner (about 2.15 to
-       5.3 GHz at tt).
-     - Ring bench at every corner, pending as a signoff bench; the ff/ss
-       crossings with the other cscale are pending.
+     - The typical span is set from each end's worst corner (about 2.1 to
+       5.6 GHz at the hold level at tt), and the reach closes the corners.
+     - Ring bench at tt, ss and ff, with the wire loads as given and doubled
+       (rows range_low, range_high, band_overlap and their wire2x rows), and
+       at the four crossings, among them ss with R and C at 0.8 and ff with
+       1.2 (``make crossings``, doc/crossings.txt).
    * - DR5
      - Lock on two equal frequency counts asserts lock at up to 3% frequency
        error, loss of lock needs 6.25%, lock wait has no time-out, and a stale
@@ -98,8 +101,13 @@ and the table says so.
        20 seeds at a corner with a chance of 18 to 50%.
      - medium
      - 0.85 degree rms in all, matched loads on stages 2 and 4 (divider input
-       buffer and an identical dummy), intervals judged between rising edges.
-     - Quad bench and its 200-seed make target, both pending.
+       buffer and an identical dummy), converters resized for 57.3·σVos/A,
+       intervals judged between rising edges.
+     - Quad bench at tt, ss and ff: 20 named seeds at 3.0 and 4.0 GHz with a
+       threshold offset on every device of the ring, the converters and the
+       stage-2 and stage-4 buffers (rows quadrature_error and
+       quadrature_error_wire2x). ``make quad-200`` runs 200 seeds and records
+       doc/quad_200_seeds.txt.
    * - DR8
      - The jitter integral through a 50 degree loop is F·a/fc with F of 4.3 to
        5.6, so the planned ring gave 4.5 to 5.2 ps; the power table missed the
@@ -154,16 +162,15 @@ table below keeps the cases that held for the plan.
    * - SR1
      - The search may end 3.4% from the target at ss and a band only has to
        reach ±4%, so 0.6% is left to follow temperature and supply with the
-       band frozen. The ring bench at tt, band 21 and vctrl 0.35 V, moves
-       −0.8% from 0 to 105 °C and −3.2% from 0.665 to 0.735 V, so the loop
-       would leave the vctrl window and lose lock on a live clock.
+       band frozen. The ring bench at tt, band 21 and vctrl 0.35 V, moved
+       −0.8% from 0 to 105 °C and −3.2% from 0.665 to 0.735 V.
      - high
-     - Still open. Each band's reach must cover the search error plus the
-       ring's whole temperature and supply drift, which needs a wider fine
-       tune or a tune law that rejects the supply.
-     - Ring bench runs at 0, 25 and 105 °C and at 0.665 and 0.735 V (ring_tb
-       at tt). The row that picks the band at one extreme and holds lock at
-       the other is pending.
+     - The tuning is referenced to vss, the hold level is referenced to vss
+       and centred at the lowest supply, and every band reaches ±5.2%.
+     - Ring bench row_drift_hold at tt, ss and ff: the band that the search
+       picks at 0.735 V and 0 °C with the worst search error must hold the
+       target inside the window at 0.665 V and 105 °C, and the reverse, each
+       at the hold level that the pump makes there.
    * - SR2
      - A cycle counted as clean when up and dn ended before one strobe after
        ref, so a feedback edge that leads the reference by 1 ns read as clean
@@ -218,32 +225,37 @@ showed and where each stands.
        vctrl against vss, so band 21 at tt moves −3.2% over the supply range
        at fixed vctrl.
      - high
-     - Not fixed yet. The tuning must be referenced to vss.
-     - Ring bench supply row, pending (row_drift_hold).
+     - vctrl drives a degenerated NMOS against vss, whose current is added to
+       the input tails and taken from the cross-coupled tails, so the loop's
+       sign is kept.
+     - Ring bench row_supply_pushing (at most 1% from 0.665 to 0.735 V at the
+       hold level, on the selectable bands) at tt, ss and ff.
    * - DR12
      - ring_tb biased the ring from an ideal 20 µA with capacitor loads, and
        the loop's ring ran 1.8% fast at tt and 7 to 12% fast at two
        crossings.
      - high
-     - ring_tb, the pump grid and the PFD bench bias their blocks from
-       cgm_bias and load them as in criquad.
-     - Loop bench at tt: at ring_tb's vctrl the loop deck runs 0.15% slow
-       (CI run on 594df21). The model and
-       loop benches at tt, ss and ff. The loop bench at the crossings,
-       outside CI, is pending (corner_crossings).
+     - ring_tb, the ring bench, the pump grid, the spur and the PFD benches
+       bias their blocks from cgm_bias and load them as in criquad.
+     - Loop bench at tt, ss and ff (the ring bench's vctrl against the loop
+       deck's, printed as ring_bench_offset_mv and loop_deck_ghz_at_ring_vctrl),
+       and the loop bench at the four crossings, outside CI
+       (``make crossings-loop``, doc/crossings_loop.txt).
    * - DR13
      - The search holds vctrl at vdd/2 while the tuning follows vss, leaving
        3.9% of reach against the 5.2% that search error and drift need.
      - high
-     - Not fixed yet. The hold level of charge_pump is still vdd/2.
-     - Drift-hold row, pending (row_drift_hold).
+     - charge_pump holds vctrl at an 8x copy of icp_ref in a resistor of the
+       filter's type, referenced to vss and about 0.33 V at every corner.
+     - Ring bench row_drift_hold at tt, ss and ff, with the hold level read
+       from the pump at each supply and temperature extreme (hold_tb).
    * - DR14
      - A tt floor of 2.2 GHz loses 3.0 GHz at ff.
      - high
-     - The floor stays near 2.1 GHz at tt. Band 0 still runs 3.24 GHz at the
-       hold level and 3.05 GHz at 0.2 V at ff, so N = 12 is out of reach
-       there.
-     - Model bench at ff (ratios_unreached, lock_time); range rows pending.
+     - The floor stays near 2.1 GHz at the hold level at tt, and each band's
+       reach closes the corners.
+     - Ring bench rows range_low and range_high at tt, ss and ff and at the
+       crossings; model bench lock_time at every N at ff.
    * - DR15
      - A discarded first count and seven handshakes bring the lock time to
        2.53 to 2.57 µs.
@@ -259,15 +271,18 @@ showed and where each stands.
      - With icp_ref·R constant the trim range does not hold bandwidth at ff
        with the window's high-gain end.
      - medium
-     - The trim law is fitted over the corners with each band's lowest and
-       highest gain.
+     - The pump's 16 codes now run from 29.6 to 88.2 µA at tt (Icp·R1 0.27 to
+       0.81 V), centred on the ring's gain, and the trim law is refitted over
+       the corners with each band's lowest and highest gain.
      - Model bench bw_min_mhz and bw_max_mhz at tt, ss and ff.
    * - DR17
      - Full sweeps on every bench and a model-row fault reach about 380 CPU
        minutes.
      - medium
-     - The model bench measures every band once at the hold level and only
-       the bands whose window holds a target over the window, in stepped
-       transients of eight bands.
+     - Pushing, drift hold and gain are judged on the selectable bands only,
+       the model bench measures every band once at the hold level and the
+       selectable bands over the window, and the full sweeps are make
+       targets (``make ring-sweep``, ``make quad-200``) whose results are
+       recorded in doc/ring_sweep.txt and doc/quad_200_seeds.txt.
      - Every bench prints cpu_minutes. The README records the CI run's
        minutes and CPU minutes.

@@ -139,3 +139,150 @@ estimate now gives -83.9, -86.1 and -82.8 dBc/Hz at tt, ss and ff. A single swit
 3 nA into the filter resistor at ss and moved vbn_fast by 4 mV, so the copy reaches vbn_fast through a T
 switch whose middle node is held at the unfiltered level while running. The start-up block makes each
 operating point of the pump grid bench take longer to find (128 CPU s at ss against 22 s before).
+
+## 24 No junction capacitance on any device
+The kit's BSIM-CMG cards take the source and drain junction geometry only from the instance
+parameters asej, adej, psej and pdej, which default to 0, so every schematic ran with no junction
+capacitance. The gm/ID table run (`make tables`) showed it: the SCL latch runs about 40% slower with
+the junctions. benches/junctions.py now gives every fin device one fin pitch by one gate space of
+diffusion per fin, from its own nfin, and every cell carries them. The detector's reset pulse grew
+from 72 to 87 ps at tt and to 105 ps at ss, over its 100 ps limit, so its hold-back capacitors went
+from 0.6 to 0.3 fF (69.5, 82.7 and 57.2 ps at tt, ss and ff with the final pump, benches/pfd.py).
+
+## 25 Supply moved the ring's tuning current
+ring_vco's V-to-I stage was referenced to vdd while the loop filter holds vctrl against vss, so band
+21 moved -3.2% over 0.665 to 0.735 V at fixed vctrl. vctrl now drives a degenerated NMOS (Nv, Rv)
+against vss. Its current Iv is added to each input pair's tail (line av) and taken from a fixed
+current from vbn_fast that feeds the cross-coupled tails (line bx), so the ring speeds up with vctrl
+while the stage current and swing stay nearly fixed. Pushing is now 0.40, 0.50 and 0.55% at tt, ss
+and ff (ring bench).
+
+## 26 Subtraction multiplied the supply terms
+bx carries If - Iv, so the output conductance of each NMOS in the fixed branch (about 4% per 70 mV at
+any length in this kit) came back several times larger at the window top, giving -1.3% of pushing.
+A self-cascode on Nfx alone holds its drain near 0.2 V whatever vdd. Cascoding both branches gave
++1.8% at ss band 31, so only one is cascoded.
+
+## 27 Ring drifted 5 to 10% over temperature
+At fixed vctrl the new ring ran 5 to 10% faster from 0 to 105 C, and the old ring had drifted 7.2%,
+not the 0.8% that the plan assumed. An slvt fixed tail off an lvt diode and a wider cross pair
+(48 fins, nearer weak inversion) leave about 3.5 to 4.5%, which each band's reach covers (drift
+margin 2.00, 2.37 and 2.26% at tt, ss and ff on the ring bench).
+
+## 28 Ring stopped at ss and cold
+At ss, 0 C and vctrl 0.2 V the ring stopped oscillating once the cross pairs' tail current passed
+about 330 uA. The fixed current If and its copy ratio into bx are now limited below that.
+
+## 29 Tuning transistor left saturation at the window top
+At ss the tuning NMOS Nv went into triode near the window top and the gain spread over the window
+reached 36%. Its load is now an 80-fin slvt PMOS diode with a low source-gate voltage, and the
+spread is 4.0, 5.5 and 7.7% at tt, ss and ff.
+
+## 30 Ring operating point failed at the supply extreme
+A pre-bias current sink on Nv stopped the operating point at ss, 0 C and 0.735 V. The sink is gone,
+and a 1 Mohm resistor holds pv while Nv is off.
+
+## 31 Band switches pushed the slow bands
+The on-resistance of the band switches moved the low bands by -1.2% over the supply. The switches
+now have 0.8 fin per fF.
+
+## 32 Full-swing start kicked the band plates
+A full-swing .ic on the ring nodes kicked the band bank's plates through their caps, and stepped
+ring runs read up to 4% off for several ns. The ring now starts at its running mean with a small
+push, which also removed the warm-up segment of each run.
+
+## 33 Converters stalled ring runs at a 5 ps step
+With the converters of that time, ring runs at ff stopped on "Timestep too small" at the bias nodes
+in 3 of 4 band groups at a 5 ps step ceiling, and 20 fF more on the node did not help. A run that
+stops this way is repeated once at a 3.5 ps ceiling, which moves the frequency by about 0.1%.
+
+## 34 Hold level followed the supply through icp_ref
+The pump's hold level is now an 8x copy of icp_ref in a resistor of the filter's type, referenced to
+vss and 0.331 to 0.332 V at the middle of the drift ends at every corner. icp_ref itself rises 7.4 to
+11.3% from 0.665 to 0.735 V, so the hold level still moves about 35 mV over the supply (0.310 to
+0.359 V). A follower version moved 29 mV. The drift-hold row reads the hold level at each extreme
+and is met, so the remaining move is left in the bias.
+
+## 35 Wider pump switches raised the detector's gain
+Sources and switches of 160 fins cut the pump's mismatch at ss to 2.9%, but the detector's charge
+slope near zero offset rose to 1.25 times the DC current. In pulses of 80 ps the outputs reach only
+0.17 of 0.29 V before the reset, the source node swings about 100 mV while the pair crosses over, and
+that charge grows with the pulse width. At 80 fins the slope is 1.083, 1.178 and 1.084 at tt, ss and
+ff, and the mismatch is -3.95% at ss (code 15, vdd - 0.2 V), within the 5% limit.
+
+## 36 Spur deck's offset search and end
+The static offset search failed at ff because the charge moved by 0.1 fC between nearby offsets at a
+10 ps step ceiling. The spur deck now runs at 3 ps. Its stop time fell on a reference edge, so it now
+stops an eighth of a period earlier. Its operating point with a leaking pump needed itl1 = 500.
+
+## 37 Pump grid took minutes of operating points
+The 288 operating points of the pump grid each restarted with gmin stepping and took about 3.5 CPU
+minutes a corner. The grid is now one dc sweep a code and direction, 18 to 26 CPU s a corner, with
+the same printed format.
+
+## 38 Ring phase noise set by its tuning mirrors
+With the new tuning lines the ring's L(1 MHz) at tt is -78.65 dBc/Hz (band 20, 4.01 GHz, noise.py),
+0.35 dB over the -79 dBc/Hz of the jitter budget; ss and ff give -79.31 and -79.53. The stages alone
+give -87.6. The tuning block sets it, spread over its mirrors (Nad 17%, Npv 16%, Npa 16%, Nfx 15%),
+because the 4-fin diodes are copied 55 and 21 times into each stage. Three attempts: the design as it
+stands (-78.67), the If mirror cut to 24 fins (-78.85), and cut to 12 fins (-79.18, but the drift
+margin fell to 0.02% at ff with doubled wires and the ss swing to 0.250 V, so it was not taken).
+Source degeneration in the mirrors or wider diodes with smaller ratios are the next step. The
+random jitter row, which this budget serves, is judged by the model bench.
+
+## 39 Detector stuck with up asserted at ss
+The transistor loop at ss (loop bench on commit 0d3c766) lost the loop at release: vctrl ran from
+0.33 to 0.62 V within 10 ns and stayed there. The detector's up output stayed asserted, with only a
+short dip at each reset. With the junction areas the one-unit master latches of the detector are
+slower, and at ss the reset pulse no longer cleared them, so each master regenerated back to one and
+the transparent slave passed it on. In an 80 ns cut of the same deck either latch without junctions
+or two-unit masters brought the detector back. The masters now have two units; the pfd bench gives a
+reset of 71.5, 84.6 and 59.0 ps and a charge slope of 1.037, 1.093 and 1.031 at tt, ss and ff.
+
+## 40 Band 0 too fast at ff for N = 12
+After the ring redesign the model bench at ff (commit 0d3c766) locked only 32 of 36 cold starts:
+band 0 ran 3.22 GHz at the hold level, 7.5% above the 3.0 GHz of N = 12, so the search kept a count
+off 64 by more than two and declared cal_fail, although the band reaches 2.88 GHz at 0.2 V. ff runs
+the new ring 1.54 times as fast as tt, against 1.43 for the first cut. Every band capacitor of the
+ring was raised 6%, which put band 0 at about 3.07 GHz at ff and band 31 at about 3.99 GHz at ss at
+the hold level, and the model bench then locked 36 of 36 at ff within 1.96 us (commit de7279b).
+
+## 41 Bias start-up slowed every operating point
+The one-shot logic, the 48x copy and the T switch of the bias start-up made gmin stepping three to
+four times slower, because stepping pulls weakly driven high nodes down and the copy and its switches
+turned on and off partway through. The start-up now takes its timing from en through two capacitors
+into nodes that rest at vss, drives every node that sits high at DC from a stiff PMOS, passes the
+copy's gate through an NMOS only (a PMOS half re-opened at turn-off and drove vbp to 0.65 V), and
+holds vbn_c at vss while running (left to leakage it stalled the last gmin steps at ff and 0 C).
+The pump grid's operating points went from 160 to 207 CPU s to 28 to 32 CPU s, with no source
+stepping, and the bias levels moved by 0.15% or less.
+
+## 42 Converters spread the quadrature
+The first cml2cmos spread 1.5 degrees rms per converter at 4 GHz under threshold mismatch, from its
+3-fin lvt first inverter, and its bias took about 7 ns to settle, so the outputs sat 40 to 80 degrees
+off quadrature for over 10 ns after the ring started. The feedback resistor only cuts the first
+inverter's offset about three times once mid clips at the rails, so that inverter is now 144n/72p slvt,
+skewed 2:1, with a 3 ns coupling time. Stronger cells (Cc of 40 fF or more, or a second inverter of
+24n/12p or wider) stopped 5 ps ring and pump runs on "Timestep too small" at the bias nodes, so the
+cell keeps Cc = 30 fF and 12n/6p, which leaves 0.48 to 0.70 degree rms per converter where 0.29 was
+reachable. The quad bench's row is met on its 20 named seeds (2.09, 1.95 and 2.38 degrees at tt, ss
+and ff), but 200 seeds reach 3.27, 3.14 and 3.64 degrees, all at seed 163 (`make quad-200`,
+doc/quad_200_seeds.txt), with a sigma of 0.84 to 0.93 degree against the 0.85 of the budget.
+
+## 43 Mismatch moves the ring's frequency
+The quad bench's seeds move the ring's frequency with a sigma of about 4% at tt, from -14% to +14%
+over 200 seeds, because the tuning mirrors copy 4-fin diodes 55 and 21 times into each stage. The band
+search takes up a die's offset, but a die 14% slow at ss would not reach 4.0 GHz (band 31 reaches
+4.33 GHz at the window top without mismatch). The range rows are judged without mismatch. Wider
+diodes with smaller copy ratios, which would also lower the ring's noise (entry 38), are the fix.
+
+## 44 Lock sampler misreads a 20 ps lag at ff
+The CI run on commit 6dd322c ended SIGNOFF FAIL: at ff the lock sampler read fb lagging by 20 ps as
+unclean (1 misread of 7), where the row was met before. The same run was the first with the junction
+areas on every device and with the detector's two-unit masters. At the crossing ff_hot_low (ff, 0.665 V,
+105 C, R and C at 0.8) it read the lags and leads of 0 and 20 ps as unclean too, 3 misreads. The
+strobes are delayed by resistors and wire capacitance and follow the passives, while the detector's
+reset pulse follows the transistors and the latches' junction load, so at fast passives the strobe can
+come before the pulses end. The fix is not made yet: a strobe delay that follows the detector's own
+reset path, rather than an RC, is the next step, checked at every corner and crossing with the 100 ps
+cases still read unclean.
