@@ -4,8 +4,8 @@ criquad is a 3.0 to 4.0 GHz quadrature clock PLL for the PHY of a wide stacked-m
 on the ASAP7 predictive FinFET kit at 0.7 V ±5% and 0 to 105 °C. It is an integer-N charge-pump loop that
 multiplies a 250 MHz reference by N = 12 to 16 and delivers four CMOS clocks at 0, 90, 180 and 270 degrees.
 The feedback divider, the phase-frequency detector and the lock sampler are built from one source-coupled-logic
-(SCL) D-latch with clear and preset. A four-stage CML ring with 32 switched-capacitor bands and a degenerated
-V-to-I fine tune is the oscillator, and a current-steering pump with a 4-bit trim drives a third-order passive
+(SCL) D-latch with clear and preset. A four-stage CML ring with 32 switched-capacitor bands and a fine tune referenced
+to vss is the oscillator, and a current-steering pump with a 4-bit trim drives a third-order passive
 filter. Every analog block is a hand-written SPICE subcircuit in `spice/`. The control logic, criquad_ctrl,
 is synthesisable SystemVerilog in `rtl/`, and an event-driven C++ model in `model/` closes the loop around
 the Verilated logic with parameters measured on the transistor blocks at each corner.
@@ -24,11 +24,11 @@ ref_clk -> ref_rx -> pfd ----> charge_pump -> loop_filter -> vctrl -> ring_vco -
 
 ## 2 Results
 
-Every figure below comes from the CI run on commit 594df21 (`bash .ci/run` in a clean clone with an empty
-HOME), whose sign-off run ended SIGNOFF OPEN with everything that failed on the pending list. "Loop bench"
-figures come from the schematic, the transistor netlists of `spice/` with no layout, and the logic running
-in the same deck. "Model bench" figures come from the C++ model with parameters that the same bench measured
-on the schematic at that corner.
+Every figure below comes from the CI run on commit 6dd322c (`bash .ci/run` in a clean clone with an empty
+HOME), whose sign-off run ended SIGNOFF FAIL on the lock sampler row at ff (section 2.9), unless another run is
+named beside a figure. "Loop bench", "ring bench", "spur bench" and "quad bench" figures come from the schematic,
+the transistor netlists of `spice/` with their junction areas and no layout. "Model bench" figures come from
+the C++ model with parameters that the same bench measured on the schematic at that corner.
 
 ### 2.1 Closed loop on transistors
 
@@ -42,34 +42,35 @@ The table below gives the loop bench's figures at each corner.
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | locked (measured and logic lock) | 1 | 1 | 1 | 1 |
-| Logic's lock after loop release | 148 ns | 176 ns | 164 ns | |
-| Start phase error at the first ref edge after hold falls | 234.7 ps | 436.4 ps | 391.0 ps | |
-| Worst phase error over the last 32 reference cycles | 13.5 ps | 5.4 ps | 5.9 ps | ±20 ps |
-| Model against transistors, step_error_pct | 2.40% | 6.58% | 3.15% | 20% |
-| Power, whole loop and buffers at 4.0 GHz | 5.65 mW | 4.77 mW | 7.20 mW | 12 mW at tt |
-| Loop run, 369 ns simulated (wall time) | 16.1 min | 16.2 min | 16.5 min | |
-| Whole loop bench | 25.8 CPU min | 24.5 CPU min | 25.5 CPU min | 30 min a corner |
-
-At tt the loop bench chose band 21 and trim 5. The ring bench reached 3.9997 GHz in that band, the loop deck
-ran 0.15% slower at the same vctrl, and one correction brought it to 4.0000 GHz at 0.337 V. The phase errors at the first three compared edges were 234.7, 165.7 and 101.8 ps on
-transistors, against 234.7, 164.0 and 101.4 ps from the model's step run. criquad holds 412 transistors.
+| Logic's lock after loop release | 156 ns | 152 ns | 160 ns |  |
+| Start phase error at the first ref edge after hold falls | 254.7 ps | 206.7 ps | 299.9 ps |  |
+| Worst phase error over the last 32 reference cycles | 17.9 ps | 5.2 ps | 13.3 ps | ±20 ps |
+| Model against transistors, step_error_pct | 5.07% | 2.43% | 4.22% | 20% |
+| Power, whole loop and buffers at 4.0 GHz | 6.65 mW | 5.14 mW | 9.57 mW | 12 mW at tt |
+| Band and trim of the run | 22, 3 | 31, 6 | 9, 2 |  |
+| Whole loop bench | 22.8 CPU min | 22.1 CPU min | 22.7 CPU min | 30 min a corner |
 
 ![Lock transient at tt, transistors and model](doc/lock_transient_tt.png)
 
-Power at tt splits by block as follows, averaged over the last 32 reference cycles of the same run.
+The lock transient above is the one recorded on commit 594df21, before the ring and pump redesign. Power at tt
+splits by block as follows, averaged over the last 32 reference cycles of the CI run's loop bench.
 
 | Block | Power (mW) |
 |---|---|
-| ring_vco | 4.870 |
+| ring_vco | 4.139 |
+| cml2cmos, clk_i | 0.455 |
+| cml2cmos, clk_ib | 0.455 |
+| cml2cmos, clk_q | 0.455 |
+| cml2cmos, clk_qb | 0.455 |
 | divider with its input buffer | 0.288 |
-| charge_pump | 0.160 |
-| pfd | 0.104 |
+| pfd | 0.118 |
+| charge_pump | 0.072 |
 | ref_rx | 0.056 |
 | cgm_bias | 0.053 |
 | scl_buffer (stage 4 dummy) | 0.052 |
 | lock_sampler | 0.042 |
-| cml2cmos, four outputs and fb_clk | 0.029 |
-| Total | 5.653 |
+| cml2cmos, fb_clk | 0.014 |
+| Total | 6.654 |
 
 ### 2.2 Loop model
 
@@ -78,38 +79,148 @@ over and beyond the vctrl window, icp_ref·R1, every band at the hold level and 
 can select over their window, the divider delays, the lock sampler's window and the noise sources. It then
 runs the model: 36 to 40 cold starts from a restart (every N, four ring start phases, on the measured ring and
 with the target midway between two bands), and bandwidth, margin and jitter at every band whose window holds
-a target, with the lowest and highest local gain of each window. The table below gives its figures.
+a target, with the lowest and highest local gain of each window. The trim law's reset values (base 6, slope
+1, offsets 24, 20, 28, 25 and 27) were fitted by `make trim-law` on the parameters recorded from the model
+bench on commit de7279b (`tests/cases/params_*.txt`). The table below gives its figures.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock time, worst cold start | 1.988 µs (N = 12) | 2.140 µs (N = 16) | not locked at N = 12 | 2.5 µs |
-| Cold starts locked | 40 of 40 | 36 of 36 | 32 of 36 | |
-| Least bandwidth | 10.27 MHz (band 10, N = 12) | 9.10 MHz (band 24, N = 13) | 8.19 MHz (band 1, N = 14) | 8 MHz |
-| Greatest bandwidth | 14.75 MHz (band 18, N = 14) | 12.65 MHz (band 25, N = 13) | 12.13 MHz (band 9, N = 16) | 16 MHz |
-| Least phase margin | 56.9° (band 18, N = 14) | 56.8° (band 25, N = 13) | 56.3° (band 1, N = 14) | 50° |
-| Random jitter estimate, 1 to 100 MHz | 1.56 ps | 1.43 ps | 1.65 ps | 5 ps (4 ps stretch) |
-| Ring L(1 MHz) estimate | −84.0 dBc/Hz | −86.4 dBc/Hz | −83.5 dBc/Hz | −79 dBc/Hz budget |
-| Pump mismatch, worst in the window | 3.9% | −6.4% | 4.4% | 5% (project row) |
-| Model bench | 13.9 CPU min | 12.7 CPU min | 12.8 CPU min | |
-| One cold start in the model | 12 ms | 18 ms | 27 ms | |
-
-At ff band 0 runs 3.24 GHz at the hold level and 3.05 GHz at 0.2 V, so no band reaches N = 12 (3.0 GHz)
-and those cold starts never lock. The ratios N = 13 to 16 lock within 1.944 µs there (`criquad_model --csv` on the
-parameter file of the same run). The ring's range is open with the range rows.
+| Lock time, worst cold start | 1.996 µs (N = 12) | 2.104 µs (N = 12) | 1.960 µs (N = 12) | 2.5 µs |
+| Cold starts locked | 40 of 40 | 40 of 40 | 36 of 36 |  |
+| Least bandwidth | 10.23 MHz (band 10, N = 12) | 9.07 MHz (band 25, N = 14) | 8.93 MHz (band 1, N = 14) | 8 MHz |
+| Greatest bandwidth | 14.61 MHz (band 16, N = 12) | 12.45 MHz (band 24, N = 12) | 14.62 MHz (band 6, N = 13) | 16 MHz |
+| Least phase margin | 56.6° (band 16, N = 12) | 56.7° (band 24, N = 12) | 56.8° (band 1, N = 14) | 50° |
+| Random jitter estimate, 1 to 100 MHz | 3.08 ps | 3.09 ps | 2.98 ps | 5 ps (4 ps stretch) |
+| Ring L(1 MHz) estimate | −78.73 dBc/Hz (band 22) | −79.48 dBc/Hz (band 31) | −79.52 dBc/Hz (band 9) | −79 dBc/Hz budget |
+| Pump mismatch, worst in the window | 2.53% | −3.95% | 2.62% | ±5% (project row) |
+| Model bench | 11.6 CPU min | 9.0 CPU min | 11.2 CPU min |  |
+| One cold start in the model | 16 ms | 14 ms | 20 ms |  |
 
 The random jitter is an estimate from the ring's impulse sensitivity (24 charge kicks in one transient),
-its device noise from .noise at 64 points of one cycle, and the pump, filter resistor and reference noise,
-each shaped by its closed-loop transfer and integrated by the model's C++ integrator. It is not the jitter of
-a transient, which carries no device noise. At the worst corner (ff, 1.65 ps at band 1 and N = 14) the ring
-gives 75.7% of the variance, the pump 14.3%, the filter resistors 10.0% and the reference 0.03%. The plot
-below shows the closed-loop phase noise by source there.
+its device noise from .noise at 64 points of one cycle, the noise of the vbn_fast, av and bx bias lines
+through the ring's measured slope to each, and the pump, filter resistor and reference noise, each shaped
+by its closed-loop transfer and integrated by the model's C++ integrator. It is not the jitter of a
+transient, which carries no device noise. The ring's L(1 MHz) at tt misses the −79 dBc/Hz of the jitter
+budget by 0.27 dB, set by the tuning mirrors, while the random jitter it serves is met with room. The phase
+noise plot below is the one recorded on commit 594df21, before the redesign.
 
 ![Phase noise by source at ff](doc/phase_noise_ff.png)
 
-One cold start of the model took 12 ms of CPU at tt, against 16.1 minutes for the 369 ns transistor loop run
-of the same CI run, a ratio of about 80,000.
+### 2.3 Ring
 
-### 2.3 Control logic
+The ring bench measures all 32 bands at the window's ends and at the hold level, the bands that 3.0 to
+4.0 GHz can select over five points of their window, each of those at 0.665 and 0.735 V, and the drift hold:
+the band that the search picks at 0.735 V and 0 °C with its worst count error must still hold the target
+inside the window at 0.665 V and 105 °C, and the reverse, each at the hold level that the pump makes there.
+The ring is biased from cgm_bias and loaded as in criquad (the converters into BUFx4 and 2 fF, the divider
+on stage 2, the dummy buffer on stage 4). The table below gives its figures on the schematic.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lowest frequency, band 0 at 0.2 V | 1.799 GHz | 1.308 GHz | 2.739 GHz | at most 3.0 GHz |
+| Highest frequency, band 31 at vdd − 0.2 V | 5.988 GHz | 4.333 GHz | 8.780 GHz | at least 4.0 GHz |
+| Least overlap of adjacent bands | 80.2% | 74.2% | 82.7% | at least 20% |
+| Least reach about the hold-level frequency | 8.53% | 6.27% | 9.47% | at least 5.2% (project row) |
+| Gain spread over the window, selectable bands | 6.71% | 6.52% | 6.98% | at most 20% (project row) |
+| Local gain of the selectable bands | 1.79 to 3.10 GHz/V | 1.62 to 2.26 GHz/V | 2.06 to 3.34 GHz/V | |
+| Supply pushing, 0.665 to 0.735 V at fixed vctrl | 0.41% | 0.50% | 0.53% | at most 1% (project row) |
+| Drift hold margin, both directions | 1.81% | 2.29% | 2.41% | at least 0 (project row) |
+| Differential swing | 0.264 to 0.302 V | 0.261 to 0.310 V | 0.264 to 0.306 V | 0.25 to 0.32 V (project rows) |
+| Hold level | 0.333 V | 0.314 V | 0.345 V | |
+| Ring bench | 6.9 CPU min | 5.1 CPU min | 4.8 CPU min | |
+
+vctrl drives a degenerated NMOS against vss, the rail that the loop filter holds vctrl to, and its current
+is added to each stage's input tail and taken from the cross-coupled tails, so the ring speeds up with vctrl
+while the stage current and swing stay nearly fixed. The graded bank puts band 0 near 2.0 GHz and band 31 near
+6.0 GHz at the hold level at tt, in steps of 2.6 to 3.9%. `make ring-sweep` records every band at nine
+points of its window, with pushing on every band, in `doc/ring_sweep.txt` (commit de7279b, whose ring is the
+one above); there the gain spread over all bands and the whole window reaches 9.9, 11.8 and 19.6% at tt, ss
+and ff, at bands that no target selects.
+
+![Tuning curves of every band at tt](doc/tuning_curves_tt.png)
+
+### 2.4 Reference spur
+
+The spur bench runs ref_rx, the detector, the pump and the loop filter on transistors, with ref and fb
+entering through 100 ohm with 20 ps edges, at trim 15 and at the vctrl of the ring's highest local gain.
+A short secant and bracketing search places fb at the static offset where the net charge per reference
+cycle is zero, and the vctrl ripple's component at 250 MHz is taken over whole cycles. The spur is
+20·log10(Kvco·V1/(2·fref)), with Kvco the highest local gain over every band and the window, measured on
+the ring by the same script. The static offset comes from the pump's up/down mismatch at that vctrl and the
+detector's unequal paths.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Reference spur | −46.8 dBc | −46.4 dBc | −52.8 dBc | at most −32 dBc |
+| Ripple at 250 MHz | 635 µV | 1057 µV | 216 µV | |
+| Highest gain (band 31) | 3.61 GHz/V at 0.313 V | 2.27 GHz/V at 0.299 V | 5.31 GHz/V at 0.326 V | |
+| Static phase offset | 0.57 ps | 13.4 ps | −0.48 ps | |
+| Spur bench | 0.8 CPU min | 1.1 CPU min | 1.4 CPU min | |
+
+### 2.5 Quadrature
+
+The quad bench runs the ring at 3.0 and 4.0 GHz (band and vctrl from a search on the mismatch-free ring)
+with its four converters, each into the kit's BUFx4 and 2 fF, and gives every transistor of the ring, the
+converters and the stage-2 and stage-4 buffers a threshold offset by delvtrand, drawn from a Gaussian of
+25 mV/√nfin over 20 named seeds (NumPy's default_rng with seeds 1 to 20). It judges the four intervals
+between the rising edges of clk_i, clk_q, clk_ib and clk_qb.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Worst deviation from 90°, 20 seeds, both frequencies | 2.06° | 2.02° | 2.27° | at most 3° |
+| Sigma of the widest interval | 0.86° | 0.87° | 0.93° | 0.85° budget |
+| Worst seed | 9 at 4.0 GHz | 9 at 4.0 GHz | 9 at 4.0 GHz | |
+| Quad bench | 5.7 CPU min | 4.5 CPU min | 4.5 CPU min | |
+
+`make quad-200` runs 200 seeds and records them in `doc/quad_200_seeds.txt` (commit 0d3c766, before the band
+plan was lowered 5%). Over 200 seeds the worst interval reaches 3.27, 3.14 and 3.64° at tt, ss and ff, all at
+seed 163, with a sigma of 0.83 to 0.93°, so the tail of the distribution passes the limit that the 20 seeds
+meet. The same seeds move the ring's frequency by −14 to +14% (sigma about 4% at tt), which the band search
+takes up but the range rows, judged without mismatch, do not show. Both are open in `signoff/pending`.
+
+### 2.6 Wire loads doubled
+
+On ASAP7 nothing analog is drawn, so the doubled-wire rows stand in for the layout: the ring, spur and quad
+benches run again with every net's wire load at 0.3 fF in place of 0.15 fF. The table below gives how the
+three figures that the specification names move, from the same CI run.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band overlap, 0.15 → 0.3 fF | 80.2 → 79.2% | 74.2 → 73.1% | 82.7 → 81.7% |
+| Highest frequency, 0.15 → 0.3 fF | 5.988 → 5.907 GHz | 4.333 → 4.280 GHz | 8.780 → 8.654 GHz |
+| Reference spur, 0.15 → 0.3 fF | −46.8 → −46.9 dBc | −46.4 → −46.6 dBc | −52.8 → −52.5 dBc |
+| Quadrature error, 0.15 → 0.3 fF | 2.06 → 2.12° | 2.02 → 2.05° | 2.27 → 2.37° |
+
+The doubled wires cost the fastest band 1.2 to 1.4% of frequency and the overlap about one point, and they
+move the spur by 0.3 dB or less and the quadrature error by 0.1 degree or less.
+
+### 2.7 Corner crossings
+
+Each block's sign-off bench ran once at the four crossings that the specification's ranges allow, outside
+CI, with `benches/crossings.py` (`make crossings`) on commit 6dd322c: ss at 0.665 V and 0 °C (ss_cold), ff at
+0.665 V and 105 °C (ff_hot_low), and the passives against the transistors, ss with R and C at 0.8
+(ss_rc_low) and ff with 1.2 (ff_rc_high). `doc/crossings.txt` holds every row's status and figure. The
+misses found there are listed in `signoff/pending` with their figures:
+
+| Crossing | Bench | Row or failure | Figure |
+|---|---|---|---|
+| ss_rc_low | divider | divider_clear | 35 of 35 start states count wrong |
+| ss_rc_low | ring | row_band_reach, row_ring_swing_low | 4.65% reach, 0.211 V swing |
+| ss_rc_low | pfd | pfd_dead_zone | slope ratio 1.242 |
+| ss_rc_low | lock_sampler | lock_sampler_reads | 3 misreads |
+| ss_rc_low | spur, quad | bench stopped | no figure |
+| ff_rc_high | ring, spur, quad | bench stopped | no figure |
+| ff_hot_low | lock_sampler | lock_sampler_reads | 3 misreads |
+| ss_cold | ring | row_ring_swing_low | 0.248 V swing |
+
+The other 40 row checks at the crossings were met. The passives against the transistors are the hard
+crossings: with R and C at 0.8 on ss silicon the ring's swing falls to 0.211 V, and the divider, whose
+latches have resistor loads of the same type, counts wrong from every start state.
+
+The loop bench at the crossings (`make crossings-loop`) was started on the same commit but stopped before it
+finished, so DR12's crossing runs stay open.
+
+### 2.8 Control logic
 
 The logic bench runs criquad_ctrl closed around the model on the recorded tt parameters and on a stressed
 set with 3.6% band steps, in 57 cases each: lock from reset at every N, the target midway, near and on a
@@ -117,34 +228,39 @@ band with the fb start phase swept, rings that cannot reach the target, a ring p
 frequency steps and phase kicks, a lock-wait time-out, invalid divide ratios, writes and resets in mid-search.
 It reported 0 failures of 114. The reset test in Icarus drops rst_n in 36 places, every sequencer state
 and several cycles within a search step, with fb_clk running and stopped, and found 0 unknown or wrong
-output bits after reset. Yosys (read_slang, synth) maps rtl/ of the same commit to 1497 generic cells
+output bits after reset. Yosys (read_slang, synth) maps rtl/ of commit 594df21 to 1497 generic cells
 with 204 flip-flops and no latch.
 
-### 2.4 Run time
+### 2.9 Run time
 
-The table below gives each bench's CPU minutes in the same CI run.
+The table below gives each bench's CPU minutes in the same CI run, with the doubled-wire runs of the ring,
+spur and quad benches after the slash.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 25.8 | 24.5 | 25.5 |
-| model | 13.9 | 12.7 | 12.8 |
-| divider | 4.5 | 4.4 | 4.2 |
-| lock_sampler | 3.4 | 3.1 | 3.1 |
-| pfd | 1.4 | 1.3 | 2.1 |
-| logic, reset (no corner) | 0.06, 0.02 | | |
+| loop | 22.8 | 22.1 | 22.7 |
+| model | 11.6 | 9.0 | 11.2 |
+| ring | 6.9 / 6.8 | 5.1 / 5.0 | 4.8 / 5.0 |
+| quad | 5.7 / 5.2 | 4.5 / 4.6 | 4.5 / 4.9 |
+| divider | 4.1 | 4.0 | 3.4 |
+| lock_sampler | 1.9 | 1.9 | 2.1 |
+| spur | 0.8 / 1.1 | 1.1 / 1.2 | 1.4 / 1.2 |
+| pfd | 0.9 | 0.8 | 0.8 |
+| logic, reset (no corner) | 0.04, 0.02 | | |
 
-The whole CI run took 36.5 minutes on 8 cores and 174 CPU minutes (user and system time of `bash .ci/run`),
-against the aim of 30 minutes and the bound of 200 CPU minutes, so the aim is missed by 6.5 minutes. The
-sign-off's benches took 28.4 minutes, with the three loop benches running together, and the two planted
-faults 6.9 minutes, most of it the model bench rerun at three corners for the loop filter fault. Both faults
-were caught: the loop filter's C1 typed ten times small fails phase_margin, and lock declared after 3 clean
-cycles fails the logic bench. The operating points of the pump grid, which the bias start-up circuit slows,
-take 2.8 to 3.9 CPU minutes of each loop and model bench and are the first place to save time. Skipping
-gmin stepping there cut the run to a quarter at ss and ff with the currents unchanged within 0.1%, but one
-operating point at tt then failed, so it was not taken.
+The whole CI run took 48.0 minutes on 8 cores and 226 CPU minutes (user and system time of `bash .ci/run`),
+against the aim of 30 minutes and the bound of 200 CPU minutes, so both are missed. The ring, quad and spur
+benches, new in this run, take 70 CPU minutes with their doubled-wire runs, and the planted faults 11 minutes
+of the wall time, most of it the model bench rerun at three corners for the loop filter fault. All three
+faults were caught: the loop filter's C1 typed ten times small fails phase_margin, lock declared after 3
+clean cycles fails the logic bench, and the pump's hold resistor tied to cp_out fails reference_spur. The
+ring bench (about 5 CPU minutes a run against a plan of 2.5) and the quad bench (about 5 against 2.5) are
+the places to save time.
 
-Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI
-prints after every sign-off run.
+The run ended SIGNOFF FAIL on one row that was met before: the lock sampler at ff read a 20 ps lag as
+unclean (lock_sampler_reads, 1 misread of 7). It is not on the pending list, because a met row that is
+missed must fail. The cause is open (doc/failures.md 44). Rows that are not met or not built yet are
+listed, each with its reason, in `signoff/pending`, which CI prints after every sign-off run.
 
 ## 3 Control logic
 
@@ -174,9 +290,9 @@ The registers are listed below.
 | 1 | DIVIDE | rw | [2:0] S, [5:3] M, N = 4M + S | 0x20 (N = 16) |
 | 2 | BAND_SET | rw | [4:0] band while the band override is set | 16 |
 | 3 | TRIM_SET | rw | [3:0] trim while the trim override is set | 8 |
-| 4 | TRIM_BASE | rw | [3:0] base of the trim law | 8 |
-| 5 | TRIM_SLOPE | rw | [7:0] signed slope, codes per 8 bands | 3 |
-| 6 to 10 | OFFSET_12 to OFFSET_16 | rw | [4:0] band offset of the trim law for N = 12 to 16 | 13, 13, 15, 17, 19 |
+| 4 | TRIM_BASE | rw | [3:0] base of the trim law | 6 |
+| 5 | TRIM_SLOPE | rw | [7:0] signed slope, codes per 8 bands | 1 |
+| 6 to 10 | OFFSET_12 to OFFSET_16 | rw | [4:0] band offset of the trim law for N = 12 to 16 | 24, 20, 28, 25, 27 |
 | 11 | STATUS | r, write 1 to clear [1] and [4] | [0] lock, [1] lost, [2] cal_fail, [3] lock_fail, [4] reg_error, [7:5] state | 0 |
 | 12 | BAND | r | band in use | 16 |
 | 13 | TRIM | r | trim in use | 8 |
@@ -210,8 +326,9 @@ release.
 
 The project needs the `signoff` command, the machine's sign-off tool, beside ngspice 45, Icarus Verilog,
 Verilator, g++ and the ASAP7 kit under `$PDK_ROOT`. Only a sign-off run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and that is how the run
-ends today, because the ring, spur and quad benches and the logic's flow are not built yet.
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The last CI run (commit
+6dd322c) ended SIGNOFF FAIL on the lock sampler row at ff (section 2.9), beside the open rows of the logic's
+flow, which is not built yet.
 
 Two commands do all the set-up and run the work. The first runs the main job, the closed transistor loop at
 the typical corner with the logic, and leaves the lock transient in `doc/lock_transient_tt.png`. The second
@@ -223,10 +340,32 @@ make loop
 make check
 ```
 
-`make loop CORNER=ss` runs the loop at another corner, and `make trim-law` refits the trim law. Each command
+`make loop CORNER=ss` runs the loop at another corner, and `make trim-law` refits the trim law. The longer
+sweeps outside CI are `make ring-sweep`, `make quad-200`, `make tables`, `make crossings` and
+`make crossings-loop`, each recording its result in `doc/`. Each command
 installs its Debian packages (Python with NumPy, Matplotlib and pytest) on first use and works in `build/`.
 
-## 6 Files
+## 6 Devices and junctions
+
+Devices are sized from the gm/ID and delay tables in `doc/tables/`, which `make tables` (benches/gmid.py)
+writes from ngspice sweeps of one fin of nmos and pmos, lvt and slvt, at l = 20 and 40 nm, at tt, ss and ff.
+Each table gives the fit of gm/ID = (1 − exp(−√IC)) / (n·UT·√IC) for n and the specific current per fin,
+the simulated gm/ID and fT at inversion levels from 0.01 to 30, the SCL latch delay against tail current per
+unit, and the capacitance per fin. The fit's n comes out near 0.90 for nmos and 0.95 for pmos, below one,
+because a fin holds its weak-inversion gm/ID up to IC near 0.03 where the form already falls. The tables
+therefore also give n from the weak-inversion plateau (1.003 to 1.033), and the simulated columns are the
+ones to size from. A unit test recovers a synthetic curve of known n and specific current within 1%.
+
+The kit's cards set bulkmod = 1 but give no junction parameter, so the BSIM-CMG defaults apply
+(CJS = CJD = 5e-4 F/m², CJSWS = CJSWD = 5e-10 F/m, no gate-edge term). The model takes the junction geometry
+only from the instance parameters asej, adej, psej and pdej, which default to 0, so a device without them has
+no junction capacitance at all. Every fin device in `spice/` therefore carries asej = adej = nfin × 27 nm ×
+34 nm and psej = pdej = nfin × 27 nm + 2 × 34 nm (the fin pitch and the space between gates of the ASAP7
+design rule manual, tables 3.3.1 and 3.4.1), written by `benches/junctions.py` and checked by a unit test.
+A drain at vdd/2 then carries 12.6 aF per fin and 30.8 aF per device, and the SCL latch runs about 40% slower
+than without them.
+
+## 7 Files
 
 The tree is laid out as follows.
 
@@ -236,7 +375,7 @@ The tree is laid out as follows.
 | rtl/ | criquad_ctrl and its modules: sequencer, band_search, cp_trim, lock_detect, regs, fb_counter |
 | tb/ | the Icarus reset test and the loop deck's wrapper of criquad_ctrl |
 | model/ | the C++ loop model, its programs (criquad_model, logic_bench, fit_trim) and unit tests |
-| benches/ | ngspice testbench decks, `deckrun.py` (deck assembly and runs), one script a bench (`pll.py` for the model and loop benches, `divider.py`, `pfd.py`, `lock_sampler.py`, `reset.py`), the block and noise measurements, one deck at a time (`deck.py`) and the plots |
+| benches/ | ngspice testbench decks, `deckrun.py` (deck assembly and runs), one script a bench (`pll.py` for the model and loop benches, `ring.py`, `spur.py`, `quad.py`, `divider.py`, `pfd.py`, `lock_sampler.py`, `reset.py`), the block and noise measurements, the gm/ID tables (`gmid.py`), the junction areas (`junctions.py`), the crossing runs (`crossings.py`), one deck at a time (`deck.py`) and the plots |
 | signoff/ | the sign-off configuration, the locked limits copied from the specification, and the pending list |
 | tests/ | unit tests of the measurements, the bench scripts and the circuit rules of every netlist, input cases (recorded parameter files among them) and the planted faults |
-| doc/ | design review record, design failures, plots |
+| doc/ | design review record, design failures, plots, the recorded sweeps (ring, 200 quad seeds, crossings) and the device tables in `doc/tables/` |
