@@ -39,7 +39,6 @@ SETTLE       = 2.0e-9                 # seeded run before its measured periods
 STRETCH      = (1.0, 1.5)             # run lengths, the second for seeds that run slow (seed 140 by 16% at tt)
 PERIODS      = 4                      # measured clk_i periods of a seeded run, even to cancel the step pattern
 STEP         = 2.5e-12                # 3.5 ps let the interval errors wander 0.12 degree from period to period
-TUNE_STEP    = 3.5e-12                # ring.tune's step ceiling when its 5 ps runs stop
 CAL_TIME     = 8e-9                   # converter calibration before its measured periods
 CAL_SHIFT    = 0.005                  # offset of one converter device in the calibration, V
 
@@ -265,25 +264,6 @@ def driven_nodes():
     return nodes
 
 
-def tune(runner, hertz):
-    """ring.tune, run again with a finer step ceiling if its runs stop on a time step too small.
-
-    The four converters switch within one 5 ps step, and ASAP7 runs then stop at
-    times on a time step too small. A 3.5 ps ceiling has always run through.
-    """
-    try:
-        return ring.tune(runner, hertz)
-    except BenchError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        print(f"tune_retried_{hertz / 1e9:.0f}ghz = 1")
-    saved, deckrun.MAX_STEP = deckrun.MAX_STEP, TUNE_STEP
-    try:
-        return ring.tune(runner, hertz)
-    finally:
-        deckrun.MAX_STEP = saved
-
-
 def threshold_shift(runner):
     """Threshold change, V, that delvtrand = +25 mV gives an NMOS and a PMOS of the kit.
 
@@ -447,7 +427,7 @@ def quad_command(args):
     print(f"threshold_shift_mv = {threshold_shift(runner) * 1e3:.2f}")
     errors, failures = {}, []
     for hertz in FREQUENCIES:
-        band, vctrl, tuned = tune(runner, hertz)
+        band, vctrl, tuned = ring.tune(runner, hertz)
         snapshot, nominal, running, mean, swing = run_start(runner, cells, band, vctrl, tuned)
         balanced = run_op(runner, cells, zero_offsets(cells), band, vctrl, "op")
         slopes = calibrate(runner, cells, running, mean, swing)
