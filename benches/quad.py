@@ -20,7 +20,6 @@ import sys
 
 import numpy as np
 
-import deckrun
 import measure
 import ring
 from deckrun import (ROOT, SPICE, PARENTS, BenchError, Runner, cell_lines, corner_arguments, corner_settings,
