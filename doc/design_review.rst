@@ -176,8 +176,10 @@ table below keeps the cases that held for the plan.
        ref, so a feedback edge that leads the reference by 1 ns read as clean
        and lock could be asserted 240 ps off.
      - high
-     - lock_sampler strobes up and dn about 150 ps after ref and again about
-       150 ps after fb, and a cycle is clean only if both are low at both.
+     - lock_sampler samples idle (neither up nor dn high), delayed by one
+       loaded gate, at the ref edge and at the fb edge, and a cycle is clean
+       only if it reads idle at both: a pulse that began some 40 to 80 ps
+       before either edge makes the cycle unclean, whatever the reset width.
      - lock_sampler bench: fb leading and lagging by 0, 20, 100 and 1000 ps,
        row lock_sampler_reads at every corner.
    * - SR3

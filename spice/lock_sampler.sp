@@ -8,25 +8,28 @@ R1 vdd low {280k*rscale}                             $ 0.28 V below vdd, 1 uA
 R2 low vss {420k*rscale}                             $ with R1
 
 * idle while neither up nor dn is high
-Xidle up_n up_p dn_n dn_p idle_p idle_n vbn_slow vdd vss scl_gate units=1 runit=28k $ one unit, drives two latch inputs
+Xidle up_n up_p dn_n dn_p idle_p idle_n vbn_slow vdd vss scl_gate units=1 runit=28k $ one unit, drives one gate input
+
+* idle delayed
+* The detector raises up or dn one latch delay after the earlier edge, so idle falls
+* before the later edge only when the two are apart by more than that delay plus Xdly.
+* Sampling idle at the edges themselves makes the window independent of the reset
+* width, which follows other devices than any delay here: about 50 to 75 ps each way.
+Xdly idle_p idle_n vdd low idled_p idled_n vbn_slow vdd vss scl_gate units=1 runit=28k $ one unit, drives two latch inputs
+C19 idled_p vss {0.3f*cscale}                        $ centres the window between 20 and 100 ps, as C1 of the detector
+C20 idled_n vss {0.3f*cscale}                        $ matches C19
 
 * strobes
-* The series resistors into the gate and wire capacitance delay ref and fb, and
-* scale with rscale like the detector's own reset loop. The delayed edge is too slow
-* to clock a latch, so it is ANDed with the clock itself. Each strobe then rises
-* sharply about 150 ps after its edge and falls with the clock.
-R3 ref_p rs_p {1100k*rscale}                         $ clean window of about 50 ps each way at tt
-R4 ref_n rs_n {1100k*rscale}                         $ matches R3
-R5 fb_p fs_p {980k*rscale}                          $ below R3, the master also waits on the fb latch
-R6 fb_n fs_n {980k*rscale}                          $ matches R5
-Xrstrobe ref_p ref_n rs_p rs_n rst_p rst_n vbn_slow vdd vss scl_gate units=1 runit=28k $ one unit, drives two clock pairs
-Xfstrobe fb_p fb_n fs_p fs_n fst_p fst_n vbn_slow vdd vss scl_gate units=1 runit=28k $ matches Xrstrobe
+* Buffered ref and fb, so that each receiver sees one gate input as the detector's
+* other input does.
+Xrstrobe ref_p ref_n vdd low rst_p rst_n vbn_slow vdd vss scl_gate units=1 runit=28k $ one unit, drives two clock pairs
+Xfstrobe fb_p fb_n vdd low fst_p fst_n vbn_slow vdd vss scl_gate units=1 runit=28k $ matches Xrstrobe
 
-* idle at the fb strobe, held until fb falls
-Xfb idle_p idle_n fst_n fst_p low vdd low vdd fbi_p fbi_n vbn_slow vdd vss scl_latch units=1 runit=30k $ drives one clear gate
+* delayed idle at the fb edge, held until fb falls
+Xfb idled_p idled_n fst_n fst_p low vdd low vdd fbi_p fbi_n vbn_slow vdd vss scl_latch units=1 runit=30k $ drives one clear gate
 
-* idle at the ref strobe, cleared when the fb strobe found a pulse
-Xmaster idle_p idle_n rst_n rst_p fbi_n fbi_p low vdd mi_p mi_n vbn_slow vdd vss scl_latch units=1 runit=30k $ drives one latch input
+* delayed idle at the ref edge, cleared when the fb edge found a pulse
+Xmaster idled_p idled_n rst_n rst_p fbi_n fbi_p low vdd mi_p mi_n vbn_slow vdd vss scl_latch units=1 runit=30k $ drives one latch input
 Xslave mi_p mi_n rst_p rst_n low vdd low vdd clean_p clean_n vbn_slow vdd vss scl_latch units=1 runit=30k $ drives one PMOS gate
 
 * CMOS output
@@ -40,10 +43,8 @@ N4 lock_clean busy vss vss nmos_lvt l=20n nfin=1 asej={1*9.18e-16} adej={1*9.18e
 C1 low vss {cwire}
 C2 idle_p vss {cwire}
 C3 idle_n vss {cwire}
-C4 rs_p vss {cwire}
-C5 rs_n vss {cwire}
-C6 fs_p vss {cwire}
-C7 fs_n vss {cwire}
+C4 idled_p vss {cwire}
+C5 idled_n vss {cwire}
 C8 rst_p vss {cwire}
 C9 rst_n vss {cwire}
 C10 fst_p vss {cwire}

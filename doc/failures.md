@@ -283,6 +283,13 @@ areas on every device and with the detector's two-unit masters. At the crossing 
 105 C, R and C at 0.8) it read the lags and leads of 0 and 20 ps as unclean too, 3 misreads. The
 strobes are delayed by resistors and wire capacitance and follow the passives, while the detector's
 reset pulse follows the transistors and the latches' junction load, so at fast passives the strobe can
-come before the pulses end. The fix is not made yet: a strobe delay that follows the detector's own
-reset path, rather than an RC, is the next step, checked at every corner and crossing with the 100 ps
-cases still read unclean.
+come before the pulses end. Probe runs of the sampler deck at the three corners and three crossings put
+the strobe 27 to 96 ps after the end of a 20 ps pulse, against the 45 to 95 ps that the window needs;
+a chain of six loaded gates in place of the resistors spread the same way (its delay over the pulse
+end ran from 0.66 to 0.99), since the reset also waits on the pump's load.
+Fix: the sampler no longer waits for the reset. It samples idle, delayed by one loaded gate, at the
+buffered ref and fb edges themselves: when the two edges are apart by more than one latch delay of the
+detector plus that gate, the earlier edge has already raised up or dn and the later edge reads a pulse.
+The window then depends on neither the reset width nor the passives alone. The lock sampler bench read
+0 misreads of 7 at tt, ss, ff and at the four crossings, and probe runs put the threshold between 60
+and 80 ps at tt, ss and ff_rc_high and between 40 and 60 ps at ff, ss_rc_low and ff_hot_low.
