@@ -657,11 +657,11 @@ def measure_curves(runner, bands, ring_v, hold_v, ring_hold):
     """{band: Hz at each ring_v point}; the hold point comes from the hold runs."""
     if not bands:
         return {}
-    # the window's low end runs up to 15% below the hold level
-    slowest = 0.85 * min(ring_hold[band] for band in bands)
-    measure_time = max(MEASURE_FAST, 2.5 / slowest)
+    # each step measures 2.5 periods of its own band, whose window's low end runs up to 15% below the hold level
+    def windows(steps):
+        return [max(MEASURE_FAST, 2.5 / (0.85 * ring_hold[band])) for band, _ in steps]
     volts = [value for value in ring_v if abs(value - hold_v) > 1e-3]
-    found = run_band_groups(runner, bands, volts, "ring_curve", measure_time)
+    found = run_band_groups(runner, bands, volts, "ring_curve", windows)
     return {band: [ring_hold[band] if abs(value - hold_v) <= 1e-3 else found[(band, value)] for value in ring_v]
             for band in bands}
 
