@@ -35,11 +35,17 @@ START        = 4.0e-9                 # mismatch-free run from the operating poi
 START_STEP   = 3.5e-12
 KICK         = 100e-6                 # current that starts the ring, A
 SETTLE       = 2.0e-9                 # seeded run before its measured periods
-STRETCH      = (1.0, 1.5)             # run lengths, the second for seeds that run slow (seed 140 by 16% at tt)
+STRETCH      = (1.0, 1.5)             # longest run lengths, the second for seeds that run slow (seed 140 by 16% at tt)
 PERIODS      = 4                      # measured clk_i periods of a seeded run, even to cancel the step pattern
 STEP         = 2.5e-12                # 3.5 ps let the interval errors wander 0.12 degree from period to period
+FIRST_CHECK  = 4.0                    # periods after SETTLE at which a seeded run first counts its clk_i edges
+CHECK_EVERY  = 0.1                    # periods between later counts
 CAL_TIME     = 8e-9                   # converter calibration before its measured periods
 CAL_SHIFT    = 0.005                  # offset of one converter device in the calibration, V
+
+# farthest a seeded operating point may lie from the mismatch-free one, V
+OP_LIMITS    = {"vbn_fast": 0.005, "vbn_slow": 0.005, "vbp": 0.005, "icp_ref": 0.005,
+                **{f"{side}{stage}": 0.06 for side in "pn" for stage in range(1, 5)}}
 
 # (cell, copy, instance in quad_tb.sp) of every block that gets offsets
 COPIES = [
@@ -367,18 +373,78 @@ def calibrate(runner, cells, hertz, mean, swing):
             for index, device in enumerate(devices, 1)}
 
 
-def run_op(runner, cells, offsets, band, vctrl, name):
-    """{node: V} at the operating point with the given offsets, the ring resting between its states."""
-    extra = [copies_text(cells, offsets), ".control", "op", "print all > op.txt", "echo \"quad op finished\"",
-             ".endc"]
-    folder = run_deck(runner, {"band": band, "vctrl": f"{vctrl:.6f}", "kick": 0}, "\n".join(extra), name,
-                      "quad op finished")
+def run_op(runner, cells, offsets, band, vctrl, name, reference=None):
+    """{node: V} at the operating point with the given offsets, the ring resting between its states.
+
+    With a reference (the mismatch-free operating point) the run tries source
+    stepping first, which takes about a quarter of the iterations of gmin
+    stepping. Its result is kept only if the bias and the ring stay near the
+    reference, so that a start-up state found on the supply ramp is never used.
+    """
+    params = {"band": band, "vctrl": f"{vctrl:.6f}", "kick": 0}
+    control = [".control", "op", "print all > op.txt", "echo \"quad op finished\"", ".endc"]
+    copies = copies_text(cells, offsets)
+    if reference is not None:
+        try:
+            folder = run_deck(runner, params, "\n".join([copies, ".option noopiter gminsteps=0", *control]), name,
+                              "quad op finished")
+            values = op_values(folder)
+            if near_reference(values, reference):
+                return values
+        except BenchError:
+            pass
+    return op_values(run_deck(runner, params, "\n".join([copies, *control]), name, "quad op finished"))
+
+
+def near_reference(values, reference):
+    """Whether every node of OP_LIMITS lies within its limit of the reference."""
+    return all(node in values and node in reference and abs(values[node] - reference[node]) <= limit
+               for node, limit in OP_LIMITS.items())
+
+
+def op_values(folder):
     found = dict(re.findall(r"(?m)^(\S+) = (\S+)$", (folder / "op.txt").read_text()))
     values = {node.lower(): float(value) for node, value in found.items()
               if "#" not in node and not node.startswith(("@", "i(")) and node.lower() not in driven_nodes()}
     if "p1" not in values:
         raise BenchError(f"the operating point in {folder} holds no p1")
     return values
+
+
+def seed_control(stop, period, level):
+    """Control lines of a seeded run that ends once clk_i has risen PERIODS + 1 times after SETTLE.
+
+    The run pauses every few saved points, counts the clk_i edges and resumes
+    until they are all there or stop is reached. The pauses are set by saved
+    points, not by time, because a stop on time places a breakpoint that
+    moves the step pattern and with it the intervals.
+    """
+    first = round(FIRST_CHECK * period / STEP)
+    every = max(round(CHECK_EVERY * period / STEP), 1)
+    wanted = PERIODS + 1
+    return [".control", "set wr_singlescale", "set wr_vecnames",
+            f"let limit = {first}",
+            f"stop after {first}",
+            f"tran 1p {stop:.6g} {SETTLE:.6g} {STEP:.3g}",
+            "let edges = 0",
+            f"while edges < {wanted}",
+            f"  let above = v(clk_i) gt {level:.6g}",
+            "  let points = length(above)",
+            "  let rises = above[1,points-1] - above[0,points-2]",
+            "  let edges = mean(rises gt 0.5) * (points - 1)",
+            "  let last = time[points-1]",
+            f"  if last ge {stop * (1 - 1e-6):.9g}",
+            "    break",
+            "  end",
+            f"  if edges < {wanted}",
+            "    delete all",
+            f"    let limit = limit + {every}",
+            "    stop after $&limit",
+            "    resume",
+            "  end",
+            "end",
+            f"wrdata quad.txt {' '.join(f'v({name})' for name in OUTPUTS)}",
+            "echo \"quad run finished\"", ".endc"]
 
 
 def run_seed(runner, cells, seed, band, vctrl, hertz, start, slopes):
@@ -392,7 +458,7 @@ def run_seed(runner, cells, seed, band, vctrl, hertz, start, slopes):
     """
     snapshot, balanced = start
     offsets = draw_offsets(cells, seed)
-    shifted = run_op(runner, cells, offsets, band, vctrl, f"op{seed}")
+    shifted = run_op(runner, cells, offsets, band, vctrl, f"op{seed}", reference=balanced)
     state = {node: value + shifted.get(node, 0.0) - balanced.get(node, 0.0) for node, value in snapshot.items()}
     for cell, copy, instance in COPIES:
         if cell == "cml2cmos":
@@ -403,10 +469,7 @@ def run_seed(runner, cells, seed, band, vctrl, hertz, start, slopes):
     start_lines = [f".ic v({node})={value:.6f}" for node, value in state.items()]
     for stretch in STRETCH:
         stop = SETTLE + (PERIODS + 1.5) * period * stretch
-        control = [".control", "set wr_singlescale", "set wr_vecnames",
-                   f"tran 1p {stop:.6g} {SETTLE:.6g} {STEP:.3g}",
-                   f"wrdata quad.txt {' '.join(f'v({name})' for name in OUTPUTS)}",
-                   "echo \"quad run finished\"", ".endc"]
+        control = seed_control(stop, period, runner.settings["vdd"] / 2)
         folder = run_deck(runner, {"band": band, "vctrl": f"{vctrl:.6f}", "kick": 0},
                           "\n".join([copies, *start_lines, *control]), f"seed{seed}", "quad run finished")
         edges = output_edges(folder / "quad.txt", runner.settings["vdd"] / 2)

@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 import quad  # noqa: E402
-from deckrun import BenchError  # noqa: E402
+from deckrun import BenchError, run_ngspice  # noqa: E402
 
 PERIOD = 250e-12
 CELL = """
@@ -115,6 +115,57 @@ def test_a_garbled_waveform_fails(tmp_path):
     path.write_text("time v(clk_i) v(clk_q) v(clk_ib)\n0 0 0 0\n1e-12 0.7 0.7 0.7\n2e-12 0 0 0\n")
     with pytest.raises(measure.MeasureError):
         quad.output_edges(path, 0.35)
+
+
+# Early end of a seeded run
+
+def clock_deck(control):
+    """Four 250 ps clocks 90 degrees apart, with 6 ps edges, under a seeded run's control lines."""
+    lines = ["* clocks for the seeded run control"]
+    for index, name in enumerate(quad.OUTPUTS):
+        delay = index * PERIOD / 4
+        lines.append(f"v{name} {name} 0 pulse(0 0.7 {delay:.6g} 6p 6p {PERIOD / 2 - 6e-12:.6g} {PERIOD:.6g})")
+        lines.append(f"r{name} {name} 0 1k")
+    return "\n".join(lines + control)
+
+
+def test_a_seeded_run_ends_after_its_last_clk_i_edge(tmp_path):
+    stop = quad.SETTLE + (quad.PERIODS + 1.5) * PERIOD
+    control = quad.seed_control(stop, PERIOD, 0.35)
+    run_ngspice(tmp_path, "clocks", clock_deck(control), expect_end="quad run finished")
+    waves = measure.read_wrdata(tmp_path / "quad.txt", [f"v({name})" for name in quad.OUTPUTS])
+    edges = quad.output_edges(waves, 0.35)
+    assert len(edges["clk_i"]) == quad.PERIODS + 1
+    assert waves["time"][-1] < edges["clk_i"][-1] + (quad.CHECK_EVERY + 0.05) * PERIOD
+    assert waves["time"][-1] < stop - PERIOD / 2
+    assert quad.intervals(edges, quad.PERIODS) == pytest.approx([90, 90, 90, 90], abs=0.05)
+
+
+def test_a_seeded_run_too_short_for_its_edges_stops_at_its_end(tmp_path):
+    stop = quad.SETTLE + 3.5 * PERIOD
+    control = quad.seed_control(stop, PERIOD, 0.35)
+    run_ngspice(tmp_path, "clocks", clock_deck(control), expect_end="quad run finished")
+    waves = measure.read_wrdata(tmp_path / "quad.txt", [f"v({name})" for name in quad.OUTPUTS])
+    assert waves["time"][-1] == pytest.approx(stop, rel=1e-6)
+    assert len(quad.output_edges(waves, 0.35)["clk_i"]) < quad.PERIODS + 1
+
+
+# Seeded operating point
+
+def test_a_seeded_operating_point_near_the_reference_is_kept():
+    reference = {node: 0.5 for node in quad.OP_LIMITS}
+    values = dict(reference, p1=0.52, n1=0.485, vbn_fast=0.503)
+    assert quad.near_reference(values, reference)
+    assert quad.near_reference(reference, values)
+
+
+def test_a_seeded_operating_point_off_the_reference_is_refused():
+    reference = {node: 0.5 for node in quad.OP_LIMITS}
+    assert not quad.near_reference(dict(reference, vbp=0.49), reference)
+    assert not quad.near_reference(reference, dict(reference, vbp=0.49))
+    assert not quad.near_reference(dict(reference, n4=0.2), reference)
+    missing = {node: value for node, value in reference.items() if node != "icp_ref"}
+    assert not quad.near_reference(missing, reference)
 
 
 # Figures
