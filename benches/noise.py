@@ -35,8 +35,11 @@ KICK_RAMP      = 0.5e-12         # s, trapezoid edges
 KICK_FLAT      = 1.0e-12         # s, trapezoid top
 KICK_SEED      = 7               # order of the kick phases
 SETTLE_S       = 2.0e-9          # unkicked start; the .ic lands near the running waveform
-GAP_CYCLES     = 2.0             # least spacing of two kicks
-RECOVER_CYCLES = 1.0             # crossings this soon after a kick are not fitted
+GAP_CYCLES     = 1.25            # least spacing of two kicks
+LEAD_CYCLES    = 4.0             # restart to the first kick
+TAIL_CYCLES    = 2.5             # last kick to the end of the run
+SLOPE_WINDOW   = (1.0, 3.9)      # cycles after the restart read for the line slopes
+RECOVER_CYCLES = 0.75            # crossings this soon after a kick are not fitted
 BASELINE_DEGREE = 8              # slow drift of the unkicked ring (plate and coupling caps)
 LINEAR_LIMIT   = 0.12            # half-kick mismatch allowed, share of the largest response
 TRAN_STEP      = 3.5e-12         # as the ring bench
@@ -344,11 +347,58 @@ def ring_saves():
     return outputs + [line_vector(line, text) for line in stage_lines(text)] + ["v(xring.slow)", "v(xring.low3)"]
 
 
-def ring_run(runner, band, vctrl, stop, extra=""):
-    lines = [extra, f".tran 0.5p {stop:.6e} 0 {TRAN_STEP:.3g}", ".save " + " ".join(ring_saves())]
+def ring_run(runner, band, vctrl, stop, extra="", state=None, everything=False):
+    """Waves of the ring bench.
+
+    state is {"ic": {node: volts}, "nodeset": {node: volts}}; its .ic lines
+    replace the deck's own, and the node set lets the operating point
+    converge without gmin stepping.
+    """
+    saves = ["all"] if everything else ring_saves()
+    lines = [extra, f".tran 0.5p {stop:.6e} 0 {TRAN_STEP:.3g}", ".save " + " ".join(saves)]
     folder, text = runner.deck("ring_isf_tb", dict(band=band, vctrl=round(vctrl, 5)), "\n".join(lines))
+    if state:
+        text = re.sub(r"(?im)^\.ic\b.*$", "", text)
+        for card in ("ic", "nodeset"):
+            pairs = [f"v({node})={value:.9g}" for node, value in sorted(state.get(card, {}).items())]
+            text += "".join(f"\n.{card} " + " ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
     deckrun.run_ngspice(folder, "ring_isf_tb", text, expect_end="isf run done")
     return read_raw(folder / "isf.raw")
+
+
+def driven_nodes():
+    words = (line.split() for line in deckrun.bench_body("ring_isf_tb").splitlines())
+    return {word[1].lower() for word in words if len(word) > 2 and word[0][0] in "vV"}
+
+
+def bias_nodes(text=None):
+    """Nodes of cgm_bias and the ring's tuning branch, which a restart leaves to the operating point.
+
+    The bias lines must take their level from the operating point, so that a
+    test current on a line is settled when the restarted run begins.
+    """
+    text = ring_vco_text() if text is None else text
+    lines, _ = ring_lines(text)
+    _, tuning = grow(lines, set(tuning_lines(text)), RAILS | {"vctrl", FAST_LINE}, gates=True)
+    return {f"xring.{node}" for node in tuning - {"vctrl", FAST_LINE}} | {FAST_LINE, "vbn_slow", "vbp", "icp_ref"}
+
+
+def restart_state(waves, bias, driven):
+    """{"ic", "nodeset"} of node voltages at the end of a run.
+
+    Every plain node is held by .ic, apart from the bias nodes (those of
+    cgm_bias included), which get a node set, and the nodes driven by sources.
+    """
+    state = {"ic": {}, "nodeset": {}}
+    for name, values in waves.items():
+        found = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if not found or found[1] in driven:
+            continue
+        card = "nodeset" if found[1] in bias or found[1].startswith("xbias.") else "ic"
+        state[card][found[1]] = float(values[-1])
+    if not {"p1", "n1", "xring.slow"} <= set(state["ic"]) or FAST_LINE not in state["nodeset"]:
+        raise BenchError("the settling run saved no ring state to restart from")
+    return state
 
 
 def differential(waves, stage):
@@ -369,13 +419,20 @@ def cycle_points(waves, points):
 
 
 def isf_measure(runner, band, vctrl):
-    """Kicked run of the ring; the sensitivity and operating data on the grid."""
-    settle = ring_run(runner, band, vctrl, SETTLE_S + 0.3e-9)
+    """Kicked run of the ring; the sensitivity and operating data on the grid.
+
+    The kicked run restarts from the state at the end of the settling run,
+    so its time is counted from there and it does not settle again.
+    """
+    settle = ring_run(runner, band, vctrl, SETTLE_S + 0.3e-9, everything=True)
     _, period, rising = cycle_points(settle, KICKS)
-    plan = kick_plan(rising[-1] + period, crossing_predictor(rising))
-    waves = ring_run(runner, band, vctrl, plan[-1][0] + 3.5 * period, kick_source(plan))
+    restart = settle["time"][-1]
+    state = restart_state(settle, bias_nodes(), driven_nodes())
+    plan = kick_plan(restart + LEAD_CYCLES * period, crossing_predictor(rising))
+    plan = [(centre - restart, charge, index) for centre, charge, index in plan]
+    waves = ring_run(runner, band, vctrl, plan[-1][0] + TAIL_CYCLES * period, kick_source(plan), state)
     found = isf_analyse(settle, waves, plan)
-    found["settle"] = settle
+    found.update(settle=settle, kicked=waves, state=state)
     return found
 
 
@@ -612,8 +669,7 @@ def stage_noise(runner, band, points, crossing):
                     "let s = onoise_spectrum * onoise_spectrum", f'echo "stage_noise {k} c $&s"']
         for name in roles["tails"]:
             control += [f"let s = onoise_n.xstage.{name}_1overf[0] ^ 2", f'echo "stage_common {k} {name} $&s"']
-        control += ["destroy all", "op"]
-        control += ["alter vinp ac = 0"]
+        control += ["destroy all", "alter vinp ac = 0"]
         for line in lines:
             source = line_source(line)
             control += [f"alter {source} ac = 1", "ac lin 1 1e5 1e5", "let h = real(v(hp) - v(hn))",
@@ -764,41 +820,58 @@ def line_groups(spectra):
 # Ring estimate
 #------------------------------------------------------------------------------
 
-def frequency_in(waves, start):
-    """Mean frequency of p1 - n1 from start to the end of a run."""
-    rising = crossings(waves["time"], differential(waves, 1))
-    rising = rising[rising > start]
-    if len(rising) < 4:
+def frequency_in(waves, start, stop):
+    """Mean frequency over a window, fitted to the crossings of every stage in both directions."""
+    rows, targets, sequences = [], [], []
+    times = waves["time"]
+    for stage in range(1, STAGES + 1):
+        for rising in (True, False):
+            found = crossings(times, differential(waves, stage), rising)
+            sequences.append(found[(found > start) & (found < stop)])
+    if sum(len(found) for found in sequences) < 2 * len(sequences) or min(len(found) for found in sequences) < 1:
         raise BenchError("too few ring cycles to read a frequency")
-    return (len(rising) - 1) / (rising[-1] - rising[0])
+    for number, found in enumerate(sequences):
+        for count, when in enumerate(found):
+            row = np.zeros(len(sequences) + 1)
+            row[number], row[-1] = 1.0, count
+            rows.append(row)
+            targets.append(when - start)
+    solution = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)[0]
+    if not solution[-1] > 0:
+        raise BenchError("the ring crossings give no period")
+    return 1 / solution[-1]
 
 
-def line_slopes(runner, band, vctrl, settle, impedances):
+def line_slopes(runner, band, vctrl, isf, impedances):
     """({line: df/dv in Hz/V}, line moves, frequency shifts) of the ring, from transients.
 
     Each run raises one line by a test current sized from its impedance.
     A raised line also moves the lines it feeds (av sets part of bx, and
     vbn_fast sets If), so the slopes come from solving the moves of every
-    line in every run. Every run reads the same window as the settling run,
-    so the start-up drift cancels.
+    line in every run. Every run restarts from the state that the kicked
+    run starts from, and reads the window that precedes its first kick.
     """
     text = ring_vco_text()
     lines = list(impedances)
-    start = SETTLE_S / 2
-    keep = settle["time"] > start
-    base = np.array([np.mean(settle[line_vector(line, text)][keep]) for line in lines])
-    base_frequency = frequency_in(settle, start)
+    start, stop = (cycles * isf["period"] for cycles in SLOPE_WINDOW)
+    if isf["plan"][0][0] - KICK_RAMP - KICK_FLAT < stop:
+        raise BenchError("the first kick falls inside the line slope window")
+
+    def levels(waves):
+        keep = (waves["time"] > start) & (waves["time"] < stop)
+        return np.array([np.mean(waves[line_vector(line, text)][keep]) for line in lines])
+    base, base_frequency = levels(isf["kicked"]), frequency_in(isf["kicked"], start, stop)
     moves, shifts = [], []
     for index, line in enumerate(lines):
         node = line_vector(line, text)[2:-1]
         current = LINE_TEST_V / impedances[line]
-        raised = ring_run(runner, band, vctrl, SETTLE_S + 0.3e-9, f"Itest 0 {node} {current:.4e}")
-        keep = raised["time"] > start
-        move = np.array([np.mean(raised[line_vector(other, text)][keep]) for other in lines]) - base
+        test = f"Itest 0 {node} {current:.4e}"
+        raised = ring_run(runner, band, vctrl, stop + 0.1 * isf["period"], test, isf["state"])
+        move = levels(raised) - base
         if move[index] < 0.2 * LINE_TEST_V:
             raise BenchError(f"the test current did not move {line}")
         moves.append(move)
-        shifts.append(frequency_in(raised, start) - base_frequency)
+        shifts.append(frequency_in(raised, start, stop) - base_frequency)
     moves = np.array(moves)
     if np.linalg.cond(moves) > 100:
         raise BenchError("the line moves are too alike to separate the slopes")
@@ -832,7 +905,7 @@ def ring_estimate(runner, band, vctrl):
     # slope to each line, read from transients. The slopes include the
     # ring's biased loads, which makes the tail shares upper estimates.
     impedances, gains = line_impedances(runner, vctrl)
-    slopes, moves, shifts = line_slopes(runner, band, vctrl, isf["settle"], impedances)
+    slopes, moves, shifts = line_slopes(runner, band, vctrl, isf, impedances)
     line_noise = bias_noise(runner, vctrl, slopes)
     frozen_slopes = {line: STAGES * float(np.mean(g_d * stage["bias"][f"{line}_d"] + g_c * stage["bias"][f"{line}_c"]))
                      / (2 * math.pi) for line in stage["lines"]}

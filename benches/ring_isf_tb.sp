@@ -4,9 +4,11 @@
 *------------------------------------------------------------
 * band and vctrl have no default. The kick source, the .tran line and the
 * saved nodes come from the script, which places every kick on the ring
-* phase of an unkicked run. kit_loads.sp is the kit's BUFx4, which the
-* runner writes into the run folder. reltol is tightened because a kick
-* moves the crossings by well under a picosecond.
+* phase of an unkicked run. The kicked and line test runs restart from the
+* end of that run: the script replaces the .ic below with its node voltages
+* and adds a .nodeset for the bias nodes. kit_loads.sp is the kit's BUFx4,
+* which the runner writes into the run folder. reltol is tightened because a
+* kick moves the crossings by well under a picosecond.
 
 .include ../spice/prescaler.sp
 .include ../spice/counters.sp

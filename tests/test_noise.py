@@ -325,16 +325,22 @@ def line_ring(lines, raised):
     return waves
 
 
+def line_isf(impedances):
+    return {"period": PERIOD, "plan": [(1.2e-9, noise.KICK_CHARGE, 0)], "kicked": line_ring(impedances, {}),
+            "state": {"ic": {"p1": 0.6}}}
+
+
 def test_line_slopes_are_separated_from_coupled_moves(monkeypatch):
     impedances = {"vbn_fast": 1.5e6, "av": 3.5e3, "bx": 3.5e3}
     monkeypatch.setattr(noise, "ring_vco_text", small_ring)
 
-    def run(runner, band, vctrl, stop, extra=""):
+    def run(runner, band, vctrl, stop, extra="", state=None):
+        assert state == {"ic": {"p1": 0.6}}
         node, current = extra.split()[2], float(extra.split()[3])
         line = node.replace("xring.", "")
         return line_ring(impedances, {line: current * impedances[line]})
     monkeypatch.setattr(noise, "ring_run", run)
-    slopes, moves, _ = noise.line_slopes(None, 20, 0.36, line_ring(impedances, {}), impedances)
+    slopes, moves, _ = noise.line_slopes(None, 20, 0.36, line_isf(impedances), impedances)
     for line, slope in SLOPES.items():
         assert slopes[line] == pytest.approx(slope, rel=0.02)
     assert moves[1][2] == pytest.approx(-0.8 * noise.LINE_TEST_V, rel=1e-3)
@@ -345,7 +351,85 @@ def test_a_line_that_does_not_move_fails(monkeypatch):
     monkeypatch.setattr(noise, "ring_vco_text", small_ring)
     monkeypatch.setattr(noise, "ring_run", lambda *args: line_ring(impedances, {}))
     with pytest.raises(BenchError):
-        noise.line_slopes(None, 20, 0.36, line_ring(impedances, {}), impedances)
+        noise.line_slopes(None, 20, 0.36, line_isf(impedances), impedances)
+
+
+def test_a_kick_inside_the_slope_window_fails(monkeypatch):
+    impedances = {"vbn_fast": 1.5e6, "av": 3.5e3, "bx": 3.5e3}
+    monkeypatch.setattr(noise, "ring_vco_text", small_ring)
+    isf = line_isf(impedances)
+    isf["plan"] = [(noise.SLOPE_WINDOW[1] * PERIOD - 2e-12, noise.KICK_CHARGE, 0)]
+    with pytest.raises(BenchError):
+        noise.line_slopes(None, 20, 0.36, isf, impedances)
+
+
+def test_frequency_from_every_stage_in_a_short_window():
+    waves = line_ring(["vbn_fast"], {})
+    expected = 4e9
+    assert noise.frequency_in(waves, 0.3e-9, 1.0e-9) == pytest.approx(expected, rel=1e-4)
+    faster = line_ring(["vbn_fast"], {"vbn_fast": 0.01})
+    assert noise.frequency_in(faster, 0.3e-9, 1.0e-9) == pytest.approx(expected + 0.072e9, rel=1e-4)
+    with pytest.raises(BenchError):
+        noise.frequency_in(waves, 0.3e-9, 0.35e-9)
+
+
+#------------------------------------------------------------------------------
+# Restart from the settling run
+#------------------------------------------------------------------------------
+
+def test_restart_state_holds_ring_nodes_and_guesses_bias_nodes():
+    times = np.arange(3.0)
+    waves = {"time": times, "v(p1)": times + 0.1, "v(n1)": times + 0.2, "v(xring.slow)": times,
+             "v(xring.av)": times + 0.3, "v(n.xring.n1t#di)": times, "v(xbias.nb)": times + 0.4, "i(vring)": times,
+             "v(vbn_fast)": times + 0.5, "v(vdd_ring)": times}
+    state = noise.restart_state(waves, {"xring.av", "vbn_fast"}, {"vdd_ring"})
+    assert state["ic"] == {"p1": 2.1, "n1": 2.2, "xring.slow": 2.0}
+    assert state["nodeset"] == {"xring.av": 2.3, "xbias.nb": 2.4, "vbn_fast": 2.5}
+    with pytest.raises(BenchError):
+        noise.restart_state({"time": times, "v(xring.slow)": times, "v(vbn_fast)": times}, set(), set())
+
+
+def test_restart_leaves_bias_lines_and_sources_to_the_operating_point():
+    bias, driven = noise.bias_nodes(), noise.driven_nodes()
+    assert {"vbn_fast", "xring.av", "xring.bx"} <= bias
+    assert {"vctrl", "vdd_ring", "band0", "en"} <= driven
+    assert not {"p1", "n1", "p4", "xring.slow", "xring.low3", "vctrl"} & bias
+    assert not {"p1", "n1", "vbn_fast"} & driven
+
+
+def test_kicked_run_restarts_from_the_settled_state(monkeypatch):
+    settle = ring_waves(noise.SETTLE_S + 0.3e-9)
+    calls = []
+
+    def run(runner, band, vctrl, stop, extra="", state=None, everything=False):
+        calls.append(dict(stop=stop, extra=extra, state=state, everything=everything))
+        return settle
+    monkeypatch.setattr(noise, "ring_run", run)
+    monkeypatch.setattr(noise, "isf_analyse", lambda settled, waves, plan: {"plan": plan})
+    found = noise.isf_measure(None, 22, 0.33)
+    assert calls[0]["everything"] and calls[0]["state"] is None
+    assert calls[1]["state"]["ic"]["p1"] == pytest.approx(settle["v(p1)"][-1])
+    assert "vbn_fast" in calls[1]["state"]["nodeset"]
+    first, last = found["plan"][0][0], found["plan"][-1][0]
+    assert noise.LEAD_CYCLES * PERIOD * 0.99 < first < (noise.LEAD_CYCLES + 1) * PERIOD
+    assert calls[1]["stop"] == pytest.approx(last + noise.TAIL_CYCLES * PERIOD, rel=1e-3)
+    assert f"{first - noise.KICK_RAMP - noise.KICK_FLAT / 2:.9e}" in calls[1]["extra"]
+
+
+def test_restarted_deck_drops_its_own_initial_condition(monkeypatch, tmp_path):
+    decks = {}
+
+    def run(folder, name, text, expect_end=None):
+        decks["text"] = text
+        raise BenchError("stop here")
+    monkeypatch.setattr(deckrun, "run_ngspice", run)
+    runner = deckrun.Runner(tmp_path, dict(deckrun.CORNERS["tt"]))
+    with pytest.raises(BenchError):
+        noise.ring_run(runner, 22, 0.33, 1e-9, state={"ic": {"p1": 0.61, "xring.slow": -0.002},
+                                                      "nodeset": {"vbn_fast": 0.43}})
+    lines = decks["text"].lower().splitlines()
+    assert [line for line in lines if line.startswith(".ic")] == [".ic v(p1)=0.61 v(xring.slow)=-0.002"]
+    assert [line for line in lines if line.startswith(".nodeset")] == [".nodeset v(vbn_fast)=0.43"]
 
 
 def noise_plot(scale_bias=1.0, missing=False, stranger=False):
