@@ -264,11 +264,13 @@ def clear_source(releases):
     return f"Vclr div_clr 0 pwl({' '.join(points)})"
 
 
-def ring_steps_deck(settings, steps, name, measure_time=None, releases=(RELEASE,), changes=None):
+def ring_steps_deck(settings, steps, name, measure_time=None, releases=(RELEASE,), changes=None,
+                    options=".option method=trap"):
     """ring_tb in one transient, its band, vctrl and div_clr sources stepped, one (band, vctrl) a segment.
 
     measure_time is one window for every step or a list with one per step.
     changes are corner settings (vdd, temp) that differ from the runner's.
+    options is the deck's transient option line.
     band3 and band4 must not change inside a run: they bias band bank plates
     through resistors with time constants up to 5 ns, far above SETTLE_BAND.
     """
@@ -311,7 +313,7 @@ def ring_steps_deck(settings, steps, name, measure_time=None, releases=(RELEASE,
         raise BenchError(f"ring_tb lacks the sources {sorted(set(sources) - replaced)}")
     lines = [f"* {name}", header_text(settings, changes), *cell_lines(), *kept,
              ".save v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4) v(fb_p) v(fb_n) v(div_clr)",
-             ".option method=trap", f".tran 2p {start:.6g} 0 {MAX_STEP:.3g}",
+             options, f".tran 2p {start:.6g} 0 {MAX_STEP:.3g}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
              "let osc = v(p1) - v(n1)", "let ring = v(p2) - v(n2)", "let third = v(p3) - v(n3)",
              "let fourth = v(p4) - v(n4)", "let fb = v(fb_p) - v(fb_n)", "let clear = v(div_clr)",
@@ -319,14 +321,15 @@ def ring_steps_deck(settings, steps, name, measure_time=None, releases=(RELEASE,
     return "\n".join(lines), windows
 
 
-def run_ring_steps(runner, steps, name, measure_time=None, releases=(RELEASE,), changes=None):
+def run_ring_steps(runner, steps, name, measure_time=None, releases=(RELEASE,), changes=None,
+                   options=".option method=trap"):
     """Frequency at each (band, vctrl) step, and the waves the divider figures need.
 
     The waves also carry the measuring windows (windows) and the swing of stage 1
     in each (swings).
     """
     folder, _ = runner.deck("ring_tb", {})
-    text, windows = ring_steps_deck(runner.settings, steps, name, measure_time, releases, changes)
+    text, windows = ring_steps_deck(runner.settings, steps, name, measure_time, releases, changes, options)
     try:
         run_ngspice(folder, name, text, expect_end="ring sweep finished")
     except BenchError as error:

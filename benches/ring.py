@@ -12,13 +12,11 @@ import argparse
 import json
 import math
 import pathlib
-import re
 import sys
 
 import numpy as np
 
 import blocks
-import measure
 from deckrun import (BenchError, Runner, bench_body, cell_lines, corner_arguments, corner_settings, cpu_minutes,
                      folder_of, header_text, printed, run_main, run_ngspice)
 
@@ -45,7 +43,6 @@ HOLD_GUESS   = 0.33        # V, the hold level assumed by the estimate
 # ff, which runs at near 23 steps a cycle. The direct operating point never
 # converges on the ring deck, and noopiter goes straight to gmin stepping.
 SOLVER       = ".option method=trap klu noopiter"
-WAVES        = ("osc", "ring", "third", "fourth", "fb", "clear")
 
 #------------------------------------------------------------------------------
 # Figures from band curves
@@ -225,33 +222,6 @@ def windows_for(settings, known=None, speed=None):
     return lengths
 
 
-def solver_deck(text):
-    """A stepped ring deck with its transient options replaced by SOLVER."""
-    text, count = re.subn(r"(?m)^\.option method=trap\s*$", SOLVER, text)
-    if count != 1:
-        raise BenchError(f"the stepped ring deck holds {count} transient option lines, not one")
-    return text
-
-
-def run_steps(runner, steps, name, lengths, changes=None):
-    """(Hz, swings) at each (band, vctrl) step of one stepped ring run."""
-    folder, _ = runner.deck("ring_tb", {})
-    text, windows = blocks.ring_steps_deck(runner.settings, steps, name, lengths, changes=changes)
-    text = solver_deck(text)
-    try:
-        run_ngspice(folder, name, text, expect_end="ring sweep finished")
-    except BenchError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        print(f"{name}: repeated at a {blocks.RETRY_STEP * 1e12:.1f} ps step ceiling", file=sys.stderr)
-        text = re.sub(r"(?m)^(\.tran \S+ \S+ \S+ )\S+$", rf"\g<1>{blocks.RETRY_STEP:.3g}", text)
-        run_ngspice(folder, name, text, expect_end="ring sweep finished")
-    waves = measure.read_wrdata(folder / f"{name}.txt", list(WAVES))
-    stages = [waves[stage] for stage in WAVES[:4]]
-    return (blocks.period_frequencies(waves["time"], stages, windows),
-            blocks.segment_swings(waves["time"], waves["osc"], windows))
-
-
 def group_steps(points):
     """Step lists of (band, vctrl) points, one for each band group.
 
@@ -285,7 +255,8 @@ def measure_sets(runner, sets, swings=None, speed=None):
 
     def run(job):
         index, name, steps, changes, lengths = job
-        return (index, steps, *run_steps(runner, steps, name, lengths, changes))
+        hertz, waves = blocks.run_ring_steps(runner, steps, name, lengths, changes=changes, options=SOLVER)
+        return index, steps, hertz, waves["swings"]
     for index, steps, hertz, swing in blocks.in_parallel(*[lambda job=job: run(job) for job in jobs]):
         found[index].update(zip(steps, hertz))
         if swings is not None:

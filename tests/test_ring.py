@@ -263,17 +263,13 @@ def test_swing_is_half_the_differential_peak_to_peak():
 
 # Stepped ring deck
 
-def test_the_stepped_deck_gets_the_solver_options_once():
+def test_the_stepped_deck_takes_the_solver_options_once():
     import blocks
     settings = {"process": "tt", "vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "cwire": 1.5e-16}
-    text, _ = blocks.ring_steps_deck(settings, [(16, 0.2), (17, 0.2)], "case", [0.5e-9, 0.5e-9])
-    lines = ring.solver_deck(text).split("\n")
+    plain, _ = blocks.ring_steps_deck(settings, [(16, 0.2), (17, 0.2)], "case", [0.5e-9, 0.5e-9])
+    text, _ = blocks.ring_steps_deck(settings, [(16, 0.2), (17, 0.2)], "case", [0.5e-9, 0.5e-9], options=ring.SOLVER)
+    lines = text.split("\n")
     assert lines.count(ring.SOLVER) == 1
     assert ".option method=trap" not in lines
-    assert len(lines) == len(text.split("\n"))
-
-
-@pytest.mark.parametrize("text", ["* case\n.tran 2p 1n 0 5p\n", "* case\n.option method=trap\n.option method=trap\n"])
-def test_a_deck_without_one_option_line_fails(text):
-    with pytest.raises(BenchError):
-        ring.solver_deck(text)
+    assert plain.split("\n").count(".option method=trap") == 1
+    assert len(lines) == len(plain.split("\n"))
