@@ -24,11 +24,12 @@ ref_clk -> ref_rx -> pfd ----> charge_pump -> loop_filter -> vctrl -> ring_vco -
 
 ## 2 Results
 
-Every figure below comes from the CI run on commit 6dd322c (`bash .ci/run` in a clean clone with an empty
-HOME), whose sign-off run ended SIGNOFF FAIL on the lock sampler row at ff (section 2.9), unless another run is
-named beside a figure. "Loop bench", "ring bench", "spur bench" and "quad bench" figures come from the schematic,
-the transistor netlists of `spice/` with their junction areas and no layout. "Model bench" figures come from
-the C++ model with parameters that the same bench measured on the schematic at that corner.
+Every figure below comes from the CI run on commit 06a0990 (`bash .ci/run` in a clean clone with an empty
+HOME), whose sign-off run ended SIGNOFF OPEN, every failed item being on the pending list (section 2.9),
+unless another run is named beside a figure. "Loop bench", "ring bench", "spur bench" and "quad bench" figures
+come from the schematic, the transistor netlists of `spice/` with their junction areas and no layout. "Model
+bench" figures come from the C++ model with parameters that the same bench measured on the schematic at that
+corner.
 
 ### 2.1 Closed loop on transistors
 
@@ -42,13 +43,13 @@ The table below gives the loop bench's figures at each corner.
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | locked (measured and logic lock) | 1 | 1 | 1 | 1 |
-| Logic's lock after loop release | 156 ns | 152 ns | 160 ns |  |
+| Logic's lock after loop release | 148 ns | 148 ns | 156 ns |  |
 | Start phase error at the first ref edge after hold falls | 254.7 ps | 206.7 ps | 299.9 ps |  |
-| Worst phase error over the last 32 reference cycles | 17.9 ps | 5.2 ps | 13.3 ps | ±20 ps |
-| Model against transistors, step_error_pct | 5.07% | 2.43% | 4.22% | 20% |
-| Power, whole loop and buffers at 4.0 GHz | 6.65 mW | 5.14 mW | 9.57 mW | 12 mW at tt |
+| Worst phase error over the last 32 reference cycles | 17.9 ps | 5.3 ps | 13.4 ps | ±20 ps |
+| Model against transistors, step_error_pct | 5.07% | 2.50% | 4.24% | 20% |
+| Power, whole loop and buffers at 4.0 GHz | 6.66 mW | 5.14 mW | 9.58 mW | 12 mW at tt |
 | Band and trim of the run | 22, 3 | 31, 6 | 9, 2 |  |
-| Whole loop bench | 22.8 CPU min | 22.1 CPU min | 22.7 CPU min | 30 min a corner |
+| Whole loop bench | 25.1 CPU min | 24.0 CPU min | 24.8 CPU min | 30 min a corner |
 
 ![Lock transient at tt, transistors and model](doc/lock_transient_tt.png)
 
@@ -68,9 +69,9 @@ splits by block as follows, averaged over the last 32 reference cycles of the CI
 | ref_rx | 0.056 |
 | cgm_bias | 0.053 |
 | scl_buffer (stage 4 dummy) | 0.052 |
-| lock_sampler | 0.042 |
+| lock_sampler | 0.049 |
 | cml2cmos, fb_clk | 0.014 |
-| Total | 6.654 |
+| Total | 6.661 |
 
 ### 2.2 Loop model
 
@@ -87,21 +88,22 @@ bench on commit de7279b (`tests/cases/params_*.txt`). The table below gives its 
 |---|---|---|---|---|
 | Lock time, worst cold start | 1.996 µs (N = 12) | 2.104 µs (N = 12) | 1.960 µs (N = 12) | 2.5 µs |
 | Cold starts locked | 40 of 40 | 40 of 40 | 36 of 36 |  |
-| Least bandwidth | 10.23 MHz (band 10, N = 12) | 9.07 MHz (band 25, N = 14) | 8.93 MHz (band 1, N = 14) | 8 MHz |
-| Greatest bandwidth | 14.61 MHz (band 16, N = 12) | 12.45 MHz (band 24, N = 12) | 14.62 MHz (band 6, N = 13) | 16 MHz |
-| Least phase margin | 56.6° (band 16, N = 12) | 56.7° (band 24, N = 12) | 56.8° (band 1, N = 14) | 50° |
-| Random jitter estimate, 1 to 100 MHz | 3.08 ps | 3.09 ps | 2.98 ps | 5 ps (4 ps stretch) |
-| Ring L(1 MHz) estimate | −78.73 dBc/Hz (band 22) | −79.48 dBc/Hz (band 31) | −79.52 dBc/Hz (band 9) | −79 dBc/Hz budget |
+| Least bandwidth | 10.24 MHz (band 10, N = 12) | 9.02 MHz (band 25, N = 14) | 8.93 MHz (band 1, N = 14) | 8 MHz |
+| Greatest bandwidth | 14.62 MHz (band 16, N = 12) | 12.39 MHz (band 24, N = 12) | 14.62 MHz (band 6, N = 13) | 16 MHz |
+| Least phase margin | 56.6° (band 16, N = 12) | 56.8° (band 24, N = 12) | 56.8° (band 1, N = 14) | 50° |
+| Random jitter estimate, 1 to 100 MHz | 3.07 ps | 3.09 ps | 2.98 ps | 5 ps (4 ps stretch) |
+| Ring L(1 MHz) estimate | −78.78 dBc/Hz (band 22) | −79.51 dBc/Hz (band 31) | −79.53 dBc/Hz (band 9) | −79 dBc/Hz budget |
+| Lock sampler window, bisected in 20 ps steps | ±60 ps | ±60 ps | ±40 ps |  |
 | Pump mismatch, worst in the window | 2.53% | −3.95% | 2.62% | ±5% (project row) |
-| Model bench | 11.6 CPU min | 9.0 CPU min | 11.2 CPU min |  |
-| One cold start in the model | 16 ms | 14 ms | 20 ms |  |
+| Model bench | 10.6 CPU min | 8.8 CPU min | 10.6 CPU min |  |
+| One cold start in the model | 11 ms | 16 ms | 14 ms |  |
 
 The random jitter is an estimate from the ring's impulse sensitivity (24 charge kicks in one transient),
 its device noise from .noise at 64 points of one cycle, the noise of the vbn_fast, av and bx bias lines
 through the ring's measured slope to each, and the pump, filter resistor and reference noise, each shaped
 by its closed-loop transfer and integrated by the model's C++ integrator. It is not the jitter of a
 transient, which carries no device noise. The ring's L(1 MHz) at tt misses the −79 dBc/Hz of the jitter
-budget by 0.27 dB, set by the tuning mirrors, while the random jitter it serves is met with room. The phase
+budget by 0.22 dB, set by the tuning mirrors, while the random jitter it serves is met with room. The phase
 noise plot below is the one recorded on commit 594df21, before the redesign.
 
 ![Phase noise by source at ff](doc/phase_noise_ff.png)
@@ -127,7 +129,7 @@ on stage 2, the dummy buffer on stage 4). The table below gives its figures on t
 | Drift hold margin, both directions | 1.81% | 2.29% | 2.41% | at least 0 (project row) |
 | Differential swing | 0.264 to 0.302 V | 0.261 to 0.310 V | 0.264 to 0.306 V | 0.25 to 0.32 V (project rows) |
 | Hold level | 0.333 V | 0.314 V | 0.345 V | |
-| Ring bench | 6.9 CPU min | 5.1 CPU min | 4.8 CPU min | |
+| Ring bench | 6.8 CPU min | 5.0 CPU min | 4.7 CPU min | |
 
 vctrl drives a degenerated NMOS against vss, the rail that the loop filter holds vctrl to, and its current
 is added to each stage's input tail and taken from the cross-coupled tails, so the ring speeds up with vctrl
@@ -136,6 +138,10 @@ while the stage current and swing stay nearly fixed. The graded bank puts band 0
 points of its window, with pushing on every band, in `doc/ring_sweep.txt` (commit de7279b, whose ring is the
 one above); there the gain spread over all bands and the whole window reaches 9.9, 11.8 and 19.6% at tt, ss
 and ff, at bands that no target selects.
+
+Band 31 at ff runs near 8.8 GHz, where the 5 ps step ceiling of the ring runs leaves about 23 steps a cycle
+rather than the 50 that a frequency measurement wants, so its figures there moved by up to 0.05% between
+solvers; they lie far from every limit.
 
 ![Tuning curves of every band at tt](doc/tuning_curves_tt.png)
 
@@ -155,7 +161,7 @@ detector's unequal paths.
 | Ripple at 250 MHz | 635 µV | 1057 µV | 216 µV | |
 | Highest gain (band 31) | 3.61 GHz/V at 0.313 V | 2.27 GHz/V at 0.299 V | 5.31 GHz/V at 0.326 V | |
 | Static phase offset | 0.57 ps | 13.4 ps | −0.48 ps | |
-| Spur bench | 0.8 CPU min | 1.1 CPU min | 1.4 CPU min | |
+| Spur bench | 1.0 CPU min | 1.4 CPU min | 1.1 CPU min | |
 
 ### 2.5 Quadrature
 
@@ -170,7 +176,7 @@ between the rising edges of clk_i, clk_q, clk_ib and clk_qb.
 | Worst deviation from 90°, 20 seeds, both frequencies | 2.06° | 2.02° | 2.27° | at most 3° |
 | Sigma of the widest interval | 0.86° | 0.87° | 0.93° | 0.85° budget |
 | Worst seed | 9 at 4.0 GHz | 9 at 4.0 GHz | 9 at 4.0 GHz | |
-| Quad bench | 5.7 CPU min | 4.5 CPU min | 4.5 CPU min | |
+| Quad bench | 5.0 CPU min | 4.6 CPU min | 4.9 CPU min | |
 
 `make quad-200` runs 200 seeds and records them in `doc/quad_200_seeds.txt` (commit 0d3c766, before the band
 plan was lowered 5%). Over 200 seeds the worst interval reaches 3.27, 3.14 and 3.64° at tt, ss and ff, all at
@@ -207,15 +213,17 @@ misses found there are listed in `signoff/pending` with their figures:
 | ss_rc_low | divider | divider_clear | 35 of 35 start states count wrong |
 | ss_rc_low | ring | row_band_reach, row_ring_swing_low | 4.65% reach, 0.211 V swing |
 | ss_rc_low | pfd | pfd_dead_zone | slope ratio 1.242 |
-| ss_rc_low | lock_sampler | lock_sampler_reads | 3 misreads |
 | ss_rc_low | spur, quad | bench stopped | no figure |
 | ff_rc_high | ring, spur, quad | bench stopped | no figure |
-| ff_hot_low | lock_sampler | lock_sampler_reads | 3 misreads |
 | ss_cold | ring | row_ring_swing_low | 0.248 V swing |
 
-The other 40 row checks at the crossings were met. The passives against the transistors are the hard
-crossings: with R and C at 0.8 on ss silicon the ring's swing falls to 0.211 V, and the divider, whose
-latches have resistor loads of the same type, counts wrong from every start state.
+The other 40 row checks at the crossings were met. The lock sampler also read 3 of 7 cases wrong at ss_rc_low
+and ff_hot_low on that commit. The redesigned sampler, which samples the delayed idle level of up and dn at
+the ref and fb edges rather than after an RC strobe delay (doc/failures.md 44), read all 7 right at the four
+crossings, run with `benches/lock_sampler.py --corner` on commit 0bc4295; `doc/crossings.txt` still holds the
+older run. The passives against the transistors are the hard crossings: with R and C at 0.8 on ss silicon the
+ring's swing falls to 0.211 V, and the divider, whose latches have resistor loads of the same type, counts
+wrong from every start state.
 
 The loop bench at the crossings (`make crossings-loop`) was started on the same commit but stopped before it
 finished, so DR12's crossing runs stay open.
@@ -238,29 +246,34 @@ spur and quad benches after the slash.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 22.8 | 22.1 | 22.7 |
-| model | 11.6 | 9.0 | 11.2 |
-| ring | 6.9 / 6.8 | 5.1 / 5.0 | 4.8 / 5.0 |
-| quad | 5.7 / 5.2 | 4.5 / 4.6 | 4.5 / 4.9 |
-| divider | 4.1 | 4.0 | 3.4 |
-| lock_sampler | 1.9 | 1.9 | 2.1 |
-| spur | 0.8 / 1.1 | 1.1 / 1.2 | 1.4 / 1.2 |
-| pfd | 0.9 | 0.8 | 0.8 |
-| logic, reset (no corner) | 0.04, 0.02 | | |
+| loop | 25.1 | 24.0 | 24.8 |
+| model | 10.6 | 8.8 | 10.6 |
+| ring | 6.8 / 6.4 | 5.0 / 4.5 | 4.7 / 4.1 |
+| quad | 5.0 / 4.6 | 4.6 / 3.9 | 4.9 / 4.1 |
+| divider | 3.8 | 3.7 | 4.5 |
+| lock_sampler | 2.7 | 2.6 | 2.5 |
+| spur | 1.0 / 0.9 | 1.4 / 1.2 | 1.1 / 1.3 |
+| pfd | 1.2 | 1.0 | 1.2 |
+| model, rerun for the loop filter fault | 10.9 | 9.5 | 7.3 |
+| spur, rerun for the hold resistor fault | 1.2 | 1.2 | 2.3 |
+| logic, reset (no corner) | 0.06, 0.02 | | |
 
-The whole CI run took 48.0 minutes on 8 cores and 226 CPU minutes (user and system time of `bash .ci/run`),
-against the aim of 30 minutes and the bound of 200 CPU minutes, so both are missed. The ring, quad and spur
-benches, new in this run, take 70 CPU minutes with their doubled-wire runs, and the planted faults 11 minutes
-of the wall time, most of it the model bench rerun at three corners for the loop filter fault. All three
-faults were caught: the loop filter's C1 typed ten times small fails phase_margin, lock declared after 3
-clean cycles fails the logic bench, and the pump's hold resistor tied to cp_out fails reference_spur. The
-ring bench (about 5 CPU minutes a run against a plan of 2.5) and the quad bench (about 5 against 2.5) are
-the places to save time.
+The whole CI run took 45.8 minutes on 8 cores and 227 CPU minutes (user and system time of `bash .ci/run`),
+against the aim of 30 minutes and the bound of 200 CPU minutes, so both are still missed. Signoff ran eight
+benches at a time, each with up to two ngspice runs, and started the three loop benches, which set the wall
+time, only after 5 to 7 minutes. ngspice spends 88% of a loop run in device evaluation, at about 4.4 Newton
+iterations a time point, so the CPU follows the simulated nanoseconds (doc/failures.md 45). The cuts made
+since the previous run were each measured against the unchanged bench: the noise estimate's CPU fell by 35 to
+47%, and the model bench at tt took 10.6 minutes here against 11.6, while the quad bench's smaller work (about
+14% by Newton iteration counts) does not show in this run's figures. The same deck run twice side by side
+under this load differed by 10 to 40% in CPU time, and the loop bench, whose deck changed only in the
+lock sampler, rose from 22.5 to 24.6 CPU minutes a corner. The bound stays open in `signoff/pending`.
 
-The run ended SIGNOFF FAIL on one row that was met before: the lock sampler at ff read a 20 ps lag as
-unclean (lock_sampler_reads, 1 misread of 7). It is not on the pending list, because a met row that is
-missed must fail. The cause is open (doc/failures.md 44). Rows that are not met or not built yet are
-listed, each with its reason, in `signoff/pending`, which CI prints after every sign-off run.
+All three planted faults were caught: the loop filter's C1 typed ten times small fails phase_margin, lock
+declared after 3 clean cycles fails the logic bench, and the pump's hold resistor tied to cp_out fails
+reference_spur. The run ended SIGNOFF OPEN: the rows that failed are the logic's flow rows, which are not
+built yet. Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`,
+which CI prints after every sign-off run.
 
 ## 3 Control logic
 
@@ -327,8 +340,7 @@ release.
 The project needs the `signoff` command, the machine's sign-off tool, beside ngspice 45, Icarus Verilog,
 Verilator, g++ and the ASAP7 kit under `$PDK_ROOT`. Only a sign-off run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The last CI run (commit
-6dd322c) ended SIGNOFF FAIL on the lock sampler row at ff (section 2.9), beside the open rows of the logic's
-flow, which is not built yet.
+06a0990) ended SIGNOFF OPEN, its only failed rows being those of the logic's flow, which is not built yet.
 
 Two commands do all the set-up and run the work. The first runs the main job, the closed transistor loop at
 the typical corner with the logic, and leaves the lock transient in `doc/lock_transient_tt.png`. The second

@@ -293,3 +293,25 @@ detector plus that gate, the earlier edge has already raised up or dn and the la
 The window then depends on neither the reset width nor the passives alone. The lock sampler bench read
 0 misreads of 7 at tt, ss, ff and at the four crossings, and probe runs put the threshold between 60
 and 80 ps at tt, ss and ff_rc_high and between 40 and 60 ps at ff, ss_rc_low and ff_hot_low.
+
+## 45 CI over its CPU bound
+The CI run on commit 6dd322c took 226 CPU minutes against the bound of 200. ngspice's own accounting
+(`rusage all` on 60 ns of the ff loop deck) puts 88% of a transient in device evaluation, 6% in
+factoring and 2% in solving, at about 4.4 Newton iterations a time point, so the time follows the
+simulated nanoseconds and the device count, and solver options move it little: KLU saved 4% of that
+run, a `.save` list 4%, `noopiter` nothing on ring decks, and looser tolerances at most 4% of the
+iterations. Three cuts were kept, each checked against the unchanged bench at tt, ss and ff:
+- quad: seeded operating points by source stepping against the mismatch-free point, and seeded runs
+  that stop at the fifth clk_i edge; every figure equal to 1e-4 degree, about 14% less work.
+- noise estimate: kicked and line runs restart from the settled ring, kicks 1.25 cycles apart; the
+  estimate takes 35 to 47% less CPU, L(1 MHz) within 0.05 dB and rj within 0.5%.
+- ring curves of the model and loop benches: 2.5 periods of each step's own band rather than of the
+  slowest band in the run; about 5% of the model bench, its figures within 0.1%.
+The ring bench's decks run on KLU with `noopiter` (figures unchanged). Cuts that moved figures were
+dropped: three measured periods in place of four in the quad bench (the worst seed and frequency
+change), a 5 ps settle before the quad's 2.5 ps run (0.06 degree), shorter ring bench windows (the
+overlap and pushing bands change), and source stepping on the ring bench's operating points (5 of 63
+decks fell back). The next CI run (commit 06a0990) still took 227 CPU minutes. Signoff ran eight benches
+at a time with up to two ngspice runs each on the 8 cores, where the same deck run twice side by side
+differed by 10 to 40% in CPU time, and the loop bench, whose deck changed only in the lock sampler, rose
+from 22.5 to 24.6 CPU minutes a corner. The bound stays open.
