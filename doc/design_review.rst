@@ -242,7 +242,8 @@ showed and where each stands.
      - Loop bench at tt, ss and ff (the ring bench's vctrl against the loop
        deck's, printed as ring_bench_offset_mv and loop_deck_ghz_at_ring_vctrl),
        and the loop bench at the four crossings, outside CI
-       (``make crossings-loop``, doc/crossings_loop.txt).
+       (``make crossings-loop``). That run did not finish on commit 6dd322c,
+       so the crossings stay open in ``signoff/pending`` (corner_crossings).
    * - DR13
      - The search holds vctrl at vdd/2 while the tuning follows vss, leaving
        3.9% of reach against the 5.2% that search error and drift need.
@@ -287,4 +288,6 @@ showed and where each stands.
        targets (``make ring-sweep``, ``make quad-200``) whose results are
        recorded in doc/ring_sweep.txt and doc/quad_200_seeds.txt.
      - Every bench prints cpu_minutes. The README records the CI run's
-       minutes and CPU minutes.
+       minutes and CPU minutes. The CI run on commit 06a0990 took 227 CPU
+       minutes against 200, so the bound stays open in ``signoff/pending``
+       (ci_cpu_minutes).
