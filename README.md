@@ -31,6 +31,24 @@ come from the schematic, the transistor netlists of `spice/` with their junction
 bench" figures come from the C++ model with parameters that the same bench measured on the schematic at that
 corner.
 
+The table below gives every row of the specification with its worst figure over tt, ss and ff in that run.
+The sections after it give each corner.
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Output range, low end | at most 3.0 GHz | 2.739 GHz | ff, band 0 | ring bench |
+| Output range, high end | at least 4.0 GHz | 4.333 GHz | ss, band 31 | ring bench |
+| Band overlap | at least 20% | 74.2% | ss | ring bench |
+| Lock time from reset release | at most 2.5 µs | 2.104 µs | ss, N = 12 | model bench |
+| Loop bandwidth | 8 to 16 MHz | 8.93 to 14.62 MHz | ff | model bench |
+| Phase margin | at least 50° | 56.6° | tt, band 16 | model bench |
+| Random jitter, 1 to 100 MHz | at most 5 ps (4 ps stretch) | 3.09 ps | ss | model bench, estimate |
+| Reference spur | at most −32 dBc | −46.4 dBc | ss | spur bench |
+| Quadrature error, 20 seeds | at most 3° | 2.27° | ff, seed 9 | quad bench |
+| Power at 4.0 GHz | at most 12 mW (8 mW stretch) | 6.66 mW | tt | loop bench |
+| Transistor loop locks | locked | locked | tt, ss, ff | loop bench |
+| Model against transistors | at most 20% | 5.07% | tt | loop bench |
+
 ### 2.1 Closed loop on transistors
 
 The loop bench searches the band and vctrl on the ring bench, trims the pump, and then runs the whole
