@@ -218,6 +218,9 @@ def totals(subcircuits, name, scope, path=()):
     if name in path:
         raise NetlistError(f"{' > '.join(path)}: {name} instantiates itself")
     subcircuit = subcircuits[name]
+    unknown = sorted(set(scope) - set(subcircuit["defaults"]))
+    if unknown:
+        raise NetlistError(f"{name} has no parameter {', '.join(unknown)}")
     local = dict(GLOBALS)
     for key, text in subcircuit["defaults"].items():
         local[key] = evaluate(text, {**local, **scope})

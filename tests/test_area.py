@@ -93,6 +93,7 @@ def test_order_of_blocks_and_definitions_does_not_matter():
     "R2 vdd a 10kk",
     "Xq a b nosuch",
     "Xq a b vdd vss pair m=2",
+    "Xq a b vdd vss pair unit=3",
     ".include other.sp",
 ])
 def test_garbled_line_fails(line):
