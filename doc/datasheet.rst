@@ -448,8 +448,9 @@ bench's parameters at tt, ss and ff recorded in tests/cases/.
 4.1 Control logic
 -----------------
 
-The routed area of criquad_ctrl is not in this revision, because its OpenROAD
-flow is not yet part of a committed run. Yosys (read_slang, synth) maps rtl/ of
+The routed area of criquad_ctrl is not in this revision. Its OpenROAD flow
+(``flow/flow.py``, which prints core_area_um2 and cells) is in the tree from
+commit 6f7f911, but no run of it is recorded yet. Yosys (read_slang, synth) maps rtl/ of
 commit 594df21 to 1497 generic cells with 204 flip-flops and no latch. The only
 later change to rtl/ is the reset values of the trim law.
 
@@ -695,8 +696,8 @@ before it finished.
 -----------
 
 The sign-off run of the CI run on commit 06a0990 ended SIGNOFF OPEN. The only
-rows that failed are the three rows of the logic's OpenROAD flow, which is not
-built, and every failed item is on the pending list. The logic bench reported
+rows that failed are the three rows of the logic's OpenROAD flow, which was not
+built at that commit, and every failed item is on the pending list. The logic bench reported
 0 failures in 114 cases around the model, and the Icarus reset test found no
 unknown or wrong output bit after 36 resets. The three planted faults
 were caught: the loop filter's C1 typed ten times small fails phase_margin,
@@ -708,10 +709,10 @@ CPU minutes. No release can be cut while the items below stay open.
 ===============================  =========================================================================================
 Pending item                     State
 ===============================  =========================================================================================
-logic_routing                    The OpenROAD flow script of criquad_ctrl is not built
-logic_setup_slack                The OpenROAD flow script of criquad_ctrl is not built
-logic_hold_slack                 The OpenROAD flow script of criquad_ctrl is not built
-fault_layout                     The layout fault comes with the flow script and is not built
+logic_routing                    No flow run. The flow script is in the tree from commit 6f7f911
+logic_setup_slack                No flow run
+logic_hold_slack                 No flow run
+fault_layout                     The planted layout fault is in the tree from commit 6f7f911 and has not run
 datasheet                        Area, register map and the table of changes, now in this document except the routed
                                  area of the logic
 corner_crossings                 The misses of section 6.2 and the unfinished loop bench at the crossings
