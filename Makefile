@@ -40,6 +40,7 @@ trim-law: model
 
 include model/logic.mk
 include $(sort $(wildcard benches/*.mk))
+include flow/flow.mk
 
 #------------------------------------------------------------------------------
 # Main job: the transistor loop at one corner, and its lock transient plot

@@ -448,11 +448,29 @@ bench's parameters at tt, ss and ff recorded in tests/cases/.
 4.1 Control logic
 -----------------
 
-The routed area of criquad_ctrl is not in this revision. Its OpenROAD flow
-(``flow/flow.py``, which prints core_area_um2 and cells) is in the tree from
-commit 6f7f911, but no run of it is recorded yet. Yosys (read_slang, synth) maps rtl/ of
-commit 594df21 to 1497 generic cells with 204 flip-flops and no latch. The only
-later change to rtl/ is the reset values of the trim law.
+criquad_ctrl is laid out by the kit's OpenROAD flow scripts on asap7
+(``flow/flow.py``), synthesised at the slow corner and timed after routing at
+the slow and fast Liberty corners with a 5% derate. ref_clk is constrained at
+250 MHz and fb_clk at 1370 ps, the fastest band at ff over N = 12. The table
+below gives the figures of the flow bench run by
+``signoff sim signoff/criquad.toml flow`` on commit 2fb3f97.
+
+====================================  ====================
+Figure                                Value
+====================================  ====================
+Cells, taps and ties included         1971
+Core area                             369.6 µm²
+Die area                              497.8 µm²
+Utilization                           61.8%
+Routing, antenna and placement        0 violations
+Worst setup slack (slow, fast)        0.721 ns, 1.068 ns
+Worst hold slack (slow, fast)         0.048 ns, 0.021 ns
+Run time                              8.6 CPU min, 5.5 min
+====================================  ====================
+
+The violation count is the detailed router's DRC with the antenna and
+placement checks. No KLayout DRC or LVS of the logic's GDS is run, because the
+flow's LVS fails as installed.
 
 4.2 Analog estimate
 -------------------

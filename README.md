@@ -356,7 +356,8 @@ release.
 ## 5 Set-up and use
 
 The project needs the `signoff` command, the machine's sign-off tool, beside ngspice 45, Icarus Verilog,
-Verilator, g++ and the ASAP7 kit under `$PDK_ROOT`. Only a sign-off run whose last line is SIGNOFF PASS is
+Verilator, g++, the ASAP7 kit under `$PDK_ROOT`, and the OpenROAD flow scripts under `$FLOW_HOME` with
+OpenROAD, Yosys and KLayout for the logic's layout. Only a sign-off run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The last CI run (commit
 06a0990) ended SIGNOFF OPEN, its only failed rows being those of the logic's flow, which is not built yet.
 
@@ -372,7 +373,8 @@ make check
 
 `make loop CORNER=ss` runs the loop at another corner, and `make trim-law` refits the trim law. The longer
 sweeps outside CI are `make ring-sweep`, `make quad-200`, `make tables`, `make crossings` and
-`make crossings-loop`, each recording its result in `doc/`. Each command
+`make crossings-loop`, each recording its result in `doc/`. `make flow` lays out criquad_ctrl alone in
+`build/flow`. Each command
 installs its Debian packages (Python with NumPy, Matplotlib and pytest) on first use and works in `build/`.
 
 ## 6 Devices and junctions
