@@ -518,7 +518,8 @@ The analog estimate is about 0.012 mm². The capacitors take 90% of it, chiefly
 the bias filter capacitor Cflt (10 pF) and the loop filter's C1 (7.9 pF), so
 the estimate follows the assumed capacitor density almost in proportion. The
 ring's resistors (37 MΩ in all, nearly all of it band-plate bias) take most of
-the resistor area.
+the resistor area. With the routed core of the logic in section 4.1, the macro
+comes to about 0.0126 mm² before its analog blocks are drawn.
 
 5 Changes from the synthesizer followed
 =======================================
