@@ -67,8 +67,8 @@ and the table says so.
      - Band loads are capacitors, scaled by cscale 0.8 at ff, so a slowest
        band of 2.4 GHz at tt reaches only 3.23 GHz at ff.
      - high
-     - The typical span is set from each end's worst corner (about 2.1 to
-       5.6 GHz at the hold level at tt), and the reach closes the corners.
+     - The typical span is set from each end's worst corner (about 2.0 to
+       6.0 GHz at the hold level at tt), and the reach closes the corners.
      - Ring bench at tt, ss and ff, with the wire loads as given and doubled
        (rows range_low, range_high, band_overlap and their wire2x rows), and
        at the four crossings, among them ss with R and C at 0.8 and ff with

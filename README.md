@@ -231,7 +231,8 @@ misses found there are listed in `signoff/pending` with their figures:
 | ss_rc_low | divider | divider_clear | 35 of 35 start states count wrong |
 | ss_rc_low | ring | row_band_reach, row_ring_swing_low | 4.65% reach, 0.211 V swing |
 | ss_rc_low | pfd | pfd_dead_zone | slope ratio 1.242 |
-| ss_rc_low | spur, quad | bench stopped | no figure |
+| ss_rc_low | spur | bench stopped; reference_spur_wire2x missed | no figure; −30.6 dBc with doubled wires (stretch row, −32 dBc) |
+| ss_rc_low | quad | bench stopped | no figure |
 | ff_rc_high | ring, spur, quad | bench stopped | no figure |
 | ss_cold | ring | row_ring_swing_low | 0.248 V swing |
 
@@ -335,10 +336,11 @@ reset values of the law are fitted by `make trim-law` (build/model/fit_trim) on 
 parameters at tt, ss and ff in `tests/cases/`. A write of DIVIDE with N outside 12 to 16 or S greater than M
 is refused, sets reg_error and keeps the running ratio. An accepted write of DIVIDE, of CTRL with restart,
 or of BAND_SET or TRIM_SET while its override is on restarts the sequencer. With both overrides set the
-restart is a warm start, which skips the search. cal_fail is set when the kept count is off 64 by more than
+restart is a warm start, which skips the search, and with the band override alone the search is skipped and
+the trim law is applied to BAND_SET. cal_fail is set when the kept count is off 64 by more than
 two. Lock is lost when the fb count over 256 cycles is off by two or more, or on 4 unclean cycles in a block
-of 16, and the sequencer restarts. The first lock-wait time-out (256 cycles) restarts the search and the
-second sets lock_fail. With cal_fail or lock_fail the loop stays held and lock low until a restart is written.
+of 16, and the sequencer restarts. The first lock-wait time-out (256 cycles) restarts the sequence from the bias start and
+the second sets lock_fail. With cal_fail or lock_fail the loop stays held and lock low until a restart is written.
 STATUS[7:5] reads 0 reset, 1 bias, 2 search, 3 trim, 4 release, 5 lock wait, 6 locked and 7 failed.
 
 ## 4 Loop model
