@@ -714,29 +714,28 @@ before it finished.
 6.3 Verdict
 -----------
 
-The sign-off run of the CI run on commit 06a0990 ended SIGNOFF OPEN. The only
-rows that failed are the three rows of the logic's OpenROAD flow, which was not
-built at that commit, and every failed item is on the pending list. The logic
-bench reported 0 failures in 114 cases around the model, and the Icarus reset
-test found no unknown or wrong output bit after 36 resets. The three planted
-faults were caught: the loop filter's C1 typed ten times small fails
-phase_margin, lock declared after 3 clean cycles fails the logic bench, and the
-pump's hold resistor tied to cp_out fails reference_spur. The run took 45.8
-minutes on 8 cores and 227 CPU minutes, against the aim of 30 minutes and the
-bound of 200 CPU minutes.
+The sign-off run of the CI run on commit 39101df ended SIGNOFF PASS: all 30
+gating rows, the specification's and the project's, were met at the corners
+they name, with the flow bench's figures of section 4.1. Its transistor and
+model figures are the same as those of the run on 06a0990 that this datasheet
+cites. The logic bench reported 0 failures in 114 cases around the model, and
+the Icarus reset test found no unknown or wrong output bit after 36 resets. The
+four planted faults were caught: the loop filter's C1 typed ten times small
+fails phase_margin, lock declared after 3 clean cycles fails the logic bench,
+the pump's hold resistor tied to cp_out fails reference_spur, and the fb clock
+period typed as 137 ps in place of 1370 ps fails logic_setup_slack. The run
+took 49.7 minutes on 8 cores and 261 CPU minutes, against the aim of 30 minutes
+and the bound of 200 CPU minutes.
 
-The flow bench ran afterwards on commit 2fb3f97 (section 4.1) with no
-violation and positive slack at both corners, so its three rows left the
-pending list. The planted layout fault, the fb clock period typed ten times
-short in the flow's constraints, has not yet been through a recorded run. No
-release can be cut while the items below stay open.
+The project's own open items below are not judged by the sign-off. Each stays
+open until it is met, or until three recorded attempts show it out of reach.
 
 ===============================  =========================================================================================
 Pending item                     State
 ===============================  =========================================================================================
 corner_crossings                 The misses of section 6.2 and the unfinished loop bench at the crossings
-ci_cpu_minutes                   Over the bound above. The loop benches take 74 CPU minutes and the model bench with its
-                                 fault rerun 58
+ci_cpu_minutes                   Over the bound above. The loop benches take 82 CPU minutes, the model bench with its
+                                 fault rerun 57 and the flow bench with its fault rerun 19
 row_ring_noise                   Section 2.9
 row_quad_200_seeds               Section 2.9
 row_range_mismatch               Section 2.9

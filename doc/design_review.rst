@@ -288,6 +288,6 @@ showed and where each stands.
        targets (``make ring-sweep``, ``make quad-200``) whose results are
        recorded in doc/ring_sweep.txt and doc/quad_200_seeds.txt.
      - Every bench prints cpu_minutes. The README records the CI run's
-       minutes and CPU minutes. The CI run on commit 06a0990 took 227 CPU
+       minutes and CPU minutes. The CI run on commit 39101df took 261 CPU
        minutes against 200, so the bound stays open in ``signoff/pending``
        (ci_cpu_minutes).

@@ -24,12 +24,12 @@ ref_clk -> ref_rx -> pfd ----> charge_pump -> loop_filter -> vctrl -> ring_vco -
 
 ## 2 Results
 
-Every figure below comes from the CI run on commit 06a0990 (`bash .ci/run` in a clean clone with an empty
-HOME), whose sign-off run ended SIGNOFF OPEN, every failed item being on the pending list (section 2.9),
-unless another run is named beside a figure. "Loop bench", "ring bench", "spur bench" and "quad bench" figures
-come from the schematic, the transistor netlists of `spice/` with their junction areas and no layout. "Model
-bench" figures come from the C++ model with parameters that the same bench measured on the schematic at that
-corner.
+Every figure below comes from the CI run on commit 39101df (`bash .ci/run` in a clean clone with an empty
+HOME), whose sign-off run ended SIGNOFF PASS (section 2.9), unless another run is named beside a figure. Its
+transistor and model figures are the same, digit for digit, as those of the CI run on 06a0990 before it, which
+the datasheet cites. "Loop bench", "ring bench", "spur bench" and "quad bench" figures come from the
+schematic, the transistor netlists of `spice/` with their junction areas and no layout. "Model bench" figures
+come from the C++ model with parameters that the same bench measured on the schematic at that corner.
 
 The table below gives every row of the specification with its worst figure over tt, ss and ff in that run.
 The sections after it give each corner.
@@ -48,6 +48,11 @@ The sections after it give each corner.
 | Power at 4.0 GHz | at most 12 mW (8 mW stretch) | 6.66 mW | tt | loop bench |
 | Transistor loop locks | locked | locked | tt, ss, ff | loop bench |
 | Model against transistors | at most 20% | 5.07% | tt | loop bench |
+| Logic bench around the model | 0 failures | 0 of 114 | tt parameters and a stressed set | logic bench |
+| Reset test | 0 unknown outputs | 0 after 36 resets | Icarus | reset test |
+| Logic routing | 0 violations | 0 | asap7 | flow bench |
+| Logic setup slack, 5% derate | at least 0 | 0.721 ns | slow corner | flow bench |
+| Logic hold slack, 5% derate | at least 0 | 0.021 ns | fast corner | flow bench |
 
 ### 2.1 Closed loop on transistors
 
@@ -67,7 +72,7 @@ The table below gives the loop bench's figures at each corner.
 | Model against transistors, step_error_pct | 5.07% | 2.50% | 4.24% | 20% |
 | Power, whole loop and buffers at 4.0 GHz | 6.66 mW | 5.14 mW | 9.58 mW | 12 mW at tt |
 | Band and trim of the run | 22, 3 | 31, 6 | 9, 2 |  |
-| Whole loop bench | 25.1 CPU min | 24.0 CPU min | 24.8 CPU min | 30 min a corner |
+| Whole loop bench | 28.2 CPU min | 26.4 CPU min | 27.5 CPU min | 30 min a corner |
 
 ![Lock transient at tt, transistors and model](doc/lock_transient_tt.png)
 
@@ -113,7 +118,7 @@ bench on commit de7279b (`tests/cases/params_*.txt`). The table below gives its 
 | Ring L(1 MHz) estimate | −78.78 dBc/Hz (band 22) | −79.51 dBc/Hz (band 31) | −79.53 dBc/Hz (band 9) | −79 dBc/Hz budget |
 | Lock sampler window, bisected in 20 ps steps | ±60 ps | ±60 ps | ±40 ps |  |
 | Pump mismatch, worst in the window | 2.53% | −3.95% | 2.62% | ±5% (project row) |
-| Model bench | 10.6 CPU min | 8.8 CPU min | 10.6 CPU min |  |
+| Model bench | 10.5 CPU min | 8.8 CPU min | 10.1 CPU min |  |
 | One cold start in the model | 11 ms | 16 ms | 14 ms |  |
 
 The random jitter is an estimate from the ring's impulse sensitivity (24 charge kicks in one transient),
@@ -147,7 +152,7 @@ on stage 2, the dummy buffer on stage 4). The table below gives its figures on t
 | Drift hold margin, both directions | 1.81% | 2.29% | 2.41% | at least 0 (project row) |
 | Differential swing | 0.264 to 0.302 V | 0.261 to 0.310 V | 0.264 to 0.306 V | 0.25 to 0.32 V (project rows) |
 | Hold level | 0.333 V | 0.314 V | 0.345 V | |
-| Ring bench | 6.8 CPU min | 5.0 CPU min | 4.7 CPU min | |
+| Ring bench | 7.0 CPU min | 5.0 CPU min | 4.7 CPU min | |
 
 vctrl drives a degenerated NMOS against vss, the rail that the loop filter holds vctrl to, and its current
 is added to each stage's input tail and taken from the cross-coupled tails, so the ring speeds up with vctrl
@@ -179,7 +184,7 @@ detector's unequal paths.
 | Ripple at 250 MHz | 635 µV | 1057 µV | 216 µV | |
 | Highest gain (band 31) | 3.61 GHz/V at 0.313 V | 2.27 GHz/V at 0.299 V | 5.31 GHz/V at 0.326 V | |
 | Static phase offset | 0.57 ps | 13.4 ps | −0.48 ps | |
-| Spur bench | 1.0 CPU min | 1.4 CPU min | 1.1 CPU min | |
+| Spur bench | 1.1 CPU min | 1.3 CPU min | 1.2 CPU min | |
 
 ### 2.5 Quadrature
 
@@ -194,7 +199,7 @@ between the rising edges of clk_i, clk_q, clk_ib and clk_qb.
 | Worst deviation from 90°, 20 seeds, both frequencies | 2.06° | 2.02° | 2.27° | at most 3° |
 | Sigma of the widest interval | 0.86° | 0.87° | 0.93° | 0.85° budget |
 | Worst seed | 9 at 4.0 GHz | 9 at 4.0 GHz | 9 at 4.0 GHz | |
-| Quad bench | 5.0 CPU min | 4.6 CPU min | 4.9 CPU min | |
+| Quad bench | 5.0 CPU min | 4.8 CPU min | 5.1 CPU min | |
 
 `make quad-200` runs 200 seeds and records them in `doc/quad_200_seeds.txt` (commit 0d3c766, before the band
 plan was lowered 5%). Over 200 seeds the worst interval reaches 3.27, 3.14 and 3.64° at tt, ss and ff, all at
@@ -255,8 +260,24 @@ band with the fb start phase swept, rings that cannot reach the target, a ring p
 frequency steps and phase kicks, a lock-wait time-out, invalid divide ratios, writes and resets in mid-search.
 It reported 0 failures of 114. The reset test in Icarus drops rst_n in 36 places, every sequencer state
 and several cycles within a search step, with fb_clk running and stopped, and found 0 unknown or wrong
-output bits after reset. Yosys (read_slang, synth) maps rtl/ of commit 594df21 to 1497 generic cells
-with 204 flip-flops and no latch.
+output bits after reset.
+
+The flow bench (`flow/flow.py`) takes criquad_ctrl through the kit's OpenROAD flow scripts on asap7, with
+synthesis at the slow corner and timing after routing at the slow and fast Liberty corners with a 5% derate.
+ref_clk is constrained at 250 MHz and fb_clk at 1370 ps, the fastest band at ff over N = 12. The Gray count
+and the fb-domain clear cross between the clocks under a maximum delay of one fb period. The table below gives
+its figures.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Routing, antenna and placement violations | 0 | 0 |
+| Worst setup slack, slow and fast corners | 0.721 ns, 1.068 ns | at least 0 |
+| Worst hold slack, slow and fast corners | 0.048 ns, 0.021 ns | at least 0 |
+| Cells, taps and ties included | 1971 | |
+| Core and die area | 369.6 µm², 497.8 µm² | |
+| Flow bench | 9.3 CPU min | |
+
+No KLayout DRC or LVS of the logic's GDS is run, because the flow's LVS fails as installed.
 
 ### 2.9 Run time
 
@@ -265,34 +286,37 @@ spur and quad benches after the slash.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 25.1 | 24.0 | 24.8 |
-| model | 10.6 | 8.8 | 10.6 |
-| ring | 6.8 / 6.4 | 5.0 / 4.5 | 4.7 / 4.1 |
-| quad | 5.0 / 4.6 | 4.6 / 3.9 | 4.9 / 4.1 |
-| divider | 3.8 | 3.7 | 4.5 |
-| lock_sampler | 2.7 | 2.6 | 2.5 |
-| spur | 1.0 / 0.9 | 1.4 / 1.2 | 1.1 / 1.3 |
-| pfd | 1.2 | 1.0 | 1.2 |
-| model, rerun for the loop filter fault | 10.9 | 9.5 | 7.3 |
-| spur, rerun for the hold resistor fault | 1.2 | 1.2 | 2.3 |
-| logic, reset (no corner) | 0.06, 0.02 | | |
+| loop | 28.2 | 26.4 | 27.5 |
+| model | 10.5 | 8.8 | 10.1 |
+| ring | 7.0 / 7.3 | 5.0 / 4.7 | 4.7 / 5.0 |
+| quad | 5.0 / 4.7 | 4.8 / 4.4 | 5.1 / 4.3 |
+| divider | 4.1 | 4.8 | 5.0 |
+| lock_sampler | 3.1 | 3.2 | 3.1 |
+| spur | 1.1 / 1.1 | 1.3 / 1.7 | 1.2 / 1.6 |
+| pfd | 1.2 | 1.1 | 1.2 |
+| model, rerun for the loop filter fault | 10.2 | 8.6 | 9.0 |
+| spur, rerun for the hold resistor fault | 1.2 | 1.3 | 2.0 |
+| flow (no corner), and its rerun for the layout fault | 9.3, 9.2 | | |
+| logic, reset (no corner) | 0.04, 0.01 | | |
 
-The whole CI run took 45.8 minutes on 8 cores and 227 CPU minutes (user and system time of `bash .ci/run`),
-against the aim of 30 minutes and the bound of 200 CPU minutes, so both are still missed. Signoff ran eight
-benches at a time, each with up to two ngspice runs, and started the three loop benches, which set the wall
-time, only after 5 to 7 minutes. ngspice spends 88% of a loop run in device evaluation, at about 4.4 Newton
-iterations a time point, so the CPU follows the simulated nanoseconds (doc/failures.md 45). The cuts made
-since the previous run were each measured against the unchanged bench: the noise estimate's CPU fell by 35 to
-47%, and the model bench at tt took 10.6 minutes here against 11.6, while the quad bench's smaller work (about
-14% by Newton iteration counts) does not show in this run's figures. The same deck run twice side by side
-under this load differed by 10 to 40% in CPU time, and the loop bench, whose deck changed only in the
-lock sampler, rose from 22.5 to 24.6 CPU minutes a corner. The bound stays open in `signoff/pending`.
+The whole CI run took 49.7 minutes on 8 cores and 261 CPU minutes (user and system time of `bash .ci/run`),
+against the aim of 30 minutes and the bound of 200 CPU minutes, so both are still missed. The run before it,
+on 06a0990 without the flow bench, took 45.8 minutes and 227 CPU minutes. Signoff ran eight benches at a time,
+each with up to two ngspice runs, and started the three loop benches, which set the wall time, only after 5 to
+7 minutes. ngspice spends 88% of a loop run in device evaluation, at about 4.4 Newton iterations a time point,
+so the CPU follows the simulated nanoseconds (doc/failures.md 45). The cuts made before the run on 06a0990
+were each measured against the unchanged bench: the noise estimate's CPU fell by 35 to 47%, and the model
+bench at tt took 10.5 minutes here against 11.6 on 6dd322c, while the quad bench's smaller work (about 14% by
+Newton iteration counts) does not show in the CI figures. The same deck run twice side by side under this load
+differed by 10 to 40% in CPU time, and the loop benches, whose decks have not changed since 06a0990, took 82
+CPU minutes here against 74 there. The bound stays open in `signoff/pending`.
 
-All three planted faults were caught: the loop filter's C1 typed ten times small fails phase_margin, lock
-declared after 3 clean cycles fails the logic bench, and the pump's hold resistor tied to cp_out fails
-reference_spur. The run ended SIGNOFF OPEN: the rows that failed are the logic's flow rows, which are not
-built yet. Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`,
-which CI prints after every sign-off run.
+All four planted faults were caught: the loop filter's C1 typed ten times small fails phase_margin, lock
+declared after 3 clean cycles fails the logic bench, the pump's hold resistor tied to cp_out fails
+reference_spur, and the fb clock period typed as 137 ps in place of 1370 ps fails logic_setup_slack. The run
+ended SIGNOFF PASS: all 30 gating rows, the specification's and the project's, were met at the corners they
+name. The project's own open items, which the sign-off does not judge, are listed with their reasons and
+figures in `signoff/pending`, which CI prints after every sign-off run.
 
 ## 3 Control logic
 
@@ -361,7 +385,7 @@ The project needs the `signoff` command, the machine's sign-off tool, beside ngs
 Verilator, g++, the ASAP7 kit under `$PDK_ROOT`, and the OpenROAD flow scripts under `$FLOW_HOME` with
 OpenROAD, Yosys and KLayout for the logic's layout. Only a sign-off run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The last CI run (commit
-06a0990) ended SIGNOFF OPEN, its only failed rows being those of the logic's flow, which is not built yet.
+39101df) ended SIGNOFF PASS. The project's own open items stay in `signoff/pending`.
 
 Two commands do all the set-up and run the work. The first runs the main job, the closed transistor loop at
 the typical corner with the logic, and leaves the lock transient in `doc/lock_transient_tt.png`. The second

@@ -314,4 +314,5 @@ overlap and pushing bands change), and source stepping on the ring bench's opera
 decks fell back). The next CI run (commit 06a0990) still took 227 CPU minutes. Signoff ran eight benches
 at a time with up to two ngspice runs each on the 8 cores, where the same deck run twice side by side
 differed by 10 to 40% in CPU time, and the loop bench, whose deck changed only in the lock sampler, rose
-from 22.5 to 24.6 CPU minutes a corner. The bound stays open.
+from 22.5 to 24.6 CPU minutes a corner. The bound stays open. The CI run on 39101df, which adds the
+logic's flow bench and its planted fault (19 CPU minutes together), took 261 CPU minutes.
