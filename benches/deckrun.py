@@ -252,6 +252,12 @@ def bench_body(name):
     return deck_body(ROOT / "benches" / f"{name}.sp")[1]
 
 
+def driven_nodes(name):
+    """Nets that a bench deck ties to a voltage source, ground included; they take no initial condition."""
+    words = (line.split() for line in bench_body(name).splitlines())
+    return {"0"} | {word[1].lower() for word in words if len(word) > 2 and word[0][0] in "vV"}
+
+
 def deck_body(deck):
     """(title, body) of a deck file, its .end dropped and its includes made absolute."""
     title, body = deck.read_text().split("\n", 1)

@@ -366,11 +366,6 @@ def ring_run(runner, band, vctrl, stop, extra="", state=None, everything=False):
     return read_raw(folder / "isf.raw")
 
 
-def driven_nodes():
-    words = (line.split() for line in deckrun.bench_body("ring_isf_tb").splitlines())
-    return {word[1].lower() for word in words if len(word) > 2 and word[0][0] in "vV"}
-
-
 def bias_nodes(text=None):
     """Nodes of cgm_bias and the ring's tuning branch, which a restart leaves to the operating point.
 
@@ -427,7 +422,7 @@ def isf_measure(runner, band, vctrl):
     settle = ring_run(runner, band, vctrl, SETTLE_S + 0.3e-9, everything=True)
     _, period, rising = cycle_points(settle, KICKS)
     restart = settle["time"][-1]
-    state = restart_state(settle, bias_nodes(), driven_nodes())
+    state = restart_state(settle, bias_nodes(), deckrun.driven_nodes("ring_isf_tb"))
     plan = kick_plan(restart + LEAD_CYCLES * period, crossing_predictor(rising))
     plan = [(centre - restart, charge, index) for centre, charge, index in plan]
     waves = ring_run(runner, band, vctrl, plan[-1][0] + TAIL_CYCLES * period, kick_source(plan), state)

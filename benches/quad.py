@@ -23,7 +23,8 @@ import numpy as np
 import measure
 import ring
 from deckrun import (ROOT, SPICE, PARENTS, BenchError, Runner, cell_lines, corner_arguments, corner_settings,
-                     cpu_minutes, folder_of, header_text, printed, read_raw_last, run_main, run_ngspice)
+                     cpu_minutes, driven_nodes, folder_of, header_text, printed, read_raw_last, run_main,
+                     run_ngspice)
 
 SEEDS        = list(range(1, 21))     # numpy default_rng seeds of the sign-off run
 FREQUENCIES  = (3.0e9, 4.0e9)
@@ -259,16 +260,6 @@ def in_pairs(jobs, keep_going=False):
         return list(pool.map(guarded, jobs))
 
 
-def driven_nodes():
-    """Nets that the bench deck ties to a voltage source, which get no initial condition."""
-    nodes = {"0"}
-    for line in (ROOT / "benches" / "quad_tb.sp").read_text().split("\n"):
-        words = line.split()
-        if words and words[0][0] in "vV":
-            nodes.add(words[1].lower())
-    return nodes
-
-
 def threshold_shift(runner):
     """Threshold change, V, that delvtrand = +25 mV gives an NMOS and a PMOS of the kit.
 
@@ -318,7 +309,7 @@ def run_start(runner, cells, band, vctrl, hertz):
     hertz = (len(edges["clk_i"]) - 1) / (edges["clk_i"][-1] - edges["clk_i"][0])
     stage = waves["v(p1)"]
     values = read_raw_last(folder / "snapshot.raw")
-    skip = driven_nodes()
+    skip = driven_nodes("quad_tb")
     snapshot = {}
     for vector, value in values.items():
         name = vector[2:-1] if vector.startswith("v(") else vector
@@ -404,8 +395,9 @@ def near_reference(values, reference):
 
 def op_values(folder):
     found = dict(re.findall(r"(?m)^(\S+) = (\S+)$", (folder / "op.txt").read_text()))
+    driven = driven_nodes("quad_tb")
     values = {node.lower(): float(value) for node, value in found.items()
-              if "#" not in node and not node.startswith(("@", "i(")) and node.lower() not in driven_nodes()}
+              if "#" not in node and not node.startswith(("@", "i(")) and node.lower() not in driven}
     if "p1" not in values:
         raise BenchError(f"the operating point in {folder} holds no p1")
     return values

@@ -390,7 +390,7 @@ def test_restart_state_holds_ring_nodes_and_guesses_bias_nodes():
 
 
 def test_restart_leaves_bias_lines_and_sources_to_the_operating_point():
-    bias, driven = noise.bias_nodes(), noise.driven_nodes()
+    bias, driven = noise.bias_nodes(), deckrun.driven_nodes("ring_isf_tb")
     assert {"vbn_fast", "xring.av", "xring.bx"} <= bias
     assert {"vctrl", "vdd_ring", "band0", "en"} <= driven
     assert not {"p1", "n1", "p4", "xring.slow", "xring.low3", "vctrl"} & bias
