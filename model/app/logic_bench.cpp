@@ -31,6 +31,7 @@ constexpr long kLockWaitCycles = 256;
 constexpr long kFirstTry = kStartCycles + kSearchCycles + kReleaseCycles + kLockWaitCycles;
 constexpr long kWindow = 256;
 constexpr long kCleanCycles = 32;
+constexpr long kCountLoss = kWindow + 1;           // ref edges from lock to its fall by count
 
 // STATUS bits above lock, and states
 constexpr int kLostBit = 1 << 1;
@@ -91,6 +92,7 @@ class Bench {
     unreachable_ring();
     pinned_off();
     drift_after_lock();
+    loss_by_count();
     write_mid_search();
     frequency_step();
     phase_kicks();
@@ -304,6 +306,44 @@ class Bench {
       record(pinned ? "drift_pinned_0p8pct" : "drift_step_0p8pct", pass,
              format("locked %d, lock lost after %ld cycles (window %ld), lost bit %d",
                     steady ? 1 : 0, lost, kWindow, sticky ? 1 : 0));
+    }
+  }
+
+  //----------------------------------------------------------------------------
+  // Loss of lock by the fb count alone
+  //----------------------------------------------------------------------------
+  // lock_clean is held high from the lock edge on, as a failed sampler would
+  // hold it, so only the fb count can see the pinned ring. Its first window
+  // spans the 256 cycles after the lock edge, and the sequencer drops lock at
+  // the edge that follows. Edges are counted rather than run_cycles calls,
+  // whose accumulated time can stop just short of an edge.
+  void loss_by_count() {
+    const int n = 16;
+    struct Offset {
+      const char* name;
+      double factor;
+    };
+    const Offset offsets[] = {
+        {"count_loss_slow_1p5pct", 0.985},
+        {"count_loss_fast_1p5pct", 1.015},
+        {"count_held_on_target", 1.0},
+    };
+    for (const Offset& offset : offsets) {
+      auto loop = start(params_, n);
+      const LockRun run = run_to_lock(*loop, kFirstTry);
+      const long lock_edge = loop->ref_edges();
+      const long fb_start = loop->fb_edges();
+      loop->stick_lock_clean(true);
+      loop->pin_ring(offset.factor * target_hz(n));
+      const bool dropped = wait_for(*loop, 4 * kWindow, [&] { return !loop->lock(); }) > 0;
+      const long edges = loop->ref_edges() - lock_edge;
+      const long fb_counted = loop->fb_edges() - fb_start;
+      const bool sticky = status(*loop) & kLostBit;
+      const bool expected = offset.factor != 1.0 ? dropped && edges > kWindow && edges <= kCountLoss && sticky
+                                                 : !dropped && !sticky;
+      record(offset.name, run.cycles > 0 && expected,
+             format("lock %s %ld ref edges after lock (bound %ld), fb edges %ld, lost bit %d",
+                    dropped ? "fell" : "held", edges, kCountLoss, fb_counted, sticky ? 1 : 0));
     }
   }
 

@@ -80,6 +80,7 @@ struct Loop::State {
   double ring_scale = 1.0;
   double ring_pin = 0.0;
   double pump_scale = 1.0;
+  bool clean_stuck = false;
 
   bool keep_history = false;
   std::vector<PhaseSample> history;
@@ -246,7 +247,7 @@ struct Loop::State {
     ++ref_index;
     next_rise = static_cast<double>(ref_index + 1) * period;
 
-    lock_clean_in = clean_ref == ref_index - 1 && clean_value;
+    lock_clean_in = clean_stuck || (clean_ref == ref_index - 1 && clean_value);
     ctrl->lock_clean = lock_clean_in;
     ctrl->ref_clk = 1;
     eval();
@@ -439,6 +440,7 @@ void Loop::scale_ring(double factor) { state_->ring_scale = factor; }
 void Loop::pin_ring(double hz) { state_->ring_pin = hz; }
 void Loop::scale_pump(double factor) { state_->pump_scale = factor; }
 void Loop::kick_phase(double seconds) { state_->x.phi -= seconds * ring_hz(); }
+void Loop::stick_lock_clean(bool on) { state_->clean_stuck = on; }
 
 void Loop::set_ring_phase(double cycles) {
   LoopState& x = state_->x;

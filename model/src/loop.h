@@ -80,6 +80,7 @@ class Loop {
   void kick_phase(double seconds);   // fb edges later by seconds from now on
   void scale_pump(double factor);
   void set_ring_phase(double cycles);  // fraction of a ring cycle, whole edges counted kept
+  void stick_lock_clean(bool on);    // lock_clean high at every ref edge, as a failed sampler
 
   //----------------------------------------------------------------------------
   // Step start for the loop bench comparison
