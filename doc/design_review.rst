@@ -85,7 +85,10 @@ and the table says so.
        (loss of lock within one window), ``write_divide_same`` in mid-search,
        ``lock_wait_timeout`` and ``fb_stopped`` (row logic_bench). The Icarus
        reset test drops rst_n in every state with fb_clk running and still
-       (row logic_reset).
+       (row logic_reset). With lock_clean held high and the ring pinned 1.5%
+       off, the count alone drops lock 257 ref edges after lock in
+       ``count_loss_slow_1p5pct`` and ``count_loss_fast_1p5pct``, and lock
+       holds on target in ``count_held_on_target`` (logic bench on 6213274).
    * - DR6
      - The divider had no clear, so the first fb edge lands anywhere in 0 to
        4 ns and unused states can persist.
