@@ -1,0 +1,66 @@
+* divider biased from cgm_bias, count at one input frequency after div_clr
+*------------------------------------------------------------
+* divider_fmax_tb.sp  Divider count at one input frequency
+*------------------------------------------------------------
+* The input stands in for ring stage 2 at the top of its range, where the
+* stage is close to a sine. It is driven through the stage's load
+* resistance at the least swing that the ring rows allow.
+
+.option method=trap
+.param swing=0.25 fin=20e9 msel=1 sel1=0 sel0=0 trel=0.2n tstop=2n
+.include ../spice/prescaler.sp
+.include ../spice/counters.sp
+.include ../spice/divider.sp
+
+*------------------------------------------------------------
+* Supplies and bias
+*------------------------------------------------------------
+Vdd    vdd      0 {vdd}
+Vbias  vdd_bias 0 {vdd}
+Ven    en       0 {vdd}
+Xbias  en vbn_fast vbn_slow vbp icp_ref vdd_bias 0 cgm_bias
+
+*------------------------------------------------------------
+* Input, codes and clear
+*------------------------------------------------------------
+Vin    in_s  0 sin({vdd-swing/2} {swing/2} {fin})
+Vinn   in_sn 0 sin({vdd-swing/2} {-swing/2} {fin})
+Rin    in_s  in_p {255*rscale}
+Rinn   in_sn in_n {255*rscale}
+Vmsel  m_sel   0 {msel*vdd}
+Vs1    s1      0 {sel1*vdd}
+Vs0    s0      0 {sel0*vdd}
+Vclr   div_clr 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
+
+Xdiv   in_p in_n m_sel s1 s0 div_clr fb_p fb_n vbn_fast vbn_slow vdd 0 divider
+
+* PFD, lock sampler and fb converter inputs
+Cfb_p  fb_p 0 {4f*cscale}
+Cfb_n  fb_n 0 {4f*cscale}
+
+* wire load on the nets made here
+Cw1    in_p     0 {cwire}
+Cw2    in_n     0 {cwire}
+Cw3    fb_p     0 {cwire}
+Cw4    fb_n     0 {cwire}
+Cw5    vbn_fast 0 {cwire}
+Cw6    vbn_slow 0 {cwire}
+Cw7    vbp      0 {cwire}
+Cw8    icp_ref  0 {cwire}
+
+*------------------------------------------------------------
+* Run
+*------------------------------------------------------------
+.tran {0.02/fin} {tstop} 0 {0.02/fin}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let clock = v(in_s) - v(in_sn)
+let fb = v(fb_p) - v(fb_n)
+let clear = v(div_clr)
+wrdata divider_fmax.txt clock fb clear
+rusage time
+echo divider fmax run finished
+.endc
+.end
