@@ -47,9 +47,10 @@ and the table says so.
        ±5% over temperature.
      - The model bench takes the pump current of every trim code and the
        filter values at each corner, and prints icp_ref·R1 (icp_r_v); the
-       bandwidth rows hold at tt, ss and ff. The bias bench prints icp_ref·R
-       at 0 and 105 °C, and that project row stays pending until the bias
-       bench is a sign-off bench.
+       bandwidth rows hold at tt, ss and ff. The bias bench takes icp_ref·R1
+       from 0 to 105 °C against its value at the corner's own temperature
+       (row_icp_ref_r, at most 5%), 0.90, 0.58 and 3.63% at tt, ss and ff
+       on commit a03f8c0.
    * - DR3
      - A five-step search ends on one side of the target, so at ss a binary
        bank leaves the band 4.2 to 6.3% off while a band reaches only ±3%.
