@@ -95,11 +95,16 @@ and the table says so.
        4 ns and unused states can persist.
      - high
      - div_clr reaches every prescaler and counter latch through its clear or
-       preset. The loop deck releases div_clr so that the first fb edge lands
-       200 ps after a ref edge.
+       preset. In the loop deck criquad_ctrl releases div_clr itself, so the
+       first fb edge lands where the release and the divider delay put it,
+       254.7, 206.7 and 299.9 ps after a ref edge at tt, ss and ff (CI run on
+       39101df), in place of the plan's 200 ps. The model starts from that
+       measured error, and model_agreement is judged over it, so a fixed
+       200 ps would test the same response and no reference step was built.
      - Divider bench from each unused state and from random start values for
        N = 12 to 16 at every corner (row divider_clear); the loop bench prints
-       the phase error at the first three ref edges.
+       the start error (start_phase_error_ps) and the phase error at the first
+       three ref edges.
    * - DR7
      - 1.0 degree rms from the ring and 0.6 from the buffers fails the worst of
        20 seeds at a corner with a chance of 18 to 50%.
