@@ -261,10 +261,13 @@ stepping, and the bias levels moved by 0.15% or less.
 The first cml2cmos spread 1.5 degrees rms per converter at 4 GHz under threshold mismatch, from its
 3-fin lvt first inverter, and its bias took about 7 ns to settle, so the outputs sat 40 to 80 degrees
 off quadrature for over 10 ns after the ring started. The feedback resistor only cuts the first
-inverter's offset about three times once mid clips at the rails, so that inverter is now 144n/72p slvt,
-skewed 2:1, with a 3 ns coupling time. Stronger cells (Cc of 40 fF or more, or a second inverter of
-24n/12p or wider) stopped 5 ps ring and pump runs on "Timestep too small" at the bias nodes, so the
-cell keeps Cc = 30 fF and 12n/6p, which leaves 0.48 to 0.70 degree rms per converter where 0.29 was
+inverter's offset about three times once mid clips at the rails. Three attempts were made:
+1. First inverter 144n/72p slvt, skewed 2:1, with a 3 ns coupling time: kept, 0.48 to 0.70 degree
+   rms per converter.
+2. Coupling capacitor Cc of 40 fF or more: ring and pump runs stopped on "Timestep too small" at the
+   bias nodes at a 5 ps step.
+3. A second inverter of 24n/12p or wider: the same stop.
+The cell keeps Cc = 30 fF and 12n/6p, which leaves 0.48 to 0.70 degree rms per converter where 0.29 was
 reachable. The quad bench's row is met on its 20 named seeds (2.09, 1.95 and 2.38 degrees at tt, ss
 and ff), but 200 seeds reach 3.27, 3.14 and 3.64 degrees, all at seed 163 (`make quad-200`,
 doc/quad_200_seeds.txt), with a sigma of 0.84 to 0.93 degree against the 0.85 of the budget.
