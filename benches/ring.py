@@ -29,6 +29,7 @@ TUNE_ERROR   = 0.002
 TUNE_STEP    = 0.015       # V, spacing of the vctrl trials around the first estimate
 BANDS        = list(range(32))
 FULL_POINTS  = 9
+NOMINAL_WIRE = 1.5e-16     # F, the design's estimated wire load on every net
 
 # Band law, used only to size the measuring windows and the first band guess
 BAND0_HZ     = 2.1e9       # band 0 at the hold level, tt
@@ -363,8 +364,16 @@ def condition_runs(runner, conditions, points, name, known, swings):
     return dict(zip(chosen, found))
 
 
-def ring_figures(runner, every_band=False):
-    """Every figure of the ring bench at the runner's corner, and the curves behind them."""
+def wire_study(settings):
+    """Whether the run's wire load lies above the nominal one."""
+    return settings["cwire"] > NOMINAL_WIRE * 1.001
+
+
+def ring_figures(runner, every_band=False, sweep_only=False):
+    """Every figure of the ring bench at the runner's corner, and the curves behind them.
+
+    sweep_only stops after the band sweep, with the hold level, window ends and selectable bands.
+    """
     settings = runner.settings
     vdd, temp = settings["vdd"], settings["temp"]
     low, high = window_ends(settings)
@@ -380,6 +389,9 @@ def ring_figures(runner, every_band=False):
     hold_hz = {band: nominal[(band, hold)] for band in BANDS}
     high_hz = {band: nominal[(band, high)] for band in BANDS}
     selectable = blocks.selectable_bands(low_hz, high_hz, TARGETS)
+    if sweep_only:
+        return {"hold": hold, "window": [low, high], "nominal": nominal, "low": low_hz, "mid": hold_hz,
+                "high": high_hz, "selectable": selectable}
     judged = BANDS if every_band else selectable
 
     # gain points, supplies and the drift hold levels
@@ -436,12 +448,29 @@ def ring_figures(runner, every_band=False):
 def ring_command(args):
     corner, settings = corner_settings(args.corner)
     runner = Runner(folder_of(args, "ring", corner), settings)
-    found = ring_figures(runner, every_band=args.full)
+    # Above the nominal wire load only range and overlap are judged, which the band sweep alone gives
+    sweep_only = wire_study(settings) and not args.full
+    found = ring_figures(runner, every_band=args.full, sweep_only=sweep_only)
     low, high = found["window"]
 
     fmin, fmin_band, fmax, fmax_band = frequency_range(found["low"], found["high"])
     share, share_band = overlap(found["low"], found["high"])
     reached, reach_band, reach_side = reach(found["low"], found["mid"], found["high"])
+    swept = [
+        ("hold_v", found["hold"], ".4f"), ("fmin_ghz", fmin / 1e9, ".4f"), ("fmin_band", fmin_band, "d"),
+        ("fmax_ghz", fmax / 1e9, ".4f"), ("fmax_band", fmax_band, "d"),
+        ("overlap_pct", share, ".2f"), ("overlap_band", share_band, "d"),
+        ("reach_pct", reached, ".2f"), ("reach_band", reach_band, "d"),
+        ("reach_vctrl", low if reach_side < 0 else high, ".4f"),
+    ]
+    if sweep_only:
+        print(f"selectable bands {found['selectable']}; wire load {settings['cwire']:.3g} F, band sweep only",
+              file=sys.stderr)
+        for name, value, form in swept + [("selectable_bands", len(found["selectable"]), "d")]:
+            print(f"{name} = {value:{form}}")
+        print(f"cpu_minutes = {cpu_minutes():.4g}")
+        return
+
     spread, spread_band, spread_v = gain_spread(found["curves"])
     push, push_band = pushing(found["supplied"][0], found["supplied"][1], found["mid"])
     margin, drift_band, drift_side, drift_search = min(found["margins"])
@@ -449,12 +478,7 @@ def ring_command(args):
     search = found["drift"][drift_search]
     print(f"selectable bands {found['selectable']}, searched at the drift ends {found['searched']}", file=sys.stderr)
 
-    figures = [
-        ("hold_v", found["hold"], ".4f"), ("fmin_ghz", fmin / 1e9, ".4f"), ("fmin_band", fmin_band, "d"),
-        ("fmax_ghz", fmax / 1e9, ".4f"), ("fmax_band", fmax_band, "d"),
-        ("overlap_pct", share, ".2f"), ("overlap_band", share_band, "d"),
-        ("reach_pct", reached, ".2f"), ("reach_band", reach_band, "d"),
-        ("reach_vctrl", low if reach_side < 0 else high, ".4f"),
+    figures = swept + [
         ("kvco_spread_pct", spread, ".2f"), ("kvco_band", spread_band, "d"), ("kvco_vctrl", spread_v, ".4f"),
         ("gain_min_hz_per_v", min(gains), ".4g"), ("gain_max_hz_per_v", max(gains), ".4g"),
         ("pushing_pct", abs(push), ".3f"), ("pushing_signed_pct", push, ".3f"), ("pushing_band", push_band, "d"),

@@ -273,3 +273,75 @@ def test_the_stepped_deck_takes_the_solver_options_once():
     assert ".option method=trap" not in lines
     assert plain.split("\n").count(".option method=trap") == 1
     assert len(lines) == len(plain.split("\n"))
+
+
+# Doubled wire loads
+
+def band_law(band, volts, changes):
+    """A ring that rises 3.2% a band and 120% a volt, and slows with supply and heat."""
+    vdd, temp = (changes or {}).get("vdd", 0.7), (changes or {}).get("temp", 25)
+    return 2.1e9 * 1.032 ** band * (1 + 1.2 * (volts - 0.33)) * (1 + 0.2 * (vdd - 0.7)) * (1 - 2e-4 * (temp - 25))
+
+
+def ring_on_a_law(monkeypatch, capsys, tmp_path, cwire, full=False):
+    """(printed figures in order, names of the measured point sets, hold level runs) of ring_command."""
+    import argparse
+    settings = {"process": "tt", "vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "cwire": cwire}
+    measured, holds = [], []
+
+    def hold_level(runner, vdd=None, temp=None):
+        holds.append((vdd, temp))
+        return 0.33 + 0.1 * ((vdd or 0.7) - 0.7)
+
+    def measure_sets(runner, sets, swings=None, speed=None):
+        found = []
+        for name, points, changes, _ in sets:
+            measured.append(name)
+            found.append({(band, volts): band_law(band, volts, changes) for band, volts in points})
+            if swings is not None:
+                swings.extend(0.27 + 0.001 * band for band, _ in points)
+        return found
+
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(ring, "corner_settings", lambda name: (name, dict(settings)))
+    monkeypatch.setattr(ring, "hold_level", hold_level)
+    monkeypatch.setattr(ring, "measure_sets", measure_sets)
+    ring.ring_command(argparse.Namespace(corner="tt", out=str(tmp_path), full=full))
+    lines = [line.split(" = ") for line in capsys.readouterr().out.strip().split("\n")]
+    return [(name, float(value)) for name, value in lines], measured, holds
+
+
+def test_the_doubled_wire_run_is_the_band_sweep_alone(monkeypatch, capsys, tmp_path):
+    doubled, measured, holds = ring_on_a_law(monkeypatch, capsys, tmp_path, 3e-16)
+    assert measured == ["speed", "bands"]
+    assert holds == [(None, None)]
+    assert [name for name, _ in doubled] == ["hold_v", "fmin_ghz", "fmin_band", "fmax_ghz", "fmax_band",
+                                             "overlap_pct", "overlap_band", "reach_pct", "reach_band",
+                                             "reach_vctrl", "selectable_bands", "cpu_minutes"]
+
+
+def test_the_doubled_wire_run_prints_what_the_full_run_prints(monkeypatch, capsys, tmp_path):
+    doubled, _, _ = ring_on_a_law(monkeypatch, capsys, tmp_path, 3e-16)
+    full, measured, holds = ring_on_a_law(monkeypatch, capsys, tmp_path, 1.5e-16)
+    assert len(holds) == 3 and "judged0" in measured
+    names = [name for name, _ in full]
+    for name in ("kvco_spread_pct", "pushing_pct", "drift_margin_pct", "swing_min_v", "swing_max_v"):
+        assert name in names
+    full = dict(full)
+    for name, value in doubled:
+        if name != "cpu_minutes":
+            assert value == full[name], name
+
+
+def test_only_a_wire_load_above_the_nominal_one_is_a_wire_study():
+    assert not ring.wire_study({"cwire": ring.NOMINAL_WIRE})
+    assert not ring.wire_study({"cwire": 1.5e-16})
+    assert ring.wire_study({"cwire": 3e-16})
+
+
+def test_a_full_sweep_runs_everything_at_any_wire_load(monkeypatch, capsys, tmp_path):
+    printed, measured, holds = ring_on_a_law(monkeypatch, capsys, tmp_path, 3e-16, full=True)
+    assert len(holds) == 3 and {"judged1", "judged2", "judged3", "judged4"} <= set(measured)
+    assert "drift_margin_pct" in dict(printed)
+    lines = ring.sweep_report([tmp_path / "ring_sweep.json"]).split("\n")
+    assert [line.split()[0] for line in lines if line[:4].strip().isdigit()] == [str(band) for band in ring.BANDS]
