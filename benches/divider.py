@@ -30,10 +30,27 @@ UNUSED = {
 SEEDS = [11, 23, 37, 41]
 SWING = 0.28
 
+# div_clr rises at 0.2 ns. At ss every latch is on its cleared side by 0.32 ns
+# and the slowest, fb, at 90% of its cleared level by 0.59 ns.
+FIN        = 4e9        # Hz, the input clock
+RELEASE    = 0.65e-9    # div_clr falls, on a falling input edge
+FIRST_EDGE = 1.5        # input periods from the release to fb's first rise, at most
+MARGIN     = 0.25       # input periods of run after the latest third fb rise allowed
 
-def divider_case(ratio, bits, fin=4e9, release=1.15e-9):
+
+def start_states(ratio):
+    """{label: latch bits} of the unused states and one random draw for each seed."""
+    starts = dict(UNUSED)
+    for seed in SEEDS:
+        draw = random.Random(seed * 100 + ratio)
+        starts[f"seed{seed}"] = [draw.randint(0, 1) for _ in LATCHES]
+    return starts
+
+
+def divider_case(ratio, bits, fin=FIN, release=RELEASE):
+    """(params, .ic lines) of one start state: released at release, run to fb's third rise at the latest."""
     msel, sel1, sel0 = RATIOS[ratio]
-    stop = release + 0.6e-9 + (2 * ratio + 2) / fin
+    stop = release + (2 * ratio + FIRST_EDGE + MARGIN) / fin
     params = {"msel": msel, "sel1": sel1, "sel0": sel0, "trel": f"{release:.6g}", "tstop": f"{stop:.6g}",
               "fin": f"{fin:.6g}"}
     start = []
@@ -43,8 +60,8 @@ def divider_case(ratio, bits, fin=4e9, release=1.15e-9):
     return params, "\n".join(start)
 
 
-def divider_verdict(ratio, log):
-    """Whether a divider case counts right from its first fb period on."""
+def divider_verdict(ratio, log, fin=FIN):
+    """Whether a divider case raises fb on the first input cycle after the release and counts right from there."""
     if isinstance(log, BenchError):
         return False, str(log)
     try:
@@ -52,8 +69,11 @@ def divider_verdict(ratio, log):
         held, delay = printed(log, "fb_during_clear"), printed(log, "delay_clr_fb_ps")
     except BenchError as error:
         return False, str(error)
-    good = abs(first - ratio) < 0.05 and abs(count - ratio) < 0.05 and held < -0.15 and delay > 0
-    return good, f"count_first {first:.3f} count {count:.3f} fb_during_clear {held:.3f}"
+    # A latch left out of the clear delays fb's first rise by whole input
+    # cycles, while every period after it still counts right.
+    prompt = 0 < delay * 1e-12 * fin < FIRST_EDGE
+    good = abs(first - ratio) < 0.05 and abs(count - ratio) < 0.05 and held < -0.15 and prompt
+    return good, f"count_first {first:.3f} count {count:.3f} fb_during_clear {held:.3f} delay {delay:.1f} ps"
 
 
 def divider_command(args):
@@ -61,9 +81,7 @@ def divider_command(args):
     runner = Runner(folder_of(args, "divider", corner), settings)
     cases, ratios = [], {}
     for ratio in RATIOS:
-        starts = dict(UNUSED)
-        starts.update({f"seed{seed}": [random.Random(seed * 100 + ratio).randint(0, 1) for _ in LATCHES] for seed in SEEDS})
-        for label, bits in starts.items():
+        for label, bits in start_states(ratio).items():
             cases.append((f"n{ratio}_{label}", *divider_case(ratio, bits)))
             ratios[cases[-1][0]] = ratio
     failures = 0

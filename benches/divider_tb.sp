@@ -2,9 +2,10 @@
 * divider_tb.sp  Feedback divider count, release delay and power
 *------------------------------------------------------------
 
-.option method=trap
+* The direct operating point never converges on this deck. noopiter goes straight to gmin stepping.
+.option method=trap noopiter
 .param swing=0.28 fin=4e9 trise={0.2/fin}
-.param msel=1 sel1=0 sel0=0 trel=2.15n tstop=12n
+.param msel=1 sel1=0 sel0=0 trel=0.65n tstop=12n
 .include ../spice/divider.sp
 
 *------------------------------------------------------------
@@ -43,7 +44,7 @@ meas tran n_expected find v(nexp) at=1n
 meas tran t_in find v(tin) at=1n
 meas tran t_release when v(div_clr)=0.35 fall=1
 let fb = v(fb_p)-v(fb_n)
-meas tran fb_during_clear max fb from=0.6n to=$&t_release
+meas tran fb_during_clear max fb from=0.5n to=$&t_release
 meas tran t_fb1 when fb=0 rise=1 td=$&t_release
 meas tran t_fb2 when fb=0 rise=2 td=$&t_release
 meas tran t_fb3 when fb=0 rise=3 td=$&t_release
