@@ -20,7 +20,8 @@ import blocks
 import measure
 from deckrun import (ROOT, MAX_STEP, BenchError, corner_settings, header_text, cell_lines, parent_lines, kit_loads,
                      run_ngspice, printed, all_subcircuits, flat_top, transistor_count, supply_probes,
-                     instance_of, read_raw_last, folder_of, bench_body, Runner, corner_arguments, run_main)
+                     instance_of, folder_of, bench_body, Runner, corner_arguments, run_main)
+from ring import BAND0_HZ, BAND31_HZ, SOLVER, estimate_hz
 
 #------------------------------------------------------------------------------
 # Loop plan
@@ -36,6 +37,13 @@ R1_OHMS      = 9.2e3      # loop filter R1 before rscale
 BANDWIDTH    = 11e6       # loop bandwidth aimed at by the pump current
 DEFAULT_GAIN = 1.2        # GHz/V, only where band, vctrl and trim come from the command line
 
+# Ring runs of the search and solve, each cut where ring_tb's own measure ends
+RING_FROM     = 1.5e-9    # ring_tb measures four periods from its first rise after this
+RING_FLOOR    = 0.9       # a short run holds six rises down to this share of the target
+SHORT_STOP    = RING_FROM + 6 / (RING_FLOOR * TARGET_GHZ * 1e9) + 2 * MAX_STEP
+FULL_STOP     = 5e-9      # ring_tb's own stop time
+SNAPSHOT_TIME = 6e-9      # ring state handed to the loop deck
+
 
 #------------------------------------------------------------------------------
 # Ring: band and vctrl for the loop run
@@ -45,47 +53,145 @@ def band_bits(band):
     return {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
 
 
-def ring_frequency(runner, band, vctrl):
-    log = runner.run("ring_tb", {"band": band, "vctrl": f"{vctrl:.6f}"}, step=True)
-    return printed(log, "freq_ghz")
+def ring_lines():
+    """ring_tb without its transient and control section."""
+    kept, control = [], False
+    for line in bench_body("ring_tb").split("\n"):
+        word = line.strip().split()[0].lower() if line.strip() else ""
+        control = word == ".control" or (control and word != ".endc")
+        if not (control or word in (".endc", ".tran", ".meas", ".measure", ".print", ".save")):
+            kept.append(line)
+    return kept
+
+
+def last_point(path):
+    """{vector: value} at the last point of a binary raw file."""
+    data = path.read_bytes()
+    head, mark, body = data.partition(b"\nBinary:\n")
+    if not mark or b"\nVariables:" not in head or b"Flags: real" not in head:
+        raise BenchError(f"{path}: not a binary raw file of real vectors")
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+", head.decode().split("\nVariables:")[1])
+    width = 8 * len(names)
+    if not names or len(body) < width or len(body) % width:
+        raise BenchError(f"{path}: garbled raw file")
+    return {name.lower(): float(value) for name, value in zip(names, np.frombuffer(body[-width:], "<f8"))}
+
+
+def ring_measure(runner, band, vctrl, stop=SHORT_STOP, keep_state=False):
+    """ring_tb at one band and vctrl, cut at stop: {ghz, exact, state}.
+
+    The run takes ring_tb's own measure when it holds six rises after RING_FROM,
+    since its trajectory up to there does not depend on the stop time. With fewer,
+    ghz is a rough figure from one period, or None below three rises. state is
+    every node at the stop time.
+    """
+    folder, _ = runner.deck("ring_tb", {}, step=True)
+    save = ["write state.raw"] if keep_state else []
+    lines = [f"* ring at band {band}", header_text(runner.settings), *cell_lines(), *ring_lines(),
+             f".param band={band} vctrl={vctrl:.6f}", f".tran 2p {stop:.6g} 0 {MAX_STEP:.3g}",
+             ".control", "run", *save,
+             "let freq_ghz = -1", "let rough_ghz = -1",
+             "let osc = v(p1) - v(n1)", "let last = length(osc) - 1",
+             f"let rises = mean((osc[0,last-1] lt 0) * (osc[1,last] ge 0) * (time[1,last] gt {RING_FROM:.4g})) * last",
+             "if rises > 5.5",
+             f"  meas tran t_first when v(p1)=v(n1) rise=1 from={RING_FROM:.4g}",
+             f"  meas tran t_last when v(p1)=v(n1) rise=5 from={RING_FROM:.4g}",
+             "  let freq_ghz = 4 / (t_last - t_first) / 1e9",
+             "else",
+             "  if rises > 2.5",
+             f"    meas tran t_first when v(p1)=v(n1) rise=1 from={RING_FROM:.4g}",
+             f"    meas tran t_next when v(p1)=v(n1) rise=2 from={RING_FROM:.4g}",
+             "    let rough_ghz = 1 / (t_next - t_first) / 1e9",
+             "  end",
+             "end",
+             'echo "freq_ghz = $&freq_ghz"', 'echo "rough_ghz = $&rough_ghz"', ".endc"]
+    log = run_ngspice(folder, "ring", "\n".join(lines))
+    exact, rough = printed(log, "freq_ghz"), printed(log, "rough_ghz")
+    state = None
+    if keep_state:
+        # The raw file holds every node at every point (about 9 MB). Only its last
+        # point is used, and the loop decks carry it in their .ic lines.
+        state = last_point(folder / "state.raw")
+        (folder / "state.raw").unlink()
+    return {"ghz": exact if exact > 0 else rough if rough > 0 else None, "exact": exact > 0, "state": state}
+
+
+def ring_ghz(runner, band, vctrl, keep_state=False):
+    """ring_tb's f (GHz) at a point near the target; a slow one is run again to ring_tb's own stop time."""
+    found = ring_measure(runner, band, vctrl, SNAPSHOT_TIME if keep_state else SHORT_STOP, keep_state)
+    if not found["exact"] and not keep_state:
+        found = ring_measure(runner, band, vctrl, FULL_STOP)
+    if not found["exact"]:
+        raise BenchError(f"the ring did not run four periods after {RING_FROM * 1e9:.3g} ns at band {band}")
+    return found
 
 
 def choose_band(runner, vmid):
-    """Binary search of the band whose f(vmid) is nearest the target, then its neighbour."""
-    low, high, seen = 0, 31, {}
-    while low < high:
-        middle = (low + high + 1) // 2
-        seen[middle] = ring_frequency(runner, middle, vmid)
-        if seen[middle] <= TARGET_GHZ:
-            low = middle
-        else:
-            high = middle - 1
-    for band in (low, min(low + 1, 31)):
-        if band not in seen:
-            seen[band] = ring_frequency(runner, band, vmid)
-    return min((low, min(low + 1, 31)), key=lambda band: abs(seen[band] - TARGET_GHZ)), seen
+    """Band whose f(vmid) is nearest the target: the highest band at or below it, or the next one up.
+
+    f rises with the band. The first probe is the ring bench's first guess from
+    its band law, and each further one is aimed by the law's step, scaled to the
+    probes so far, between the highest band seen at or below the target and the
+    lowest above it. The search ends when these two are neighbours. A rough probe
+    runs below RING_FLOOR of the target.
+    """
+    span = math.log(BAND31_HZ / BAND0_HZ)
+    guess = 31 * math.log(TARGET_GHZ * 1e9 / estimate_hz(0, runner.settings)) / span
+    seen, band = {}, min(max(round(guess), 0), 31)
+    while True:
+        seen[band] = ring_measure(runner, band, vmid)
+        if seen[band]["ghz"] is None:
+            seen[band] = ring_measure(runner, band, vmid, FULL_STOP)
+        if seen[band]["ghz"] is None:
+            raise BenchError(f"the ring shows fewer than three rises after {RING_FROM * 1e9:.3g} ns at band {band}")
+        below = [probe for probe, found in seen.items() if found["ghz"] <= TARGET_GHZ]
+        above = [probe for probe, found in seen.items() if found["ghz"] > TARGET_GHZ]
+        low, high = max(below, default=-1), min(above, default=32)
+        if low > high:
+            raise BenchError("the ring frequency at vmid does not rise with the band")
+        if high - low == 1:
+            break
+        nearest = sorted(seen, key=lambda probe: abs(math.log(seen[probe]["ghz"] / TARGET_GHZ)))
+        ratio = math.exp(span / 31)
+        if len(nearest) > 1:
+            scaled = (seen[nearest[0]]["ghz"] / seen[nearest[1]]["ghz"]) ** (1 / (nearest[0] - nearest[1]))
+            ratio = scaled if scaled > 1 else ratio
+        aim = nearest[0] + math.log(TARGET_GHZ / seen[nearest[0]]["ghz"]) / math.log(ratio)
+        band = min(max(round(aim), low + 1), high - 1)
+
+    first = max(low, 0)
+    pair = (first, min(first + 1, 31))
+    for band in pair:
+        if band not in seen or not seen[band]["exact"]:
+            seen[band] = ring_ghz(runner, band, vmid)
+    return min(pair, key=lambda band: abs(seen[band]["ghz"] - TARGET_GHZ)), seen
 
 
-def solve_vctrl(runner, band, vmid, window):
-    """vctrl giving the target in a band, by secant steps, and the local gain (GHz/V)."""
+def solve_vctrl(runner, band, vmid, window, at_vmid=None):
+    """vctrl giving the target in a band, by secant steps, the local gain (GHz/V) and the ring state there.
+
+    at_vmid is f(vmid) of the band when the search has measured it. Each secant
+    step runs on to SNAPSHOT_TIME, so the last one leaves the state for the loop deck.
+    """
     low_v, high_v = window
-    points = [(vmid, ring_frequency(runner, band, vmid))]
+    points = [(vmid, at_vmid or ring_ghz(runner, band, vmid)["ghz"])]
     step = 0.05 if points[0][1] < TARGET_GHZ else -0.05
-    points.append((vmid + step, ring_frequency(runner, band, vmid + step)))
+    points.append((vmid + step, ring_ghz(runner, band, vmid + step)["ghz"]))
     for _ in range(3):
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if f1 == f0:
             raise BenchError(f"band {band}: frequency does not move with vctrl")
         guess = min(max(v1 + (TARGET_GHZ - f1) * (v1 - v0) / (f1 - f0), low_v), high_v)
-        points.append((guess, ring_frequency(runner, band, guess)))
+        found = ring_ghz(runner, band, guess, keep_state=True)
+        points.append((guess, found["ghz"]))
         if abs(points[-1][1] - TARGET_GHZ) < 2e-4 * TARGET_GHZ:
             break
     (v0, f0), (v1, f1) = sorted(points[-2:])
     gain = (f1 - f0) / (v1 - v0) if v1 != v0 else math.nan
-    vctrl, found = points[-1]
-    if abs(found - TARGET_GHZ) > 0.01 * TARGET_GHZ:
-        raise BenchError(f"band {band} reaches only {found:.4f} GHz inside the vctrl window")
-    return vctrl, found, gain
+    vctrl, found_ghz = points[-1]
+    if abs(found_ghz - TARGET_GHZ) > 0.01 * TARGET_GHZ:
+        raise BenchError(f"band {band} reaches only {found_ghz:.4f} GHz inside the vctrl window")
+    return vctrl, found_ghz, gain, found["state"]
 
 
 #------------------------------------------------------------------------------
@@ -109,23 +215,9 @@ def choose_trim(pump, vctrl, gain_ghz_per_volt, rscale):
 # Ring snapshot
 #------------------------------------------------------------------------------
 
-def ring_snapshot(runner, band, vctrl, top_lines):
+def ring_snapshot(values, top_lines):
     """Node voltages of the running ring in the ring bench, renamed for the loop deck."""
-    body = bench_body("ring_tb")
-    kept, control = [], False
-    for line in body.split("\n"):
-        word = line.strip().split()[0].lower() if line.strip() else ""
-        control = word == ".control" or (control and word != ".endc")
-        if not (control or word in (".endc", ".tran", ".meas", ".measure", ".print", ".save", ".option", ".options")):
-            kept.append(line)
-    settle = 6e-9
-    folder, _ = runner.deck("ring_tb", {}, step=True)
-    lines = [f"* ring snapshot", header_text(runner.settings), *cell_lines(), *kept]
-    lines += [f".param band={band} vctrl={vctrl:.6f}", ".option method=trap",
-              f".tran 1p {settle:.4g} {settle - 5e-12:.4g} 1p",
-              ".control", "set filetype=ascii", "run", "write snapshot.raw", ".endc"]
-    run_ngspice(folder, "snapshot", "\n".join(lines))
-    values = read_raw_last(folder / "snapshot.raw")
+    kept = ring_lines()
     bench_name, bench_nodes = instance_of(kept, "ring_vco")
     top_name, top_nodes = instance_of(top_lines, "ring_vco")
     ports = all_subcircuits()["ring_vco"][0]
@@ -289,13 +381,14 @@ def loop_command(args):
     if None not in (args.band, args.vctrl, args.trim):
         band, vctrl, trim = args.band, args.vctrl, args.trim
         found = gain = wanted = current = math.nan
+        state = ring_measure(runner, band, vctrl, SNAPSHOT_TIME, keep_state=True)["state"]
     else:
-        band, _ = choose_band(runner, vmid)
-        vctrl, found, gain = solve_vctrl(runner, band, vmid, window)
+        band, seen = choose_band(runner, vmid)
+        vctrl, found, gain, state = solve_vctrl(runner, band, vmid, window, seen[band]["ghz"])
         trim, wanted, current = choose_trim(pump, vctrl, gain, settings["rscale"])
     plan = {"band": band, "vctrl": vctrl, "trim": trim}
     ring_vctrl = vctrl
-    snapshot = ring_snapshot(runner, band, vctrl, top_lines)
+    snapshot = ring_snapshot(state, top_lines)
 
     # calibration in the loop deck, beside the model's own block runs
     def calibration():
@@ -415,11 +508,15 @@ def model_runs(runner, settings, plan, pump):
     ring_v = blocks.curve_points(low, high, pump["hold_v"])
     band = plan["band"]
 
-    # ring curve, then divider timing as the model bench takes it
-    curve, _ = blocks.run_ring_steps(runner, [(band, volts) for volts in ring_v], "ring_curve")
+    # ring curve, then divider timing as the model bench takes it. Each curve
+    # step measures 2.5 periods down to 3.3 GHz, below the low end of the loop band.
+    curve, _ = blocks.run_ring_steps(runner, [(band, volts) for volts in ring_v], "ring_curve", blocks.MEASURE_FAST,
+                                     options=SOLVER)
     delay, release = blocks.measure_divider(runner, band, low, high, curve[0], RATIO)[:2]
 
-    detector = {offset: blocks.pfd_case(runner, offset) for offset in (0.0, blocks.PFD_OFFSET, -blocks.PFD_OFFSET)}
+    # The detector is taken at the loop run's step ceiling, as the loop deck runs it.
+    detector = {offset: blocks.pfd_case(runner, offset, coarse=True)
+                for offset in (0.0, blocks.PFD_OFFSET, -blocks.PFD_OFFSET)}
     centre = int(np.argmin([abs(volts - plan["vctrl"]) for volts in pump["pump_v"]]))
     current = (pump["up"][plan["trim"], centre] + pump["dn"][plan["trim"], centre]) / 2
     zone, _ = blocks.dead_zone(detector[blocks.PFD_OFFSET]["charge_fc"] * 1e-15,

@@ -215,3 +215,113 @@ def test_wrapper_start_levels_match_the_deck():
             bits += format(value, f"0{WIDTHS[word]}b")
     levels = pll.start_levels({"band": band, "trim": trim})
     assert bits == "".join(str(levels[name]) for name in pll.LOGIC_OUTPUTS)
+
+
+#------------------------------------------------------------------------------
+# Band search and vctrl solve
+#------------------------------------------------------------------------------
+
+class FakeRing:
+    """ring_measure on a table of f(vmid) by band and a fixed gain, read as a cut run would read it."""
+
+    def __init__(self, table, gain=2.9, vmid=0.35):
+        self.table, self.gain, self.vmid, self.runs = table, gain, vmid, []
+
+    def __call__(self, runner, band, vctrl, stop=pll.SHORT_STOP, keep_state=False):
+        self.runs.append((band, vctrl, stop))
+        ghz = self.table[band] + self.gain * (vctrl - self.vmid)
+        rises = ghz * 1e9 * (stop - pll.RING_FROM)
+        found = ghz if rises >= 6 else ghz * 1.002 if rises >= 3 else None
+        return {"ghz": found, "exact": rises >= 6, "state": {"vctrl": vctrl} if keep_state else None}
+
+
+def binary_band(table):
+    """Band of a binary search over the whole table, then its upper neighbour."""
+    low, high = 0, 31
+    while low < high:
+        middle = (low + high + 1) // 2
+        low, high = (middle, high) if table[middle] <= pll.TARGET_GHZ else (low, middle - 1)
+    pair = (low, min(low + 1, 31))
+    return min(pair, key=lambda band: abs(table[band] - pll.TARGET_GHZ))
+
+
+def band_table(band0, ratio):
+    return [band0 * ratio ** band for band in range(32)]
+
+
+TABLES = {
+    "tt":        ("tt", band_table(1.97, 1.033)),
+    "ss":        ("ss", band_table(1.40, 1.035)),
+    "ff":        ("ff", band_table(3.08, 1.031)),
+    "on_band":   ("tt", band_table(4.0 / 1.033 ** 20, 1.033)),
+    "all_above": ("ff", band_table(4.3, 1.031)),
+    "all_below": ("ss", band_table(1.2, 1.03)),
+    "steep":     ("tt", band_table(0.5, 1.07)),
+}
+
+
+def runner_at(process):
+    return type("Runner", (), {"settings": {"process": process}})()
+
+
+@pytest.mark.parametrize("name", sorted(TABLES))
+def test_band_search_finds_the_band_of_a_binary_search(monkeypatch, name):
+    process, table = TABLES[name]
+    monkeypatch.setattr(pll, "ring_measure", FakeRing(table))
+    band, seen = pll.choose_band(runner_at(process), 0.35)
+    assert band == binary_band(table)
+    assert seen[band]["exact"] and seen[band]["ghz"] == pytest.approx(table[band])
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_band_search_on_the_band_law_takes_two_runs(monkeypatch, name):
+    process, table = TABLES[name]
+    ring = FakeRing(table)
+    monkeypatch.setattr(pll, "ring_measure", ring)
+    pll.choose_band(runner_at(process), 0.35)
+    assert len(ring.runs) == 2
+
+
+def test_slow_probe_reads_below_the_target_and_is_measured_again_when_chosen(monkeypatch):
+    table = band_table(4.0 / 1.16 ** 20.8, 1.16)
+    assert table[20] < pll.RING_FLOOR * pll.TARGET_GHZ < pll.TARGET_GHZ < table[21]
+    ring = FakeRing(table)
+    monkeypatch.setattr(pll, "ring_measure", ring)
+    band, seen = pll.choose_band(runner_at("tt"), 0.35)
+    assert band == binary_band(table)
+    assert seen[20]["exact"] and seen[21]["exact"]
+    assert (20, 0.35, pll.FULL_STOP) in ring.runs
+
+
+def test_solve_reuses_the_search_and_keeps_the_state_of_its_last_step(monkeypatch):
+    table = band_table(1.97, 1.033)
+    ring = FakeRing(table, gain=2.9)
+    monkeypatch.setattr(pll, "ring_measure", ring)
+    vctrl, found, gain, state = pll.solve_vctrl(runner_at("tt"), 22, 0.35, (0.2, 0.5), table[22])
+    assert found == pytest.approx(pll.TARGET_GHZ, abs=1e-9)
+    assert gain == pytest.approx(2.9)
+    assert state == {"vctrl": vctrl}
+    assert [stop for _, _, stop in ring.runs] == [pll.SHORT_STOP, pll.SNAPSHOT_TIME]
+    assert ring.runs[0][1] == pytest.approx(0.30)
+
+
+#------------------------------------------------------------------------------
+# Ring state from a binary raw file
+#------------------------------------------------------------------------------
+
+RAW_HEAD = ("Title: * ring\nDate: today\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\n"
+            "No. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(p1)\tvoltage\n\t2\ti(vring)\tcurrent\nBinary:\n")
+
+
+def test_last_point_reads_the_final_row(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_bytes(RAW_HEAD.encode() + np.array([[0.0, 0.6, -5e-3], [6e-9, 0.55, -6e-3]], "<f8").tobytes())
+    assert pll.last_point(path) == {"time": 6e-9, "v(p1)": 0.55, "i(vring)": -6e-3}
+
+
+@pytest.mark.parametrize("body", [b"", np.zeros(5, "<f8").tobytes()])
+def test_last_point_fails_on_a_short_or_ragged_file(tmp_path, body):
+    path = tmp_path / "state.raw"
+    path.write_bytes(RAW_HEAD.encode() + body)
+    with pytest.raises(pll.BenchError):
+        pll.last_point(path)
