@@ -339,7 +339,13 @@ def loop_deck(settings, plan, snapshot, ref_delay, stop, folder, probes=(), logi
              f"v(up_p)={vdd - 0.3:.4f}", f"v(up_n)={vdd:.4f}", f"v(dn_p)={vdd - 0.3:.4f}", f"v(dn_n)={vdd:.4f}"]
     start += [f"v({node})={value:.6f}" for node, value in sorted(snapshot.items())]
     deck += ["", "* start state"] + [f".ic {item}" for item in start]
-    deck += ["", *probes, ".option method=trap", f".tran 1p {stop:.4g} 0 {MAX_STEP:.3g}", ".control"]
+    # only the waves that the bench reads are kept, which spares the run the
+    # memory traffic of every node over some 75 000 time points
+    saved = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "v(p1)", "v(n1)", "v(vctrl)", "i(vsupply)"]
+    if logic:
+        saved += [f"v({filter_name}.vc1)", "v(div_clr)", "v(hold)", "v(lock)"]
+    deck += ["", *probes, f".save {' '.join(saved)}", ".option method=trap",
+             f".tran 1p {stop:.4g} 0 {MAX_STEP:.3g}", ".control"]
     if logic:
         # XSPICE lowers trtol to 1 when a code model is present; the default of 7
         # keeps the loop's time steps as in the calibration and ring runs
