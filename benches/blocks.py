@@ -30,8 +30,15 @@ SETTLE       = 0.3e-9     # after a vctrl step
 SETTLE_BAND  = 0.4e-9     # after a step of band0 to band2
 MEASURE_FAST = 0.75e-9    # shortest curve window, 2.5 periods at 3.3 GHz
 MEASURE      = 1.6e-9     # two edges or more down to 1.3 GHz (band 0 runs near 1.6 GHz at ss)
+PERIODS      = 2.5        # periods in a window: two whole periods of each stage and the wait for the first
+CURVE_SURE   = 0.95       # lowest frequency of a curve step, as a share of its estimate from the middle band
 DIVIDER_HOLD = 3.5e-9     # each vctrl step of the divider timing run
 RETRY_STEP   = 3.5e-12    # step ceiling of a ring run repeated after a time step too small
+
+# Solver of the hold and curve runs, as in the ring bench. KLU leaves their
+# frequencies the same to six digits at tt, ss and ff. noopiter skips the direct
+# operating point, which never converges on the ring deck, for gmin stepping.
+SOLVER       = ".option method=trap klu noopiter"
 
 #------------------------------------------------------------------------------
 # Numbers from text
@@ -317,7 +324,7 @@ def ring_steps_deck(settings, steps, name, measure_time=None, releases=(RELEASE,
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
              "let osc = v(p1) - v(n1)", "let ring = v(p2) - v(n2)", "let third = v(p3) - v(n3)",
              "let fourth = v(p4) - v(n4)", "let fb = v(fb_p) - v(fb_n)", "let clear = v(div_clr)",
-             f"wrdata {name}.txt osc ring third fourth fb clear", "rusage time", "echo ring sweep finished", ".endc"]
+             f"wrdata {name}.txt osc ring third fourth fb clear", "rusage all", "echo ring sweep finished", ".endc"]
     return "\n".join(lines), windows
 
 
@@ -348,26 +355,26 @@ def run_ring_steps(runner, steps, name, measure_time=None, releases=(RELEASE,), 
     return period_frequencies(waves["time"], stages, windows), waves
 
 
-def run_step_groups(runner, groups, name, measure_time=None, changes=None):
+def run_step_groups(runner, groups, name, measure_time=None, changes=None, options=".option method=trap"):
     """[(steps, Hz, swings)] of each step list in its own run, two runs at a time.
 
     measure_time is one window, or a function of the step list giving one per step.
     """
     def job(index, steps):
         length = measure_time(steps) if callable(measure_time) else measure_time
-        hertz, waves = run_ring_steps(runner, steps, f"{name}_{index}", length, changes=changes)
+        hertz, waves = run_ring_steps(runner, steps, f"{name}_{index}", length, changes=changes, options=options)
         return steps, hertz, waves["swings"]
     return in_parallel(*[lambda index=index, steps=steps: job(index, steps) for index, steps in enumerate(groups)])
 
 
-def run_band_groups(runner, bands, volts, name, measure_time=None, changes=None):
+def run_band_groups(runner, bands, volts, name, measure_time=None, changes=None, options=".option method=trap"):
     """{(band, vctrl): Hz}, one run for each group of bands that share band3 and band4, two at a time."""
     groups = {}
     for band in bands:
         groups.setdefault(band >> 3, []).extend((band, value) for value in volts)
     found = {}
     for steps, hertz, _ in run_step_groups(runner, [steps for _, steps in sorted(groups.items())], name,
-                                           measure_time, changes):
+                                           measure_time, changes, options):
         found.update(zip(steps, hertz))
     return found
 
@@ -592,16 +599,17 @@ def measure_blocks(runner, settings):
     low, high = WINDOW_EDGE, vdd - WINDOW_EDGE
     clock = os.times().children_user + os.times().children_system
 
-    # pump grid and the detector at zero offset
+    # pump grid and the detector at zero offset. Only the reset width is read
+    # there, which the coarse step ceiling moves by under 0.1 ps.
     pump_log, zero = in_parallel(lambda: runner.run("pump_grid_tb", {}, expect_end="pump grid finished"),
-                                 lambda: pfd_case(runner, 0.0))
+                                 lambda: pfd_case(runner, 0.0, coarse=True))
     pump = parse_pump_grid(pump_log)
     hold_v = pump["hold_v"]
     clock = timed("pump grid and detector", clock)
 
     # every band at the hold level
-    ring_hold = {band: hertz for (band, _), hertz in run_band_groups(runner, list(range(32)), [hold_v],
-                                                                    "ring_hold").items()}
+    ring_hold = {band: hertz for (band, _), hertz in run_band_groups(runner, list(range(32)), [hold_v], "ring_hold",
+                                                                    options=SOLVER).items()}
     clock = timed("ring at the hold level", clock)
 
     # curves of the bands whose estimated window holds a target, then of the selectable ones
@@ -614,7 +622,7 @@ def measure_blocks(runner, settings):
                              {band: ring_hold[band] * shape[-1] * 1.005 for band in range(32)}, targets)
     for _ in range(3):
         curves.update(measure_curves(runner, [band for band in guess if band not in curves], ring_v, hold_v,
-                                     ring_hold))
+                                     ring_hold, shape))
         chosen = selectable_bands({band: curves[band][0] for band in curves},
                                   {band: curves[band][-1] for band in curves}, targets)
         guess = chosen
@@ -656,15 +664,24 @@ def measure_blocks(runner, settings):
     }
 
 
-def measure_curves(runner, bands, ring_v, hold_v, ring_hold):
-    """{band: Hz at each ring_v point}; the hold point comes from the hold runs."""
+def measure_curves(runner, bands, ring_v, hold_v, ring_hold, shape=None):
+    """{band: Hz at each ring_v point}; the hold point comes from the hold runs.
+
+    shape is a measured band's curve over its hold frequency. Without it,
+    each step measures 2.5 periods of its own band, whose window's low end
+    runs up to 15% below the hold level. With it, each step measures PERIODS
+    of its own frequency, estimated from the shape with CURVE_SURE to spare.
+    """
     if not bands:
         return {}
-    # each step measures 2.5 periods of its own band, whose window's low end runs up to 15% below the hold level
+    share = dict(zip(ring_v, shape)) if shape else None
+
     def windows(steps):
+        if share:
+            return [PERIODS / (CURVE_SURE * ring_hold[band] * share[volts]) for band, volts in steps]
         return [max(MEASURE_FAST, 2.5 / (0.85 * ring_hold[band])) for band, _ in steps]
     volts = [value for value in ring_v if abs(value - hold_v) > 1e-3]
-    found = run_band_groups(runner, bands, volts, "ring_curve", windows)
+    found = run_band_groups(runner, bands, volts, "ring_curve", windows, options=SOLVER)
     return {band: [ring_hold[band] if abs(value - hold_v) <= 1e-3 else found[(band, value)] for value in ring_v]
             for band in bands}
 

@@ -3,7 +3,9 @@
 *------------------------------------------------------------
 
 .option method=trap minbreak=1e-14
-.param offset=0 period=4n
+.param offset=0 period=4n cycle=2
+.csparam period={period}
+.csparam cycle={cycle}
 
 *------------------------------------------------------------
 * supplies and bias
@@ -60,37 +62,48 @@ vhold  hold  0 0
 vcp    cp_out 0 {vdd/2}
 Xpump up_p up_n dn_p dn_n trim3 trim2 trim1 trim0 hold cp_out icp_ref vbp vdd 0 charge_pump
 
-.tran 1p {1n+3*period} 0 2p
+.tran 1p {1n+cycle*period} 0 2p
 .control
 run
 let up = v(up_p)-v(up_n)
 let dn = v(dn_p)-v(dn_n)
-* third cycle; widths at zero offset are taken from the crossings of up and dn
-meas tran up_rise when up=0 rise=1 from=8.5n
-meas tran up_fall when up=0 fall=1 from=8.5n
-meas tran dn_rise when dn=0 rise=1 from=8.5n
-meas tran dn_fall when dn=0 fall=1 from=8.5n
+
+* The first ref edge leaves lock_clean at its start level, so the judged
+* cycle is the second or a later one.
+let edge = 1n+(cycle-1)*period
+let from = edge-0.5n
+let near = edge+0.5n
+let quiet = edge+period/2-0.5n
+let stop = edge+period-0.5n
+let before = edge+period-10p
+
+* widths at zero offset are taken from the crossings of up and dn
+meas tran up_rise when up=0 rise=1 from=$&from
+meas tran up_fall when up=0 fall=1 from=$&from
+meas tran dn_rise when dn=0 rise=1 from=$&from
+meas tran dn_fall when dn=0 fall=1 from=$&from
 let up_ps = (up_fall-up_rise)*1e12
 let dn_ps = (dn_fall-dn_rise)*1e12
 let reset_ps = (min(up_fall,dn_fall)-max(up_rise,dn_rise))*1e12
-meas tran up_high max up from=8.5n to=9.5n
-meas tran dn_high max dn from=8.5n to=9.5n
+meas tran up_high max up from=$&from to=$&near
+meas tran dn_high max dn from=$&from to=$&near
 
 * net charge into cp_out over the cycle, less the leakage of a quiet cycle
-meas tran q_cycle integ i(vcp) from=8.5n to=12.5n
-meas tran q_quiet integ i(vcp) from=10.5n to=12.5n
+meas tran q_cycle integ i(vcp) from=$&from to=$&stop
+meas tran q_quiet integ i(vcp) from=$&quiet to=$&stop
 let charge_fc = (q_cycle-2*q_quiet)*1e15
 
-meas tran i_pfd avg i(vpfd) from=8.5n to=12.5n
+meas tran i_pfd avg i(vpfd) from=$&from to=$&stop
 let pfd_uw = -i_pfd*v(vdd_pfd)[0]*1e6
 print up_ps dn_ps reset_ps up_high dn_high charge_fc pfd_uw
 
-* lock_clean of the cycle of the third ref edge, read before the next one
-meas tran supply find v(vdd) at=12n
-meas tran sampled find v(lock_clean) at=12.99n
+* lock_clean of the judged cycle, read before the next ref edge
+meas tran supply find v(vdd) at=$&stop
+meas tran sampled find v(lock_clean) at=$&before
 let clean = sampled gt supply/2
 let full = (sampled lt 0.1*supply) + (sampled gt 0.9*supply)
 print clean full
+rusage all
 echo "pfd run finished"
 .endc
 .end

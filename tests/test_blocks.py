@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -119,6 +120,35 @@ def test_curve_points_put_the_hold_level_in_the_middle():
         blocks.curve_points(0.2, 0.5, 0.45)
 
 
+def curve_windows(monkeypatch, shape):
+    """Windows that measure_curves asks of the ring runs, by step."""
+    asked = {}
+
+    def runs(runner, bands, volts, name, measure_time=None, changes=None, options=""):
+        steps = [(band, value) for band in bands for value in volts]
+        asked.update(zip(steps, measure_time(steps)))
+        return {step: 1.0 for step in steps}
+    monkeypatch.setattr(blocks, "run_band_groups", runs)
+    ring_v = [0.2, 0.275, 0.34, 0.425, 0.5]
+    blocks.measure_curves(None, [9, 20], ring_v, 0.34, {9: 2.6e9, 20: 4.4e9}, shape)
+    return asked
+
+
+def test_curve_windows_follow_the_shape_of_the_middle_band(monkeypatch):
+    shape = [0.9, 0.95, 1.0, 1.06, 1.12]
+    asked = curve_windows(monkeypatch, shape)
+    assert len(asked) == 8
+    for (band, volts), length in asked.items():
+        hertz = {9: 2.6e9, 20: 4.4e9}[band] * shape[[0.2, 0.275, 0.34, 0.425, 0.5].index(volts)]
+        assert length * hertz * blocks.CURVE_SURE == pytest.approx(blocks.PERIODS)
+
+
+def test_curve_windows_without_a_shape_allow_for_the_window_bottom(monkeypatch):
+    asked = curve_windows(monkeypatch, None)
+    assert [length for (band, _), length in asked.items() if band == 9] == pytest.approx([2.5 / (0.85 * 2.6e9)] * 4)
+    assert [length for (band, _), length in asked.items() if band == 20] == [blocks.MEASURE_FAST] * 4
+
+
 # Ring and divider edges
 
 def square(time, edges):
@@ -205,6 +235,14 @@ def test_divider_timing_without_fb_fails():
 
 
 # Detector and lock sampler
+
+def test_pfd_bench_runs_to_the_end_of_its_judged_cycle():
+    text = (pathlib.Path(blocks.__file__).parent / "pfd_tb.sp").read_text()
+    assert re.search(r"(?m)^\.param offset=0 period=4n cycle=2$", text)
+    assert re.search(r"(?m)^\.csparam period=\{period\}$", text) and re.search(r"(?m)^\.csparam cycle=\{cycle\}$", text)
+    assert re.search(r"(?m)^\.tran 1p \{1n\+cycle\*period\} 0 2p$", text)
+    assert "let edge = 1n+(cycle-1)*period" in text and "let before = edge+period-10p" in text
+
 
 def test_dead_zone_from_the_charge_slope():
     current = 100e-6
