@@ -273,11 +273,24 @@ and ff), but 200 seeds reach 3.27, 3.14 and 3.64 degrees, all at seed 163 (`make
 doc/quad_200_seeds.txt), with a sigma of 0.84 to 0.93 degree against the 0.85 of the budget.
 
 ## 43 Mismatch moves the ring's frequency
-The quad bench's seeds move the ring's frequency with a sigma of about 4% at tt, from -14% to +14%
-over 200 seeds, because the tuning mirrors copy 4-fin diodes 55 and 21 times into each stage. The band
-search takes up a die's offset, but a die 14% slow at ss would not reach 4.0 GHz (band 31 reaches
-4.33 GHz at the window top without mismatch). The range rows are judged without mismatch. Wider
-diodes with smaller copy ratios, which would also lower the ring's noise (entry 38), are the fix.
+On the quad bench's seeds the ring's frequency spreads with a sigma of 3.66% at tt (band 22 at the
+hold level, seeds 1 to 40, worst -5.2% and +10.0%). Over 200 seeds band 31 at the window top at ss
+falls to 3.88 GHz (seed 140), and over 40 seeds band 0 at the window bottom at ff reaches 3.03 GHz
+(seed 3), so both range rows would be missed by some dice. Offsets applied one device at a time put
+almost all of it in the shared tuning devices, because the stages copy 4-fin diodes 55 and 21 times and
+the cross-coupled tails run on If - Iv, about 25 uA, where errors in If and Iv come back larger. The
+four stages' own devices give only 0.43% together. Three attempts were run on copies of commit 3ae5118
+with only the ring's tuning block changed, judged on the same 40 seeds and on the ring bench at tt and ss:
+1. Every tuning mirror four times as wide at four times its current: sigma 2.13%, every ring row met,
+   but the kvco spread at ss rose to 10.6% and pushing to 0.62%.
+2. The same mirrors twice as wide: sigma 2.76%.
+3. Attempt 1 with the V-to-I stage scaled alike (Nv 384 fins on 2 kohm, Npv 320, Rpv 250 kohm) and Npa
+   a 1:1 copy of Iv: sigma 1.88%, the slowest ss die at 4.10 GHz and the fastest ff die at 2.89 GHz,
+   every ring row met at tt and ss, quadrature error 2.09 degrees at tt, ring power 4.41 mW against
+   4.14 mW at 4.0 GHz, and L(1 MHz) at tt on band 22 lowered from -78.79 to -83.30 dBc/Hz.
+Attempt 3 keeps every node voltage and stage current. It is not yet adopted, because it changes the
+ring under every bench and needs the whole sign-off run, and its model, loop and spur figures and its ff
+ring rows were not run.
 
 ## 44 Lock sampler misreads a 20 ps lag at ff
 The CI run on commit 6dd322c ended SIGNOFF FAIL: at ff the lock sampler read fb lagging by 20 ps as
