@@ -332,3 +332,37 @@ at a time with up to two ngspice runs each on the 8 cores, where the same deck r
 differed by 10 to 40% in CPU time, and the loop bench, whose deck changed only in the lock sampler, rose
 from 22.5 to 24.6 CPU minutes a corner. The bound stays open. The CI run on 39101df, which adds the
 logic's flow bench and its planted fault (19 CPU minutes together), took 261 CPU minutes.
+
+## 46 Divider counts wrong at ss_rc_low
+The crossings run on 6dd322c found all 35 divider start states counting wrong at ss_rc_low (ss,
+0.665 V, 105 C, R and C at 0.8), with fb toggling every 1.3 to 2.9 input cycles. The clear and idle
+shifters in the divider (Xclr and Xidle, runit 30k) swing a fixed tail current through resistors that
+follow R, so there their low level sat only 0.20 V below vdd. The clear and preset devices of every
+latch, which should be off, then drew 36 to 47% of the latch's tail current at 0.23 V gate to source,
+and the held state fell to about 0.1 V. Run alone at the crossing, the prescaler counted 4 and 5 with
+its clear and idle levels 0.22 V or more below vdd, and 3 and 4 at 0.20 V. Three attempts were run on
+copies of commit 8d6217e:
+1. Xclr and Xidle at runit 40k (0.27 V below vdd): 0 of 35 start states wrong at ss_rc_low and at tt,
+   ss and ff, and divider_fmax 0 miscounts, but 36k still fails every case there, so the margin is
+   about 26 mV.
+2. rvt clear and preset devices: the divider counts right, but the detector's reset, which shares the
+   latch, stretches to 105.8 ps at ss against the 100 ps limit.
+3. runit 48k: at ss, 23 of 35 cases fail because fb is still high 0.3 ns after div_clr rises.
+Attempt 1 is not yet adopted, because scl_latch and the divider sit under the detector, the sampler and
+the loop, which need the whole sign-off run, and the ring, model, loop and quad benches and the other
+crossings were not run with it. A wider swing by current rather than resistance (Xclr with more units
+at a higher runit) would keep the clear's speed and add margin.
+
+## 47 Ring bench window too short at ff_rc_high
+In the crossings run on 6dd322c the ring, spur and quad benches stopped at ff_rc_high (ff, 0.735 V,
+0 C, R and C at 1.2) because the ring showed no whole period. The ring was running, at 2.46 GHz on
+band 16 at the hold level, but the first run's window had been sized to 0.30 ns from the band law for
+the ff process (4.90 GHz). The law's process speeds carry each process's own R and C, and R and C at
+1.2 slow the ff ring to half of it. One attempt was made on a copy of commit 3ae5118: the law slowed by
+the ratio of the corner's R times C to its process's own when that ratio is above one, which leaves the
+estimate bit for bit unchanged at tt, ss, ff and the other three crossings, with the quad bench's first
+band guess held to 0 to 31. With it the ring bench met range, overlap, reach, pushing and swing at
+ff_rc_high and missed the gain spread (34.1% on band 31, against 20%) and the drift hold (-1.32% on band
+30), and on 8d6217e the spur bench met its row there at -45.9 dBc and the quad bench at 2.09 degrees. The
+bench change is not yet adopted, for the same reason as entry 46, and the two ring misses at the
+crossing have no attempt yet.
