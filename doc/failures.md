@@ -348,9 +348,9 @@ copies of commit 8d6217e:
 2. rvt clear and preset devices: the divider counts right, but the detector's reset, which shares the
    latch, stretches to 105.8 ps at ss against the 100 ps limit.
 3. runit 48k: at ss, 23 of 35 cases fail because fb is still high 0.3 ns after div_clr rises.
-Attempt 1 is not yet adopted, because scl_latch and the divider sit under the detector, the sampler and
-the loop, which need the whole sign-off run, and the ring, model, loop and quad benches and the other
-crossings were not run with it. A wider swing by current rather than resistance (Xclr with more units
+Attempt 1 is not yet adopted, because the divider loads the ring's stage 2 in the ring, quad, model and
+loop benches, which need the whole sign-off run, and those benches and the other crossings were not run
+with it. A wider swing by current rather than resistance (Xclr with more units
 at a higher runit) would keep the clear's speed and add margin.
 
 ## 47 Ring bench window too short at ff_rc_high
