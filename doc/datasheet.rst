@@ -352,6 +352,15 @@ Total                               6.661
 
 The rows below are open. Each gives its best figure and the run that made it.
 
+Four rows listed open in earlier editions are closed. On commit a03f8c0 the bias bench found icp_ref·R1
+within 0.90, 0.58 and 3.63% of its value at the corner's own temperature from 0 to 105 °C at tt, ss and
+ff (row_icp_ref_r, at most 5%), and the divider_fmax bench found every N from 12 to 16 counting right at
+1.26 times band 31 at the window top (row_divider_fmax), while ``make divider-fmax`` put the divider's
+highest frequency at 22.3, 18.1 and 27.1 GHz (doc/divider_fmax.txt). The logic bench on commit 6213274
+drops lock by the fb count alone, 257 reference edges after lock, with lock_clean held high and the ring
+1.5% off (row_loss_by_count). The loop's start error is the one that criquad_ctrl's release leaves, as
+the review record gives under DR6 (row_loop_start_phase).
+
 =====================  ==================================================================================================================
 Row                    Best figure and run
 =====================  ==================================================================================================================
@@ -360,16 +369,10 @@ row_ring_noise         Ring L(1 MHz) of −78.78 dBc/Hz at tt (band 22) against 
                        budget serves is met.
 row_quad_200_seeds     Worst of 200 seeds 3.27, 3.14 and 3.64° at tt, ss and ff, all at seed 163, with a sigma of 0.83 to 0.93°
                        (make quad-200 on commit 0d3c766, before the band plan was lowered 5%). The row on its 20 named seeds is met.
-row_range_mismatch     Threshold mismatch moves the ring by −14% to +14% over 200 seeds at tt (sigma about 4%) in the same make quad-200
-                       run, so a slow die at ss would miss 4.0 GHz. The range rows are judged without mismatch.
-row_divider_fmax       The divider counts at 28 GHz at tt and 24 GHz at ss on a bench clock, run outside sign-off on a commit that the
-                       record does not name. No ff figure and no sign-off bench exist.
-row_icp_ref_r          icp_ref·R stays within ±1.8% of its mean from 0 to 105 °C at each corner (bias_tb, run outside sign-off on a
-                       commit that the record does not name). No sign-off bench exists.
-row_loss_by_count      Loss of lock by the fb count over 256 cycles is not shown alone by the logic bench of the CI run on 06a0990,
-                       because in the model every slip large enough for the count makes unclean cycles first.
-row_loop_start_phase   The loop bench starts from the error that the release leaves (254.7, 206.7 and 299.9 ps at tt, ss and ff in
-                       the CI run on 06a0990) and does not step the reference to 200 ps.
+row_range_mismatch     Threshold mismatch moves the ring with a sigma of 3.66% at tt over 40 seeds, and over 200 seeds band 31 at ss
+                       falls to 3.88 GHz (seed 140), so some slow dice at ss would miss 4.0 GHz. Three attempts on the tuning block
+                       are recorded, and the third gives 1.88% with every ring row met at tt and ss, not yet through a whole
+                       sign-off run (runs on commit 3ae5118, failure record entry 43). The range rows are judged without mismatch.
 =====================  ==================================================================================================================
 
 3 Register map
@@ -733,14 +736,12 @@ open until it is met, or until three recorded attempts show it out of reach.
 ===============================  =========================================================================================
 Pending item                     State
 ===============================  =========================================================================================
-corner_crossings                 The misses of section 6.2 and the unfinished loop bench at the crossings
+corner_crossings                 The misses of section 6.2 and the unfinished loop bench at the crossings. The causes of
+                                 the divider miss at ss_rc_low and the ring stop at ff_rc_high and their attempts are
+                                 recorded, and neither fix has been through a whole sign-off run
 ci_cpu_minutes                   Over the bound above. The loop benches take 82 CPU minutes, the model bench with its
                                  fault rerun 57 and the flow bench with its fault rerun 19
 row_ring_noise                   Section 2.9
 row_quad_200_seeds               Section 2.9
 row_range_mismatch               Section 2.9
-row_divider_fmax                 Section 2.9
-row_icp_ref_r                    Section 2.9
-row_loss_by_count                Section 2.9
-row_loop_start_phase             Section 2.9
 ===============================  =========================================================================================

@@ -332,6 +332,25 @@ at a time with up to two ngspice runs each on the 8 cores, where the same deck r
 differed by 10 to 40% in CPU time, and the loop bench, whose deck changed only in the lock sampler, rose
 from 22.5 to 24.6 CPU minutes a corner. The bound stays open. The CI run on 39101df, which adds the
 logic's flow bench and its planted fault (19 CPU minutes together), took 261 CPU minutes.
+A third round cut the benches' own work, each change measured against the unchanged bench by its
+ngspice time points and iterations as well as CPU, because other runs shared the machine:
+- loop bench characterisation: the band search starts from the ring bench's band law and stops its
+  ring runs once six rises follow 1.5 ns, and the last secant step hands its state to the loop deck in
+  place of a 6 ns snapshot run at a 1 ps step; 598 to 291, 535 to 264 and 623 to 289 CPU seconds at
+  tt, ss and ff side by side, with band, trim and ring bench vctrl unchanged.
+- loop and calibration runs keep only the waves the bench reads (`.save`), 3.7% of a 30 ns run.
+- model bench: curve windows from the middle band's shape, KLU on the hold and curve runs, and pfd_tb
+  judged on its second cycle; 274k to 241k iterations at tt, every figure within its tolerance.
+- ring bench: above the nominal 0.15 fF wire load only the band sweep runs, which is all that range
+  and overlap need; 57%, 34% and 46% fewer time points at tt, ss and ff in the doubled-wire run.
+- divider bench: the release at 0.65 ns and each run stopped after the third fb rise that the verdict
+  allows; 12.5% fewer time points.
+A 3 ns loop deck run eight at a time took 17% more CPU than alone and no more at sixteen, but the loop
+bench at tt took 38.7 CPU minutes on a machine shared with other runs against 28.2 in the CI run on
+39101df, at 39 rather than 76 time points a second, so the CI figure follows what shares the machine as
+much as the work. The CI run on 7fd1750, which also adds the bias and divider_fmax benches, had other
+simulation and flow runs on the machine until about 57 minutes into the run, and its benches took 1.5 to 2
+times their CPU of the run on 39101df (section 2.9 of the README).
 
 ## 46 Divider counts wrong at ss_rc_low
 The crossings run on 6dd322c found all 35 divider start states counting wrong at ss_rc_low (ss,
