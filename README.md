@@ -281,8 +281,8 @@ No KLayout DRC or LVS of the logic's GDS is run, because the flow's LVS fails as
 
 ### 2.9 Run time
 
-The table below gives each bench's CPU minutes in the same CI run, with the doubled-wire runs of the ring,
-spur and quad benches after the slash.
+The CI run on 39101df, whose figures the sections above cite, gave the bench CPU minutes below, with the
+doubled-wire runs of the ring, spur and quad benches after the slash.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
@@ -317,6 +317,30 @@ reference_spur, and the fb clock period typed as 137 ps in place of 1370 ps fail
 ended SIGNOFF PASS: all 30 gating rows, the specification's and the project's, were met at the corners they
 name. The project's own open items, which the sign-off does not judge, are listed with their reasons and
 figures in `signoff/pending`, which CI prints after every sign-off run.
+
+A later CI run on 7fd1750 carried the CPU cuts recorded in doc/failures.md 45 (loop bench characterisation
+halved, `.save` in the loop deck, shorter model bench runs, the doubled-wire ring run cut to its band sweep,
+shorter divider runs) and the new bias and divider_fmax benches. Other simulation and flow runs shared the
+machine until about 57 minutes into it, and it took 87.6 minutes and 403 CPU minutes, with the bench
+CPU minutes below. Its sign-off run ended SIGNOFF PASS (spec 32 of 32, faults 4 of 4). The work that each cut removed is given by ngspice's
+time points and iterations in doc/failures.md 45, because on a shared machine the same deck's CPU time
+rose 1.5 to 2 times.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 39.1 | 38.7 | 40.0 |
+| model | 16.1 | 13.4 | 15.9 |
+| ring | 11.6 / 4.8 | 8.4 / 5.2 | 7.8 / 4.3 |
+| quad | 8.8 / 9.2 | 7.9 / 8.2 | 8.3 / 8.8 |
+| divider | 7.1 | 7.1 | 7.4 |
+| lock_sampler | 4.9 | 5.0 | 4.8 |
+| spur | 1.9 / 1.9 | 2.3 / 2.6 | 2.0 / 2.5 |
+| pfd | 1.8 | 1.5 | 1.8 |
+| divider_fmax | 0.7 | 0.6 | 0.8 |
+| bias | 0.0 | 0.0 | 0.0 |
+
+The flow bench took 18.64027 CPU minutes, the logic bench 0.08 and the reset test
+0.022. The bound of 200 CPU minutes and the aim of 30 minutes stay open in `signoff/pending`.
 
 ## 3 Control logic
 
