@@ -337,9 +337,9 @@ rose 1.5 to 2 times.
 | spur | 1.9 / 1.9 | 2.3 / 2.6 | 2.0 / 2.5 |
 | pfd | 1.8 | 1.5 | 1.8 |
 | divider_fmax | 0.7 | 0.6 | 0.8 |
-| bias | 0.0 | 0.0 | 0.0 |
+| bias | 0.04 | 0.04 | 0.03 |
 
-The flow bench took 18.64027 CPU minutes, the logic bench 0.08 and the reset test
+The flow bench took 18.6 CPU minutes, the logic bench 0.08 and the reset test
 0.022. The bound of 200 CPU minutes and the aim of 30 minutes stay open in `signoff/pending`.
 
 ## 3 Control logic
