@@ -34,6 +34,7 @@ PERIODS      = 2.5        # periods in a window: two whole periods of each stage
 CURVE_SURE   = 0.95       # lowest frequency of a curve step, as a share of its estimate from the middle band
 DIVIDER_HOLD = 3.5e-9     # each vctrl step of the divider timing run
 RETRY_STEP   = 3.5e-12    # step ceiling of a ring run repeated after a time step too small
+FB_LOAD      = ("ref_rx", "pfd", "lock_sampler")   # ring_tb's load on fb, left out of the runs that read only the ring
 
 # Solver of the hold and curve runs, as in the ring bench. KLU leaves their
 # frequencies the same to six digits at tt, ss and ff. noopiter skips the direct
@@ -261,6 +262,46 @@ def segment_swings(time, osc, segments):
     return found
 
 
+def ring_tb_lines(fb_load=True):
+    """ring_tb's body lines, without the detector, lock sampler and reference receiver on fb unless fb_load.
+
+    Left out are the instances of the FB_LOAD cells, their includes, and every
+    element on a net that only they reach, through other left-out elements too.
+    The load costs up to twice a ring run's CPU, and the ring's stages do not
+    see fb, since the divider's input buffer and prescaler sit between.
+    """
+    lines = bench_body("ring_tb").split("\n")
+    if any(line.lstrip().startswith("+") for line in lines):
+        raise BenchError("ring_tb continues a line, which the fb load filter does not follow")
+    elements = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0][0].isalpha():
+            plain = [word for word in words[1:] if "=" not in word]
+            nodes = plain[:-1] if words[0][0] in "xX" else plain[:2]
+            cell = plain[-1].lower() if words[0][0] in "xX" else None
+            elements.append((index, cell, {node.lower() for node in nodes}))
+    loads = [element for element in elements if element[1] in FB_LOAD]
+    if {cell for _, cell, _ in loads} != set(FB_LOAD):
+        raise BenchError(f"ring_tb lacks its load on fb ({', '.join(FB_LOAD)})")
+    if fb_load:
+        return lines
+    shared = set().union(*(nodes for _, cell, nodes in elements if cell and cell not in FB_LOAD))
+    own = set().union(*(nodes for _, _, nodes in loads)) - shared - {"0"}
+    dropped = set()
+    while True:
+        more = {index for index, cell, nodes in elements if cell in FB_LOAD or nodes & own} - dropped
+        if not more:
+            break
+        dropped |= more
+        own |= set().union(*(nodes for index, _, nodes in elements if index in more)) - shared - {"0"}
+    for index, line in enumerate(lines):
+        found = re.match(r"(?i)\s*\.include\s+(\S+)", line)
+        if found and pathlib.Path(found[1]).stem.lower() in FB_LOAD:
+            dropped.add(index)
+    return [line for index, line in enumerate(lines) if index not in dropped]
+
+
 def clear_source(releases):
     """div_clr high from the start, falling at each release and rising CLEAR_AGAIN after all but the last."""
     points = ["0 {vdd}"]
@@ -272,12 +313,14 @@ def clear_source(releases):
 
 
 def ring_steps_deck(settings, steps, name, measure_time=None, releases=(RELEASE,), changes=None,
-                    options=".option method=trap"):
+                    options=".option method=trap", fb_load=True):
     """ring_tb in one transient, its band, vctrl and div_clr sources stepped, one (band, vctrl) a segment.
 
     measure_time is one window for every step or a list with one per step.
     changes are corner settings (vdd, temp) that differ from the runner's.
     options is the deck's transient option line.
+    Without fb_load the deck reads only the ring's stages, and fb and div_clr
+    are not written.
     band3 and band4 must not change inside a run: they bias band bank plates
     through resistors with time constants up to 5 ns, far above SETTLE_BAND.
     """
@@ -306,7 +349,7 @@ def ring_steps_deck(settings, steps, name, measure_time=None, releases=(RELEASE,
     for bit in range(5):
         sources[f"vb{bit}"] = f"Vb{bit} band{bit} 0 {pwl([band_levels(band, vdd)[bit] for band, _ in steps])}"
     kept, control, replaced = [], False, set()
-    for line in bench_body("ring_tb").split("\n"):
+    for line in ring_tb_lines(fb_load):
         word = line.strip().split()[0].lower() if line.strip() else ""
         control = word == ".control" or (control and word != ".endc")
         if control or word in (".endc", ".tran", ".option", ".options"):
@@ -318,25 +361,28 @@ def ring_steps_deck(settings, steps, name, measure_time=None, releases=(RELEASE,
         kept.append(line)
     if replaced != set(sources):
         raise BenchError(f"ring_tb lacks the sources {sorted(set(sources) - replaced)}")
+    saved = " v(fb_p) v(fb_n) v(div_clr)" if fb_load else ""
+    divider = ["let fb = v(fb_p) - v(fb_n)", "let clear = v(div_clr)"] if fb_load else []
     lines = [f"* {name}", header_text(settings, changes), *cell_lines(), *kept,
-             ".save v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4) v(fb_p) v(fb_n) v(div_clr)",
+             f".save v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4){saved}",
              options, f".tran 2p {start:.6g} 0 {MAX_STEP:.3g}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
              "let osc = v(p1) - v(n1)", "let ring = v(p2) - v(n2)", "let third = v(p3) - v(n3)",
-             "let fourth = v(p4) - v(n4)", "let fb = v(fb_p) - v(fb_n)", "let clear = v(div_clr)",
-             f"wrdata {name}.txt osc ring third fourth fb clear", "rusage all", "echo ring sweep finished", ".endc"]
+             "let fourth = v(p4) - v(n4)", *divider,
+             f"wrdata {name}.txt osc ring third fourth{' fb clear' if fb_load else ''}", "rusage all",
+             "echo ring sweep finished", ".endc"]
     return "\n".join(lines), windows
 
 
 def run_ring_steps(runner, steps, name, measure_time=None, releases=(RELEASE,), changes=None,
-                   options=".option method=trap"):
+                   options=".option method=trap", fb_load=True):
     """Frequency at each (band, vctrl) step, and the waves the divider figures need.
 
     The waves also carry the measuring windows (windows) and the swing of stage 1
-    in each (swings).
+    in each (swings). Without fb_load they hold the ring's stages only.
     """
     folder, _ = runner.deck("ring_tb", {})
-    text, windows = ring_steps_deck(runner.settings, steps, name, measure_time, releases, changes, options)
+    text, windows = ring_steps_deck(runner.settings, steps, name, measure_time, releases, changes, options, fb_load)
     try:
         run_ngspice(folder, name, text, expect_end="ring sweep finished")
     except BenchError as error:
@@ -348,7 +394,8 @@ def run_ring_steps(runner, steps, name, measure_time=None, releases=(RELEASE,), 
         print(f"{name}: repeated at a {RETRY_STEP * 1e12:.1f} ps step ceiling", file=sys.stderr)
         text = re.sub(r"(?m)^(\.tran \S+ \S+ \S+ )\S+$", rf"\g<1>{RETRY_STEP:.3g}", text)
         run_ngspice(folder, name, text, expect_end="ring sweep finished")
-    waves = measure.read_wrdata(folder / f"{name}.txt", ["osc", "ring", "third", "fourth", "fb", "clear"])
+    waves = measure.read_wrdata(folder / f"{name}.txt",
+                                ["osc", "ring", "third", "fourth"] + (["fb", "clear"] if fb_load else []))
     waves["windows"] = windows
     waves["swings"] = segment_swings(waves["time"], waves["osc"], windows)
     stages = [waves[stage] for stage in ("osc", "ring", "third", "fourth")]
@@ -362,7 +409,8 @@ def run_step_groups(runner, groups, name, measure_time=None, changes=None, optio
     """
     def job(index, steps):
         length = measure_time(steps) if callable(measure_time) else measure_time
-        hertz, waves = run_ring_steps(runner, steps, f"{name}_{index}", length, changes=changes, options=options)
+        hertz, waves = run_ring_steps(runner, steps, f"{name}_{index}", length, changes=changes, options=options,
+                                      fb_load=False)
         return steps, hertz, waves["swings"]
     return in_parallel(*[lambda index=index, steps=steps: job(index, steps) for index, steps in enumerate(groups)])
 
@@ -391,6 +439,8 @@ def divider_timing(waves, vdd, ratio=16):
     interval between count zero and the edge before it; the release delay is the
     middle of the intervals' overlap.
     """
+    if "fb" not in waves or "clear" not in waves:
+        raise BenchError("the ring run wrote no fb or div_clr, so it ran without fb's load")
     time = waves["time"]
     falls = measure.rising_edges(time, -waves["clear"], level=-vdd / 2)
     rises = measure.rising_edges(time, waves["clear"], level=vdd / 2)
@@ -451,7 +501,7 @@ def measure_divider(runner, band, low, high, low_hz, ratio=16):
     step = (math.ceil(0.9e-9 / period) + 1 / RELEASES) * period
     releases = [RELEASE + index * step for index in range(RELEASES)]
     _, waves = run_ring_steps(runner, [(band, volts) for volts in (low, high, low, high)], "ring_divider",
-                              DIVIDER_HOLD, releases)
+                              DIVIDER_HOLD, releases, fb_load=True)
     return divider_timing(waves, runner.settings["vdd"], ratio)
 
 
@@ -459,7 +509,7 @@ def ring_input_capacitance(runner, vctrl, band):
     """Capacitance into the ring's vctrl at its operating point, less the wire load, F."""
     folder, _ = runner.deck("ring_tb", {})
     kept, control = [], False
-    for line in bench_body("ring_tb").split("\n"):
+    for line in ring_tb_lines(fb_load=False):
         word = line.strip().split()[0].lower() if line.strip() else ""
         control = word == ".control" or (control and word != ".endc")
         if control or word in (".endc", ".tran", ".option", ".options", ".ic"):

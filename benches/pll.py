@@ -20,7 +20,7 @@ import blocks
 import measure
 from deckrun import (ROOT, MAX_STEP, BenchError, corner_settings, header_text, cell_lines, parent_lines, kit_loads,
                      run_ngspice, printed, all_subcircuits, flat_top, transistor_count, supply_probes,
-                     instance_of, folder_of, bench_body, Runner, corner_arguments, run_main)
+                     instance_of, folder_of, Runner, corner_arguments, run_main)
 from ring import BAND0_HZ, BAND31_HZ, SOLVER, estimate_hz
 
 #------------------------------------------------------------------------------
@@ -54,9 +54,9 @@ def band_bits(band):
 
 
 def ring_lines():
-    """ring_tb without its transient and control section."""
+    """ring_tb without its transient and control section, or the load on fb, since only the ring is read."""
     kept, control = [], False
-    for line in bench_body("ring_tb").split("\n"):
+    for line in blocks.ring_tb_lines(fb_load=False):
         word = line.strip().split()[0].lower() if line.strip() else ""
         control = word == ".control" or (control and word != ".endc")
         if not (control or word in (".endc", ".tran", ".meas", ".measure", ".print", ".save")):
@@ -517,7 +517,7 @@ def model_runs(runner, settings, plan, pump):
     # ring curve, then divider timing as the model bench takes it. Each curve
     # step measures 2.5 periods down to 3.3 GHz, below the low end of the loop band.
     curve, _ = blocks.run_ring_steps(runner, [(band, volts) for volts in ring_v], "ring_curve", blocks.MEASURE_FAST,
-                                     options=SOLVER)
+                                     options=SOLVER, fb_load=False)
     delay, release = blocks.measure_divider(runner, band, low, high, curve[0], RATIO)[:2]
 
     # The detector is taken at the loop run's step ceiling, as the loop deck runs it.

@@ -256,7 +256,8 @@ def measure_sets(runner, sets, swings=None, speed=None):
 
     def run(job):
         index, name, steps, changes, lengths = job
-        hertz, waves = blocks.run_ring_steps(runner, steps, name, lengths, changes=changes, options=SOLVER)
+        hertz, waves = blocks.run_ring_steps(runner, steps, name, lengths, changes=changes, options=SOLVER,
+                                             fb_load=False)
         return index, steps, hertz, waves["swings"]
     for index, steps, hertz, swing in blocks.in_parallel(*[lambda job=job: run(job) for job in jobs]):
         found[index].update(zip(steps, hertz))

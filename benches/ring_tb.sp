@@ -10,6 +10,8 @@
 .include ../spice/prescaler.sp
 .include ../spice/counters.sp
 .include ../spice/divider.sp
+.include ../spice/pfd.sp
+.include ../spice/lock_sampler.sp
 .include kit_loads.sp
 
 *------------------------------------------------------------
@@ -20,6 +22,7 @@ Vbuf   vdd_buf  0 {vdd}
 Vbias  vdd_bias 0 {vdd}
 Vdiv   vdd_div  0 {vdd}
 Vload  vdd_load 0 {vdd}
+Vdet   vdd_det  0 {vdd}
 Ven    en       0 {vdd}
 Xbias  en vbn_fast vbn_slow vbp icp_ref vdd_bias 0 cgm_bias
 
@@ -62,6 +65,16 @@ Xlfb   fb_clk vdd_load 0 fb_clk_load BUFx4_ASAP7_75t_R
 Clfb   fb_clk_load 0 2f
 Xdum   p4 n4 dum_p dum_n vbn_fast vdd_buf 0 scl_buffer
 
+* detector and lock sampler on fb, their reference held low
+* With ref_clk held, dn sets at the first fb edge and no reset follows. fb
+* still drives the clock pairs of both feedback latches and the sampler's
+* strobe gate, whose load follows the clock swing and not the latch state.
+Vref   ref_src  0 0
+Rref   ref_src  ref_clk 100
+Xrx    ref_clk ref_p ref_n vbn_slow vdd_det 0 ref_rx
+Xpfd   ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n vbn_slow vdd_det 0 pfd
+Xlock  ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n lock_clean vbn_slow vdd_det 0 lock_sampler
+
 * wire load on the nets made here
 Cw1  p1       0 {cwire}
 Cw2  n1       0 {cwire}
@@ -85,6 +98,12 @@ Cw19 vbn_slow 0 {cwire}
 Cw20 vbp      0 {cwire}
 Cw21 icp_ref  0 {cwire}
 Cw22 vctrl    0 {cwire}
+Cw23 ref_p    0 {cwire}
+Cw24 ref_n    0 {cwire}
+Cw25 up_p     0 {cwire}
+Cw26 up_n     0 {cwire}
+Cw27 dn_p     0 {cwire}
+Cw28 dn_n     0 {cwire}
 
 * Start at the running mean with a small push. A full-swing start kicks the
 * band bank plates away from their bias, and they drift back for several ns.

@@ -12,6 +12,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import blocks  # noqa: E402
+from blocks import SOLVER  # noqa: E402
 from deckrun import BenchError  # noqa: E402
 
 
@@ -230,6 +231,87 @@ def test_divider_timing_with_a_wrong_count_fails():
 def test_divider_timing_without_fb_fails():
     waves, _ = divider_waves(140e-12, np.full(40, 250e-12))
     waves["fb"] = -np.ones_like(waves["fb"])
+    with pytest.raises(BenchError):
+        blocks.divider_timing(waves, 0.7)
+
+
+# Load on fb
+
+TT = {"process": "tt", "vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "cwire": 1.5e-16}
+
+
+def instances(text):
+    """{instance: (nodes, cell)} of the X lines of a deck."""
+    found = {}
+    for line in text.split("\n"):
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0] in "xX":
+            found[words[0].lower()] = (words[1:-1], words[-1].lower())
+    return found
+
+
+def ring_decks(monkeypatch, tmp_path, call):
+    """Deck texts of the ring runs that call makes, each stopped at its simulation."""
+    import deckrun
+
+    class Stop(Exception):
+        pass
+
+    texts = []
+
+    def run(folder, name, text, expect_end=None):
+        texts.append(text)
+        raise Stop()
+    monkeypatch.setattr(blocks, "run_ngspice", run)
+    with pytest.raises(Stop):
+        call(deckrun.Runner(tmp_path, dict(TT)))
+    return texts
+
+
+def test_ring_tb_loads_fb_as_in_criquad():
+    found = instances("\n".join(blocks.ring_tb_lines()))
+    assert found["xpfd"] == (["ref_p", "ref_n", "fb_p", "fb_n", "up_p", "up_n", "dn_p", "dn_n", "vbn_slow",
+                              "vdd_det", "0"], "pfd")
+    assert found["xlock"][1] == "lock_sampler" and found["xlock"][0][2:4] == ["fb_p", "fb_n"]
+    assert found["xrx"][1] == "ref_rx"
+    assert found["xfb"][0][:2] == ["fb_p", "fb_n"]
+
+
+def test_ring_only_lines_leave_out_the_load_and_all_it_alone_uses():
+    full, cut = blocks.ring_tb_lines(), blocks.ring_tb_lines(fb_load=False)
+    gone = [line.split()[0].lower() for line in full if line not in cut and line.strip()[:1].isalpha()]
+    assert sorted(gone) == sorted(["vdet", "vref", "rref", "xrx", "xpfd", "xlock",
+                                   "cw23", "cw24", "cw25", "cw26", "cw27", "cw28"])
+    assert not any(re.search(r"(pfd|lock_sampler)\.sp", line) for line in cut)
+    kept = instances("\n".join(cut))
+    assert {"xdiv", "xfb", "xring", "xbias", "xdum"} <= set(kept)
+
+
+def test_ring_tb_without_its_load_on_fb_fails(monkeypatch):
+    body = blocks.bench_body("ring_tb")
+    monkeypatch.setattr(blocks, "bench_body", lambda name: re.sub(r"(?m)^Xpfd .*$", "", body))
+    with pytest.raises(BenchError):
+        blocks.ring_tb_lines(fb_load=False)
+
+
+def test_the_divider_run_keeps_the_load_on_fb(monkeypatch, tmp_path):
+    texts = ring_decks(monkeypatch, tmp_path, lambda runner: blocks.measure_divider(runner, 16, 0.2, 0.5, 3.4e9))
+    found = instances(texts[0])
+    assert found["xpfd"][1] == "pfd" and found["xlock"][1] == "lock_sampler"
+    assert re.search(r"(?m)^wrdata \S+ osc ring third fourth fb clear$", texts[0])
+
+
+def test_the_ring_curve_and_hold_runs_leave_the_load_out(monkeypatch, tmp_path):
+    texts = ring_decks(monkeypatch, tmp_path,
+                       lambda runner: blocks.run_band_groups(runner, [3], [0.2, 0.5], "ring_hold", options=SOLVER))
+    found = instances(texts[0])
+    assert "xpfd" not in found and "xlock" not in found and "xrx" not in found
+    assert "xfb" in found and "v(fb_p)" not in texts[0]
+
+
+def test_a_ring_run_without_fb_gives_no_divider_timing():
+    waves, _ = divider_waves(140e-12, np.full(40, 250e-12))
+    del waves["fb"], waves["clear"]
     with pytest.raises(BenchError):
         blocks.divider_timing(waves, 0.7)
 

@@ -325,3 +325,10 @@ def test_last_point_fails_on_a_short_or_ragged_file(tmp_path, body):
     path.write_bytes(RAW_HEAD.encode() + body)
     with pytest.raises(pll.BenchError):
         pll.last_point(path)
+
+
+def test_the_loop_bench_ring_runs_leave_the_load_on_fb_out():
+    words = [[word for word in line.split() if "=" not in word] for line in pll.ring_lines() if line.strip()]
+    cells = {found[-1].lower() for found in words if found[0][0] in "xX"}
+    assert not cells & {"pfd", "lock_sampler", "ref_rx"}
+    assert {"ring_vco", "divider", "cml2cmos"} <= cells

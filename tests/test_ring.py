@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -273,6 +274,21 @@ def test_the_stepped_deck_takes_the_solver_options_once():
     assert ".option method=trap" not in lines
     assert plain.split("\n").count(".option method=trap") == 1
     assert len(lines) == len(plain.split("\n"))
+
+
+def test_the_ring_sweeps_leave_the_load_on_fb_out(monkeypatch, tmp_path):
+    import blocks
+    import deckrun
+    texts = []
+
+    def run(folder, name, text, expect_end=None):
+        texts.append(text)
+        raise BenchError("stopped")
+    monkeypatch.setattr(blocks, "run_ngspice", run)
+    with pytest.raises(BenchError):
+        ring.measure_points(deckrun.Runner(tmp_path, dict(deckrun.CORNERS["tt"])), [(16, 0.33)], "case")
+    assert texts and not any(re.search(r"(?im)^x\w+\s.*\b(pfd|lock_sampler|ref_rx)\s*$", text) for text in texts)
+    assert all(re.search(r"(?im)^xfb\s+fb_p fb_n", text) for text in texts)
 
 
 # Doubled wire loads
