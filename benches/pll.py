@@ -21,7 +21,7 @@ import measure
 from deckrun import (ROOT, MAX_STEP, BenchError, corner_settings, header_text, cell_lines, parent_lines, kit_loads,
                      run_ngspice, printed, all_subcircuits, flat_top, transistor_count, supply_probes,
                      instance_of, folder_of, Runner, corner_arguments, run_main)
-from ring import BAND0_HZ, BAND31_HZ, SOLVER, estimate_hz
+from ring import BAND0_HZ, BAND31_HZ, SOLVER, first_band
 
 #------------------------------------------------------------------------------
 # Loop plan
@@ -136,8 +136,7 @@ def choose_band(runner, vmid):
     runs below RING_FLOOR of the target.
     """
     span = math.log(BAND31_HZ / BAND0_HZ)
-    guess = 31 * math.log(TARGET_GHZ * 1e9 / estimate_hz(0, runner.settings)) / span
-    seen, band = {}, min(max(round(guess), 0), 31)
+    seen, band = {}, first_band(TARGET_GHZ * 1e9, runner.settings)
     while True:
         seen[band] = ring_measure(runner, band, vmid)
         if seen[band]["ghz"] is None:

@@ -17,8 +17,8 @@ import sys
 import numpy as np
 
 import blocks
-from deckrun import (BenchError, Runner, bench_body, cell_lines, corner_arguments, corner_settings, cpu_minutes,
-                     folder_of, header_text, printed, run_main, run_ngspice)
+from deckrun import (CORNERS, BenchError, Runner, bench_body, cell_lines, corner_arguments, corner_settings,
+                     cpu_minutes, folder_of, header_text, printed, run_main, run_ngspice)
 
 TARGETS      = [ratio * blocks.REF_HZ for ratio in blocks.RATIOS]
 EDGE         = blocks.WINDOW_EDGE
@@ -200,10 +200,28 @@ def window_ends(settings):
     return EDGE, settings["vdd"] - EDGE
 
 
+def rc_slowing(settings):
+    """The corner's R times C over its process's own where above one, else 1; unset scales are the process's."""
+    process = CORNERS.get(settings["process"].lower())
+    if not process:
+        return 1.0
+    own = process["rscale"] * process["cscale"]
+    ratio = settings.get("rscale", process["rscale"]) * settings.get("cscale", process["cscale"]) / own
+    return ratio if ratio > 1 else 1.0
+
+
 def estimate_hz(band, settings, speed=None):
-    """Band frequency at the hold level from the band law and the corner's process, or a measured speed."""
-    speed = speed or SPEED.get(settings["process"].lower(), min(SPEED.values()))
-    return BAND0_HZ * (BAND31_HZ / BAND0_HZ) ** (band / 31) * speed
+    """Band frequency at the hold level from the band law and the corner's process, or a measured speed.
+
+    The process speeds hold each process's own R and C. A corner with more R
+    times C than its process is slowed by the ratio, so that its first windows
+    still hold a period. Less R times C is left alone, because a window sized
+    for a slower ring only runs longer.
+    """
+    law = BAND0_HZ * (BAND31_HZ / BAND0_HZ) ** (band / 31)
+    if speed:
+        return law * speed
+    return law * SPEED.get(settings["process"].lower(), min(SPEED.values())) / rc_slowing(settings)
 
 
 def windows_for(settings, known=None, speed=None):
@@ -286,10 +304,16 @@ def sweep(runner, bands, volts, name):
     return measure_points(runner, [(band, value) for band in bands for value in volts], name)
 
 
+def first_band(target_hz, settings):
+    """The band law's band for a target, held to 0 to 31."""
+    guess = round(31 * math.log(target_hz / estimate_hz(0, settings)) / math.log(BAND31_HZ / BAND0_HZ))
+    return min(max(guess, 0), 31)
+
+
 def tune(runner, target_hz):
     """(band, vctrl, Hz) of the band whose window holds the target nearest its middle, vctrl within 0.2%."""
     low, high = window_ends(runner.settings)
-    guess = round(31 * math.log(target_hz / estimate_hz(0, runner.settings)) / math.log(BAND31_HZ / BAND0_HZ))
+    guess = first_band(target_hz, runner.settings)
     wanted = {band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 31}
     ends = {}
     for _ in range(6):

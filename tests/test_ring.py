@@ -221,6 +221,37 @@ def test_windows_hold_a_period_of_the_slowest_expected_frequency():
     assert lengths[1] > 1 / (ring.estimate_hz(3, settings) * 0.9)
 
 
+def test_band_law_is_slowed_only_where_r_times_c_exceeds_its_process():
+    import deckrun
+    corners = dict(deckrun.CORNERS, **deckrun.CROSSINGS)
+    for name, settings in corners.items():
+        for band in (0, 16, 31):
+            law = ring.BAND0_HZ * (ring.BAND31_HZ / ring.BAND0_HZ) ** (band / 31) * ring.SPEED[settings["process"]]
+            if name == "ff_rc_high":
+                assert ring.estimate_hz(band, settings) == pytest.approx(law / 2.25, rel=1e-12)
+            else:
+                assert ring.estimate_hz(band, settings) == law
+    # a measured speed already carries the corner
+    assert ring.estimate_hz(16, corners["ff_rc_high"], 0.71) == pytest.approx(
+        ring.estimate_hz(16, corners["tt"]) * 0.71, rel=1e-12)
+
+
+def test_first_window_at_ff_rc_high_holds_a_period_of_the_ring():
+    import deckrun
+    # band 16 at the hold level ran at 2.46 GHz there, and the ff law alone gave 0.30 ns
+    length = ring.windows_for(deckrun.CROSSINGS["ff_rc_high"])([(16, 0.33)])[0]
+    assert length > 1.25 / 2.46e9
+    assert ring.windows_for(deckrun.CORNERS["ff"])([(16, 0.33)])[0] < 1 / 2.46e9
+
+
+def test_first_band_is_held_to_the_bank():
+    import deckrun
+    assert ring.first_band(4e9, deckrun.CROSSINGS["ff_rc_high"]) == 31
+    assert ring.first_band(4e9, deckrun.CORNERS["ss"]) == 31
+    assert ring.first_band(1e9, deckrun.CORNERS["tt"]) == 0
+    assert ring.first_band(4e9, deckrun.CORNERS["tt"]) == 21
+
+
 def test_a_garbled_sweep_record_fails(tmp_path):
     path = tmp_path / "ring_sweep.json"
     path.write_text("{\"corner\": \"tt\", \"curves\": ")
