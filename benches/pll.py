@@ -20,8 +20,8 @@ import blocks
 import measure
 from deckrun import (ROOT, MAX_STEP, BenchError, corner_settings, header_text, cell_lines, parent_lines, kit_loads,
                      run_ngspice, printed, all_subcircuits, flat_top, transistor_count, supply_probes,
-                     instance_of, folder_of, bench_body, Runner, corner_arguments, run_main)
-from ring import BAND0_HZ, BAND31_HZ, SOLVER, estimate_hz
+                     instance_of, folder_of, Runner, corner_arguments, run_main)
+from ring import BAND0_HZ, BAND31_HZ, SOLVER, first_band
 
 #------------------------------------------------------------------------------
 # Loop plan
@@ -54,9 +54,9 @@ def band_bits(band):
 
 
 def ring_lines():
-    """ring_tb without its transient and control section."""
+    """ring_tb without its transient and control section, or the load on fb, since only the ring is read."""
     kept, control = [], False
-    for line in bench_body("ring_tb").split("\n"):
+    for line in blocks.ring_tb_lines(fb_load=False):
         word = line.strip().split()[0].lower() if line.strip() else ""
         control = word == ".control" or (control and word != ".endc")
         if not (control or word in (".endc", ".tran", ".meas", ".measure", ".print", ".save")):
@@ -136,8 +136,7 @@ def choose_band(runner, vmid):
     runs below RING_FLOOR of the target.
     """
     span = math.log(BAND31_HZ / BAND0_HZ)
-    guess = 31 * math.log(TARGET_GHZ * 1e9 / estimate_hz(0, runner.settings)) / span
-    seen, band = {}, min(max(round(guess), 0), 31)
+    seen, band = {}, first_band(TARGET_GHZ * 1e9, runner.settings)
     while True:
         seen[band] = ring_measure(runner, band, vmid)
         if seen[band]["ghz"] is None:
@@ -517,7 +516,7 @@ def model_runs(runner, settings, plan, pump):
     # ring curve, then divider timing as the model bench takes it. Each curve
     # step measures 2.5 periods down to 3.3 GHz, below the low end of the loop band.
     curve, _ = blocks.run_ring_steps(runner, [(band, volts) for volts in ring_v], "ring_curve", blocks.MEASURE_FAST,
-                                     options=SOLVER)
+                                     options=SOLVER, fb_load=False)
     delay, release = blocks.measure_divider(runner, band, low, high, curve[0], RATIO)[:2]
 
     # The detector is taken at the loop run's step ceiling, as the loop deck runs it.
