@@ -12,6 +12,7 @@ import math
 import numpy as np
 
 import measure
+import offsets
 from deckrun import (BenchError, Runner, corner_arguments, corner_settings, cpu_minutes, folder_of, run_main,
                      run_ngspice)
 
@@ -27,6 +28,8 @@ FIRST_STEP     = 2e-12     # least second offset
 TOLERANCE      = 0.1e-12   # search ends when the charge left is worth less than this offset
 RUNS           = 6
 LIMIT          = 0.9 * PERIOD  # largest fb lag or lead the search tries
+SKEW_CYCLES    = 0.2       # ends a skew run at 1.3 ns, after the first edge pair
+DRIFT_LIMIT    = 2e-12     # largest distance of the judged cycle's skew from that of the first edges
 WAVE           = ["v(vctrl)", "i(xlf:cp_out)"]
 
 #------------------------------------------------------------------------------
@@ -179,17 +182,29 @@ def window():
     return start, start + CYCLES * PERIOD
 
 
+def spur_params(offset, vctrl):
+    return {"offset": f"{offset:.6g}", "period": f"{PERIOD:.6g}", "cycles": SETTLE + CYCLES, "code": CODE,
+            "vstart": f"{vctrl:.6g}", "edge": f"{FIRST_EDGE + SETTLE * PERIOD:.6g}"}
+
+
+def spur_skew(runner, vctrl):
+    """fb minus ref at the detector inputs with the sources in phase, at the first edges."""
+    return offsets.skew(runner, "spur_tb", dict(spur_params(0.0, vctrl), cycles=SKEW_CYCLES),
+                        expect_end="spur run finished")
+
+
 def spur_run(runner, offset, vctrl):
-    """(charge per cycle, ripple amplitude at fref) of one spur_tb run."""
-    params = {"offset": f"{offset:.6g}", "period": f"{PERIOD:.6g}", "cycles": SETTLE + CYCLES,
-              "code": CODE, "vstart": f"{vctrl:.6g}"}
-    folder, text = runner.deck("spur_tb", params)
-    run_ngspice(folder, "spur_tb", text, expect_end="spur run finished")
+    """(charge per cycle, ripple amplitude at fref, offset at the detector inputs) of one spur_tb run.
+
+    The offset is read at the first ref edge of the sums.
+    """
+    folder, text = runner.deck("spur_tb", spur_params(offset, vctrl))
+    log = run_ngspice(folder, "spur_tb", text, expect_end="spur run finished")
     wave = measure.read_wrdata(folder / "spur_wave", WAVE)
     start, stop = window()
     charge = charge_per_cycle(wave["time"], wave["i(xlf:cp_out)"], start, stop, REF_HZ)
     ripple = fourier_component(wave["time"], wave["v(vctrl)"], REF_HZ, start, stop)
-    return charge, ripple
+    return charge, ripple, offsets.input_offset(log)
 
 
 def spur_command(args):
@@ -204,20 +219,27 @@ def spur_command(args):
     if not (kvco > 0 and 0 < vctrl < settings["vdd"]):
         raise BenchError(f"the ring gave a gain of {kvco:g} Hz/V at {vctrl:g} V")
 
-    # fb offset for zero net charge
+    # fb offset at the detector inputs for zero net charge. The search runs on
+    # aims placed by the skew of the first edges, and the judged cycle sits a
+    # few tenths of a ps from those, by the same amount in every run.
+    skew = spur_skew(runner, vctrl)
     zero = {}
 
-    def charge_at(offset):
-        charge, ripple = spur_run(runner, offset, vctrl)
-        zero.setdefault("charge", charge)
-        return charge, ripple
+    def charge_at(aim):
+        charge, ripple, found = spur_run(runner, offsets.source_offset(aim, skew), vctrl)
+        if not zero:
+            zero.update(charge=charge, offset=found, drift=offsets.checked(aim, found, DRIFT_LIMIT, 0.0) - aim)
+        offsets.checked(aim + zero["drift"], found)
+        return charge, (ripple, found)
 
-    offset, charge, slope, ripple = find_offset(charge_at)
+    _, charge, slope, (ripple, offset) = find_offset(charge_at)
     print(f"static_offset_ps = {offset * 1e12:.4g}")
     print(f"# fb is placed {offset * 1e12:.3g} ps after ref, so that the pump ({slope * 1e6:.4g} uA of charge "
           f"slope) takes back the {zero['charge'] * 1e15:.4g} fC that a cycle at zero offset leaves in the "
           f"filter from up/down mismatch over the reset overlap, switch charge and leakage")
     print(f"zero_offset_charge_fc = {zero['charge'] * 1e15:.4g}")
+    print(f"zero_offset_ps = {zero['offset'] * 1e12:.4g}")
+    print(f"skew_ps = {skew * 1e12:.4g}")
     print(f"charge_slope_ua = {slope * 1e6:.4g}")
     print(f"residual_charge_fc = {charge * 1e15:.4g}")
     print(f"ripple_v = {ripple:.4g}")
