@@ -9,10 +9,12 @@ import os
 import pathlib
 import re
 import sys
+import threading
 
 import numpy as np
 
 import measure
+import offsets
 from deckrun import (MAX_STEP, SPICE, BenchError, header_text, cell_lines, run_ngspice, printed, bench_body,
                      subcircuits)
 
@@ -479,23 +481,48 @@ def ring_input_capacitance(runner, vctrl, band):
 # Detector and lock sampler
 #------------------------------------------------------------------------------
 
+PFD_END     = "pfd run finished"
+SKEW_LENGTH = {"cycle": 0.075}   # ends a pfd_tb skew run at 1.3 ns, after the first edge pair
+_skews      = {}
+_skew_lock  = threading.Lock()
+
+
+def detector_skew(runner):
+    """fb minus ref at the detector inputs at the runner's corner, from one skew run that later calls reuse."""
+    # The lock is held through the run, so that a parallel partner waits rather than repeating it.
+    with _skew_lock:
+        if runner.folder not in _skews:
+            _skews[runner.folder] = offsets.skew(runner, "pfd_tb", SKEW_LENGTH, PFD_END)
+        return _skews[runner.folder]
+
+
 def pfd_case(runner, offset, coarse=False):
-    """Detector figures at one offset; coarse runs at the ring runs' step ceiling, enough for lock_clean."""
-    log = runner.run("pfd_tb", {"offset": f"{offset:.6g}"}, expect_end="pfd run finished", step=coarse)
-    return {name: printed(log, name) for name in ("reset_ps", "charge_fc", "clean", "full")}
+    """Detector figures with fb offset after ref at the detector inputs, where offset holds the measured value.
+
+    coarse runs at the ring runs' step ceiling, enough for lock_clean.
+    """
+    source = offsets.source_offset(offset, detector_skew(runner))
+    log = runner.run("pfd_tb", {"offset": f"{source:.6g}"}, expect_end=PFD_END, step=coarse)
+    found = {name: printed(log, name) for name in ("reset_ps", "charge_fc", "clean", "full")}
+    found["offset"] = offsets.checked(offset, offsets.input_offset(log))
+    return found
 
 
-def dead_zone(charge_late, charge_early, current, offset=PFD_OFFSET):
+def dead_zone(charge_late, charge_early, current, offset=PFD_OFFSET, span=None):
     """Dead zone from the charge at +-offset: a zone d gives a slope of current * (offset - d) / offset.
 
-    Returns (dead zone in seconds, slope over the current).
+    span is the late offset less the early one as measured, 2 * offset by
+    default. Returns (dead zone in seconds, slope over the current).
     """
+    span = 2 * offset if span is None else span
     if current <= 0:
         raise BenchError("the pump current for the dead zone is not positive")
-    ratio = (charge_late - charge_early) / (2 * offset * current)
+    if not span > 0:
+        raise BenchError(f"the late offset is not after the early one (span {span * 1e12:.3g} ps)")
+    ratio = (charge_late - charge_early) / (span * current)
     if ratio <= 0:
         raise BenchError(f"the charge through zero offset has the wrong sign (slope ratio {ratio:.3g})")
-    return max(0.0, offset * (1 - ratio)), ratio
+    return max(0.0, span / 2 * (1 - ratio)), ratio
 
 
 def lock_window(verdicts, bracket=LOCK_BRACKET):
@@ -639,7 +666,10 @@ def measure_blocks(runner, settings):
     late, early = in_parallel(lambda: pfd_case(runner, PFD_OFFSET), lambda: pfd_case(runner, -PFD_OFFSET))
     centre = pump["pump_v"].index(min(pump["pump_v"], key=lambda volts: abs(volts - vdd / 2)))
     current = (pump["up"][8, centre] + pump["dn"][8, centre]) / 2
-    zone, slope = dead_zone(late["charge_fc"] * 1e-15, early["charge_fc"] * 1e-15, current)
+    zone, slope = dead_zone(late["charge_fc"] * 1e-15, early["charge_fc"] * 1e-15, current,
+                            span=late["offset"] - early["offset"])
+    print(f"detector inputs: skew {detector_skew(runner) * 1e12:.3f} ps, zero run at {zero['offset'] * 1e12:.3f} ps, "
+          f"ends at {early['offset'] * 1e12:.3f} and {late['offset'] * 1e12:.3f} ps", file=sys.stderr)
     lock = measure_lock(runner, {})
     clock = timed("detector and lock sampler", clock)
 
@@ -687,18 +717,18 @@ def measure_curves(runner, bands, ring_v, hold_v, ring_hold, shape=None):
 
 
 def measure_lock(runner, verdicts):
-    """Lock window by two rounds of a lead and a lag, bisecting LOCK_BRACKET."""
+    """Lock window by two rounds of a lead and a lag, bisecting LOCK_BRACKET at the detector inputs."""
     bracket = {1: list(LOCK_BRACKET), -1: list(LOCK_BRACKET)}
     for _ in range(2):
-        offsets = {sign: sign * sum(bracket[sign]) / 2 for sign in (1, -1)}
-        results = in_parallel(*[lambda offset=offsets[sign]: pfd_case(runner, offset, coarse=True)
+        aims = {sign: sign * sum(bracket[sign]) / 2 for sign in (1, -1)}
+        results = in_parallel(*[lambda offset=aims[sign]: pfd_case(runner, offset, coarse=True)
                                 for sign in (1, -1)])
         for sign, result in zip((1, -1), results):
             if result["full"] < 0.5:
-                raise BenchError(f"lock_clean sits between levels at {offsets[sign] * 1e12:.0f} ps")
+                raise BenchError(f"lock_clean sits between levels at {result['offset'] * 1e12:.1f} ps")
             clean = result["clean"] > 0.5
-            verdicts[offsets[sign]] = clean
-            bracket[sign][0 if clean else 1] = abs(offsets[sign])
+            verdicts[result["offset"]] = clean
+            bracket[sign][0 if clean else 1] = abs(result["offset"])
     window = lock_window(verdicts)
     width = max(bracket[1][1] - bracket[1][0], bracket[-1][1] - bracket[-1][0])
     return {"window": window, "bracket": width}
