@@ -39,7 +39,8 @@ Xrx  ref_clk ref_p ref_n vbn_slow vdd 0 ref_rx
 * master latch. That gives fb the latch's swing, edge and output resistance for
 * two small cells, where the divider itself would need a 4 GHz clock through its
 * prescaler in every run. Clock, clear and preset sit at the levels of a copy of
-* the divider's idle shifter, whose low level is that of its clear shifter too.
+* the divider's idle shifter. Its low level is that of the clear shifter, which
+* has four times the current into a quarter of the load.
 Xfbin fb_cmos fbd_p fbd_n vbn_slow vdd 0 cmos2scl units=1 runit=30k
 Xidle 0 idle_p idle_n vbn_slow vdd 0 cmos2scl units=1 runit=30k
 Xfbq  fbd_p fbd_n idle_n idle_p idle_p idle_n idle_p idle_n fb_p fb_n vbn_slow vdd 0 scl_latch units=2 runit=30k
