@@ -525,7 +525,8 @@ def model_runs(runner, settings, plan, pump):
     centre = int(np.argmin([abs(volts - plan["vctrl"]) for volts in pump["pump_v"]]))
     current = (pump["up"][plan["trim"], centre] + pump["dn"][plan["trim"], centre]) / 2
     zone, _ = blocks.dead_zone(detector[blocks.PFD_OFFSET]["charge_fc"] * 1e-15,
-                               detector[-blocks.PFD_OFFSET]["charge_fc"] * 1e-15, current)
+                               detector[-blocks.PFD_OFFSET]["charge_fc"] * 1e-15, current,
+                               span=detector[blocks.PFD_OFFSET]["offset"] - detector[-blocks.PFD_OFFSET]["offset"])
     ring_in = blocks.ring_input_capacitance(runner, plan["vctrl"], band)
     return {"ring_v": ring_v, "curve": curve, "divider_delay_s": delay, "release_delay_s": release,
             "pfd_reset_s": detector[0.0]["reset_ps"] * 1e-12, "pfd_dead_zone_s": zone,
