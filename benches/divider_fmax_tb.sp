@@ -60,7 +60,7 @@ let clock = v(in_s) - v(in_sn)
 let fb = v(fb_p) - v(fb_n)
 let clear = v(div_clr)
 wrdata divider_fmax.txt clock fb clear
-rusage time
+rusage all
 echo divider fmax run finished
 .endc
 .end

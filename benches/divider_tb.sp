@@ -62,5 +62,6 @@ meas tran i_div avg i(vdiv) from=t_fb1 to=t_fb3
 meas tran v_div avg v(vdd_div) from=t_fb1 to=t_fb3
 let power_mw = -i_div*v_div*1e3
 print power_mw
+rusage all
 .endc
 .end
