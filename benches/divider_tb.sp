@@ -1,42 +1,97 @@
 *------------------------------------------------------------
 * divider_tb.sp  Feedback divider count, release delay and power
 *------------------------------------------------------------
+* The input stands in for ring stage 2, a sine through the stage's load
+* resistance at the least swing that the ring rows allow.
 
-* The direct operating point never converges on this deck. noopiter goes straight to gmin stepping.
-.option method=trap noopiter
-.param swing=0.28 fin=4e9 trise={0.2/fin}
+* The direct operating point never converges on this deck, and gmin stepping
+* fails once cgm_bias and the fb loads are in, after about 10 s of trying.
+* noopiter and gminsteps=0 go straight to source stepping.
+.option method=trap noopiter gminsteps=0
+.param swing=0.25 fin=4e9
 .param msel=1 sel1=0 sel0=0 trel=0.65n tstop=12n
+.include ../spice/prescaler.sp
+.include ../spice/counters.sp
 .include ../spice/divider.sp
+.include ../spice/pfd.sp
+.include ../spice/lock_sampler.sp
+.include kit_loads.sp
 
 *------------------------------------------------------------
-* supplies, bias and expected ratio
+* Supplies, bias and expected ratio
 *------------------------------------------------------------
-vdd vdd 0 {vdd}
-vdiv vdd_div 0 {vdd}
-ifast vdd vbn_fast 20u
-Nfast vbn_fast vbn_fast 0 0 nmos_lvt l=40n nfin=2
-islow vdd vbn_slow 10u
-Nslow vbn_slow vbn_slow 0 0 nmos_lvt l=40n nfin=2
-vnexp nexp 0 {4*(3+msel)+2*sel1+sel0}
-vtin tin 0 {1/fin}
+Vdd    vdd      0 {vdd}
+Vdiv   vdd_div  0 {vdd}
+Vbias  vdd_bias 0 {vdd}
+Ven    en       0 {vdd}
+Xbias  en vbn_fast vbn_slow vbp icp_ref vdd_bias 0 cgm_bias
+
+Vnexp  nexp 0 {4*(3+msel)+2*sel1+sel0}
+Vtin   tin  0 {1/fin}
 
 *------------------------------------------------------------
-* input clock through 500 ohm, codes, clear released at trel
+* Input, codes and clear
 *------------------------------------------------------------
-vin in_s 0 pulse({vdd-swing} {vdd} 0 {trise} {trise} {0.5/fin-trise} {1/fin})
-vinn in_sn 0 pulse({vdd} {vdd-swing} 0 {trise} {trise} {0.5/fin-trise} {1/fin})
-Rin in_s in_p 500
-Rinn in_sn in_n 500
-vmsel m_sel 0 {msel*vdd}
-vs1 s1 0 {sel1*vdd}
-vs0 s0 0 {sel0*vdd}
-vclr div_clr 0 pwl(0 0 0.2n 0 0.22n {vdd} {trel-10p} {vdd} {trel+10p} 0)
+Vin    in_s  0 sin({vdd-swing/2} {swing/2} {fin})
+Vinn   in_sn 0 sin({vdd-swing/2} {-swing/2} {fin})
+Rin    in_s  in_p {255*rscale}
+Rinn   in_sn in_n {255*rscale}
 
-Xdiv in_p in_n m_sel s1 s0 div_clr fb_p fb_n vbn_fast vbn_slow vdd_div 0 divider
-* PFD, lock sampler and fb buffer inputs
-Cfb_p fb_p 0 {4f*cscale}
-Cfb_n fb_n 0 {4f*cscale}
+* CMOS logic outputs, 100 ohm and 20 ps edges
+Vmsel  msel_s 0 {msel*vdd}
+Vs1    s1_s   0 {sel1*vdd}
+Vs0    s0_s   0 {sel0*vdd}
+Vclr   clr_s  0 pwl(0 0 0.2n 0 0.22n {vdd} {trel-10p} {vdd} {trel+10p} 0)
+Rmsel  msel_s m_sel   100
+Rs1    s1_s   s1      100
+Rs0    s0_s   s0      100
+Rclr   clr_s  div_clr 100
 
+Xdiv   in_p in_n m_sel s1 s0 div_clr fb_p fb_n vbn_fast vbn_slow vdd_div 0 divider
+
+*------------------------------------------------------------
+* fb loads as in criquad
+*------------------------------------------------------------
+* ref is held low, so the detector never resets after fb's first edge. That
+* leaves fb's load unchanged, because fb drives only the clock pairs of the
+* fb flip-flop and the lock sampler's fb strobe, whatever ref does.
+Vref   ref_s   0 0
+Rref   ref_s   ref_clk 100
+Xrx    ref_clk ref_p ref_n vbn_slow vdd 0 ref_rx
+Xpfd   ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n vbn_slow vdd 0 pfd
+Xlock  ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n lock_clean vbn_slow vdd 0 lock_sampler
+
+* fb converter driving the kit BUFx4 and 2 fF
+Xfb    fb_p fb_n fb_clk vbn_fast vdd 0 cml2cmos nfin=6 tau=20n
+Xlfb   fb_clk vdd 0 fb_clk_load BUFx4_ASAP7_75t_R
+Clfb   fb_clk_load 0 2f
+
+* wire load on the nets made here
+Cw1    in_p       0 {cwire}
+Cw2    in_n       0 {cwire}
+Cw3    m_sel      0 {cwire}
+Cw4    s1         0 {cwire}
+Cw5    s0         0 {cwire}
+Cw6    div_clr    0 {cwire}
+Cw7    fb_p       0 {cwire}
+Cw8    fb_n       0 {cwire}
+Cw9    fb_clk     0 {cwire}
+Cw10   ref_clk    0 {cwire}
+Cw11   ref_p      0 {cwire}
+Cw12   ref_n      0 {cwire}
+Cw13   up_p       0 {cwire}
+Cw14   up_n       0 {cwire}
+Cw15   dn_p       0 {cwire}
+Cw16   dn_n       0 {cwire}
+Cw17   lock_clean 0 {cwire}
+Cw18   vbn_fast   0 {cwire}
+Cw19   vbn_slow   0 {cwire}
+Cw20   vbp        0 {cwire}
+Cw21   icp_ref    0 {cwire}
+
+*------------------------------------------------------------
+* Run and measures
+*------------------------------------------------------------
 .tran {0.02/fin} {tstop}
 .control
 run
