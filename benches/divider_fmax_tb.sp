@@ -6,11 +6,16 @@
 * stage is close to a sine. It is driven through the stage's load
 * resistance at the least swing that the ring rows allow.
 
-.option method=trap
+* gmin stepping fails at some ratios once the fb loads are in, so the
+* operating point goes from the direct try to source stepping.
+.option method=trap gminsteps=0
 .param swing=0.25 fin=20e9 msel=1 sel1=0 sel0=0 trel=0.2n tstop=2n
 .include ../spice/prescaler.sp
 .include ../spice/counters.sp
 .include ../spice/divider.sp
+.include ../spice/pfd.sp
+.include ../spice/lock_sampler.sp
+.include kit_loads.sp
 
 *------------------------------------------------------------
 * Supplies and bias
@@ -34,19 +39,41 @@ Vclr   div_clr 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
 
 Xdiv   in_p in_n m_sel s1 s0 div_clr fb_p fb_n vbn_fast vbn_slow vdd 0 divider
 
-* PFD, lock sampler and fb converter inputs
-Cfb_p  fb_p 0 {4f*cscale}
-Cfb_n  fb_n 0 {4f*cscale}
+*------------------------------------------------------------
+* fb loads as in criquad
+*------------------------------------------------------------
+* ref is held low, so the detector never resets after fb's first edge. That
+* leaves fb's load unchanged, because fb drives only the clock pairs of the
+* fb flip-flop and the lock sampler's fb strobe, whatever ref does.
+Vref   ref_s   0 0
+Rref   ref_s   ref_clk 100
+Xrx    ref_clk ref_p ref_n vbn_slow vdd 0 ref_rx
+Xpfd   ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n vbn_slow vdd 0 pfd
+Xlock  ref_p ref_n fb_p fb_n up_p up_n dn_p dn_n lock_clean vbn_slow vdd 0 lock_sampler
+
+* fb converter driving the kit BUFx4 and 2 fF
+Xfb    fb_p fb_n fb_clk vbn_fast vdd 0 cml2cmos nfin=6 tau=20n
+Xlfb   fb_clk vdd 0 fb_clk_load BUFx4_ASAP7_75t_R
+Clfb   fb_clk_load 0 2f
 
 * wire load on the nets made here
-Cw1    in_p     0 {cwire}
-Cw2    in_n     0 {cwire}
-Cw3    fb_p     0 {cwire}
-Cw4    fb_n     0 {cwire}
-Cw5    vbn_fast 0 {cwire}
-Cw6    vbn_slow 0 {cwire}
-Cw7    vbp      0 {cwire}
-Cw8    icp_ref  0 {cwire}
+Cw1    in_p       0 {cwire}
+Cw2    in_n       0 {cwire}
+Cw3    fb_p       0 {cwire}
+Cw4    fb_n       0 {cwire}
+Cw5    vbn_fast   0 {cwire}
+Cw6    vbn_slow   0 {cwire}
+Cw7    vbp        0 {cwire}
+Cw8    icp_ref    0 {cwire}
+Cw9    fb_clk     0 {cwire}
+Cw10   ref_clk    0 {cwire}
+Cw11   ref_p      0 {cwire}
+Cw12   ref_n      0 {cwire}
+Cw13   up_p       0 {cwire}
+Cw14   up_n       0 {cwire}
+Cw15   dn_p       0 {cwire}
+Cw16   dn_n       0 {cwire}
+Cw17   lock_clean 0 {cwire}
 
 *------------------------------------------------------------
 * Run
