@@ -23,7 +23,10 @@
 Vdd    vdd      0 {vdd}
 Vdiv   vdd_div  0 {vdd}
 Vbias  vdd_bias 0 {vdd}
-Ven    en       0 {vdd}
+* en is a logic output as well. Tied straight to its source, the start-up
+* capacitors on en stopped some runs on a time step too small at their end.
+Ven    en_s     0 {vdd}
+Ren    en_s     en 100
 Xbias  en vbn_fast vbn_slow vbp icp_ref vdd_bias 0 cgm_bias
 
 Vnexp  nexp 0 {4*(3+msel)+2*sel1+sel0}
@@ -88,6 +91,7 @@ Cw18   vbn_fast   0 {cwire}
 Cw19   vbn_slow   0 {cwire}
 Cw20   vbp        0 {cwire}
 Cw21   icp_ref    0 {cwire}
+Cw22   en         0 {cwire}
 
 *------------------------------------------------------------
 * Run and measures

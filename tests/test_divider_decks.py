@@ -63,7 +63,7 @@ def test_the_clock_stands_in_for_ring_stage_2(name):
     assert re.search(r"(?m)^\.param swing=0\.25\b", (BENCHES / f"{name}.sp").read_text())
 
 
-@pytest.mark.parametrize("net", ["m_sel", "s1", "s0", "div_clr"])
+@pytest.mark.parametrize("net", ["m_sel", "s1", "s0", "div_clr", "en"])
 def test_logic_inputs_come_through_100_ohm(net):
     feeds = resistors_into("divider_tb", net)
     assert len(feeds) == 1 and feeds[0][3] == "100"
