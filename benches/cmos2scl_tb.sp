@@ -18,7 +18,8 @@
 *------------------------------------------------------------
 Vdd    vdd      0 {vdd}
 Vbias  vdd_bias 0 {vdd}
-Ven    en       0 {vdd}
+Ven    en_s     0 {vdd}
+Ren    en_s     en 100
 Xbias  en vbn_fast vbn_slow vbp icp_ref vdd_bias 0 cgm_bias
 
 *------------------------------------------------------------
@@ -54,6 +55,7 @@ Cw9    vbn_fast 0 {cwire}
 Cw10   vbn_slow 0 {cwire}
 Cw11   vbp      0 {cwire}
 Cw12   icp_ref  0 {cwire}
+Cw13   en       0 {cwire}
 
 *------------------------------------------------------------
 * Run and measures

@@ -17,7 +17,8 @@
 *------------------------------------------------------------
 Vdd    vdd      0 {vdd}
 Vbias  vdd_bias 0 {vdd}
-Ven    en       0 {vdd}
+Ven    en_s     0 {vdd}
+Ren    en_s     en 100
 Xbias  en vbn_fast vbn_slow vbp icp_ref vdd_bias 0 cgm_bias
 
 *------------------------------------------------------------
@@ -118,6 +119,7 @@ Cw48   cmc5_p   0 {cwire}
 Cw49   cmc5_n   0 {cwire}
 Cw50   fb5_p    0 {cwire}
 Cw51   fb5_n    0 {cwire}
+Cw52   en       0 {cwire}
 
 *------------------------------------------------------------
 * Run and measures
