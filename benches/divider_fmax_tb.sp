@@ -22,7 +22,8 @@
 *------------------------------------------------------------
 Vdd    vdd      0 {vdd}
 Vbias  vdd_bias 0 {vdd}
-Ven    en       0 {vdd}
+Ven    en_s     0 {vdd}
+Ren    en_s     en 100
 Xbias  en vbn_fast vbn_slow vbp icp_ref vdd_bias 0 cgm_bias
 
 *------------------------------------------------------------
@@ -32,10 +33,16 @@ Vin    in_s  0 sin({vdd-swing/2} {swing/2} {fin})
 Vinn   in_sn 0 sin({vdd-swing/2} {-swing/2} {fin})
 Rin    in_s  in_p {255*rscale}
 Rinn   in_sn in_n {255*rscale}
-Vmsel  m_sel   0 {msel*vdd}
-Vs1    s1      0 {sel1*vdd}
-Vs0    s0      0 {sel0*vdd}
-Vclr   div_clr 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
+
+* CMOS logic outputs, 100 ohm and 20 ps edges
+Vmsel  msel_s 0 {msel*vdd}
+Vs1    s1_s   0 {sel1*vdd}
+Vs0    s0_s   0 {sel0*vdd}
+Vclr   clr_s  0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
+Rmsel  msel_s m_sel   100
+Rs1    s1_s   s1      100
+Rs0    s0_s   s0      100
+Rclr   clr_s  div_clr 100
 
 Xdiv   in_p in_n m_sel s1 s0 div_clr fb_p fb_n vbn_fast vbn_slow vdd 0 divider
 
@@ -74,6 +81,11 @@ Cw14   up_n       0 {cwire}
 Cw15   dn_p       0 {cwire}
 Cw16   dn_n       0 {cwire}
 Cw17   lock_clean 0 {cwire}
+Cw18   m_sel      0 {cwire}
+Cw19   s1         0 {cwire}
+Cw20   s0         0 {cwire}
+Cw21   div_clr    0 {cwire}
+Cw22   en         0 {cwire}
 
 *------------------------------------------------------------
 * Run

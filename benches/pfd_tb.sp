@@ -95,8 +95,9 @@ vcp    cp_out 0 {vdd/2}
 Xpump up_p up_n dn_p dn_n trim3 trim2 trim1 trim0 hold cp_out icp_ref vbp vdd 0 charge_pump
 
 * A skew run (skew_run=1) reads the first edge pair only, and cycle=0.075
-* ends it at 1.3 ns.
-.tran 1p {1n+cycle*period} 0 2p
+* ends it near 1.3 ns. A run that ended on the next ref edge stopped there
+* on a time step of zero at ss_cold, so every run ends 5 ps before it.
+.tran 1p {1n+cycle*period-5p} 0 2p
 .control
 run
 let up = v(up_p)-v(up_n)
