@@ -300,3 +300,110 @@ showed and where each stands.
        minutes and CPU minutes. The CI run on commit 39101df took 261 CPU
        minutes against 200, so the bound stays open in ``signoff/pending``
        (ci_cpu_minutes).
+
+4 Findings of the review at the corners
+=======================================
+
+After the self-calibrating loop passed its sign-off run at tt, ss and ff,
+the netlists, benches, logic, model and documents were read again and short
+runs were made at the crossings. The table below gives the cases found and
+where each stands. The plan's revision for the 2.0 GHz mode was reviewed in
+the same way, and its cases follow in the same table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR18
+     - The divider, lock sampler, prescaler and shifter decks biased their
+       blocks from ideal sources, the detector decks drove ref_rx from ideal
+       pulses and took fb from a second ref_rx, and fb carried 4 fF. At
+       ss_rc_low the divider counted 2.87 a period on the ideal bias and
+       16.00 on cgm_bias.
+     - high
+     - Every block bench biases its block from cgm_bias, drives clocks and
+       logic inputs through 100 ohm with 20 ps edges, takes fb from the
+       divider or a copy of its output latch, and loads fb with the pfd,
+       the lock sampler and the fb converter (doc/failures.md 48).
+     - divider, divider_fmax, pfd, lock_sampler and spur benches at tt, ss
+       and ff in the sign-off run, and every bench at the four crossings
+       (``make crossings``, doc/crossings.txt).
+   * - DR19
+     - The divider latch's held swing falls to 0.187 V at ss_rc_low, its
+       tail is compressed and the unused clear and preset inputs leak.
+     - medium
+     - Not yet fixed. The divider still counts wrong from every start state
+       at ss_rc_low on the bench of DR18 (doc/failures.md 46).
+     - divider bench at the crossings; open in ``signoff/pending``
+       (corner_crossings, row_latch_swing).
+   * - DR20
+     - The ring's swing falls to 0.211 V at ss_rc_low and 0.248 V at
+       ss_cold, and its slvt tail copies an lvt diode.
+     - medium
+     - Not yet fixed.
+     - Ring bench row_ring_swing_low at the corners and crossings; open in
+       ``signoff/pending`` (corner_crossings).
+   * - DR21
+     - The pump's mirrors run in weak inversion from 8-fin references, so
+       threshold mismatch gives some 20% one sigma of up/down mismatch.
+     - high
+     - Not yet fixed.
+     - Pump mismatch over 20 named seeds and the spur at the worst seed;
+       not built, open in ``signoff/pending`` (row_pump_mismatch_seeds).
+   * - DR22
+     - The band-keyed trim law had never run at the crossings, where the
+       bandwidth can leave its window, and the model bench stopped at one
+       crossing on the divider.
+     - high
+     - The model bench runs at the four crossings (``make crossings``);
+       its misses are listed with their figures.
+     - Model bench at the four crossings, doc/crossings.txt; misses open in
+       ``signoff/pending`` (corner_crossings).
+   * - DR23
+     - The loop bench judges lock after a fixed 300 ns, so a loop still on
+       its R1·C1 tail passes.
+     - medium
+     - Not yet built.
+     - Loop bench settle_ps at each corner; open in ``signoff/pending``
+       (row_loop_settle).
+   * - DR24
+     - The spur bench takes the highest gain from bands 30 and 31 alone.
+     - medium
+     - Not yet built.
+     - Spur bench over every band and the whole window, with a unit test in
+       both orders; open in ``signoff/pending`` (row_spur_gain_search).
+   * - DR25
+     - The loop and model benches divide the detector's charge at trim 8 by
+       another trim's current, take pump noise at trim 8, and fall back to a
+       20 ps lock window without a run.
+     - medium
+     - Not yet built.
+     - Unit tests of the dead-zone path, the pump noise at the used trim and
+       the lock-window fallback; open in ``signoff/pending``
+       (row_parameters_as_used).
+   * - DR26
+     - The first search window reads one count low, and unclean cycles are
+       counted in fixed blocks of 16.
+     - low
+     - Not yet built.
+     - Logic bench cases with fb on target at step 0 and unclean cycles
+       across a block; open in ``signoff/pending`` (row_logic_edges).
+   * - DR27 to DR30
+     - The 2.0 GHz mode's quadrature follows its clock's duty cycle, a
+       multiplexer before each converter adds offsets, switching the
+       unselected pair steps the ring, and the mode's benches cost about 40
+       CPU minutes.
+     - high
+     - The mode is not built.
+     - Open in ``signoff/pending`` (mode_2ghz).
+   * - DR31
+     - R1·C1 is 105 ns at ss and at ff with R and C at 1.2, and a settling
+       test on two 8-cycle means passes with up to 4.8 ps of tail left.
+     - medium
+     - Not yet built; it is the settling test of DR23.
+     - Open in ``signoff/pending`` (row_loop_settle).

@@ -371,6 +371,10 @@ Attempt 1 is not yet adopted, because the divider loads the ring's stage 2 in th
 loop benches, which need the whole sign-off run, and those benches and the other crossings were not run
 with it. A wider swing by current rather than resistance (Xclr with more units
 at a higher runit) would keep the clear's speed and add margin.
+Those attempts were all run on the bench's ideal 20 and 10 µA bias. With the divider bench biased from
+cgm_bias, clocked as ring stage 2 and loaded as in criquad (entry 48), the unchanged divider still
+counts wrong from all 35 start states at ss_rc_low, at 9.00 or about 5.01 for N = 16 and 6.00 or 2.92
+for N = 12, so attempt 1's margin was measured on the wrong bias and the fix is still open.
 
 ## 47 Ring bench window too short at ff_rc_high
 In the crossings run on 6dd322c the ring, spur and quad benches stopped at ff_rc_high (ff, 0.735 V,
@@ -385,3 +389,42 @@ ff_rc_high and missed the gain spread (34.1% on band 31, against 20%) and the dr
 30), and on 8d6217e the spur bench met its row there at -45.9 dBc and the quad bench at 2.09 degrees. The
 bench change is not yet adopted, for the same reason as entry 46, and the two ring misses at the
 crossing have no attempt yet.
+The change is now in the ring, spur, quad, divider_fmax and loop benches, with the first band guess in
+one place. The ring bench runs at ff_rc_high and misses the same two rows (34.09% and -1.32%).
+
+## 48 Block benches biased and loaded unlike the chip
+The divider, lock sampler, prescaler and shifter decks biased their blocks from ideal 20 and 10 µA
+sources into diodes, the detector decks drove ref_rx from ideal pulses and took fb from a second ref_rx,
+and fb carried 4 fF where the chip hangs the detector, the lock sampler and the fb converter on it. At
+ss_rc_low cgm_bias gives 25.7 and 15.1 µA, not 20 and 10. Every such deck now biases its block from
+cgm_bias, drives its clocks and logic inputs through 100 ohm with 20 ps edges (the divider's clock as
+ring stage 2, a sine through 255 ohm at the least swing of the ring rows), and loads fb with the pfd,
+the lock_sampler and the fb converter into the kit's BUFx4. The detector decks take fb from a copy of
+the counters' output latch held transparent, and judge every offset at the detector's inputs, where
+fb arrives 24.5 to 35.6 ps after ref for sources in phase. ring_tb's fb drove only the fb converter,
+so the model's divider delay was about 11% short (53.4 against 59.2 ps at tt). ring_tb now carries
+the load, and only the runs that read fb keep it, because the ring's stages do not see fb (frequency and
+swing equal to 4e-9 with and without it at tt). With the load, a ring_tb deck whose div_clr is low at
+DC finds its operating point only by source stepping.
+
+## 49 Slow fb edge at the detector
+With fb driven as in the chip, it reaches the detector about eight times slower than ref (25 against
+3 ps through the middle 0.2 V at tt), because the counters' output latch drives it through 15 kohm loads
+while ref_rx has 3.75 kohm. up then runs 17 to 19 ps wider than dn at zero offset, the zero-offset
+charge grows to 0.55, -0.42 and 0.80 fC at tt, ss and ff, the static phase offset of the spur bench
+moves to -6.6, 14.6 and -7.9 ps, and the detector's slope ratio at ss rises from 1.097 to 1.188 against
+the 1.2 limit. Every row is still met at tt, ss and ff. A stronger fb output stage (more units or a
+lower runit on the output latch, or an SCL buffer after it) would restore the edge; it is not yet tried.
+
+## 50 Divider runs stopped on their last step
+With cgm_bias and the fb loads in the divider deck, one N = 12 run at ff stopped at its very last time
+point on a time step of 6e-24 s at vbias#branch, after 9788 iterations against 4695 for the same run
+ended cleanly. Undamped trap cannot take such a step on the stiff bias nodes. The deck now runs with
+xmu = 0.49, which damps trap slightly; the run then ends with the same counts to 1e-5. A 10 ps step
+ceiling, tried to pay for the loads, halved the divider bench's work with every verdict unchanged at tt
+and ss but stopped 5 of 35 runs at ff on a time step too small, and was dropped.
+
+## 51 Detector run ending on a ref edge
+The loop bench at ss_cold stopped in its detector run (pfd_tb at the loop's 5 ps ceiling) on a time
+step of zero at 9.02 ns, because the run's stop time fell exactly on the next ref edge. pfd_tb now ends
+every run 5 ps before that edge, which leaves the judged cycle's figures unchanged to 1e-4.
