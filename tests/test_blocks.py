@@ -322,7 +322,8 @@ def test_pfd_bench_runs_to_the_end_of_its_judged_cycle():
     text = (pathlib.Path(blocks.__file__).parent / "pfd_tb.sp").read_text()
     assert re.search(r"(?m)^\.param offset=0 period=4n cycle=2$", text)
     assert re.search(r"(?m)^\.csparam period=\{period\}$", text) and re.search(r"(?m)^\.csparam cycle=\{cycle\}$", text)
-    assert re.search(r"(?m)^\.tran 1p \{1n\+cycle\*period\} 0 2p$", text)
+    # the run stops 5 ps before the next ref edge, after lock_clean is read 10 ps before it
+    assert re.search(r"(?m)^\.tran 1p \{1n\+cycle\*period-5p\} 0 2p$", text)
     assert "let edge = 1n+(cycle-1)*period" in text and "let before = edge+period-10p" in text
 
 
