@@ -12,12 +12,13 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 CORNERS = ["ss_cold", "ff_hot_low", "ss_rc_low", "ff_rc_high"]
 BENCHES = ["ring", "spur", "quad", "pfd", "lock_sampler", "divider", "divider_fmax", "bias", "model"]
-ROW = re.compile(r"^row (\S+), (.+?): (.+) at (\S+)$")
+ROW = re.compile(r"^row (\S+), (.+?): (.+) at (.+)$")
 
 
 class CrossingError(Exception):
@@ -34,7 +35,9 @@ def parse_figures(text, bench, corner):
     if not found:
         raise CrossingError(f"{bench} at {corner} printed no figures")
     figures = {}
-    for item in found[1].split(", "):
+    # signoff shows the first 30 figures and then "and N more"
+    shown = re.sub(r" and \d+ more$", "", found[1])
+    for item in shown.split(", "):
         name, equals, value = item.partition("=")
         try:
             figures[name.strip()] = float(value)
@@ -67,9 +70,58 @@ def simulate(bench, corner, config=CONFIG, at=None, folder="crossings"):
     if at:
         command += ["--at", at]
         label = f"{corner} {at}"
-    command += ["--out", f"build/signoff/{folder}/{bench}_{corner}{'_' + at.replace('=', '') if at else ''}"]
+    out = run_folder(bench, corner, at, folder)
+    out.mkdir(parents=True, exist_ok=True)
+    command += ["--out", str(out.relative_to(ROOT))]
+    commit = commit_text()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return done.stdout + done.stderr, done.returncode, label
+    text = done.stdout + done.stderr
+    (out / "sim.txt").write_text(f"commit {commit}\nexit {done.returncode}\n{text}")
+    return text, done.returncode, label
+
+
+def run_folder(bench, corner, at=None, folder="crossings"):
+    return ROOT / "build" / "signoff" / folder / f"{bench}_{corner}{'_' + at.replace('=', '') if at else ''}"
+
+
+def row_names(config=CONFIG):
+    """{about: row name} of every [[spec]] in a configuration and the files it includes."""
+    data = tomllib.loads((ROOT / config).read_text())
+    names = {spec["about"]: spec["name"] for spec in data.get("spec", []) if "about" in spec}
+    return names | (row_names(data["include"]) if "include" in data else {})
+
+
+def report_rows(bench, corner, folder="crossings"):
+    """[(row, status, value)] from the table that signoff sim wrote in a run folder, or the bench's error."""
+    run = run_folder(bench, corner, folder=folder)
+    table = run / "spec" / "table.md"
+    if not table.exists():
+        raise CrossingError(f"{bench} at {corner} left no table in {run}")
+    names, rows = row_names(), []
+    for line in table.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8 or cells[0] not in names:
+            raise CrossingError(f"{table}: unreadable row '{line}'")
+        about, limit, worst, unit, where, _, _, status = cells
+        if worst and where != corner:
+            raise CrossingError(f"{bench}: row {names[about]} judged at {where}, not {corner}")
+        rows.append((names[about], status, f"{worst} {unit} ({limit})".strip() if worst else status))
+    if not any(status.startswith(("met", "missed")) for _, status, _ in rows):
+        logs = sorted(run.glob("spec/*/*/command.log"))
+        last = logs[0].read_text().strip().splitlines()[-1:] if logs else ["no command log"]
+        raise CrossingError(f"{bench} at {corner} measured no row ({last[0] if last else 'empty log'})")
+    return rows
+
+
+def recorded(bench, corner, at=None, folder="crossings"):
+    """(output, exit code, label, commit) that simulate left in a run folder."""
+    path = run_folder(bench, corner, at, folder) / "sim.txt"
+    if not path.exists():
+        raise CrossingError(f"{bench} at {corner} has no recorded run in {path.parent}")
+    found = re.match(r"commit (.+)\nexit (-?\d+)\n", path.read_text())
+    if not found:
+        raise CrossingError(f"{path} does not begin with its commit and exit code")
+    return path.read_text()[found.end():], int(found[2]), corner if not at else f"{corner} {at}", found[1]
 
 
 def commit_text():
@@ -82,17 +134,22 @@ def commit_text():
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def run_bench(bench, corner):
-    """One bench at one crossing, in a folder of its own so that runs can overlap."""
-    text, code, _ = simulate(bench, corner)
-    # signoff sim exits non-zero when a row is missed, so the rows are read whenever the bench printed them
+def run_bench(bench, corner, again=False, commit=None):
+    """One bench at one crossing, in a folder of its own so that runs can overlap.
+
+    With again nothing is run, and the rows come from the run left in the
+    folder, made on the commit that it recorded or on the commit given.
+    """
+    if not again:
+        simulate(bench, corner)
+    commit = commit or recorded(bench, corner)[3]
+    # signoff sim exits non-zero when a row is missed, so the rows are read from its table
     try:
-        result = (bench, corner, parse_rows(text, bench, corner), None)
-    except CrossingError as error:
-        last = " / ".join(text.strip().splitlines()[-3:])
-        result = (bench, corner, [], f"{error} (exit {code}: {last})")
-    print(f"{bench} {corner}: {'failed' if result[3] else 'ran'}", file=sys.stderr, flush=True)
-    return result
+        rows, error = report_rows(bench, corner), None
+    except CrossingError as failed:
+        rows, error = [], str(failed)
+    print(f"{bench} {corner}: {'failed' if error else 'ran'}", file=sys.stderr, flush=True)
+    return bench, corner, rows, error, commit
 
 
 #------------------------------------------------------------------------------
@@ -105,7 +162,7 @@ def table_text(results, command, commit="unknown"):
              "",
              f"{'bench':<14}{'crossing':<12}{'row':<24}{'status':<28}figure"]
     missed = 0
-    for bench, corner, rows, error in results:
+    for bench, corner, rows, error, *_ in results:
         if error:
             lines.append(f"{bench:<14}{corner:<12}{'-':<24}{'bench failed':<28}{error}")
             missed += 1
@@ -113,7 +170,7 @@ def table_text(results, command, commit="unknown"):
         for row, status, value in rows:
             lines.append(f"{bench:<14}{corner:<12}{row:<24}{status:<28}{value}")
             missed += not status.startswith("met")
-    lines += ["", f"# {missed} of {sum(max(len(rows), 1) for _, _, rows, _ in results)} lines not met or failed"]
+    lines += ["", f"# {missed} of {sum(max(len(rows), 1) for _, _, rows, *_ in results)} lines not met or failed"]
     return "\n".join(lines) + "\n", missed
 
 
@@ -123,13 +180,15 @@ def main():
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", default="doc/crossings.txt")
+    parser.add_argument("--again", action="store_true", help="read the runs recorded in build/, run nothing")
+    parser.add_argument("--commit", help="with --again, read signoff's tables of runs made on this commit")
     args = parser.parse_args()
     benches, corners = args.benches.split(","), args.corners.split(",")
-    commit = commit_text()
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda pair: run_bench(*pair), [(bench, corner) for bench in benches
-                                                                  for corner in corners]))
-    text, missed = table_text(results, " ".join(["crossings.py"] + sys.argv[1:]), commit)
+        results = list(pool.map(lambda pair: run_bench(*pair, again=args.again, commit=args.commit),
+                                [(bench, corner) for bench in benches for corner in corners]))
+    commits = ", ".join(sorted({result[4] for result in results}))
+    text, missed = table_text(results, " ".join(["crossings.py"] + sys.argv[1:]), commits)
     (ROOT / args.out).write_text(text)
     sys.stdout.write(text)
     return 1 if missed else 0

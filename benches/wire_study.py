@@ -10,19 +10,19 @@ import argparse
 import concurrent.futures
 import sys
 
-from crossings import CrossingError, ROOT, commit_text, parse_figures, simulate
+from crossings import CrossingError, ROOT, commit_text, parse_rows, simulate
 
 CONFIG  = "signoff/criquad.toml"
 CORNERS = ["tt", "ss", "ff"]
 DOUBLED = "cwire=3e-16"
 
-# (bench, figure, unit, limit) of every figure that the specification's wire study names
+# (bench, row, unit, limit) of every figure that the specification's wire study names
 FIGURES = [
-    ("ring", "fmin_ghz",    "GHz", "at most 3.0"),
-    ("ring", "fmax_ghz",    "GHz", "at least 4.0"),
-    ("ring", "overlap_pct", "%",   "at least 20"),
-    ("spur", "spur_dbc",    "dBc", "at most -32"),
-    ("quad", "error_deg",   "deg", "at most 3"),
+    ("ring", "range_low",        "GHz", "at most 3.0"),
+    ("ring", "range_high",       "GHz", "at least 4.0"),
+    ("ring", "band_overlap",     "%",   "at least 20"),
+    ("spur", "reference_spur",   "dBc", "at most -32"),
+    ("quad", "quadrature_error", "deg", "at most 3"),
 ]
 BENCHES = sorted({bench for bench, *_ in FIGURES})
 
@@ -31,11 +31,22 @@ BENCHES = sorted({bench for bench, *_ in FIGURES})
 # Runs
 #------------------------------------------------------------------------------
 
+def row_values(rows):
+    """{row: value} from parse_rows, the value being the number that each row's text begins with."""
+    values = {}
+    for row, _, text in rows:
+        try:
+            values[row] = float(text.split()[0])
+        except (IndexError, ValueError):
+            raise CrossingError(f"row {row} gives no number: '{text}'") from None
+    return values
+
+
 def run_case(bench, corner, at):
-    """{figure: value} of one bench at one corner and wire load, or the reason it gave none."""
+    """{row: value} of one bench at one corner and wire load, or the reason it gave none."""
     text, code, label = simulate(bench, corner, CONFIG, at, folder="wire_study")
     try:
-        return parse_figures(text, bench, label), None
+        return row_values(parse_rows(text, bench, label)), None
     except CrossingError as error:
         last = " / ".join(text.strip().splitlines()[-3:])
         return {}, f"{error} (exit {code}: {last})"
@@ -47,7 +58,7 @@ def table_text(results, corners, commit):
              "# signoff sim of the ring, spur and quad benches at each corner, on the schematic, with every",
              "# net's wire load at 0.15 fF (the design's estimate) and at 0.3 fF.",
              "",
-             f"{'figure':<18}{'corner':<8}{'0.15 fF':>12}{'0.3 fF':>12}{'change':>12}  limit"]
+             f"{'row':<24}{'corner':<8}{'0.15 fF':>12}{'0.3 fF':>12}{'change':>12}  limit"]
     failed = 0
     for bench, figure, unit, limit in FIGURES:
         for corner in corners:
@@ -59,7 +70,7 @@ def table_text(results, corners, commit):
                     failed += 1
             shown = [f"{value:.4g}" if value is not None else "failed" for value in values]
             change = f"{values[1] - values[0]:+.3g}" if None not in values else "-"
-            lines.append(f"{bench + '.' + figure:<18}{corner:<8}{shown[0]:>12}{shown[1]:>12}{change:>12}"
+            lines.append(f"{figure:<24}{corner:<8}{shown[0]:>12}{shown[1]:>12}{change:>12}"
                          f"  {limit} {unit}")
     errors = sorted({(bench, corner, at, error) for (bench, corner, at), (_, error) in results.items() if error})
     if errors:
