@@ -310,6 +310,11 @@ def first_band(target_hz, settings):
     return min(max(guess, 0), 31)
 
 
+def law_bands(ratio):
+    """Bands of the band law that a frequency ratio above one spans, at least one."""
+    return max(1, math.ceil(31 * math.log(ratio) / math.log(BAND31_HZ / BAND0_HZ)))
+
+
 def tune(runner, target_hz):
     """(band, vctrl, Hz) of the band whose window holds the target nearest its middle, vctrl within 0.2%."""
     low, high = window_ends(runner.settings)
@@ -326,10 +331,22 @@ def tune(runner, target_hz):
                       and (band > best) == (target_hz > math.sqrt(ends[best][0] * ends[best][1]))} - set(ends)
             if not wanted:
                 break
-        elif all(top < target_hz for _, top in ends.values()) and max(ends) < 31:
-            wanted = {max(ends) + 1, min(max(ends) + 2, 31)}
-        elif all(bottom > target_hz for bottom, _ in ends.values()) and min(ends) > 0:
-            wanted = {min(ends) - 1, max(min(ends) - 2, 0)}
+            continue
+        # A corner far from the law's speed can leave the target many bands
+        # away, so the next bands are placed by the law's spacing.
+        under = [band for band, (_, top) in ends.items() if top < target_hz]
+        over = [band for band, (bottom, _) in ends.items() if bottom > target_hz]
+        if under and over:
+            between = [band for band in range(max(under) + 1, min(over)) if band not in ends]
+            if not between:
+                raise BenchError(f"no band holds {target_hz / 1e9:.4f} GHz inside the window")
+            wanted = {between[0], between[-1]}
+        elif under and max(ends) < 31:
+            start = min(31, max(ends) + law_bands(target_hz / ends[max(ends)][1]))
+            wanted = {start, min(start + 1, 31)} - set(ends)
+        elif over and min(ends) > 0:
+            start = max(0, min(ends) - law_bands(ends[min(ends)][0] / target_hz))
+            wanted = {start, max(start - 1, 0)} - set(ends)
         else:
             raise BenchError(f"no band holds {target_hz / 1e9:.4f} GHz inside the window")
     else:

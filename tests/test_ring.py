@@ -392,3 +392,32 @@ def test_a_full_sweep_runs_everything_at_any_wire_load(monkeypatch, capsys, tmp_
     assert "drift_margin_pct" in dict(printed)
     lines = ring.sweep_report([tmp_path / "ring_sweep.json"]).split("\n")
     assert [line.split()[0] for line in lines if line[:4].strip().isdigit()] == [str(band) for band in ring.BANDS]
+
+
+def test_law_bands_spans_the_ratio():
+    step = (ring.BAND31_HZ / ring.BAND0_HZ) ** (1 / 31)
+    assert ring.law_bands(step ** 5 / 1.001) == 5
+    assert ring.law_bands(step ** 5 * 1.001) == 6
+    assert ring.law_bands(1.0001) == 1
+    assert ring.law_bands(2.0) == math.ceil(31 * math.log(2.0) / math.log(ring.BAND31_HZ / ring.BAND0_HZ))
+
+
+def test_tune_reaches_a_band_far_from_the_law(monkeypatch):
+    # a ring 1.8 times faster than the band law at ss, as with R and C at 0.8 on ss silicon
+    settings = dict(process="ss", vdd=0.665, temp=105, rscale=0.8, cscale=0.8, cwire=1.5e-16)
+    low, high = ring.window_ends(settings)
+
+    def frequency(band, volts):
+        middle = 1.8 * ring.estimate_hz(band, settings)
+        return middle * (1 + 0.1 * (volts - (low + high) / 2) / (high - low))
+
+    def points(runner, found, name, **_):
+        return {point: frequency(*point) for point in found}
+
+    monkeypatch.setattr(ring, "sweep", lambda runner, bands, volts, name: points(
+        runner, [(band, value) for band in bands for value in volts], name))
+    monkeypatch.setattr(ring, "measure_points", points)
+    runner = type("Runner", (), {"settings": settings})()
+    band, volts, hertz = ring.tune(runner, 3.0e9)
+    assert frequency(band, low) <= 3.0e9 <= frequency(band, high)
+    assert abs(hertz / 3.0e9 - 1) <= ring.TUNE_ERROR
