@@ -422,8 +422,9 @@ make check
 ```
 
 `make loop CORNER=ss` runs the loop at another corner, and `make trim-law` refits the trim law. The longer
-sweeps outside CI are `make ring-sweep`, `make quad-200`, `make tables`, `make crossings` and
-`make crossings-loop`, each recording its result in `doc/`. `make flow` lays out criquad_ctrl alone in
+sweeps outside CI are `make ring-sweep`, `make quad-200`, `make tables`, `make crossings`,
+`make crossings-loop` and `make wire-study`, each recording its result and its commit in `doc/`.
+`benches/crossings.py --again` rebuilds a crossings table from the runs left in `build/signoff/crossings`. `make flow` lays out criquad_ctrl alone in
 `build/flow`. Each command
 installs its Debian packages (Python with NumPy, Matplotlib and pytest) on first use and works in `build/`.
 
