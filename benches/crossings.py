@@ -91,9 +91,10 @@ def row_names(config=CONFIG):
     return names | (row_names(data["include"]) if "include" in data else {})
 
 
-def report_rows(bench, corner, folder="crossings"):
+def report_rows(bench, corner, at=None, folder="crossings"):
     """[(row, status, value)] from the table that signoff sim wrote in a run folder, or the bench's error."""
-    run = run_folder(bench, corner, folder=folder)
+    run = run_folder(bench, corner, at, folder)
+    label = f"{corner} {at}" if at else corner
     table = run / "spec" / "table.md"
     if not table.exists():
         raise CrossingError(f"{bench} at {corner} left no table in {run}")
@@ -103,13 +104,13 @@ def report_rows(bench, corner, folder="crossings"):
         if len(cells) != 8 or cells[0] not in names:
             raise CrossingError(f"{table}: unreadable row '{line}'")
         about, limit, worst, unit, where, _, _, status = cells
-        if worst and where != corner:
-            raise CrossingError(f"{bench}: row {names[about]} judged at {where}, not {corner}")
+        if worst and where != label:
+            raise CrossingError(f"{bench}: row {names[about]} judged at {where}, not {label}")
         rows.append((names[about], status, f"{worst} {unit} ({limit})".strip() if worst else status))
     if not any(status.startswith(("met", "missed")) for _, status, _ in rows):
         logs = sorted(run.glob("spec/*/*/command.log"))
         last = logs[0].read_text().strip().splitlines()[-1:] if logs else ["no command log"]
-        raise CrossingError(f"{bench} at {corner} measured no row ({last[0] if last else 'empty log'})")
+        raise CrossingError(f"{bench} at {label} measured no row ({last[0] if last else 'empty log'})")
     return rows
 
 
@@ -125,10 +126,13 @@ def recorded(bench, corner, at=None, folder="crossings"):
 
 
 def commit_text():
-    """The commit that the runs were made on, marked when spice/, benches/ or signoff/ differ from it."""
+    """The commit that the runs were made on, marked when spice/, benches/ or signoff/ differ from it.
+
+    signoff/pending is left out, since no bench reads it.
+    """
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "signoff"], cwd=ROOT,
-                           capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "signoff",
+                            ":(exclude)signoff/pending"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode or dirty.returncode:
         raise CrossingError("git could not name the commit")
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")

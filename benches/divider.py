@@ -7,6 +7,7 @@
 """
 
 import argparse
+import math
 import random
 import sys
 
@@ -50,7 +51,10 @@ def start_states(ratio):
 def divider_case(ratio, bits, fin=FIN, release=RELEASE):
     """(params, .ic lines) of one start state: released at release, run to fb's third rise at the latest."""
     msel, sel1, sel0 = RATIOS[ratio]
-    stop = release + (2 * ratio + FIRST_EDGE + MARGIN) / fin
+    # A stop time off the deck's 0.02/fin print grid left some runs a last step
+    # of a few 1e-24 s, on which ngspice stopped with a time step too small.
+    grid = 0.02 / fin
+    stop = math.ceil((release + (2 * ratio + FIRST_EDGE + MARGIN) / fin) / grid - 1e-6) * grid
     params = {"msel": msel, "sel1": sel1, "sel0": sel0, "trel": f"{release:.6g}", "tstop": f"{stop:.6g}",
               "fin": f"{fin:.6g}"}
     start = []

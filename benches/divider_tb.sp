@@ -6,10 +6,8 @@
 
 * The direct operating point never converges on this deck, and gmin stepping
 * fails once cgm_bias and the fb loads are in, after about 10 s of trying.
-* noopiter and gminsteps=0 go straight to source stepping. Some runs ended on
-* a last step of a few 1e-24 s that plain trap could not take (time step too
-* small at vbias#branch), so xmu=0.49 damps it slightly.
-.option method=trap noopiter gminsteps=0 xmu=0.49
+* noopiter and gminsteps=0 go straight to source stepping.
+.option method=trap noopiter gminsteps=0
 .param swing=0.25 fin=4e9
 .param msel=1 sel1=0 sel0=0 trel=0.65n tstop=12n
 .include ../spice/prescaler.sp

@@ -10,7 +10,7 @@ import argparse
 import concurrent.futures
 import sys
 
-from crossings import CrossingError, ROOT, commit_text, parse_rows, simulate
+from crossings import CrossingError, ROOT, recorded, report_rows, simulate
 
 CONFIG  = "signoff/criquad.toml"
 CORNERS = ["tt", "ss", "ff"]
@@ -25,6 +25,7 @@ FIGURES = [
     ("quad", "quadrature_error", "deg", "at most 3"),
 ]
 BENCHES = sorted({bench for bench, *_ in FIGURES})
+WANTED  = {row for _, row, *_ in FIGURES}
 
 
 #------------------------------------------------------------------------------
@@ -42,14 +43,21 @@ def row_values(rows):
     return values
 
 
-def run_case(bench, corner, at):
-    """{row: value} of one bench at one corner and wire load, or the reason it gave none."""
-    text, code, label = simulate(bench, corner, CONFIG, at, folder="wire_study")
+def run_case(bench, corner, at, again=False):
+    """({row: value}, error, commit) of one bench at one corner and wire load.
+
+    The doubled-wire ring run measures only the band sweep, so its other rows
+    stand unmeasured; a row of FIGURES that stays unmeasured is a failure.
+    With again the run left in its folder is read and nothing is run.
+    """
+    if not again:
+        simulate(bench, corner, CONFIG, at, folder="wire_study")
+    commit = recorded(bench, corner, at, folder="wire_study")[3]
     try:
-        return row_values(parse_rows(text, bench, label)), None
+        rows = [row for row in report_rows(bench, corner, at, folder="wire_study") if row[0] in WANTED]
+        return row_values([row for row in rows if row[1].startswith(("met", "missed"))]), None, commit
     except CrossingError as error:
-        last = " / ".join(text.strip().splitlines()[-3:])
-        return {}, f"{error} (exit {code}: {last})"
+        return {}, str(error), commit
 
 
 def table_text(results, corners, commit):
@@ -64,7 +72,7 @@ def table_text(results, corners, commit):
         for corner in corners:
             values = []
             for at in (None, DOUBLED):
-                found, error = results[(bench, corner, at)]
+                found, error = results[(bench, corner, at)][:2]
                 values.append(found.get(figure))
                 if error or figure not in found:
                     failed += 1
@@ -72,7 +80,8 @@ def table_text(results, corners, commit):
             change = f"{values[1] - values[0]:+.3g}" if None not in values else "-"
             lines.append(f"{figure:<24}{corner:<8}{shown[0]:>12}{shown[1]:>12}{change:>12}"
                          f"  {limit} {unit}")
-    errors = sorted({(bench, corner, at, error) for (bench, corner, at), (_, error) in results.items() if error})
+    errors = sorted({(bench, corner, at or "", error) for (bench, corner, at), (_, error, *_) in results.items()
+                     if error})
     if errors:
         lines += ["", "# Runs that gave no figures:"]
         lines += [f"# {bench} at {corner} {at or 'cwire=1.5e-16'}: {error}" for bench, corner, at, error in errors]
@@ -85,13 +94,14 @@ def main():
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="doc/wire_study.txt")
+    parser.add_argument("--again", action="store_true", help="read the runs left in build/, run nothing")
     args = parser.parse_args()
     corners = args.corners.split(",")
-    commit = commit_text()
     cases = [(bench, corner, at) for bench in BENCHES for corner in corners for at in (None, DOUBLED)]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        results = dict(zip(cases, pool.map(lambda case: run_case(*case), cases)))
-    text, failed = table_text(results, corners, commit)
+        results = dict(zip(cases, pool.map(lambda case: run_case(*case, again=args.again), cases)))
+    commits = ", ".join(sorted({result[2] for result in results.values()}))
+    text, failed = table_text(results, corners, commits)
     (ROOT / args.out).write_text(text)
     sys.stdout.write(text)
     return 1 if failed else 0

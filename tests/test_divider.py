@@ -49,6 +49,8 @@ def test_the_run_reaches_the_latest_third_fb_rise(ratio):
     latest = divider.RELEASE + divider.FIRST_EDGE * period + 2 * ratio * period
     assert float(params["trel"]) == pytest.approx(divider.RELEASE)
     assert latest < float(params["tstop"]) < latest + period
+    steps = float(params["tstop"]) / (0.02 * period)
+    assert steps == pytest.approx(round(steps), abs=1e-6)
 
 
 def test_the_release_falls_on_a_falling_input_edge():

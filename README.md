@@ -207,7 +207,45 @@ seed 163, with a sigma of 0.83 to 0.93°, so the tail of the distribution passes
 meet. The same seeds move the ring's frequency by −14 to +14% (sigma about 4% at tt), which the band search
 takes up but the range rows, judged without mismatch, do not show. Both are open in `signoff/pending`.
 
-### 2.6 Wire loads doubled
+### 2.6 Block benches on the chip's bias and load
+
+The divider, detector, lock sampler, spur, prescaler and shifter decks now bias their blocks from cgm_bias,
+drive their clocks and logic inputs through 100 ohm with 20 ps edges, and load fb with the pfd, the lock
+sampler and the fb converter into the kit's BUFx4, as criquad does. The divider's clock stands in for ring
+stage 2 as a sine through the stage's 255 ohm load at 0.25 V, the least swing of the ring rows. The detector
+decks take fb from a copy of the counters' output latch held transparent and judge each offset at the
+detector's inputs, where fb arrives 24.5 to 35.6 ps after ref for sources in phase. ring_tb carries the same
+load on fb in the runs that read fb. The table below gives the figures before the change (runs on commit
+a21f465) and after it (runs on the bench commits merged into ca20631, outside CI), both on the schematic.
+
+| Figure, before → after | tt | ss | ff |
+|---|---|---|---|
+| Divider start states counting wrong, of 35 | 0 → 0 | 0 → 0 | 0 → 0 |
+| Divider release to first fb rise | 210 → 155 to 160 ps | 239 to 241 → 168 to 174 ps | 190 → 146 to 150 ps |
+| Divider power | 0.288 → 0.288 mW | 0.249 → 0.244 mW | 0.319 → 0.373 mW |
+| Divider miscounts at 1.26 times the ring's top | 0 → 0 | 0 → 0 | 0 → 0 |
+| Prescaler count, mc low and high | 4.0000, 5.0000 → 4.0001, 5.0001 | 4.0000, 5.0000 → 4.0001, 5.0001 | 4.0000, 5.0000 → 4.0001, 5.0001 |
+| Prescaler output swing | 0.295 → 0.290 V | 0.264 → 0.271 V | 0.265 → 0.294 V |
+| Clear shifter rise and fall delay | 11.9, 11.2 → 9.1, 3.6 ps | 16.8, 13.0 → 9.9, 3.7 ps | 9.6, 7.3 → 8.6, 2.7 ps |
+| Detector reset pulse | 71.5 → 66.4 ps | 84.5 → 82.3 ps | 59.1 → 53.8 ps |
+| Detector slope ratio through zero | 1.041 → 1.086 | 1.097 → 1.188 | 1.033 → 1.086 |
+| Lock sampler misreads, of 7 | 0 → 0 | 0 → 0 | 0 → 0 |
+| Reference spur | −46.8 → −46.9 dBc | −46.4 → −52.5 dBc | −52.7 → −57.2 dBc |
+| Spur bench static phase offset | 0.56 → −6.61 ps | 13.4 → 14.6 ps | −0.49 → −7.86 ps |
+| Model's divider delay, ring_tb | 53.4 → 59.2 ps | 61.8 → 68.5 ps | 44.7 → 49.8 ps |
+
+The divider's release delay is now taken from div_clr after its 100 ohm source, and the shifter's delays
+from its input at vdd/2. fb reaches the detector about eight times slower than ref, because the counters'
+output latch drives it through 15 kohm loads, so up runs 17 to 19 ps wider than dn at zero offset and the
+slope ratio at ss rises to 1.188 against the limit of 1.2 (doc/failures.md 49). The model's divider delay
+before the change at ss and ff is that of the same deck run without the load. At ss_rc_low the unchanged
+divider still counts wrong from all 35 start states on the bench biased from cgm_bias (doc/failures.md 46).
+The loads cost CPU: the divider bench's time points fell from about 70 800 to 57 300 a corner with the sine
+clock, but each iteration costs about 2.3 times as much, so the bench takes about 3 CPU minutes a corner
+more. The lock sampler bench now judges its second cycle and runs 9.1 ns in place of 16 ns, 42% fewer time
+points, and the ring_tb divider run with its load takes 1.5 to 2 times its CPU.
+
+### 2.7 Wire loads doubled
 
 On ASAP7 nothing analog is drawn, so the doubled-wire rows stand in for the layout: the ring, spur and quad
 benches run again with every net's wire load at 0.3 fF in place of 0.15 fF. The table below gives how the
@@ -223,7 +261,7 @@ three figures that the specification names move, from the same CI run.
 The doubled wires cost the fastest band 1.2 to 1.4% of frequency and the overlap about one point, and they
 move the spur by 0.3 dB or less and the quadrature error by 0.1 degree or less.
 
-### 2.7 Corner crossings
+### 2.8 Corner crossings
 
 Each block's sign-off bench ran once at the four crossings that the specification's ranges allow, outside
 CI, with `benches/crossings.py` (`make crossings`) on commit 6dd322c: ss at 0.665 V and 0 °C (ss_cold), ff at
@@ -252,7 +290,7 @@ wrong from every start state.
 The loop bench at the crossings (`make crossings-loop`) was started on the same commit but stopped before it
 finished, so DR12's crossing runs stay open.
 
-### 2.8 Control logic
+### 2.9 Control logic
 
 The logic bench runs criquad_ctrl closed around the model on the recorded tt parameters and on a stressed
 set with 3.6% band steps, in 57 cases each: lock from reset at every N, the target midway, near and on a
@@ -279,7 +317,7 @@ its figures.
 
 No KLayout DRC or LVS of the logic's GDS is run, because the flow's LVS fails as installed.
 
-### 2.9 Run time
+### 2.10 Run time
 
 The CI run on 39101df, whose figures the sections above cite, gave the bench CPU minutes below, with the
 doubled-wire runs of the ring, spur and quad benches after the slash.

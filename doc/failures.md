@@ -417,14 +417,24 @@ the 1.2 limit. Every row is still met at tt, ss and ff. A stronger fb output sta
 lower runit on the output latch, or an SCL buffer after it) would restore the edge; it is not yet tried.
 
 ## 50 Divider runs stopped on their last step
-With cgm_bias and the fb loads in the divider deck, one N = 12 run at ff stopped at its very last time
-point on a time step of 6e-24 s at vbias#branch, after 9788 iterations against 4695 for the same run
-ended cleanly. Undamped trap cannot take such a step on the stiff bias nodes. The deck now runs with
-xmu = 0.49, which damps trap slightly; the run then ends with the same counts to 1e-5. A 10 ps step
-ceiling, tried to pay for the loads, halved the divider bench's work with every verdict unchanged at tt
-and ss but stopped 5 of 35 runs at ff on a time step too small, and was dropped.
+With cgm_bias and the fb loads in the divider deck, the N = 12 run from one unused start state stopped
+at its very last time point, 7.0875 ns, on a time step of 6e-24 s at vbias#branch, at ff and at ss_cold,
+after some 9600 iterations against 4600 for the same run ended cleanly. The stop time lay off the deck's
+5 ps print grid, and ngspice was left a last step of a few 1e-24 s that it could not take. Trap damped
+with xmu = 0.49 ended the ff run but not the one at ss_cold. Each run now stops on the grid (7.09 ns for
+N = 12), which ends both with the same counts to 1e-5. A 10 ps step ceiling, tried to pay for the loads,
+halved the divider bench's work with every verdict unchanged at tt and ss but stopped 5 of 35 runs at ff
+on a time step too small, and was dropped.
 
 ## 51 Detector run ending on a ref edge
 The loop bench at ss_cold stopped in its detector run (pfd_tb at the loop's 5 ps ceiling) on a time
 step of zero at 9.02 ns, because the run's stop time fell exactly on the next ref edge. pfd_tb now ends
 every run 5 ps before that edge, which leaves the judged cycle's figures unchanged to 1e-4.
+
+## 52 Quad bench's band search lost at ss_rc_low
+At ss_rc_low the quad bench stopped on "the band choice for 3.0000 GHz did not settle". R and C at 0.8
+make the ss ring run far faster than the band law for ss, so the first guess for 3.0 GHz lay many bands
+above the band that holds it, and the search, which stepped two bands past the measured ones in each of
+its six rounds, never reached it. The search now places its next bands by the law's spacing from the
+nearest measured band, and fills in between bands that lie on both sides of the target. A unit test
+finds the band on a ring 1.8 times faster than the law.
