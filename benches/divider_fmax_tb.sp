@@ -6,9 +6,10 @@
 * stage is close to a sine. It is driven through the stage's load
 * resistance at the least swing that the ring rows allow.
 
-* gmin stepping fails at some ratios once the fb loads are in, so the
-* operating point goes from the direct try to source stepping.
-.option method=trap gminsteps=0
+* gmin stepping fails at some ratios once the fb loads are in, and ngspice
+* then falls back to source stepping. Source stepping alone left an operating
+* point at ss_cold from which the first time step failed, so both are kept.
+.option method=trap
 .param swing=0.25 fin=20e9 msel=1 sel1=0 sel0=0 trel=0.2n tstop=2n
 .include ../spice/prescaler.sp
 .include ../spice/counters.sp

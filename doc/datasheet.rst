@@ -665,22 +665,26 @@ record.
 ----------------------
 
 On ASAP7 nothing analog is drawn, so doubled wire loads stand in for the
-layout. The ring, spur and quad benches ran again with every net's wire load at
-0.3 fF in place of 0.15 fF, in the CI run on commit 06a0990. The three figures
-that the specification names move as shown below, all on the schematic.
+layout. ``make wire-study`` ran the ring, spur and quad benches at tt, ss and ff
+with every net's wire load at 0.15 fF and at 0.3 fF, outside CI, on commit
+bbec9f9 with only the pending list changed in the tree (the last spur runs on
+bee4a9a, which changes only the quad bench's band search). The figures that the
+specification names move as shown below, all on the schematic, from the record
+that the run wrote (doc/wire_study.txt).
 
 =========================================  ===================  ===================  ===================
 Figure, 0.15 to 0.3 fF                     tt                   ss                   ff
 =========================================  ===================  ===================  ===================
+Lowest frequency                           1.799 to 1.798 GHz   1.308 to 1.308 GHz   2.739 to 2.738 GHz
+Highest frequency                          5.987 to 5.907 GHz   4.333 to 4.280 GHz   8.780 to 8.658 GHz
 Band overlap                               80.2 to 79.2%        74.2 to 73.1%        82.7 to 81.7%
-Highest frequency                          5.988 to 5.907 GHz   4.333 to 4.280 GHz   8.780 to 8.654 GHz
-Reference spur                             −46.8 to −46.9 dBc   −46.4 to −46.6 dBc   −52.8 to −52.5 dBc
+Reference spur                             −46.9 to −46.9 dBc   −52.5 to −52.5 dBc   −57.2 to −56.7 dBc
 Quadrature error                           2.06 to 2.12°        2.02 to 2.05°        2.27 to 2.37°
 =========================================  ===================  ===================  ===================
 
 The doubled wires cost the fastest band 1.2 to 1.4% of frequency and the
-overlap about one point. They move the spur by 0.3 dB or less and the
-quadrature error by 0.1° or less.
+overlap about one point. They move the spur by 0.5 dB or less and the
+quadrature error by 0.1° or less, and every figure stays within its limit.
 
 6.2 Corner crossings
 --------------------

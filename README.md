@@ -247,19 +247,23 @@ points, and the ring_tb divider run with its load takes 1.5 to 2 times its CPU.
 
 ### 2.7 Wire loads doubled
 
-On ASAP7 nothing analog is drawn, so the doubled-wire rows stand in for the layout: the ring, spur and quad
-benches run again with every net's wire load at 0.3 fF in place of 0.15 fF. The table below gives how the
-three figures that the specification names move, from the same CI run.
+On ASAP7 nothing analog is drawn, so doubled wire loads stand in for the layout. `make wire-study` runs the
+ring, spur and quad benches at tt, ss and ff with every net's wire load at 0.15 fF and again at 0.3 fF, outside
+CI, and records both in `doc/wire_study.txt`. The table below gives that record, on the schematic. Its runs
+were made on commit bbec9f9, with only the pending list changed in the tree, and the last spur runs on
+bee4a9a, which changes only the quad bench's band search and the pending list.
 
-| Figure | tt | ss | ff |
+| Figure, 0.15 → 0.3 fF | tt | ss | ff |
 |---|---|---|---|
-| Band overlap, 0.15 → 0.3 fF | 80.2 → 79.2% | 74.2 → 73.1% | 82.7 → 81.7% |
-| Highest frequency, 0.15 → 0.3 fF | 5.988 → 5.907 GHz | 4.333 → 4.280 GHz | 8.780 → 8.654 GHz |
-| Reference spur, 0.15 → 0.3 fF | −46.8 → −46.9 dBc | −46.4 → −46.6 dBc | −52.8 → −52.5 dBc |
-| Quadrature error, 0.15 → 0.3 fF | 2.06 → 2.12° | 2.02 → 2.05° | 2.27 → 2.37° |
+| Lowest frequency | 1.799 → 1.798 GHz | 1.308 → 1.308 GHz | 2.739 → 2.738 GHz |
+| Highest frequency | 5.987 → 5.907 GHz | 4.333 → 4.280 GHz | 8.780 → 8.658 GHz |
+| Band overlap | 80.2 → 79.2% | 74.2 → 73.1% | 82.7 → 81.7% |
+| Reference spur | −46.9 → −46.9 dBc | −52.5 → −52.5 dBc | −57.2 → −56.7 dBc |
+| Quadrature error, 20 seeds | 2.06 → 2.12° | 2.02 → 2.05° | 2.27 → 2.37° |
 
 The doubled wires cost the fastest band 1.2 to 1.4% of frequency and the overlap about one point, and they
-move the spur by 0.3 dB or less and the quadrature error by 0.1 degree or less.
+move the spur by 0.5 dB or less and the quadrature error by 0.1 degree or less. Every figure stays within its
+limit.
 
 ### 2.8 Corner crossings
 
