@@ -95,7 +95,10 @@ Cw22 vctrl    0 {cwire}
 *------------------------------------------------------------
 * Run
 *------------------------------------------------------------
-.option method=trap noinit reltol=1e-4
+* At ss_cold the direct operating point attempt left gmin stepping, source
+* stepping and the transient start all failing; noopiter goes straight to gmin
+* stepping, which converges there.
+.option method=trap noinit reltol=1e-4 noopiter
 
 .control
 set filetype=binary
