@@ -6,8 +6,10 @@
 
 * The direct operating point never converges on this deck, and gmin stepping
 * fails once cgm_bias and the fb loads are in, after about 10 s of trying.
-* noopiter and gminsteps=0 go straight to source stepping.
-.option method=trap noopiter gminsteps=0
+* noopiter and gminsteps=0 go straight to source stepping. Where that fails,
+* at ss_cold, ngspice starts the transient from a rough point, which plain
+* trap could not leave (time step too small at en), so xmu=0.49 damps it.
+.option method=trap noopiter gminsteps=0 xmu=0.49
 .param swing=0.25 fin=4e9
 .param msel=1 sel1=0 sel0=0 trel=0.65n tstop=12n
 .include ../spice/prescaler.sp

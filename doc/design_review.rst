@@ -251,8 +251,11 @@ showed and where each stands.
      - Loop bench at tt, ss and ff (the ring bench's vctrl against the loop
        deck's, printed as ring_bench_offset_mv and loop_deck_ghz_at_ring_vctrl),
        and the loop bench at the four crossings, outside CI
-       (``make crossings-loop``). That run did not finish on commit 6dd322c,
-       so the crossings stay open in ``signoff/pending`` (corner_crossings).
+       (``make crossings-loop``, doc/crossings_loop.txt, runs on commit
+       f636e9a). The loop locks at ss_cold, ff_hot_low and ff_rc_high and
+       stops at ss_rc_low, where the divider's delay moves by 181 ps with
+       the ring period, so that crossing stays open in ``signoff/pending``
+       (corner_crossings).
    * - DR13
      - The search holds vctrl at vdd/2 while the tuning follows vss, leaving
        3.9% of reach against the 5.2% that search error and drift need.
