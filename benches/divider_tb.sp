@@ -4,12 +4,11 @@
 * The input stands in for ring stage 2, a sine through the stage's load
 * resistance at the least swing that the ring rows allow.
 
-* The direct operating point never converges on this deck, and gmin stepping
-* fails once cgm_bias and the fb loads are in, after about 10 s of trying.
-* noopiter and gminsteps=0 go straight to source stepping. Where that fails,
-* at ss_cold, ngspice starts the transient from a rough point, which plain
-* trap could not leave (time step too small at en), so xmu=0.49 damps it.
-.option method=trap noopiter gminsteps=0 xmu=0.49
+* The direct operating point never converges on this deck, and noopiter goes
+* straight to gmin stepping. Where gmin stepping fails ngspice goes on to
+* source stepping. Source stepping alone failed at ss_cold, and the rough
+* start that ngspice then falls back to stopped the run on its first step.
+.option method=trap noopiter
 .param swing=0.25 fin=4e9
 .param msel=1 sel1=0 sel0=0 trel=0.65n tstop=12n
 .include ../spice/prescaler.sp

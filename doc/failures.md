@@ -422,9 +422,11 @@ at its very last time point, 7.0875 ns, on a time step of 6e-24 s at vbias#branc
 after some 9600 iterations against 4600 for the same run ended cleanly. The stop time lay off the deck's
 5 ps print grid, and ngspice was left a last step of a few 1e-24 s that it could not take. Trap damped
 with xmu = 0.49 ended the ff run but not the one at ss_cold. Each run now stops on the grid (7.09 ns for
-N = 12), which ends both with the same counts to 1e-5. The damping stays: at ss_cold source stepping fails
-on 16 of the 35 cases, ngspice starts their transients from a rough point, and plain trap stopped there
-on its first step (at en), while with xmu = 0.49 those cases ran and counted right. A 10 ps step ceiling, tried to pay for the loads,
+N = 12), which ends both with the same counts to 1e-5, and trap is no longer damped. The deck's
+operating point had gone straight to source stepping, which failed at ss_cold on 16 of the 35 cases;
+ngspice then started their transients from a rough point and stopped on the first step (at en), with
+or without the damping. The operating point now starts from gmin stepping, which converges there, and
+falls back to source stepping where gmin stepping fails. A 10 ps step ceiling, tried to pay for the loads,
 halved the divider bench's work with every verdict unchanged at tt and ss but stopped 5 of 35 runs at ff
 on a time step too small, and was dropped.
 
