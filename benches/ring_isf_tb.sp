@@ -96,9 +96,10 @@ Cw22 vctrl    0 {cwire}
 * Run
 *------------------------------------------------------------
 * At ss_cold the direct operating point attempt left gmin stepping, source
-* stepping and the transient start all failing; noopiter goes straight to gmin
-* stepping, which converges there.
-.option method=trap noinit reltol=1e-4 noopiter
+* stepping and the transient start all failing, and at ff_rc_high every method
+* failed on the default solver at this reltol. noopiter goes straight to gmin
+* stepping, and KLU lets source stepping converge where gmin stepping fails.
+.option method=trap noinit reltol=1e-4 noopiter klu
 
 .control
 set filetype=binary
