@@ -179,7 +179,7 @@ Restart
 2 Electrical characteristics
 ============================
 
-Every figure in this section comes from the CI run on commit 06a0990, in which
+Every figure in this section comes from the CI run on commit ca20631, in which
 signoff ran every bench at the three corners. Figures marked schematic come
 from the transistor netlists of spice/ with their junction areas and no
 layout. Figures marked model come from the C++ loop model with the parameters
@@ -210,16 +210,16 @@ Row                                                        Source              t
 Lowest frequency, band 0 at 0.2 V                          schematic, ring     1.799 GHz                 1.308 GHz                 2.739 GHz                 at most 3.0 GHz
 Highest frequency, band 31 at vdd − 0.2 V                  schematic, ring     5.988 GHz                 4.333 GHz                 8.780 GHz                 at least 4.0 GHz
 Least overlap of adjacent bands                            schematic, ring     80.2%                     74.2%                     82.7%                     at least 20%
-Lock time, worst cold start                                model               1.996 µs (N = 12)         2.104 µs (N = 12)         1.960 µs (N = 12)         at most 2.5 µs
-Least bandwidth after trim                                 model               10.24 MHz (band 10, 12)   9.02 MHz (band 25, 14)    8.93 MHz (band 1, 14)     at least 8 MHz
-Greatest bandwidth after trim                              model               14.62 MHz (band 16, 12)   12.39 MHz (band 24, 12)   14.62 MHz (band 6, 13)    at most 16 MHz
+Lock time, worst cold start                                model               1.996 µs (N = 13)         2.104 µs (N = 12)         1.960 µs (N = 12)         at most 2.5 µs
+Least bandwidth after trim                                 model               10.24 MHz (band 10, 12)   9.02 MHz (band 25, 14)    8.94 MHz (band 1, 14)     at least 8 MHz
+Greatest bandwidth after trim                              model               14.61 MHz (band 16, 12)   12.39 MHz (band 24, 12)   14.62 MHz (band 6, 13)    at most 16 MHz
 Least phase margin                                         model               56.6° (band 16, 12)       56.8° (band 24, 12)       56.8° (band 1, 14)        at least 50°
-Random jitter estimate, 1 to 100 MHz                       model               3.07 ps                   3.09 ps                   2.98 ps                   at most 5 ps (4 ps stretch)
-Reference spur                                             schematic, spur     −46.8 dBc                 −46.4 dBc                 −52.8 dBc                 at most −32 dBc
+Random jitter estimate, 1 to 100 MHz                       model               3.06 ps                   3.09 ps                   2.97 ps                   at most 5 ps (4 ps stretch)
+Reference spur                                             schematic, spur     −46.9 dBc                 −52.5 dBc                 −57.2 dBc                 at most −32 dBc
 Quadrature error, worst of 20 seeds at 3.0 and 4.0 GHz     schematic, quad     2.06°                     2.02°                     2.27°                     at most 3°
 Power, whole loop and buffers at 4.0 GHz                   schematic, loop     6.66 mW                   5.14 mW                   9.58 mW                   at most 12 mW at tt (8 mW stretch)
 Lock held on transistors (locked)                          schematic, loop     1                         1                         1                         1
-Model against transistors (step_error_pct)                 model, schematic    5.07%                     2.50%                     4.24%                     at most 20%
+Model against transistors (step_error_pct)                 model, schematic    4.90%                     1.04%                     4.47%                     at most 20%
 =========================================================  ==================  ========================  ========================  ========================  ====================================
 
 The bracket after a bandwidth or margin gives the band and N where it occurs.
@@ -241,8 +241,8 @@ the loop itself. Its further figures, from the schematic, are listed below.
 Figure                                                     tt            ss            ff            Limit
 =========================================================  ============  ============  ============  ===========
 Logic's lock after loop release                            148 ns        148 ns        156 ns
-Start phase error at the first ref edge after hold falls   254.7 ps      206.7 ps      299.9 ps
-Worst phase error over the last 32 reference cycles        17.9 ps       5.3 ps        13.4 ps       ±20 ps
+Start phase error at the first ref edge after hold falls   264.6 ps      205.2 ps      310.3 ps
+Worst phase error over the last 32 reference cycles        18.1 ps       6.1 ps        13.4 ps       ±20 ps
 Band and trim of the run                                   22, 3         31, 6         9, 2
 =========================================================  ============  ============  ============  ===========
 
@@ -261,7 +261,7 @@ Cold starts locked                                         40 of 40             
 Ring L(1 MHz) estimate                                     −78.78 dBc/Hz (band 22)  −79.51 dBc/Hz (band 31)  −79.53 dBc/Hz (band 9)  −79 dBc/Hz budget
 Lock sampler window, bisected in 20 ps steps               ±60 ps                   ±60 ps                   ±40 ps
 Pump mismatch, worst in the window                         2.53%                    −3.95%                   2.62%                   ±5% (project row)
-One cold start in the model                                11 ms                    16 ms                    14 ms
+One cold start in the model                                20 ms                    21 ms                    27 ms
 =========================================================  =======================  =======================  ======================  ==========================
 
 2.5 Ring
@@ -292,17 +292,18 @@ Hold level                                                 0.333 V              
 
 The spur bench runs ref_rx, the detector, the pump and the loop filter with
 ref and fb entering through 100 ohm with 20 ps edges, at trim 15 and at the
-vctrl of the ring's highest local gain. fb is placed at the static offset where
-the net charge per reference cycle is zero, and the spur is
+vctrl of the ring's highest local gain. fb is placed at the static offset,
+taken at the detector's inputs, where the net charge per reference cycle is
+zero, and the spur is
 20·log10(Kvco·V1/(2·fref)), with V1 the ripple at 250 MHz. Its further figures,
 from the schematic, are listed below.
 
 =========================================================  ======================  ======================  ======================
 Figure                                                     tt                      ss                      ff
 =========================================================  ======================  ======================  ======================
-Ripple at 250 MHz                                          635 µV                  1057 µV                 216 µV
+Ripple at 250 MHz                                          627.5 µV                520.5 µV                129.8 µV
 Highest gain, band 31                                      3.61 GHz/V at 0.313 V   2.27 GHz/V at 0.299 V   5.31 GHz/V at 0.326 V
-Static phase offset                                        0.57 ps                 13.4 ps                 −0.48 ps
+Static phase offset at the detector's inputs               −6.61 ps                14.6 ps                 −7.86 ps
 =========================================================  ======================  ======================  ======================
 
 2.7 Quadrature
@@ -344,7 +345,7 @@ cgm_bias                            0.053
 scl_buffer (stage 4 dummy)          0.052
 lock_sampler                        0.049
 cml2cmos, fb_clk                    0.014
-Total                               6.661
+Total                               6.660
 ==================================  ==========
 
 2.9 Rows not met
@@ -455,8 +456,7 @@ criquad_ctrl is laid out by the kit's OpenROAD flow scripts on asap7
 (``flow/flow.py``), synthesised at the slow corner and timed after routing at
 the slow and fast Liberty corners with a 5% derate. ref_clk is constrained at
 250 MHz and fb_clk at 1370 ps, the fastest band at ff over N = 12. The table
-below gives the figures of the flow bench run by
-``signoff sim signoff/criquad.toml flow`` on commit 2fb3f97.
+below gives the figures of the flow bench in the CI run on commit ca20631.
 
 ====================================  ====================
 Figure                                Value
@@ -468,7 +468,7 @@ Utilization                           61.8%
 Routing, antenna and placement        0 violations
 Worst setup slack (slow, fast)        0.721 ns, 1.068 ns
 Worst hold slack (slow, fast)         0.048 ns, 0.021 ns
-Run time                              8.6 CPU min, 5.5 min
+Run time                              16.7 CPU min, 25.4 min
 ====================================  ====================
 
 The violation count is the detailed router's DRC with the antenna and
@@ -689,50 +689,74 @@ quadrature error by 0.1° or less, and every figure stays within its limit.
 6.2 Corner crossings
 --------------------
 
-Each block's sign-off bench ran once at four crossings of the specification's
-ranges, outside CI, with ``make crossings`` on commit 6dd322c. The crossings
-are ss at 0.665 V and 0 °C (ss_cold), ff at 0.665 V and 105 °C (ff_hot_low),
-ss with R and C at 0.8 (ss_rc_low) and ff with R and C at 1.2 (ff_rc_high).
-Of the 52 row checks, 40 were met. The misses are listed below, from the record
-that the same run wrote (doc/crossings.txt).
+Every bench of the sign-off run ran once at four crossings of the
+specification's ranges, outside CI, with ``make crossings`` and
+``make crossings-loop``. The crossings are ss at 0.665 V and 0 °C (ss_cold), ff
+at 0.665 V and 105 °C (ff_hot_low), ss with R and C at 0.8 (ss_rc_low) and ff
+with R and C at 1.2 (ff_rc_high). The runs were made on commits bbec9f9 to
+eb50893, as the README's section 2.8.1 gives bench by bench, and recorded in
+doc/crossings.txt and doc/crossings_loop.txt. The model and loop rows at each
+crossing are listed below, all from the schematic.
 
-==========  ================  =====================================  =====================================
+=========================================  ============  ============  ==============  ==============  ====================
+Row                                        ss_cold       ff_hot_low    ss_rc_low       ff_rc_high      Limit
+=========================================  ============  ============  ==============  ==============  ====================
+Lock time, model                           2.10 µs       1.97 µs       bench stopped   2.08 µs         at most 2.5 µs
+Least bandwidth, model                     10.55 MHz     8.05 MHz      bench stopped   7.10 MHz         at least 8 MHz
+Greatest bandwidth, model                  15.85 MHz     11.79 MHz     bench stopped   15.04 MHz        at most 16 MHz
+Least phase margin, model                  51.1°         56.0°         bench stopped   52.5°             at least 50°
+Random jitter estimate, model              3.31 ps       2.89 ps       bench stopped   3.88 ps           at most 5 ps
+Transistor loop locked                     locked        locked        bench stopped   locked          locked
+Model against transistors                  5.05%         2.34%         bench stopped   8.01%           at most 20%
+Power at 4.0 GHz, loop                     4.41 mW       8.57 mW       bench stopped   7.19 mW         at most 12 mW at tt
+=========================================  ============  ============  ==============  ==============  ====================
+
+The misses at the crossings are listed below. Each stands in
+``signoff/pending`` with a first analysis of its cause.
+
+==========  ================  =====================================  ==================================================
 Crossing    Bench             Row or failure                         Figure
-==========  ================  =====================================  =====================================
-ss_rc_low   divider           divider_clear                          35 of 35 start states count wrong
-ss_rc_low   ring              row_band_reach, row_ring_swing_low     4.65% reach, 0.211 V swing
-ss_rc_low   pfd               pfd_dead_zone                          slope ratio 1.242
-ss_rc_low   spur              reference_spur_wire2x                  −30.6 dBc
-ss_rc_low   spur, quad        bench stopped                          no figure at 0.15 fF
+==========  ================  =====================================  ==================================================
+ss_rc_low   divider           divider_clear                          DIV_SRL
+ss_rc_low   pfd               pfd_reset, pfd_dead_zone               −99.4 ps, slope ratio 0.158
 ss_rc_low   lock_sampler      lock_sampler_reads                     3 of 7 cases read wrong
-ff_rc_high  ring, spur, quad  bench stopped                          no figure
-ff_hot_low  lock_sampler      lock_sampler_reads                     3 of 7 cases read wrong
-ss_cold     ring              row_ring_swing_low                     0.248 V swing
-==========  ================  =====================================  =====================================
+ss_rc_low   spur              bench stopped                          the charge falls as fb lags more
+ss_rc_low   model, loop       bench stopped                          the divider's delay moves by 84 and 181 ps
+ss_rc_low   ring              row_band_reach, row_ring_swing_low     4.65%, 0.211 V
+ss_cold     ring              row_ring_swing_low                     0.248 V
+ff_hot_low  pfd               pfd_dead_zone                          slope ratio 1.215
+ff_rc_high  ring              row_kvco_ratio, row_drift_hold         34.1% on band 31, −1.32% on band 30
+ff_rc_high  bias              row_icp_ref_r                          6.09% from 0 to 105 °C
+ff_rc_high  model             bandwidth_low                          7.10 MHz
+DIV_OTHER
+==========  ================  =====================================  ==================================================
 
 The passives against the transistors are the hard crossings. With R and C at
-0.8 on ss silicon the ring's swing falls to 0.211 V, and the divider, whose
-latches have resistor loads of the same type, counts wrong from every start
-state. The redesigned lock sampler read all 7 cases right at the four crossings
-(``benches/lock_sampler.py --corner`` on commit 0bc4295). The loop bench at the
-crossings (``make crossings-loop``) was started on commit 6dd322c and stopped
-before it finished.
+0.8 on ss silicon every block built of the SCL latch fails, because the
+latch's held swing falls with its load resistor while the tail current from
+cgm_bias rises less than 1/R, and the ring's swing falls to 0.211 V as well.
+The detector's slope ratio at ff_hot_low follows from the slow fb edge of the
+failure record, entry 49. The quadrature error met its row at every crossing,
+at 2.67° at worst (ss_rc_low).
 
 6.3 Verdict
 -----------
 
-The sign-off run of the CI run on commit 39101df ended SIGNOFF PASS: all 30
-gating rows, the specification's and the project's, were met at the corners
-they name, with the flow bench's figures of section 4.1. Its transistor and
-model figures are the same as those of the run on 06a0990 that this datasheet
-cites. The logic bench reported 0 failures in 114 cases around the model, and
-the Icarus reset test found no unknown or wrong output bit after 36 resets. The
-four planted faults were caught: the loop filter's C1 typed ten times small
-fails phase_margin, lock declared after 3 clean cycles fails the logic bench,
-the pump's hold resistor tied to cp_out fails reference_spur, and the fb clock
-period typed as 137 ps in place of 1370 ps fails logic_setup_slack. The run
-took 49.7 minutes on 8 cores and 261 CPU minutes, against the aim of 30 minutes
-and the bound of 200 CPU minutes.
+The sign-off run of the CI run on commit ca20631, which this datasheet cites,
+met 31 of its 32 rows at tt, ss and ff, with the flow bench's figures of
+section 4.1. divider_clear gave no value at ss, because one of its 35 runs there
+stopped on a last time step of 1e-24 s. Later commits stop each divider run on
+the deck's print grid and start its operating point from gmin stepping; the
+divider bench then counted right from all 35 start states at tt, ss and ff in
+runs outside CI on commit 09610a9. No whole CI run was made on that commit in
+this edition. The logic bench reported 0 failures in 120 cases around the
+model, and the Icarus reset test found no unknown or wrong output bit after 36
+resets. The planted faults are the loop filter's C1 typed ten times small
+(phase_margin), lock declared after 3 clean cycles (the logic bench), the
+pump's hold resistor tied to cp_out (reference_spur) and the fb clock period
+typed as 137 ps in place of 1370 ps (logic_setup_slack). The run shared the
+machine with the crossings runs, so its CPU minutes (README section 2.10) are
+no fair measure of the bound of 200.
 
 The project's own open items below are not judged by the sign-off. Each stays
 open until it is met, or until three recorded attempts show it out of reach.
@@ -740,12 +764,12 @@ open until it is met, or until three recorded attempts show it out of reach.
 ===============================  =========================================================================================
 Pending item                     State
 ===============================  =========================================================================================
-corner_crossings                 The misses of section 6.2 and the unfinished loop bench at the crossings. The causes of
-                                 the divider miss at ss_rc_low and the ring stop at ff_rc_high and their attempts are
-                                 recorded, and neither fix has been through a whole sign-off run
-ci_cpu_minutes                   Over the bound above. The loop benches take 82 CPU minutes, the model bench with its
-                                 fault rerun 57 and the flow bench with its fault rerun 19
+corner_crossings                 The misses of section 6.2, each with a first analysis of its cause
+ci_cpu_minutes                   The bound of 200 CPU minutes and the aim of 30 minutes, not measured on a quiet machine in
+                                 this edition; the divider bench now costs about 3 CPU minutes a corner more
 row_ring_noise                   Section 2.9
 row_quad_200_seeds               Section 2.9
 row_range_mismatch               Section 2.9
+row_latch_swing and others       The review's findings at the corners that are not built yet, and the 2.0 GHz mode, as
+                                 ``signoff/pending`` lists them
 ===============================  =========================================================================================

@@ -300,8 +300,11 @@ showed and where each stands.
        targets (``make ring-sweep``, ``make quad-200``) whose results are
        recorded in doc/ring_sweep.txt and doc/quad_200_seeds.txt.
      - Every bench prints cpu_minutes. The README records the CI run's
-       minutes and CPU minutes. The CI run on commit 39101df took 261 CPU
-       minutes against 200, so the bound stays open in ``signoff/pending``
+       minutes and CPU minutes, with ngspice's time points and iterations of
+       the benches whose work changed. The CI run on commit 39101df took 261
+       CPU minutes against 200. The doubled-wire runs have since left the
+       sign-off run for ``make wire-study``, and the run on ca20631 shared
+       its machine, so the bound stays open in ``signoff/pending``
        (ci_cpu_minutes).
 
 4 Findings of the review at the corners
@@ -365,8 +368,10 @@ the same way, and its cases follow in the same table.
      - high
      - The model bench runs at the four crossings (``make crossings``);
        its misses are listed with their figures.
-     - Model bench at the four crossings, doc/crossings.txt; misses open in
-       ``signoff/pending`` (corner_crossings).
+     - Model bench at the four crossings, doc/crossings.txt. Every row is
+       met at ss_cold and ff_hot_low; at ff_rc_high the least bandwidth is
+       7.10 MHz against 8, and at ss_rc_low the bench stops on the divider
+       (DR19). Both are open in ``signoff/pending`` (corner_crossings).
    * - DR23
      - The loop bench judges lock after a fixed 300 ns, so a loop still on
        its R1·C1 tail passes.

@@ -24,11 +24,11 @@ ref_clk -> ref_rx -> pfd ----> charge_pump -> loop_filter -> vctrl -> ring_vco -
 
 ## 2 Results
 
-Every figure below comes from the CI run on commit 39101df (`bash .ci/run` in a clean clone with an empty
-HOME), whose sign-off run ended SIGNOFF PASS (section 2.9), unless another run is named beside a figure. Its
-transistor and model figures are the same, digit for digit, as those of the CI run on 06a0990 before it, which
-the datasheet cites. "Loop bench", "ring bench", "spur bench" and "quad bench" figures come from the
-schematic, the transistor netlists of `spice/` with their junction areas and no layout. "Model bench" figures
+Every figure below comes from the CI run on commit ca20631 (`bash .ci/run` in a clean clone with an empty
+HOME), which the datasheet cites as well, unless another run is named beside a figure. Its sign-off run met 31
+of its 32 rows. The divider_clear row gave no value at ss, because one of the 35 divider runs there stopped
+in ngspice on a time step too small. "Loop bench", "ring bench", "spur bench" and "quad bench" figures come
+from the schematic, the transistor netlists of `spice/` with their junction areas and no layout. "Model bench" figures
 come from the C++ model with parameters that the same bench measured on the schematic at that corner.
 
 The table below gives every row of the specification with its worst figure over tt, ss and ff in that run.
@@ -40,15 +40,15 @@ The sections after it give each corner.
 | Output range, high end | at least 4.0 GHz | 4.333 GHz | ss, band 31 | ring bench |
 | Band overlap | at least 20% | 74.2% | ss | ring bench |
 | Lock time from reset release | at most 2.5 µs | 2.104 µs | ss, N = 12 | model bench |
-| Loop bandwidth | 8 to 16 MHz | 8.93 to 14.62 MHz | ff | model bench |
+| Loop bandwidth | 8 to 16 MHz | 8.94 to 14.62 MHz | ff | model bench |
 | Phase margin | at least 50° | 56.6° | tt, band 16 | model bench |
 | Random jitter, 1 to 100 MHz | at most 5 ps (4 ps stretch) | 3.09 ps | ss | model bench, estimate |
-| Reference spur | at most −32 dBc | −46.4 dBc | ss | spur bench |
+| Reference spur | at most −32 dBc | −46.9 dBc | tt | spur bench |
 | Quadrature error, 20 seeds | at most 3° | 2.27° | ff, seed 9 | quad bench |
 | Power at 4.0 GHz | at most 12 mW (8 mW stretch) | 6.66 mW | tt | loop bench |
 | Transistor loop locks | locked | locked | tt, ss, ff | loop bench |
-| Model against transistors | at most 20% | 5.07% | tt | loop bench |
-| Logic bench around the model | 0 failures | 0 of 114 | tt parameters and a stressed set | logic bench |
+| Model against transistors | at most 20% | 4.90% | tt | loop bench |
+| Logic bench around the model | 0 failures | 0 of 120 | tt parameters and a stressed set | logic bench |
 | Reset test | 0 unknown outputs | 0 after 36 resets | Icarus | reset test |
 | Logic routing | 0 violations | 0 | asap7 | flow bench |
 | Logic setup slack, 5% derate | at least 0 | 0.721 ns | slow corner | flow bench |
@@ -67,12 +67,12 @@ The table below gives the loop bench's figures at each corner.
 |---|---|---|---|---|
 | locked (measured and logic lock) | 1 | 1 | 1 | 1 |
 | Logic's lock after loop release | 148 ns | 148 ns | 156 ns |  |
-| Start phase error at the first ref edge after hold falls | 254.7 ps | 206.7 ps | 299.9 ps |  |
-| Worst phase error over the last 32 reference cycles | 17.9 ps | 5.3 ps | 13.4 ps | ±20 ps |
-| Model against transistors, step_error_pct | 5.07% | 2.50% | 4.24% | 20% |
+| Start phase error at the first ref edge after hold falls | 264.6 ps | 205.2 ps | 310.3 ps |  |
+| Worst phase error over the last 32 reference cycles | 18.1 ps | 6.1 ps | 13.4 ps | ±20 ps |
+| Model against transistors, step_error_pct | 4.90% | 1.04% | 4.47% | 20% |
 | Power, whole loop and buffers at 4.0 GHz | 6.66 mW | 5.14 mW | 9.58 mW | 12 mW at tt |
 | Band and trim of the run | 22, 3 | 31, 6 | 9, 2 |  |
-| Whole loop bench | 28.2 CPU min | 26.4 CPU min | 27.5 CPU min | 30 min a corner |
+| Whole loop bench | 35.6 CPU min | 34.3 CPU min | 35.2 CPU min | 30 min a corner |
 
 ![Lock transient at tt, transistors and model](doc/lock_transient_tt.png)
 
@@ -94,7 +94,7 @@ splits by block as follows, averaged over the last 32 reference cycles of the CI
 | scl_buffer (stage 4 dummy) | 0.052 |
 | lock_sampler | 0.049 |
 | cml2cmos, fb_clk | 0.014 |
-| Total | 6.661 |
+| Total | 6.660 |
 
 ### 2.2 Loop model
 
@@ -109,17 +109,17 @@ bench on commit de7279b (`tests/cases/params_*.txt`). The table below gives its 
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock time, worst cold start | 1.996 µs (N = 12) | 2.104 µs (N = 12) | 1.960 µs (N = 12) | 2.5 µs |
+| Lock time, worst cold start | 1.996 µs (N = 13) | 2.104 µs (N = 12) | 1.960 µs (N = 12) | 2.5 µs |
 | Cold starts locked | 40 of 40 | 40 of 40 | 36 of 36 |  |
-| Least bandwidth | 10.24 MHz (band 10, N = 12) | 9.02 MHz (band 25, N = 14) | 8.93 MHz (band 1, N = 14) | 8 MHz |
-| Greatest bandwidth | 14.62 MHz (band 16, N = 12) | 12.39 MHz (band 24, N = 12) | 14.62 MHz (band 6, N = 13) | 16 MHz |
+| Least bandwidth | 10.24 MHz (band 10, N = 12) | 9.02 MHz (band 25, N = 14) | 8.94 MHz (band 1, N = 14) | 8 MHz |
+| Greatest bandwidth | 14.61 MHz (band 16, N = 12) | 12.39 MHz (band 24, N = 12) | 14.62 MHz (band 6, N = 13) | 16 MHz |
 | Least phase margin | 56.6° (band 16, N = 12) | 56.8° (band 24, N = 12) | 56.8° (band 1, N = 14) | 50° |
-| Random jitter estimate, 1 to 100 MHz | 3.07 ps | 3.09 ps | 2.98 ps | 5 ps (4 ps stretch) |
+| Random jitter estimate, 1 to 100 MHz | 3.06 ps | 3.09 ps | 2.97 ps | 5 ps (4 ps stretch) |
 | Ring L(1 MHz) estimate | −78.78 dBc/Hz (band 22) | −79.51 dBc/Hz (band 31) | −79.53 dBc/Hz (band 9) | −79 dBc/Hz budget |
 | Lock sampler window, bisected in 20 ps steps | ±60 ps | ±60 ps | ±40 ps |  |
 | Pump mismatch, worst in the window | 2.53% | −3.95% | 2.62% | ±5% (project row) |
-| Model bench | 10.5 CPU min | 8.8 CPU min | 10.1 CPU min |  |
-| One cold start in the model | 11 ms | 16 ms | 14 ms |  |
+| Model bench | 15.6 CPU min | 13.0 CPU min | 15.4 CPU min |  |
+| One cold start in the model | 20 ms | 21 ms | 27 ms |  |
 
 The random jitter is an estimate from the ring's impulse sensitivity (24 charge kicks in one transient),
 its device noise from .noise at 64 points of one cycle, the noise of the vbn_fast, av and bx bias lines
@@ -152,7 +152,7 @@ on stage 2, the dummy buffer on stage 4). The table below gives its figures on t
 | Drift hold margin, both directions | 1.81% | 2.29% | 2.41% | at least 0 (project row) |
 | Differential swing | 0.264 to 0.302 V | 0.261 to 0.310 V | 0.264 to 0.306 V | 0.25 to 0.32 V (project rows) |
 | Hold level | 0.333 V | 0.314 V | 0.345 V | |
-| Ring bench | 7.0 CPU min | 5.0 CPU min | 4.7 CPU min | |
+| Ring bench | 10.5 CPU min | 7.3 CPU min | 6.7 CPU min | |
 
 vctrl drives a degenerated NMOS against vss, the rail that the loop filter holds vctrl to, and its current
 is added to each stage's input tail and taken from the cross-coupled tails, so the ring speeds up with vctrl
@@ -172,19 +172,19 @@ solvers; they lie far from every limit.
 
 The spur bench runs ref_rx, the detector, the pump and the loop filter on transistors, with ref and fb
 entering through 100 ohm with 20 ps edges, at trim 15 and at the vctrl of the ring's highest local gain.
-A short secant and bracketing search places fb at the static offset where the net charge per reference
-cycle is zero, and the vctrl ripple's component at 250 MHz is taken over whole cycles. The spur is
-20·log10(Kvco·V1/(2·fref)), with Kvco the highest local gain over every band and the window, measured on
-the ring by the same script. The static offset comes from the pump's up/down mismatch at that vctrl and the
+A short secant and bracketing search places fb at the static offset, taken at the detector's inputs, where
+the net charge per reference cycle is zero, and the vctrl ripple's component at 250 MHz is taken over whole
+cycles. The spur is 20·log10(Kvco·V1/(2·fref)), with Kvco the highest local gain over every band and the
+window, measured on the ring by the same script. The static offset comes from the pump's up/down mismatch at that vctrl and the
 detector's unequal paths.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Reference spur | −46.8 dBc | −46.4 dBc | −52.8 dBc | at most −32 dBc |
-| Ripple at 250 MHz | 635 µV | 1057 µV | 216 µV | |
+| Reference spur | −46.9 dBc | −52.5 dBc | −57.2 dBc | at most −32 dBc |
+| Ripple at 250 MHz | 627.5 µV | 520.5 µV | 129.8 µV | |
 | Highest gain (band 31) | 3.61 GHz/V at 0.313 V | 2.27 GHz/V at 0.299 V | 5.31 GHz/V at 0.326 V | |
-| Static phase offset | 0.57 ps | 13.4 ps | −0.48 ps | |
-| Spur bench | 1.1 CPU min | 1.3 CPU min | 1.2 CPU min | |
+| Static phase offset at the detector's inputs | −6.61 ps | 14.6 ps | −7.86 ps | |
+| Spur bench | 2.3 CPU min | 2.4 CPU min | 2.7 CPU min | |
 
 ### 2.5 Quadrature
 
@@ -199,7 +199,7 @@ between the rising edges of clk_i, clk_q, clk_ib and clk_qb.
 | Worst deviation from 90°, 20 seeds, both frequencies | 2.06° | 2.02° | 2.27° | at most 3° |
 | Sigma of the widest interval | 0.86° | 0.87° | 0.93° | 0.85° budget |
 | Worst seed | 9 at 4.0 GHz | 9 at 4.0 GHz | 9 at 4.0 GHz | |
-| Quad bench | 5.0 CPU min | 4.8 CPU min | 5.1 CPU min | |
+| Quad bench | 8.5 CPU min | 7.9 CPU min | 8.4 CPU min | |
 
 `make quad-200` runs 200 seeds and records them in `doc/quad_200_seeds.txt` (commit 0d3c766, before the band
 plan was lowered 5%). Over 200 seeds the worst interval reaches 3.27, 3.14 and 3.64° at tt, ss and ff, all at
@@ -267,40 +267,74 @@ limit.
 
 ### 2.8 Corner crossings
 
-Each block's sign-off bench ran once at the four crossings that the specification's ranges allow, outside
-CI, with `benches/crossings.py` (`make crossings`) on commit 6dd322c: ss at 0.665 V and 0 °C (ss_cold), ff at
-0.665 V and 105 °C (ff_hot_low), and the passives against the transistors, ss with R and C at 0.8
-(ss_rc_low) and ff with 1.2 (ff_rc_high). `doc/crossings.txt` holds every row's status and figure. The
-misses found there are listed in `signoff/pending` with their figures:
+Every bench of the sign-off run ran once at the four crossings that the specification's ranges allow, outside
+CI, with `make crossings` and `make crossings-loop` (`benches/crossings.py`): ss at 0.665 V and 0 °C
+(ss_cold), ff at 0.665 V and 105 °C (ff_hot_low), and the passives against the transistors, ss with R and C at
+0.8 (ss_rc_low) and ff with R and C at 1.2 (ff_rc_high). `doc/crossings.txt` and `doc/crossings_loop.txt` hold
+every row's status and figure with the commits that the runs were made on (section 2.8.1). The table below
+gives the rows that the model bench and the loop bench judge at each crossing.
+
+| Row | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | Limit |
+|---|---|---|---|---|---|
+| Lock time, model | 2.10 µs | 1.97 µs | bench stopped | 2.08 µs | at most 2.5 µs |
+| Least and greatest bandwidth, model | 10.55 to 15.85 MHz | 8.05 to 11.79 MHz | bench stopped | 7.10 to 15.04 MHz | 8 to 16 MHz |
+| Least phase margin, model | 51.1° | 56.0° | bench stopped | 52.5° | at least 50° |
+| Random jitter estimate, model | 3.31 ps | 2.89 ps | bench stopped | 3.88 ps | at most 5 ps |
+| Pump mismatch, model | 2.44% | −4.70% | bench stopped | 2.83% | ±5% (project row) |
+| Transistor loop locked | locked | locked | bench stopped | locked | locked |
+| Model against transistors | 5.05% | 2.34% | bench stopped | 8.01% | at most 20% |
+| Power at 4.0 GHz, loop | 4.41 mW | 8.57 mW | bench stopped | 7.19 mW | 12 mW at tt (8 mW stretch) |
+
+The misses at the crossings are listed below, each in `signoff/pending` with its first analysis.
 
 | Crossing | Bench | Row or failure | Figure |
 |---|---|---|---|
-| ss_rc_low | divider | divider_clear | 35 of 35 start states count wrong |
-| ss_rc_low | ring | row_band_reach, row_ring_swing_low | 4.65% reach, 0.211 V swing |
-| ss_rc_low | pfd | pfd_dead_zone | slope ratio 1.242 |
-| ss_rc_low | spur | bench stopped; reference_spur_wire2x missed | no figure; −30.6 dBc with doubled wires (stretch row, −32 dBc) |
-| ss_rc_low | quad | bench stopped | no figure |
-| ff_rc_high | ring, spur, quad | bench stopped | no figure |
-| ss_cold | ring | row_ring_swing_low | 0.248 V swing |
+| ss_rc_low | divider | divider_clear | DIVIDER_SS_RC_LOW |
+| ss_rc_low | pfd | pfd_reset, pfd_dead_zone | −99.4 ps (up's pulse ends before it starts), slope ratio 0.158 |
+| ss_rc_low | lock_sampler | lock_sampler_reads | 3 of 7 read wrong |
+| ss_rc_low | spur | bench stopped | the charge falls as fb lags more |
+| ss_rc_low | model, loop | bench stopped | the divider's delay moves by 84 and 181 ps with the ring period |
+| ss_rc_low | ring | row_band_reach, row_ring_swing_low | 4.65%, 0.211 V |
+| ss_cold | ring | row_ring_swing_low | 0.248 V |
+| ff_hot_low | pfd | pfd_dead_zone | slope ratio 1.215 |
+| ff_rc_high | ring | row_kvco_ratio, row_drift_hold | 34.1% on band 31, −1.32% on band 30 |
+| ff_rc_high | bias | row_icp_ref_r | 6.09% from 0 to 105 °C |
+| ff_rc_high | model | bandwidth_low | 7.10 MHz |
+OTHER_DIVIDER_MISSES
+The passives against the transistors are the hard crossings. With R and C at 0.8 on ss silicon every block
+built of the SCL latch fails: the divider counts wrong from every start state, the detector's flip-flops
+leave up high through the cycle, the lock sampler misreads, and the spur, model and loop benches stop on the
+detector's charge or the divider's delay. The ring's swing falls to 0.211 V there as well. This is the
+latch's held swing falling with the load resistor while cgm_bias's tail current rises less than 1/R (DR19
+and DR20), and it is open. The detector's slope ratio at ff_hot_low and its rise at ss (1.188) follow from
+fb's slow edge (doc/failures.md 49). The quad bench met its row at every crossing, the worst at 2.67° at
+ss_rc_low, the lock sampler at the other three, and the divider_fmax and bias benches everywhere but
+icp_ref·R1 at ff_rc_high. There the trimmed bandwidth falls to 7.10 MHz, because the trim law keys on the band
+number and was fitted at tt, ss and ff, while R and C at 1.2 on ff silicon put the targets on other bands with
+other gains (DR22).
 
-The other 40 row checks at the crossings were met. The lock sampler also read 3 of 7 cases wrong at ss_rc_low
-and ff_hot_low on that commit. The redesigned sampler, which samples the delayed idle level of up and dn at
-the ref and fb edges rather than after an RC strobe delay (doc/failures.md 44), read all 7 right at the four
-crossings, run with `benches/lock_sampler.py --corner` on commit 0bc4295; `doc/crossings.txt` still holds the
-older run. The passives against the transistors are the hard crossings: with R and C at 0.8 on ss silicon the
-ring's swing falls to 0.211 V, and the divider, whose latches have resistor loads of the same type, counts
-wrong from every start state.
+#### 2.8.1 Runs of the crossings record
 
-The loop bench at the crossings (`make crossings-loop`) was started on the same commit but stopped before it
-finished, so DR12's crossing runs stay open.
+The crossing runs were made on the commits below, which differ from the last only where the table says,
+because benches were mended and rerun at the crossings where they stopped on their own account.
+
+| Benches | Commit | Changes since that touch them |
+|---|---|---|
+| ring, spur, pfd, lock_sampler, bias, quad at ss_cold, ff_hot_low and ff_rc_high | bbec9f9 | the quad bench's band search (doc/failures.md 52), rerun at ss_rc_low only |
+| quad at ss_rc_low | bee4a9a | none |
+| model at ff_hot_low and ss_rc_low | ec508d3 | the noise estimate's operating point, which stopped the model bench at ss_cold and ff_rc_high |
+| model at ss_cold | f253a5e | none |
+| model at ff_rc_high | 0377b05 | none |
+| divider, divider_fmax | eb50893 | none |
+| loop | f636e9a | the divider, divider_fmax and quad decks and the noise estimate's operating point, none of which the loop bench runs |
 
 ### 2.9 Control logic
 
 The logic bench runs criquad_ctrl closed around the model on the recorded tt parameters and on a stressed
-set with 3.6% band steps, in 57 cases each: lock from reset at every N, the target midway, near and on a
+set with 3.6% band steps, in 60 cases each: lock from reset at every N, the target midway, near and on a
 band with the fb start phase swept, rings that cannot reach the target, a ring pinned and drifting 0.8% off,
 frequency steps and phase kicks, a lock-wait time-out, invalid divide ratios, writes and resets in mid-search.
-It reported 0 failures of 114. The reset test in Icarus drops rst_n in 36 places, every sequencer state
+It reported 0 failures of 120. The reset test in Icarus drops rst_n in 36 places, every sequencer state
 and several cycles within a search step, with fb_clk running and stopped, and found 0 unknown or wrong
 output bits after reset.
 
@@ -317,72 +351,50 @@ its figures.
 | Worst hold slack, slow and fast corners | 0.048 ns, 0.021 ns | at least 0 |
 | Cells, taps and ties included | 1971 | |
 | Core and die area | 369.6 µm², 497.8 µm² | |
-| Flow bench | 9.3 CPU min | |
+| Flow bench | 16.7 CPU min | |
 
 No KLayout DRC or LVS of the logic's GDS is run, because the flow's LVS fails as installed.
 
 ### 2.10 Run time
 
-The CI run on 39101df, whose figures the sections above cite, gave the bench CPU minutes below, with the
-doubled-wire runs of the ring, spur and quad benches after the slash.
+The CI run on ca20631, whose figures the sections above cite, shared the machine for its whole length with the
+crossings runs of section 2.8, with 12 to 22 processes on the 8 cores. Its benches took the CPU minutes below,
+which are 1.2 to 1.8 times what the same benches take alone (the flow bench took 16.7 CPU minutes here against
+9.1 alone, and the loop bench 35.6 at tt against 28.2 in the run on 39101df). Its spec stage took 89 minutes,
+and the four fault reruns ran after it.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 28.2 | 26.4 | 27.5 |
-| model | 10.5 | 8.8 | 10.1 |
-| ring | 7.0 / 7.3 | 5.0 / 4.7 | 4.7 / 5.0 |
-| quad | 5.0 / 4.7 | 4.8 / 4.4 | 5.1 / 4.3 |
-| divider | 4.1 | 4.8 | 5.0 |
-| lock_sampler | 3.1 | 3.2 | 3.1 |
-| spur | 1.1 / 1.1 | 1.3 / 1.7 | 1.2 / 1.6 |
-| pfd | 1.2 | 1.1 | 1.2 |
-| model, rerun for the loop filter fault | 10.2 | 8.6 | 9.0 |
-| spur, rerun for the hold resistor fault | 1.2 | 1.3 | 2.0 |
-| flow (no corner), and its rerun for the layout fault | 9.3, 9.2 | | |
-| logic, reset (no corner) | 0.04, 0.01 | | |
+| loop | 35.6 | 34.3 | 35.2 |
+| model | 15.6 | 13.0 | 15.4 |
+| divider | 11.9 | 10.9 | 11.5 |
+| ring | 10.5 | 7.3 | 6.7 |
+| quad | 8.5 | 7.9 | 8.4 |
+| lock_sampler | 3.2 | 3.1 | 3.1 |
+| spur | 2.3 | 2.4 | 2.7 |
+| pfd | 1.5 | 1.5 | 1.8 |
+| divider_fmax | 1.3 | 1.0 | 1.0 |
+| bias | 0.02 | 0.03 | 0.02 |
+| flow, logic, reset (no corner) | 16.7, 0.08, 0.03 | | |
 
-The whole CI run took 49.7 minutes on 8 cores and 261 CPU minutes (user and system time of `bash .ci/run`),
-against the aim of 30 minutes and the bound of 200 CPU minutes, so both are still missed. The run before it,
-on 06a0990 without the flow bench, took 45.8 minutes and 227 CPU minutes. Signoff ran eight benches at a time,
-each with up to two ngspice runs, and started the three loop benches, which set the wall time, only after 5 to
-7 minutes. ngspice spends 88% of a loop run in device evaluation, at about 4.4 Newton iterations a time point,
-so the CPU follows the simulated nanoseconds (doc/failures.md 45). The cuts made before the run on 06a0990
-were each measured against the unchanged bench: the noise estimate's CPU fell by 35 to 47%, and the model
-bench at tt took 10.5 minutes here against 11.6 on 6dd322c, while the quad bench's smaller work (about 14% by
-Newton iteration counts) does not show in the CI figures. The same deck run twice side by side under this load
-differed by 10 to 40% in CPU time, and the loop benches, whose decks have not changed since 06a0990, took 82
-CPU minutes here against 74 there. The bound stays open in `signoff/pending`.
+Because CPU time on a shared machine moves this much, the work of each bench whose decks changed is given
+below by ngspice's own counts at tt, summed over its runs, before the change (runs on a21f465) and in this CI
+run. The doubled-wire runs of the ring, spur and quad benches, about 29 CPU minutes in the run on 39101df,
+left the sign-off run with the locked limits and are now `make wire-study`.
 
-All four planted faults were caught: the loop filter's C1 typed ten times small fails phase_margin, lock
-declared after 3 clean cycles fails the logic bench, the pump's hold resistor tied to cp_out fails
-reference_spur, and the fb clock period typed as 137 ps in place of 1370 ps fails logic_setup_slack. The run
-ended SIGNOFF PASS: all 30 gating rows, the specification's and the project's, were met at the corners they
-name. The project's own open items, which the sign-off does not judge, are listed with their reasons and
-figures in `signoff/pending`, which CI prints after every sign-off run.
-
-A later CI run on 7fd1750 carried the CPU cuts recorded in doc/failures.md 45 (loop bench characterisation
-halved, `.save` in the loop deck, shorter model bench runs, the doubled-wire ring run cut to its band sweep,
-shorter divider runs) and the new bias and divider_fmax benches. Other simulation and flow runs shared the
-machine until about 57 minutes into it, and it took 87.6 minutes and 403 CPU minutes, with the bench
-CPU minutes below. Its sign-off run ended SIGNOFF PASS (spec 32 of 32, faults 4 of 4). The work that each cut removed is given by ngspice's
-time points and iterations in doc/failures.md 45, because on a shared machine the same deck's CPU time
-rose 1.5 to 2 times.
-
-| Bench | tt | ss | ff |
+| Bench at tt | Time points | Newton iterations | Cost of an iteration |
 |---|---|---|---|
-| loop | 39.1 | 38.7 | 40.0 |
-| model | 16.1 | 13.4 | 15.9 |
-| ring | 11.6 / 4.8 | 8.4 / 5.2 | 7.8 / 4.3 |
-| quad | 8.8 / 9.2 | 7.9 / 8.2 | 8.3 / 8.8 |
-| divider | 7.1 | 7.1 | 7.4 |
-| lock_sampler | 4.9 | 5.0 | 4.8 |
-| spur | 1.9 / 1.9 | 2.3 / 2.6 | 2.0 / 2.5 |
-| pfd | 1.8 | 1.5 | 1.8 |
-| divider_fmax | 0.7 | 0.6 | 0.8 |
-| bias | 0.04 | 0.04 | 0.03 |
+| divider | 70 840 → 57 303 | 217 860 → 183 887 | about 2.3 times, with the bias and fb loads |
+| lock_sampler | 56 582 → 32 989 | 121 532 → 71 450 | second cycle judged, 9.1 ns in place of 16 ns |
+| pfd | 13 630 → 14 340 | 29 082 → 30 790 | one skew run added |
+| spur | 18 194 → 24 258 | 42 948 → 57 076 | one more search run and the skew run |
+| model | 51 595 → 52 305 | 181 449 → 182 978 | the divider run carries the fb load |
+| ring | 39 433 → 39 433 | 164 731 → 164 731 | unchanged |
 
-The flow bench took 18.6 CPU minutes, the logic bench 0.08 and the reset test
-0.022. The bound of 200 CPU minutes and the aim of 30 minutes stay open in `signoff/pending`.
+The whole run's minutes and CPU minutes are not a fair measure of the bound on such a machine, and the bound
+of 200 CPU minutes and the aim of 30 minutes stay open in `signoff/pending`. The divider bench now costs about
+3 CPU minutes a corner more, because each of its iterations carries cgm_bias, the detector, the lock sampler
+and the fb converter; a 10 ps step ceiling that would have paid for it stopped runs at ff (doc/failures.md 50).
 
 ## 3 Control logic
 
@@ -450,8 +462,10 @@ release.
 The project needs the `signoff` command, the machine's sign-off tool, beside ngspice 45, Icarus Verilog,
 Verilator, g++, the ASAP7 kit under `$PDK_ROOT`, and the OpenROAD flow scripts under `$FLOW_HOME` with
 OpenROAD, Yosys and KLayout for the logic's layout. Only a sign-off run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The last CI run (commit
-39101df) ended SIGNOFF PASS. The project's own open items stay in `signoff/pending`.
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The last CI run that
+ended SIGNOFF PASS was on commit 7fd1750. The run on ca20631 left divider_clear without a value at ss,
+because one divider run stopped on its last time step, which later commits mend (section 2.8.1 and
+doc/failures.md 50). The project's own open items stay in `signoff/pending`.
 
 Two commands do all the set-up and run the work. The first runs the main job, the closed transistor loop at
 the typical corner with the logic, and leaves the lock transient in `doc/lock_transient_tt.png`. The second

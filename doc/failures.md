@@ -425,8 +425,9 @@ with xmu = 0.49 ended the ff run but not the one at ss_cold. Each run now stops 
 N = 12), which ends both with the same counts to 1e-5, and trap is no longer damped. The deck's
 operating point had gone straight to source stepping, which failed at ss_cold on 16 of the 35 cases;
 ngspice then started their transients from a rough point and stopped on the first step (at en), with
-or without the damping. The operating point now starts from gmin stepping, which converges there, and
-falls back to source stepping where gmin stepping fails. A 10 ps step ceiling, tried to pay for the loads,
+or without the damping. Starting from dynamic gmin stepping, with source stepping behind it, left 2 of
+the 35 failing there the same way, and KLU rescued one of them. With gmin stepping taken in 100 plain steps
+source stepping completes where it failed before, which is what the deck now does. A 10 ps step ceiling, tried to pay for the loads,
 halved the divider bench's work with every verdict unchanged at tt and ss but stopped 5 of 35 runs at ff
 on a time step too small, and was dropped.
 
@@ -442,3 +443,12 @@ above the band that holds it, and the search, which stepped two bands past the m
 its six rounds, never reached it. The search now places its next bands by the law's spacing from the
 nearest measured band, and fills in between bands that lie on both sides of the target. A unit test
 finds the band on a ring 1.8 times faster than the law.
+
+## 53 Noise estimate found no operating point at two crossings
+The model bench stopped at ss_cold and at ff_rc_high in the first ring run of the noise estimate
+(ring_isf_tb), whose operating point failed every method ngspice has: gmin stepping, source stepping and
+the transient start, with a time step too small at cgm_bias's ng node. At ss_cold the direct attempt
+that precedes gmin stepping left it failing, and noopiter, which the ring bench's decks already use,
+let gmin stepping converge. At ff_rc_high every method still failed on the default solver at the deck's
+reltol of 1e-4. With the default reltol gmin stepping converged, and with KLU source stepping converged
+at 1e-4. The deck now runs with noopiter on KLU, which keeps the reltol that the kicks need.
