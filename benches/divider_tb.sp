@@ -5,10 +5,10 @@
 * resistance at the least swing that the ring rows allow.
 
 * The direct operating point never converges on this deck, and noopiter goes
-* straight to gmin stepping, with source stepping behind it. At ss_cold some
-* start states defeated both with the dynamic gmin steps and left a rough
-* start that stopped on its first step; 100 plain gmin steps get through.
-.option method=trap noopiter gminsteps=100
+* straight to gmin stepping. Where gmin stepping fails ngspice goes on to
+* source stepping. Source stepping alone failed at ss_cold, and the rough
+* start that ngspice then falls back to stopped the run on its first step.
+.option method=trap noopiter
 .param swing=0.25 fin=4e9
 .param msel=1 sel1=0 sel0=0 trel=0.65n tstop=12n
 .include ../spice/prescaler.sp
