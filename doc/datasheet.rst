@@ -291,7 +291,8 @@ Hold level                                                 0.333 V              
 ------------------
 
 The spur bench runs ref_rx, the detector, the pump and the loop filter with
-ref and fb entering through 100 ohm with 20 ps edges, at trim 15 and at the
+ref and fb entering through 100 ohm with 20 ps edges, fb through a copy of the
+divider's output latch and loaded with the fb converter, at trim 15 and at the
 vctrl of the ring's highest local gain. fb is placed at the static offset,
 taken at the detector's inputs, where the net charge per reference cycle is
 zero, and the spur is
@@ -366,7 +367,7 @@ the review record gives under DR6 (row_loop_start_phase).
 Row                    Best figure and run
 =====================  ==================================================================================================================
 row_ring_noise         Ring L(1 MHz) of −78.78 dBc/Hz at tt (band 22) against the −79 dBc/Hz of the jitter budget, model bench of the CI
-                       run on 06a0990. The tuning mirrors set it, and three attempts are recorded. The random jitter row that this
+                       run on ca20631. The tuning mirrors set it, and three attempts are recorded. The random jitter row that this
                        budget serves is met.
 row_quad_200_seeds     Worst of 200 seeds 3.27, 3.14 and 3.64° at tt, ss and ff, all at seed 163, with a sigma of 0.83 to 0.93°
                        (make quad-200 on commit 0d3c766, before the band plan was lowered 5%). The row on its 20 named seeds is met.
@@ -694,7 +695,7 @@ specification's ranges, outside CI, with ``make crossings`` and
 ``make crossings-loop``. The crossings are ss at 0.665 V and 0 °C (ss_cold), ff
 at 0.665 V and 105 °C (ff_hot_low), ss with R and C at 0.8 (ss_rc_low) and ff
 with R and C at 1.2 (ff_rc_high). The runs were made on commits bbec9f9 to
-eb50893, as the README's section 2.8.1 gives bench by bench, and recorded in
+e2002e6, as the README's section 2.8.1 gives bench by bench, and recorded in
 doc/crossings.txt and doc/crossings_loop.txt. The model and loop rows at each
 crossing are listed below, all from the schematic.
 
@@ -717,7 +718,7 @@ The misses at the crossings are listed below. Each stands in
 ==========  ================  =====================================  ==================================================
 Crossing    Bench             Row or failure                         Figure
 ==========  ================  =====================================  ==================================================
-ss_rc_low   divider           divider_clear                          DIV_SRL
+ss_rc_low   divider           divider_clear                          35 of 35 start states count wrong
 ss_rc_low   pfd               pfd_reset, pfd_dead_zone               −99.4 ps, slope ratio 0.158
 ss_rc_low   lock_sampler      lock_sampler_reads                     3 of 7 cases read wrong
 ss_rc_low   spur              bench stopped                          the charge falls as fb lags more
@@ -728,7 +729,7 @@ ff_hot_low  pfd               pfd_dead_zone                          slope ratio
 ff_rc_high  ring              row_kvco_ratio, row_drift_hold         34.1% on band 31, −1.32% on band 30
 ff_rc_high  bias              row_icp_ref_r                          6.09% from 0 to 105 °C
 ff_rc_high  model             bandwidth_low                          7.10 MHz
-DIV_OTHER
+ss_cold     divider           divider_clear                          2 of 35 runs find no operating point
 ==========  ================  =====================================  ==================================================
 
 The passives against the transistors are the hard crossings. With R and C at
@@ -748,13 +749,17 @@ section 4.1. divider_clear gave no value at ss, because one of its 35 runs there
 stopped on a last time step of 1e-24 s. Later commits stop each divider run on
 the deck's print grid and start its operating point from gmin stepping; the
 divider bench then counted right from all 35 start states at tt, ss and ff in
-runs outside CI on commit 09610a9. No whole CI run was made on that commit in
+runs outside CI on commit 342a67c. No whole CI run was made on that commit in
 this edition. The logic bench reported 0 failures in 120 cases around the
 model, and the Icarus reset test found no unknown or wrong output bit after 36
 resets. The planted faults are the loop filter's C1 typed ten times small
 (phase_margin), lock declared after 3 clean cycles (the logic bench), the
 pump's hold resistor tied to cp_out (reference_spur) and the fb clock period
-typed as 137 ps in place of 1370 ps (logic_setup_slack). The run shared the
+typed as 137 ps in place of 1370 ps (logic_setup_slack). The run's fault
+reruns were stopped before they ended, so it gives no fault verdict; the
+last run that caught all four was the CI run on 7fd1750, and the hold
+resistor fault still fails reference_spur at tt with the spur bench's new
+drive (−10.7 dBc, a run outside CI). The run shared the
 machine with the crossings runs, so its CPU minutes (README section 2.10) are
 no fair measure of the bound of 200.
 

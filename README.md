@@ -171,7 +171,8 @@ solvers; they lie far from every limit.
 ### 2.4 Reference spur
 
 The spur bench runs ref_rx, the detector, the pump and the loop filter on transistors, with ref and fb
-entering through 100 ohm with 20 ps edges, at trim 15 and at the vctrl of the ring's highest local gain.
+entering through 100 ohm with 20 ps edges, fb through a copy of the divider's output latch and loaded with
+the fb converter, at trim 15 and at the vctrl of the ring's highest local gain.
 A short secant and bracketing search places fb at the static offset, taken at the detector's inputs, where
 the net charge per reference cycle is zero, and the vctrl ripple's component at 250 MHz is taken over whole
 cycles. The spur is 20·log10(Kvco·V1/(2·fref)), with Kvco the highest local gain over every band and the
@@ -289,7 +290,7 @@ The misses at the crossings are listed below, each in `signoff/pending` with its
 
 | Crossing | Bench | Row or failure | Figure |
 |---|---|---|---|
-| ss_rc_low | divider | divider_clear | DIVIDER_SS_RC_LOW |
+| ss_rc_low | divider | divider_clear | 35 of 35 start states count wrong |
 | ss_rc_low | pfd | pfd_reset, pfd_dead_zone | −99.4 ps (up's pulse ends before it starts), slope ratio 0.158 |
 | ss_rc_low | lock_sampler | lock_sampler_reads | 3 of 7 read wrong |
 | ss_rc_low | spur | bench stopped | the charge falls as fb lags more |
@@ -300,7 +301,8 @@ The misses at the crossings are listed below, each in `signoff/pending` with its
 | ff_rc_high | ring | row_kvco_ratio, row_drift_hold | 34.1% on band 31, −1.32% on band 30 |
 | ff_rc_high | bias | row_icp_ref_r | 6.09% from 0 to 105 °C |
 | ff_rc_high | model | bandwidth_low | 7.10 MHz |
-OTHER_DIVIDER_MISSES
+| ss_cold | divider | divider_clear | 2 of 35 runs find no operating point (a bench stop, doc/failures.md 50) |
+
 The passives against the transistors are the hard crossings. With R and C at 0.8 on ss silicon every block
 built of the SCL latch fails: the divider counts wrong from every start state, the detector's flip-flops
 leave up high through the cycle, the lock sampler misreads, and the spur, model and loop benches stop on the
@@ -320,13 +322,14 @@ because benches were mended and rerun at the crossings where they stopped on the
 
 | Benches | Commit | Changes since that touch them |
 |---|---|---|
-| ring, spur, pfd, lock_sampler, bias, quad at ss_cold, ff_hot_low and ff_rc_high | bbec9f9 | the quad bench's band search (doc/failures.md 52), rerun at ss_rc_low only |
+| ring, spur, pfd, lock_sampler, bias, and quad at ss_cold, ff_hot_low and ff_rc_high | bbec9f9, with only the pending list changed in the tree | the quad bench's band search (doc/failures.md 52), which differs only once none of the first bands holds the target |
 | quad at ss_rc_low | bee4a9a | none |
-| model at ff_hot_low and ss_rc_low | ec508d3 | the noise estimate's operating point, which stopped the model bench at ss_cold and ff_rc_high |
-| model at ss_cold | f253a5e | none |
+| model at ff_hot_low and ss_rc_low | ec508d3, with only the divider_fmax deck changed in the tree | the noise estimate's operating point (doc/failures.md 53) |
+| model at ss_cold | f253a5e | the noise estimate's deck on KLU |
 | model at ff_rc_high | 0377b05 | none |
-| divider, divider_fmax | eb50893 | none |
-| loop | f636e9a | the divider, divider_fmax and quad decks and the noise estimate's operating point, none of which the loop bench runs |
+| divider_fmax | eb50893 | none |
+| divider | e2002e6 | none |
+| loop | f636e9a | the divider, divider_fmax and quad decks and the noise estimate, none of which the loop bench runs |
 
 ### 2.9 Control logic
 
@@ -360,8 +363,9 @@ No KLayout DRC or LVS of the logic's GDS is run, because the flow's LVS fails as
 The CI run on ca20631, whose figures the sections above cite, shared the machine for its whole length with the
 crossings runs of section 2.8, with 12 to 22 processes on the 8 cores. Its benches took the CPU minutes below,
 which are 1.2 to 1.8 times what the same benches take alone (the flow bench took 16.7 CPU minutes here against
-9.1 alone, and the loop bench 35.6 at tt against 28.2 in the run on 39101df). Its spec stage took 89 minutes,
-and the four fault reruns ran after it.
+9.1 alone, and the loop bench 35.6 at tt against 28.2 in the run on 39101df). Its spec stage took 89 minutes. Its
+fault reruns were stopped before they ended, to free the machine for the checks of the later commits, so the
+run gives no fault verdict and no whole-run CPU total.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|

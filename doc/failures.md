@@ -425,9 +425,11 @@ with xmu = 0.49 ended the ff run but not the one at ss_cold. Each run now stops 
 N = 12), which ends both with the same counts to 1e-5, and trap is no longer damped. The deck's
 operating point had gone straight to source stepping, which failed at ss_cold on 16 of the 35 cases;
 ngspice then started their transients from a rough point and stopped on the first step (at en), with
-or without the damping. Starting from dynamic gmin stepping, with source stepping behind it, left 2 of
-the 35 failing there the same way, and KLU rescued one of them. With gmin stepping taken in 100 plain steps
-source stepping completes where it failed before, which is what the deck now does. A 10 ps step ceiling, tried to pay for the loads,
+or without the damping. The deck now starts from dynamic gmin stepping, with source stepping behind it,
+which counts right from all 35 start states at tt, ss and ff and leaves 2 of the 35 at ss_cold failing
+the same way. Two more attempts on those two were dropped: KLU found the point for one of them, and gmin
+stepping in 100 plain steps got one through alone but left 19 of the 35 failing at ss_cold. The two runs
+at ss_cold stay open. A 10 ps step ceiling, tried to pay for the loads,
 halved the divider bench's work with every verdict unchanged at tt and ss but stopped 5 of 35 runs at ff
 on a time step too small, and was dropped.
 
