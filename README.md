@@ -304,16 +304,16 @@ The misses at the crossings are listed below, each in `signoff/pending` with its
 | ss_cold | divider | divider_clear | 2 of 35 runs find no operating point (a bench stop, doc/failures.md 50) |
 
 The passives against the transistors are the hard crossings. With R and C at 0.8 on ss silicon every block
-built of the SCL latch fails: the divider counts wrong from every start state, the detector's flip-flops
-leave up high through the cycle, the lock sampler misreads, and the spur, model and loop benches stop on the
-detector's charge or the divider's delay. The ring's swing falls to 0.211 V there as well. This is the
-latch's held swing falling with the load resistor while cgm_bias's tail current rises less than 1/R (DR19
-and DR20), and it is open. The detector's slope ratio at ff_hot_low and its rise at ss (1.188) follow from
-fb's slow edge (doc/failures.md 49). The quad bench met its row at every crossing, the worst at 2.67° at
+built of the SCL latch fails: the divider counts wrong from every start state, the detector's up and dn
+pulses no longer overlap as they should, the lock sampler misreads, and the spur, model and loop benches stop
+on the detector's charge or the divider's delay. The ring's swing falls to 0.211 V there as well. The first
+analysis is the review's (DR19 and DR20): the latch's held swing falls with its load resistor while
+cgm_bias's tail current rises less than 1/R. It is open. The detector's slope ratio at ff_hot_low and its
+rise at ss (1.188) are most likely fb's slow edge (doc/failures.md 49). The quad bench met its row at every crossing, the worst at 2.67° at
 ss_rc_low, the lock sampler at the other three, and the divider_fmax and bias benches everywhere but
-icp_ref·R1 at ff_rc_high. There the trimmed bandwidth falls to 7.10 MHz, because the trim law keys on the band
-number and was fitted at tt, ss and ff, while R and C at 1.2 on ff silicon put the targets on other bands with
-other gains (DR22).
+icp_ref·R1 at ff_rc_high. There the trimmed bandwidth falls to 7.10 MHz, as DR22 expected: the trim law keys
+on the band number and was fitted at tt, ss and ff, while R and C at 1.2 on ff silicon put the targets on other
+bands with other gains.
 
 #### 2.8.1 Runs of the crossings record
 
