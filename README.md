@@ -217,7 +217,8 @@ stage 2 as a sine through the stage's 255 ohm load at 0.25 V, the least swing of
 decks take fb from a copy of the counters' output latch held transparent and judge each offset at the
 detector's inputs, where fb arrives 24.5 to 35.6 ps after ref for sources in phase. ring_tb carries the same
 load on fb in the runs that read fb. The table below gives the figures before the change (runs on commit
-a21f465) and after it (runs on the bench commits merged into ca20631, outside CI), both on the schematic.
+a21f465) and after it (runs on the bench commits merged into ca20631, outside CI, and for the count of
+wrong start states on 342a67c, whose divider deck is the final one), both on the schematic.
 
 | Figure, before → after | tt | ss | ff |
 |---|---|---|---|
