@@ -33,7 +33,7 @@ WANTED  = {row for _, row, *_ in FIGURES}
 #------------------------------------------------------------------------------
 
 def row_values(rows):
-    """{row: value} from parse_rows, the value being the number that each row's text begins with."""
+    """{row: value} from report_rows, the value being the number that each row's text begins with."""
     values = {}
     for row, _, text in rows:
         try:
