@@ -18,7 +18,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 CORNERS = ["ss_cold", "ff_hot_low", "ss_rc_low", "ff_rc_high"]
 BENCHES = ["ring", "spur", "quad", "pfd", "lock_sampler", "divider", "divider_fmax", "bias", "model"]
-ROW = re.compile(r"^row (\S+), (.+?): (.+) at (.+)$")
 
 
 class CrossingError(Exception):
@@ -29,47 +28,9 @@ class CrossingError(Exception):
 # One bench at its crossings
 #------------------------------------------------------------------------------
 
-def parse_figures(text, bench, corner):
-    """{figure: value} of the bench's figure line in signoff sim's output; the line must be there."""
-    found = re.search(rf"(?m)^{re.escape(bench)} {re.escape(corner)}: (\S.*)$", text)
-    if not found:
-        raise CrossingError(f"{bench} at {corner} printed no figures")
-    figures = {}
-    # signoff shows the first 30 figures and then "and N more"
-    shown = re.sub(r" and \d+ more$", "", found[1])
-    for item in shown.split(", "):
-        name, equals, value = item.partition("=")
-        try:
-            figures[name.strip()] = float(value)
-        except ValueError:
-            raise CrossingError(f"{bench} at {corner}: unreadable figure '{item}'") from None
-        if not equals:
-            raise CrossingError(f"{bench} at {corner}: unreadable figure '{item}'")
-    return figures
-
-
-def parse_rows(text, bench, corner):
-    """[(row, status, value)] from signoff sim's output; a figure line and one row or more must be there."""
-    parse_figures(text, bench, corner)
-    rows = []
-    for line in text.splitlines():
-        found = ROW.match(line.strip())
-        if found:
-            if found[4] != corner:
-                raise CrossingError(f"{bench}: row {found[1]} judged at {found[4]}, not {corner}")
-            rows.append((found[1], found[2], found[3]))
-    if not rows:
-        raise CrossingError(f"{bench} at {corner} judged no row")
-    return rows
-
-
 def simulate(bench, corner, config=CONFIG, at=None, folder="crossings"):
-    """(signoff sim's output, its exit code, the corner's label in it) of one bench at one corner."""
-    command = ["signoff", "sim", config, bench, "--corner", corner]
-    label = corner
-    if at:
-        command += ["--at", at]
-        label = f"{corner} {at}"
+    """One bench at one corner, its commit, exit code and output kept in its run folder as sim.txt."""
+    command = ["signoff", "sim", config, bench, "--corner", corner] + (["--at", at] if at else [])
     out = run_folder(bench, corner, at, folder)
     out.mkdir(parents=True, exist_ok=True)
     command += ["--out", str(out.relative_to(ROOT))]
@@ -77,7 +38,6 @@ def simulate(bench, corner, config=CONFIG, at=None, folder="crossings"):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (out / "sim.txt").write_text(f"commit {commit}\nexit {done.returncode}\n{text}")
-    return text, done.returncode, label
 
 
 def run_folder(bench, corner, at=None, folder="crossings"):
@@ -114,15 +74,15 @@ def report_rows(bench, corner, at=None, folder="crossings"):
     return rows
 
 
-def recorded(bench, corner, at=None, folder="crossings"):
-    """(output, exit code, label, commit) that simulate left in a run folder."""
+def run_commit(bench, corner, at=None, folder="crossings"):
+    """The commit that simulate recorded for the run left in a run folder."""
     path = run_folder(bench, corner, at, folder) / "sim.txt"
     if not path.exists():
         raise CrossingError(f"{bench} at {corner} has no recorded run in {path.parent}")
-    found = re.match(r"commit (.+)\nexit (-?\d+)\n", path.read_text())
+    found = re.match(r"commit (.+)\nexit -?\d+\n", path.read_text())
     if not found:
         raise CrossingError(f"{path} does not begin with its commit and exit code")
-    return path.read_text()[found.end():], int(found[2]), corner if not at else f"{corner} {at}", found[1]
+    return found[1]
 
 
 def commit_text():
@@ -146,7 +106,7 @@ def run_bench(bench, corner, again=False, commit=None):
     """
     if not again:
         simulate(bench, corner)
-    commit = commit or recorded(bench, corner)[3]
+    commit = commit or run_commit(bench, corner)
     # signoff sim exits non-zero when a row is missed, so the rows are read from its table
     try:
         rows, error = report_rows(bench, corner), None

@@ -10,7 +10,7 @@ import argparse
 import concurrent.futures
 import sys
 
-from crossings import CrossingError, ROOT, recorded, report_rows, simulate
+from crossings import CrossingError, ROOT, report_rows, run_commit, simulate
 
 CONFIG  = "signoff/criquad.toml"
 CORNERS = ["tt", "ss", "ff"]
@@ -52,7 +52,7 @@ def run_case(bench, corner, at, again=False):
     """
     if not again:
         simulate(bench, corner, CONFIG, at, folder="wire_study")
-    commit = recorded(bench, corner, at, folder="wire_study")[3]
+    commit = run_commit(bench, corner, at, folder="wire_study")
     try:
         rows = [row for row in report_rows(bench, corner, at, folder="wire_study") if row[0] in WANTED]
         return row_values([row for row in rows if row[1].startswith(("met", "missed"))]), None, commit

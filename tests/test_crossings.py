@@ -9,74 +9,15 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import crossings
 
-GOOD = """pfd ss_cold: reset_ps=87.21, slope_ratio=1.02
-row pfd_reset, met on the schematic: 87.21 ps (at least 40, at most 100) at ss_cold
-row pfd_dead_zone, not met on the schematic: 0.61 (at least 0.8, at most 1.2) at ss_cold
-"""
+import wire_study
 
 
 def test_rows_and_status():
-    rows = crossings.parse_rows(GOOD, "pfd", "ss_cold")
-    assert [row for row, _, _ in rows] == ["pfd_reset", "pfd_dead_zone"]
-    assert rows[1][1].startswith("not met")
+    rows = [("pfd_reset", "met on the schematic", "87.21 ps"), ("pfd_dead_zone", "missed on the schematic", "0.61")]
     text, missed = crossings.table_text([("pfd", "ss_cold", rows, None), ("ring", "ss_cold", [], "exited 1")],
                                         "crossings.py")
     assert missed == 2
     assert "bench failed" in text
-
-
-def test_no_figures_fails():
-    with pytest.raises(crossings.CrossingError):
-        crossings.parse_rows(GOOD.split("\n", 1)[1], "pfd", "ss_cold")
-
-
-def test_other_corner_fails():
-    with pytest.raises(crossings.CrossingError):
-        crossings.parse_rows(GOOD.replace("pfd ss_cold:", "pfd ff_hot_low:"), "pfd", "ff_hot_low")
-
-
-def test_no_rows_fails():
-    with pytest.raises(crossings.CrossingError):
-        crossings.parse_rows("pfd ss_cold: reset_ps=87.21\n", "pfd", "ss_cold")
-
-
-#------------------------------------------------------------------------------
-# Figure lines and the wire study's table
-#------------------------------------------------------------------------------
-
-import wire_study
-
-
-def test_figures_read_with_their_values():
-    figures = crossings.parse_figures(GOOD, "pfd", "ss_cold")
-    assert figures == {"reset_ps": 87.21, "slope_ratio": 1.02}
-
-
-def test_figures_of_a_labelled_corner():
-    text = "ring tt cwire=3e-16: fmin_ghz=2.8, overlap_pct=79.2\n"
-    assert crossings.parse_figures(text, "ring", "tt cwire=3e-16")["fmin_ghz"] == 2.8
-    with pytest.raises(crossings.CrossingError):
-        crossings.parse_figures(text, "ring", "tt")
-
-
-def test_shortened_figure_line_reads():
-    text = "quad ss_cold: seeds=20, worst_seed=9 and 61 more\n"
-    assert crossings.parse_figures(text, "quad", "ss_cold") == {"seeds": 20, "worst_seed": 9}
-
-
-@pytest.mark.parametrize("line", ["pfd ss_cold: reset_ps=high", "pfd ss_cold: reset_ps 87.2"])
-def test_garbled_figure_fails(line):
-    with pytest.raises(crossings.CrossingError):
-        crossings.parse_figures(line + "\n", "pfd", "ss_cold")
-
-
-def test_rows_at_a_labelled_corner():
-    text = ("spur tt cwire=3e-16: spur_dbc=-46.9\n"
-            "row reference_spur, met on the schematic: -46.9 dBc (at most -32) at tt cwire=3e-16\n")
-    rows = crossings.parse_rows(text, "spur", "tt cwire=3e-16")
-    assert wire_study.row_values(rows) == {"reference_spur": -46.9}
-    with pytest.raises(crossings.CrossingError):
-        crossings.parse_rows(text, "spur", "tt")
 
 
 def test_row_without_a_number_fails():
@@ -132,12 +73,12 @@ def test_bench_that_measured_nothing_fails(tmp_path, monkeypatch):
 def test_missing_or_garbled_record_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "ROOT", tmp_path)
     with pytest.raises(crossings.CrossingError):
-        crossings.recorded("pfd", "ss_cold")
+        crossings.run_commit("pfd", "ss_cold")
     folder = crossings.run_folder("pfd", "ss_cold")
     folder.mkdir(parents=True)
-    (folder / "sim.txt").write_text(GOOD)
+    (folder / "sim.txt").write_text("pfd ss_cold: reset_ps=87.21\n")
     with pytest.raises(crossings.CrossingError):
-        crossings.recorded("pfd", "ss_cold")
+        crossings.run_commit("pfd", "ss_cold")
 
 
 def wire_results(missing=None):
@@ -169,3 +110,22 @@ def test_wire_table_counts_a_failed_run():
     row = next(line for line in text.splitlines() if line.startswith("reference_spur"))
     assert "failed" in row
     assert "spur at tt cwire=3e-16: printed no figures" in text
+
+
+def test_rows_at_a_labelled_corner(tmp_path, monkeypatch):
+    recorded_folder(tmp_path, monkeypatch, TABLE)
+    labelled = crossings.run_folder("pfd", "ss_cold", "cwire=3e-16")
+    (labelled / "spec").mkdir(parents=True)
+    (labelled / "spec" / "table.md").write_text(TABLE.replace("| ss_cold |", "| ss_cold cwire=3e-16 |"))
+    rows = crossings.report_rows("pfd", "ss_cold", "cwire=3e-16")
+    assert wire_study.row_values(rows) == {"pfd_reset": 87.21, "pfd_dead_zone": 0.61}
+    plain = crossings.run_folder("pfd", "ss_cold") / "spec" / "table.md"
+    plain.write_text((labelled / "spec" / "table.md").read_text())
+    with pytest.raises(crossings.CrossingError):
+        crossings.report_rows("pfd", "ss_cold")
+
+
+def test_run_without_a_table_fails(tmp_path, monkeypatch):
+    folder = recorded_folder(tmp_path, monkeypatch, TABLE)
+    (folder / "spec" / "table.md").unlink()
+    assert "left no table" in crossings.run_bench("pfd", "ss_cold", again=True)[3]
