@@ -15,7 +15,7 @@ import numpy as np
 
 import measure
 import offsets
-from deckrun import (MAX_STEP, SPICE, BenchError, header_text, cell_lines, run_ngspice, printed, bench_body,
+from deckrun import (MAX_STEP, ROOT, SPICE, BenchError, header_text, cell_lines, run_ngspice, printed, bench_body,
                      subcircuits)
 
 REF_HZ       = 250e6
@@ -546,13 +546,17 @@ def detector_skew(runner):
         return _skews[runner.folder]
 
 
-def pfd_case(runner, offset, coarse=False):
+def pfd_case(runner, offset, trim, vout, coarse=False):
     """Detector figures with fb offset after ref at the detector inputs, where offset holds the measured value.
 
-    coarse runs at the ring runs' step ceiling, enough for lock_clean.
+    The pump runs at trim with cp_out held at vout. coarse runs at the ring
+    runs' step ceiling, enough for lock_clean.
     """
+    if not (isinstance(trim, (int, np.integer)) and 0 <= trim < 16) or not math.isfinite(vout):
+        raise BenchError(f"the detector run needs a trim code and a pump voltage, not {trim} and {vout}")
     source = offsets.source_offset(offset, detector_skew(runner))
-    log = runner.run("pfd_tb", {"offset": f"{source:.6g}"}, expect_end=PFD_END, step=coarse)
+    log = runner.run("pfd_tb", {"offset": f"{source:.6g}", "trim": int(trim), "vout": f"{vout:.6g}"},
+                     expect_end=PFD_END, step=coarse)
     found = {name: printed(log, name) for name in ("reset_ps", "charge_fc", "clean", "full")}
     found["offset"] = offsets.checked(offset, offsets.input_offset(log))
     return found
@@ -575,16 +579,88 @@ def dead_zone(charge_late, charge_early, current, offset=PFD_OFFSET, span=None):
     return max(0.0, span / 2 * (1 - ratio)), ratio
 
 
+def clean_below_unclean(verdicts, sign, high=LOCK_BRACKET[1]):
+    """The |offsets| on one side read clean below the smallest one read unclean there."""
+    unclean = min([abs(offset) for offset, value in verdicts.items() if offset * sign > 0 and not value] + [high])
+    return [abs(offset) for offset, value in verdicts.items() if offset * sign > 0 and value and abs(offset) < unclean]
+
+
 def lock_window(verdicts, bracket=LOCK_BRACKET):
-    """Largest |offset| read clean on both sides, from {offset: clean} including the bracket ends."""
-    low, high = bracket
+    """Largest |offset| read clean on both sides, from the measured {offset: clean}.
+
+    A side with no clean read below its first unclean one fails, since the
+    window there is not known.
+    """
     found = []
     for sign in (1, -1):
-        clean = [abs(offset) for offset, value in verdicts.items() if offset * sign > 0 and value]
-        unclean = [abs(offset) for offset, value in verdicts.items() if offset * sign > 0 and not value]
-        largest = max([low] + [offset for offset in clean if offset < min(unclean + [high])])
-        found.append(largest)
+        inside = clean_below_unclean(verdicts, sign, bracket[1])
+        if not inside:
+            side = "lead" if sign > 0 else "lag"
+            raise BenchError(f"lock_clean reads no {side} offset clean below the first unclean one")
+        found.append(max(inside))
     return min(found)
+
+
+#------------------------------------------------------------------------------
+# Trim law and the detector at each trim in use
+#------------------------------------------------------------------------------
+
+REGISTERS = ROOT / "rtl" / "regs.sv"
+LAW_NAMES = ["TRIM_BASE_RESET", "TRIM_SLOPE_RESET"] + [f"OFFSET_{ratio}_RESET" for ratio in RATIOS]
+
+
+def trim_law(text=None):
+    """(base, slope, {N: offset}) of the trim law from the reset values in rtl/regs.sv."""
+    text = REGISTERS.read_text() if text is None else text
+    values = {}
+    for name in LAW_NAMES:
+        found = re.findall(rf"\b{name}\s*=\s*(-?)(\d+)'(s?)d(\d+)\b", text)
+        if len(found) != 1:
+            raise BenchError(f"regs.sv gives {name} {len(found)} times, not once as a decimal")
+        minus, width, signed, digits = found[0]
+        value = int(digits)
+        if value >= 1 << int(width):
+            raise BenchError(f"{name} does not fit its {width} bits")
+        if signed and value >= 1 << (int(width) - 1):
+            value -= 1 << int(width)
+        values[name] = -value if minus else value
+    return values["TRIM_BASE_RESET"], values["TRIM_SLOPE_RESET"], \
+        {ratio: values[f"OFFSET_{ratio}_RESET"] for ratio in RATIOS}
+
+
+def trim_code(law, band, ratio):
+    """Trim of a band at N, clamp(base + (slope * (band - offset(N))) >>> 3, 0, 15), as criquad_ctrl."""
+    base, slope, offsets_of = law
+    return min(max(base + ((slope * (band - offsets_of[ratio])) >> 3), 0), 15)
+
+
+def loop_trims(curves, ref_hz, law, ratios=RATIOS):
+    """{(band, N): trim} of every band whose curve holds N * ref_hz, the model's loop points."""
+    found = {}
+    for ratio in ratios:
+        for band, curve in curves.items():
+            if min(curve[0], curve[-1]) <= ratio * ref_hz <= max(curve[0], curve[-1]):
+                found[(band, ratio)] = trim_code(law, band, ratio)
+    if not found:
+        raise BenchError("no measured band holds a target, so no trim is in use")
+    return found
+
+
+def detector_at_trims(runner, pump, trims, vout):
+    """{trim: (dead zone, slope ratio)} with the charge and the pump current taken at the same trim and vout."""
+    trims = sorted(set(trims))
+    if not trims:
+        raise BenchError("no trim is given for the detector")
+    cases = [(trim, offset) for trim in trims for offset in (PFD_OFFSET, -PFD_OFFSET)]
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        found = dict(zip(cases, pool.map(lambda case: pfd_case(runner, case[1], case[0], vout), cases)))
+    zones = {}
+    for trim in trims:
+        late, early = found[(trim, PFD_OFFSET)], found[(trim, -PFD_OFFSET)]
+        current = float(np.interp(vout, pump["pump_v"], (pump["up"][trim] + pump["dn"][trim]) / 2))
+        zones[trim] = dead_zone(late["charge_fc"] * 1e-15, early["charge_fc"] * 1e-15, current,
+                                span=late["offset"] - early["offset"])
+    return zones
 
 
 #------------------------------------------------------------------------------
@@ -676,13 +752,9 @@ def measure_blocks(runner, settings):
     low, high = WINDOW_EDGE, vdd - WINDOW_EDGE
     clock = os.times().children_user + os.times().children_system
 
-    # pump grid and the detector at zero offset. Only the reset width is read
-    # there, which the coarse step ceiling moves by under 0.1 ps.
-    pump_log, zero = in_parallel(lambda: runner.run("pump_grid_tb", {}, expect_end="pump grid finished"),
-                                 lambda: pfd_case(runner, 0.0, coarse=True))
-    pump = parse_pump_grid(pump_log)
+    pump = parse_pump_grid(runner.run("pump_grid_tb", {}, expect_end="pump grid finished"))
     hold_v = pump["hold_v"]
-    clock = timed("pump grid and detector", clock)
+    clock = timed("pump grid", clock)
 
     # every band at the hold level
     ring_hold = {band: hertz for (band, _), hertz in run_band_groups(runner, list(range(32)), [hold_v], "ring_hold",
@@ -712,15 +784,20 @@ def measure_blocks(runner, settings):
     delay, release, spread, release_width = measure_divider(runner, middle, low, high, curves[middle][0])
     clock = timed("divider timing", clock)
 
-    # detector slope through zero and the lock window
-    late, early = in_parallel(lambda: pfd_case(runner, PFD_OFFSET), lambda: pfd_case(runner, -PFD_OFFSET))
-    centre = pump["pump_v"].index(min(pump["pump_v"], key=lambda volts: abs(volts - vdd / 2)))
-    current = (pump["up"][8, centre] + pump["dn"][8, centre]) / 2
-    zone, slope = dead_zone(late["charge_fc"] * 1e-15, early["charge_fc"] * 1e-15, current,
-                            span=late["offset"] - early["offset"])
-    print(f"detector inputs: skew {detector_skew(runner) * 1e12:.3f} ps, zero run at {zero['offset'] * 1e12:.3f} ps, "
-          f"ends at {early['offset'] * 1e12:.3f} and {late['offset'] * 1e12:.3f} ps", file=sys.stderr)
-    lock = measure_lock(runner, {})
+    # Detector at every trim that the model's loop points take, the dead zone
+    # being the widest of them. The reset width and lock window are read at the
+    # trim of the most points, the reset width at the coarse step ceiling,
+    # which moves it by under 0.1 ps.
+    trims = loop_trims({band: curves[band] for band in chosen}, REF_HZ, trim_law())
+    common = max(sorted(set(trims.values())), key=list(trims.values()).count)
+    zones = detector_at_trims(runner, pump, trims.values(), vdd / 2)
+    zone_trim = max(zones, key=lambda trim: zones[trim][0])
+    zone, slope = zones[zone_trim]
+    zero = pfd_case(runner, 0.0, common, vdd / 2, coarse=True)
+    print(f"detector inputs: skew {detector_skew(runner) * 1e12:.3f} ps, zero run at {zero['offset'] * 1e12:.3f} ps; "
+          + ", ".join(f"trim {trim} zone {found[0] * 1e12:.3f} ps ratio {found[1]:.4f}" for trim, found in zones.items()),
+          file=sys.stderr)
+    lock = measure_lock(runner, {}, common, vdd / 2)
     clock = timed("detector and lock sampler", clock)
 
     ring_in = ring_input_capacitance(runner, hold_v, chosen[len(chosen) // 2])
@@ -736,7 +813,8 @@ def measure_blocks(runner, settings):
         "pump_v": pump["pump_v"], "pump_up": pump["up"].tolist(), "pump_dn": pump["dn"].tolist(),
         "icp_r_v": pump["icp_ref"] * filter_parts["r1"], "ring_hold": ring_hold, "ring_v": ring_v,
         "ring_curve": {band: curves[band] for band in chosen},
-        "figures": {"pfd_slope_ratio": slope, "lock_window_bracket_ps": lock["bracket"] * 1e12,
+        "figures": {"pfd_slope_ratio": slope, "pfd_zone_trim": zone_trim, "pfd_trims": zones,
+                    "loop_trims": trims, "detector_trim": common, "lock_window_bracket_ps": lock["bracket"] * 1e12,
                     "mismatch": mismatch, "gains": gains, "icp_ref_a": pump["icp_ref"], "ring_in_f": ring_in,
                     "pump_out_f": pump["pump_out"], "divider_delay_spread_s": spread,
                     "release_interval_s": release_width,
@@ -766,19 +844,29 @@ def measure_curves(runner, bands, ring_v, hold_v, ring_hold, shape=None):
             for band in bands}
 
 
-def measure_lock(runner, verdicts):
-    """Lock window by two rounds of a lead and a lag, bisecting LOCK_BRACKET at the detector inputs."""
+def measure_lock(runner, verdicts, trim, vout):
+    """Lock window by two rounds of a lead and a lag, bisecting LOCK_BRACKET at the detector inputs.
+
+    A side that reads unclean in both rounds is run at the bracket's low end,
+    and lock_window fails if that reads unclean too.
+    """
     bracket = {1: list(LOCK_BRACKET), -1: list(LOCK_BRACKET)}
-    for _ in range(2):
-        aims = {sign: sign * sum(bracket[sign]) / 2 for sign in (1, -1)}
-        results = in_parallel(*[lambda offset=aims[sign]: pfd_case(runner, offset, coarse=True)
-                                for sign in (1, -1)])
-        for sign, result in zip((1, -1), results):
+
+    def probe(aims):
+        results = in_parallel(*[lambda offset=aim: pfd_case(runner, offset, trim, vout, coarse=True) for aim in aims])
+        for result in results:
             if result["full"] < 0.5:
                 raise BenchError(f"lock_clean sits between levels at {result['offset'] * 1e12:.1f} ps")
             clean = result["clean"] > 0.5
             verdicts[result["offset"]] = clean
+            sign = 1 if result["offset"] > 0 else -1
             bracket[sign][0 if clean else 1] = abs(result["offset"])
+
+    for _ in range(2):
+        probe([sign * sum(bracket[sign]) / 2 for sign in (1, -1)])
+    ends = [sign * LOCK_BRACKET[0] for sign in (1, -1) if not clean_below_unclean(verdicts, sign)]
+    if ends:
+        probe(ends)
     window = lock_window(verdicts)
     width = max(bracket[1][1] - bracket[1][0], bracket[-1][1] - bracket[-1][0])
     return {"window": window, "bracket": width}

@@ -4,7 +4,7 @@
 #------------------------------------------------------------------------------
 """Usage:
     noise.py [--corner tt] [--out DIR] --params PARAMS
-    noise.py [--corner tt] [--out DIR] --band B --vctrl V [--trim T]
+    noise.py [--corner tt] [--out DIR] --band B --vctrl V --trim T
 
 Every figure here is an estimate built from simulated sensitivities and
 device noise. None of it is the jitter of a noiseless transient.
@@ -21,6 +21,7 @@ import resource
 
 import numpy as np
 
+import blocks
 import deckrun
 from deckrun import BenchError
 
@@ -968,6 +969,22 @@ def pump_noise(runner, trim, vout):
     return dict(white=white, corner=flicker / white, density=density, cpu=cpu_seconds() - clock)
 
 
+def pump_at_trims(runner, ring, points, vctrl):
+    """(pump noise, trim) of the noisiest trim among the model's loop points, each run at vctrl.
+
+    ring["trims"] maps (band, N) to the trim of every loop point, and each
+    (N, band) in points must be one of them. The parameter file holds one
+    pump noise line for every point, so it takes the highest white level.
+    """
+    trims = ring.get("trims") or {}
+    missing = [f"band {band} at N = {ratio}" for ratio, band in points if (band, ratio) not in trims]
+    if not trims or missing:
+        raise BenchError(f"no trim is known for {', '.join(missing) or 'any loop point'}")
+    found = {trim: pump_noise(runner, trim, vctrl) for trim in sorted(set(trims.values()))}
+    trim = max(found, key=lambda code: found[code]["white"])
+    return found[trim], trim
+
+
 def ref_noise(runner, ref_hz):
     """Reference receiver: timing jitter at its threshold, as a phase noise floor."""
     clock = cpu_seconds()
@@ -1010,8 +1027,7 @@ def measure(runner, settings, ring, ref_hz=REF_HZ_DEFAULT, ratios=RATIOS):
         parts.append((band, vctrl, part))
     band, vctrl, worst = max(parts, key=lambda item: sphi_at(item[2]["a"], item[2]["b"], OFFSET))
 
-    trim = (ring.get("trim") or {}).get((band, 16), 8)
-    pump = pump_noise(runner, trim, vctrl)
+    pump, trim = pump_at_trims(runner, ring, [(ratio, band) for ratio, band, _ in points], vctrl)
     ref = ref_noise(runner, ref_hz)
     print("# noise figures are estimates from simulated sensitivities and device noise;")
     print(f"# the ring row is band {band}, the worse of the bands measured")
@@ -1020,6 +1036,7 @@ def measure(runner, settings, ring, ref_hz=REF_HZ_DEFAULT, ratios=RATIOS):
     print(f"noise_ring_flicker_corner_hz = {worst['b'] / worst['a']:.4g}")
     print(f"noise_ring_gamma_rms = {worst['gamma_rms']:.4g}")
     print(f"noise_ring_gamma_dc = {worst['gamma_dc']:.4g}")
+    print(f"noise_pump_trim = {trim}")
     print(f"noise_pump_white_a2hz = {pump['white']:.4g}")
     print(f"noise_pump_flicker_corner_hz = {pump['corner']:.4g}")
     print(f"noise_ref_sphi_rad2hz = {ref['floor']:.4g}")
@@ -1091,14 +1108,15 @@ def noise_command(args):
     runner = deckrun.Runner(folder, settings)
     if args.params:
         ring, ref_hz = ring_from_params(args.params)
+        ring["trims"] = blocks.loop_trims(ring["curves"], ref_hz, blocks.trim_law())
         lines = measure(runner, settings, ring, ref_hz=ref_hz)
-    elif args.band is not None and args.vctrl is not None:
+    elif None not in (args.band, args.vctrl, args.trim):
         target = 16 * REF_HZ_DEFAULT
         ring = {"v": [args.vctrl - 0.01, args.vctrl + 0.01], "hold_v": args.vctrl, "hold": {args.band: target},
-                "curves": {args.band: [0.99 * target, 1.01 * target]}, "trim": {(args.band, 16): args.trim}}
+                "curves": {args.band: [0.99 * target, 1.01 * target]}, "trims": {(args.band, 16): args.trim}}
         lines = measure(runner, settings, ring, ratios=(16,))
     else:
-        raise BenchError("give a parameter file, or a band and a vctrl")
+        raise BenchError("give a parameter file, or a band, a vctrl and a trim")
     for key, value in lines.items():
         print(f"{key} {value}")
 
@@ -1108,7 +1126,7 @@ def main():
     parser.add_argument("--params", help="model parameter file whose ring bands and curves are used")
     parser.add_argument("--band", type=int)
     parser.add_argument("--vctrl", type=float)
-    parser.add_argument("--trim", type=int, default=8)
+    parser.add_argument("--trim", type=int)
     deckrun.run_main(noise_command, parser.parse_args())
 
 

@@ -9,6 +9,7 @@
 .option method=trap minbreak=1e-14
 .param offset=0 period=4n cycle=2
 .param skew_run=0
+.param trim=8 vout={vdd/2}
 .csparam period={period}
 .csparam cycle={cycle}
 .csparam skew_run={skew_run}
@@ -84,14 +85,14 @@ Cw19 idle_n   0 {cwire}
 Cw20 fb_clk   0 {cwire}
 
 *------------------------------------------------------------
-* pump at mid code into vdd/2
+* pump at its trim code, cp_out held at vout
 *------------------------------------------------------------
-vtrim3 trim3 0 {vdd}
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+vtrim3 trim3 0 {vdd*floor(trim/8)}
+vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 vhold  hold  0 0
-vcp    cp_out 0 {vdd/2}
+vcp    cp_out 0 {vout}
 Xpump up_p up_n dn_p dn_n trim3 trim2 trim1 trim0 hold cp_out icp_ref vbp vdd 0 charge_pump
 
 * A skew run (skew_run=1) reads the first edge pair only, and cycle=0.075

@@ -408,8 +408,8 @@ def loop_command(args):
         raise BenchError(f"the ring runs at {timings[-1]['ghz']:.4f} GHz in the loop deck after three corrections")
 
     timings, runs = blocks.in_parallel(calibration, lambda: model_runs(runner, settings, dict(plan), pump))
-    lock_window = blocks.measure_lock(runner, {})["window"]
     vctrl = plan["vctrl"]
+    lock_window = blocks.measure_lock(runner, {}, trim, vctrl)["window"]
     params_path = folder / "model_step.txt"
     params_path.write_text(model_params(corner, settings, plan, pump, runs, lock_window))
 
@@ -519,11 +519,11 @@ def model_runs(runner, settings, plan, pump):
                                      options=SOLVER, fb_load=False)
     delay, release = blocks.measure_divider(runner, band, low, high, curve[0], RATIO)[:2]
 
-    # The detector is taken at the loop run's step ceiling, as the loop deck runs it.
-    detector = {offset: blocks.pfd_case(runner, offset, coarse=True)
+    # The detector is taken at the loop run's step ceiling, as the loop deck runs
+    # it, with the pump at the run's trim and vctrl.
+    detector = {offset: blocks.pfd_case(runner, offset, plan["trim"], plan["vctrl"], coarse=True)
                 for offset in (0.0, blocks.PFD_OFFSET, -blocks.PFD_OFFSET)}
-    centre = int(np.argmin([abs(volts - plan["vctrl"]) for volts in pump["pump_v"]]))
-    current = (pump["up"][plan["trim"], centre] + pump["dn"][plan["trim"], centre]) / 2
+    current = pump_currents(pump, plan["vctrl"])[plan["trim"]]
     zone, _ = blocks.dead_zone(detector[blocks.PFD_OFFSET]["charge_fc"] * 1e-15,
                                detector[-blocks.PFD_OFFSET]["charge_fc"] * 1e-15, current,
                                span=detector[blocks.PFD_OFFSET]["offset"] - detector[-blocks.PFD_OFFSET]["offset"])
@@ -668,7 +668,7 @@ def model_command(args):
     runner = Runner(folder, settings)
     values = blocks.measure_blocks(runner, settings)
     ring = {"v": values["ring_v"], "hold_v": values["hold_v"], "hold": values["ring_hold"],
-            "curves": values["ring_curve"]}
+            "curves": values["ring_curve"], "trims": values["figures"]["loop_trims"]}
     try:
         noise_values = noise.measure(runner, settings, ring)
     except Exception as error:
@@ -698,6 +698,8 @@ def model_command(args):
         "pfd_reset_ps": values["pfd_reset_s"] * 1e12,
         "pfd_dead_zone_ps": values["pfd_dead_zone_s"] * 1e12,
         "pfd_slope_ratio": own["pfd_slope_ratio"],
+        "pfd_dead_zone_trim": own["pfd_zone_trim"],
+        "pfd_detector_trim": own["detector_trim"],
         "lock_window_ps": values["lock_window_s"] * 1e12,
         "pump_mismatch_pct": mismatch, "pump_mismatch_code": code, "pump_mismatch_v": volts,
         "icp_r_v": values["icp_r_v"],
@@ -712,6 +714,9 @@ def model_command(args):
         "pump_output_ff": own["pump_out_f"] * 1e15,
         "cpu_minutes": deckrun.cpu_minutes(),
     }
+    for trim, (zone, slope) in own["pfd_trims"].items():
+        report[f"pfd_dead_zone_trim{trim}_ps"] = zone * 1e12
+        report[f"pfd_slope_ratio_trim{trim}"] = slope
     for key, value in report.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
 

@@ -349,10 +349,135 @@ def test_lock_window_is_the_narrower_side():
 
 
 def test_lock_window_ignores_a_clean_read_beyond_an_unclean_one():
-    assert blocks.lock_window({60e-12: False, 80e-12: True, -60e-12: True}) == pytest.approx(20e-12)
+    verdicts = {20e-12: True, 60e-12: False, 80e-12: True, -60e-12: True}
+    assert blocks.lock_window(verdicts) == pytest.approx(20e-12)
+
+
+@pytest.mark.parametrize("verdicts", [{60e-12: False, 80e-12: True, -60e-12: True},
+                                      {40e-12: True, -60e-12: False, -40e-12: False}])
+def test_lock_window_with_no_clean_read_on_a_side_fails(verdicts):
+    with pytest.raises(BenchError):
+        blocks.lock_window(verdicts)
 
 
 # Pump grid
+
+class DetectorRunner:
+    """Answers pfd_tb with the charge of a pump of 10 uA per trim step and a dead zone of zone.
+
+    Each run lands at its source offset plus skew, and lock_clean reads
+    clean below clean_below.
+    """
+
+    def __init__(self, zone=2e-12, skew=29.3e-12, clean_below=50e-12, folder="detector"):
+        self.zone, self.skew, self.clean_below = zone, skew, clean_below
+        self.folder, self.calls = pathlib.Path(folder), []
+
+    def run(self, name, params, extra="", expect_end=None, step=False):
+        assert name == "pfd_tb"
+        self.calls.append(dict(params))
+        found = float(params["offset"]) + self.skew
+        current = 10e-6 * (int(params.get("trim", 8)) + 1)
+        charge = current * math.copysign(max(abs(found) - self.zone, 0.0), found)
+        clean = int(abs(found) < self.clean_below)
+        return (f"input_offset_ps = {found * 1e12:.6e}\nreset_ps = 70\ncharge_fc = {charge * 1e15:.9e}\n"
+                f"clean = {clean}\nfull = 1\n{expect_end or ''}\n")
+
+
+def detector_pump():
+    codes = np.arange(16)[:, None]
+    table = np.repeat(10e-6 * (codes + 1), 3, axis=1)
+    return {"pump_v": [0.2, 0.35, 0.5], "up": table, "dn": table}
+
+
+def test_pfd_bench_sets_the_trim_bits_and_holds_cp_out_at_vout():
+    text = (pathlib.Path(blocks.__file__).parent / "pfd_tb.sp").read_text()
+    assert re.search(r"(?m)^\.param trim=8 vout=\{vdd/2\}$", text)
+    assert re.search(r"(?m)^vcp\s+cp_out 0 \{vout\}$", text)
+    levels = dict(re.findall(r"(?m)^vtrim(\d) trim\d 0 \{vdd\*(.*)\}$", text))
+    assert sorted(levels) == ["0", "1", "2", "3"]
+    for code in range(16):
+        bits = {bit: eval(levels[bit], {"floor": math.floor, "trim": code}) for bit in levels}
+        assert bits == {str(bit): (code >> bit) & 1 for bit in range(4)}
+
+
+def test_dead_zone_takes_charge_and_current_at_each_trim():
+    # The charge at trim 8 over the current at trim 5 would give 0.5 ps for the 2 ps zone.
+    runner = DetectorRunner(folder="zones")
+    zones = blocks.detector_at_trims(runner, detector_pump(), [5, 6, 5], 0.35)
+    assert sorted(zones) == [5, 6]
+    for trim in (5, 6):
+        assert zones[trim][0] == pytest.approx(2e-12, rel=1e-3)
+        assert zones[trim][1] == pytest.approx(0.6, rel=1e-3)
+    asked = [(call["trim"], call["vout"]) for call in runner.calls if "trim" in call]
+    assert sorted(asked) == [(5, "0.35"), (5, "0.35"), (6, "0.35"), (6, "0.35")]
+
+
+def test_dead_zone_without_a_trim_fails():
+    with pytest.raises(BenchError):
+        blocks.detector_at_trims(DetectorRunner(folder="no trim"), detector_pump(), [], 0.35)
+    with pytest.raises(BenchError):
+        blocks.pfd_case(DetectorRunner(folder="no trim"), 5e-12, None, 0.35)
+
+
+def test_an_unclean_end_of_the_lock_bracket_is_run():
+    # 60 and 40 ps read unclean on both sides, so the 20 ps ends are run
+    runner = DetectorRunner(clean_below=30e-12, folder="low end")
+    verdicts = {}
+    found = blocks.measure_lock(runner, verdicts, 6, 0.35)
+    aims = sorted(round(float(call["offset"]) * 1e12 + 29.3, 6) for call in runner.calls if "trim" in call)
+    assert aims == [-60, -40, -20, 20, 40, 60]
+    assert found["window"] == pytest.approx(20e-12)
+    assert all(call["trim"] == 6 for call in runner.calls if "trim" in call)
+
+
+def test_a_lock_bracket_end_that_still_reads_unclean_fails():
+    with pytest.raises(BenchError):
+        blocks.measure_lock(DetectorRunner(clean_below=15e-12, folder="unclean end"), {}, 6, 0.35)
+
+
+# Trim law
+
+REGISTERS = """  parameter logic [3:0] TRIM_BASE_RESET  = 4'd6,
+  parameter logic [7:0] TRIM_SLOPE_RESET = 8'sd{slope},
+  parameter logic [4:0] OFFSET_12_RESET  = 5'd24,
+  parameter logic [4:0] OFFSET_13_RESET  = 5'd20,
+  parameter logic [4:0] OFFSET_14_RESET  = 5'd28,
+  parameter logic [4:0] OFFSET_15_RESET  = 5'd25,
+  parameter logic [4:0] OFFSET_16_RESET  = 5'd27
+"""
+
+
+def test_trim_law_reads_the_reset_values():
+    assert blocks.trim_law(REGISTERS.format(slope=1)) == (6, 1, {12: 24, 13: 20, 14: 28, 15: 25, 16: 27})
+    assert blocks.trim_law(REGISTERS.format(slope=253))[1] == -3
+    assert blocks.trim_law()[0] in range(16)
+
+
+@pytest.mark.parametrize("text", [REGISTERS.replace("OFFSET_14", "OFFSET_41"), REGISTERS.format(slope="x"),
+                                  REGISTERS.format(slope=300)])
+def test_a_missing_or_garbled_law_fails(text):
+    with pytest.raises(BenchError):
+        blocks.trim_law(text)
+
+
+def test_trim_code_shifts_arithmetically_and_clamps():
+    law = (6, 1, {16: 27, 12: 24})
+    assert blocks.trim_code(law, 30, 16) == 6
+    assert blocks.trim_code(law, 20, 16) == 5       # -7 >>> 3 is -1
+    assert blocks.trim_code(law, 12, 12) == 4       # -12 >>> 3 is -2
+    assert blocks.trim_code((6, 40, {16: 27}), 31, 16) == 15
+    assert blocks.trim_code((6, -40, {16: 27}), 31, 16) == 0
+
+
+def test_loop_trims_take_every_band_whose_curve_holds_a_target():
+    curves = {20: [3.8e9, 4.1e9], 21: [4.2e9, 3.9e9], 22: [4.1e9, 4.3e9], 10: [2.9e9, 3.1e9]}
+    law = (6, 8, {12: 10, 16: 20})
+    found = blocks.loop_trims(curves, 250e6, law, ratios=(12, 16))
+    assert found == {(10, 12): 6, (20, 16): 6, (21, 16): 7}
+    with pytest.raises(BenchError):
+        blocks.loop_trims({22: [4.1e9, 4.3e9]}, 250e6, law, ratios=(16,))
+
 
 def pump_log(drop=None, garble=None):
     lines = ["hold_v = 0.35", "icp_ref_a = 9e-06", "pump_out_f = 1.9e-15", "pump_v = 0.05 0.2 0.35 0.5 0.65"]

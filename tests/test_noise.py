@@ -211,9 +211,59 @@ def test_the_worse_band_sets_the_row(monkeypatch, noisier):
     monkeypatch.setattr(noise, "report", lambda *args: None)
     monkeypatch.setattr(noise, "pump_noise", lambda *args: dict(white=4e-22, corner=1e5, cpu=0.0))
     monkeypatch.setattr(noise, "ref_noise", lambda *args: dict(jitter=1e-13, floor=3e-16, cpu=0.0))
-    lines = noise.measure(None, {}, RING)
+    lines = noise.measure(None, {}, {**RING, "trims": {(21, 16): 6, (11, 12): 5}})
     assert lines["ring_noise_band"] == ("21" if noisier == 16 else "11")
     assert lines["ring_sphi"].split()[0] == "3.0000e+05"
+
+
+class PumpNoiseRunner:
+    """Answers pump_noise_tb with a flat shot noise 2qI of 10 uA per trim step, and ref_noise_tb."""
+
+    def __init__(self, scale=1.0):
+        self.scale, self.calls = scale, []
+
+    def run(self, name, params, extra="", expect_end=None, step=False):
+        self.calls.append((name, dict(params)))
+        if name == "ref_noise_tb":
+            return f"ref_noise_v2 = 1e-6\nref_slope_v_per_s = 1e10\n{expect_end}\n"
+        white = 2 * 1.602e-19 * 10e-6 * (params["trim"] + 1) * self.scale
+        spectrum = " ".join([f"{white:.6e}"] * len(noise.PUMP_FREQUENCIES))
+        return f"pump_noise {spectrum}\npump_dc 1e-5\n{expect_end}\n"
+
+
+def test_pump_noise_is_taken_at_the_trims_of_the_loop_points():
+    runner = PumpNoiseRunner()
+    ring = {"trims": {(21, 16): 6, (22, 16): 6, (11, 12): 5}}
+    pump, trim = noise.pump_at_trims(runner, ring, [(16, 21), (12, 11)], 0.4)
+    assert trim == 6
+    assert pump["white"] == pytest.approx(2 * 1.602e-19 * 70e-6, rel=1e-3)
+    assert sorted(params["trim"] for _, params in runner.calls) == [5, 6]
+    assert all(params["vout"] == 0.4 for _, params in runner.calls)
+
+
+@pytest.mark.parametrize("trims", [{}, {(21, 16): 6}, {(21, 12): 5, (11, 16): 6}])
+def test_a_noise_point_without_a_trim_fails(trims):
+    with pytest.raises(BenchError):
+        noise.pump_at_trims(PumpNoiseRunner(), {"trims": trims}, [(16, 21), (12, 11)], 0.4)
+    with pytest.raises(BenchError):
+        noise.pump_at_trims(PumpNoiseRunner(), {}, [(16, 21)], 0.4)
+
+
+def test_reference_floor_from_the_edge_jitter():
+    # 1 mV rms over 10 V/ns is 100 fs; (2 pi 250 MHz)^2 * 2 * (100 fs)^2 / 250 MHz
+    found = noise.ref_noise(PumpNoiseRunner(), 250e6)
+    assert found["jitter"] == pytest.approx(1e-13)
+    assert found["floor"] == pytest.approx(1.9739e-16, rel=1e-4)
+
+
+@pytest.mark.parametrize("log", ["ref_noise_v2 = 1e-6\n", "ref_slope_v_per_s = 1e10\n",
+                                 "ref_noise_v2 = 0\nref_slope_v_per_s = 1e10\n"])
+def test_a_missing_or_empty_reference_run_fails(log):
+    class Runner:
+        def run(self, name, params, extra="", expect_end=None, step=False):
+            return log + f"{expect_end}\n"
+    with pytest.raises(BenchError):
+        noise.ref_noise(Runner(), 250e6)
 
 
 #------------------------------------------------------------------------------

@@ -102,8 +102,8 @@ def test_dead_zone_with_the_ends_swapped_fails():
 
 def test_pfd_case_places_fb_by_one_skew_run():
     runner = FakeRunner(29.3e-12, error=0.4e-12, folder="placed")
-    late = blocks.pfd_case(runner, 5e-12)
-    early = blocks.pfd_case(runner, -5e-12)
+    late = blocks.pfd_case(runner, 5e-12, 8, 0.35)
+    early = blocks.pfd_case(runner, -5e-12, 8, 0.35)
     assert late["offset"] == pytest.approx(5.4e-12) and early["offset"] == pytest.approx(-4.6e-12)
     assert [call.get("skew_run") for call in runner.calls] == [1, None, None]
     assert float(runner.calls[1]["offset"]) == pytest.approx(-24.3e-12)
@@ -111,7 +111,7 @@ def test_pfd_case_places_fb_by_one_skew_run():
 
 def test_pfd_case_that_lands_far_from_its_offset_fails():
     with pytest.raises(BenchError):
-        blocks.pfd_case(FakeRunner(29.3e-12, error=3e-12, folder="far"), 20e-12)
+        blocks.pfd_case(FakeRunner(29.3e-12, error=3e-12, folder="far"), 20e-12, 8, 0.35)
 
 
 def test_lock_window_keys_are_measured_offsets():
@@ -123,7 +123,7 @@ def test_lock_window_keys_are_measured_offsets():
 
     # every run lands 0.5 ps late: 60.5 and -59.5 read unclean, then 40.75 and -39.25 clean
     verdicts = {}
-    found = blocks.measure_lock(Window(29.3e-12, error=0.5e-12, folder="window"), verdicts)
+    found = blocks.measure_lock(Window(29.3e-12, error=0.5e-12, folder="window"), verdicts, 8, 0.35)
     assert sorted(verdicts) == pytest.approx([-59.5e-12, -39.25e-12, 40.75e-12, 60.5e-12])
     assert [verdicts[offset] for offset in sorted(verdicts)] == [False, True, True, False]
     assert found["window"] == pytest.approx(39.25e-12)

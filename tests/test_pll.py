@@ -5,6 +5,7 @@
 import math
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -12,6 +13,8 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+import blocks   # noqa: E402
 import measure  # noqa: E402
 import pll      # noqa: E402
 
@@ -332,3 +335,35 @@ def test_the_loop_bench_ring_runs_leave_the_load_on_fb_out():
     cells = {found[-1].lower() for found in words if found[0][0] in "xX"}
     assert not cells & {"pfd", "lock_sampler", "ref_rx"}
     assert {"ring_vco", "divider", "cml2cmos"} <= cells
+
+
+#------------------------------------------------------------------------------
+# Trims of the loop points and the detector at the run's trim
+#------------------------------------------------------------------------------
+
+def test_loop_trims_match_the_model_points(tmp_path):
+    program = ROOT / "build" / "model" / "criquad_model"
+    if not program.is_file():
+        pytest.fail(f"{program} is missing: run make -C model")
+    params = ROOT / "tests" / "cases" / "params_tt.txt"
+    subprocess.run([str(program), str(params), "--csv", str(tmp_path)], check=True, capture_output=True)
+    rows = (tmp_path / "loop_points.csv").read_text().split("\n")[1:]
+    model = {(int(row.split(",")[1]), int(row.split(",")[0])): int(row.split(",")[2]) for row in rows if row}
+    curves = {int(words[1]): [float(word) for word in words[2:]]
+              for words in (line.split() for line in params.read_text().splitlines()) if words[:1] == ["ring_curve"]}
+    assert len(model) > 20
+    assert blocks.loop_trims(curves, 250e6, blocks.trim_law()) == model
+
+
+def test_loop_bench_detector_runs_at_the_plan_trim(monkeypatch):
+    from test_blocks import DetectorRunner, detector_pump
+    monkeypatch.setattr(blocks, "run_ring_steps", lambda *args, **kwargs: ([3.9e9, 4.0e9, 4.1e9], None))
+    monkeypatch.setattr(blocks, "measure_divider", lambda *args: (150e-12, 100e-12, 0.0, 0.0))
+    monkeypatch.setattr(blocks, "ring_input_capacitance", lambda *args: 1e-14)
+    monkeypatch.setattr(blocks, "filter_values", lambda *args: {})
+    monkeypatch.setattr(blocks, "netlist_text", lambda: "")
+    runner = DetectorRunner(folder="loop plan")
+    pump = {**detector_pump(), "hold_v": 0.35, "pump_out": 1e-15}
+    runs = pll.model_runs(runner, {"vdd": VDD}, {"band": 20, "vctrl": 0.41, "trim": 3}, pump)
+    assert runs["pfd_dead_zone_s"] == pytest.approx(2e-12, rel=1e-3)
+    assert {(call["trim"], call["vout"]) for call in runner.calls if "trim" in call} == {(3, "0.41")}
