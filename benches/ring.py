@@ -11,6 +11,7 @@
 import argparse
 import json
 import math
+import numbers
 import pathlib
 import sys
 
@@ -29,6 +30,11 @@ TUNE_ERROR   = 0.002
 TUNE_STEP    = 0.015       # V, spacing of the vctrl trials around the first estimate
 BANDS        = list(range(32))
 FULL_POINTS  = 9
+# The local gain is the slope between neighbouring points, which assumes no
+# shape for the curve. On the sweeps of doc/ring_sweep.txt five points read the
+# steepest gain at most 1.5% low (0.13 dB of spur), and four points 2.6% low.
+GAIN_POINTS  = 5
+SPAN_ERROR   = 1e-6        # V, rounding allowed on the window ends
 NOMINAL_WIRE = 1.5e-16     # F, the design's estimated wire load on every net
 
 # Band law, used only to size the measuring windows and the first band guess
@@ -121,6 +127,52 @@ def gain_spread(curves):
     if worst is None:
         raise BenchError("no band curve for the gain spread")
     return worst
+
+
+def steepest_segment(found, window, bands=BANDS):
+    """{"gain", "band", "vctrl"} of the steepest segment between neighbouring points of any band.
+
+    found maps (band, vctrl) to Hz. Every band must hold the same vctrl
+    points, and these must run from one window end to the other. vctrl is the
+    segment's middle.
+    """
+    low, high = window
+    curves = {}
+    for key, hertz in found.items():
+        if not (isinstance(key, tuple) and len(key) == 2):
+            raise BenchError(f"{key!r} is not a (band, vctrl) point")
+        band, volts = key
+        if isinstance(band, bool) or not isinstance(band, numbers.Integral) or band not in bands:
+            raise BenchError(f"{band!r} is not a band number")
+        if isinstance(volts, bool) or not isinstance(volts, numbers.Real) or \
+                not low - SPAN_ERROR <= volts <= high + SPAN_ERROR:
+            raise BenchError(f"vctrl {volts!r} of band {band} lies outside the window {low:g} to {high:g} V")
+        curves.setdefault(int(band), {})[float(volts)] = hertz
+    missing = sorted(set(bands) - set(curves))
+    if missing:
+        raise BenchError(f"bands {missing} have no curve for the highest gain")
+    points = sorted(set().union(*curves.values()))
+    if len(points) < 3 or points[0] > low + SPAN_ERROR or points[-1] < high - SPAN_ERROR:
+        raise BenchError(f"the gain points {points} are fewer than three or do not span the window "
+                         f"{low:g} to {high:g} V")
+
+    best = None
+    for band, curve in curves.items():
+        if sorted(curve) != points:
+            raise BenchError(f"band {band} is measured at {sorted(curve)} V, not at {points} V")
+        for volts in points:
+            value = curve[volts]
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
+                    or value <= 0:
+                raise BenchError(f"band {band} at {volts:.4f} V reads {value!r}, not a frequency")
+        hertz = [curve[volts] for volts in points]
+        slopes = np.diff(hertz) / np.diff(points)
+        if np.any(slopes <= 0):
+            raise BenchError(f"band {band} does not rise with vctrl over the whole window")
+        index = int(np.argmax(slopes))
+        if best is None or slopes[index] > best["gain"]:
+            best = {"gain": float(slopes[index]), "band": band, "vctrl": (points[index] + points[index + 1]) / 2}
+    return best
 
 
 def pushing(lower, upper, nominal):
@@ -375,23 +427,10 @@ def tune(runner, target_hz):
 
 
 def highest_gain(runner):
-    """{"gain", "band", "vctrl"} of the steepest segment of the fastest bands over the window.
-
-    The bands change the ring's load capacitance while vctrl moves current
-    between the pairs, so the gain in Hz/V rises with the band and the top
-    ones hold the highest.
-    """
+    """{"gain", "band", "vctrl"} of the steepest segment of any band over the window."""
     low, high = window_ends(runner.settings)
-    volts = list(np.linspace(low, high, 5))
-    found = sweep(runner, [30, 31], volts, "gain")
-    best = None
-    for band in (30, 31):
-        hertz = [found[(band, value)] for value in volts]
-        slopes = np.diff(hertz) / np.diff(volts)
-        index = int(np.argmax(slopes))
-        if best is None or slopes[index] > best["gain"]:
-            best = {"gain": float(slopes[index]), "band": band, "vctrl": float((volts[index] + volts[index + 1]) / 2)}
-    return best
+    volts = list(np.linspace(low, high, GAIN_POINTS))
+    return steepest_segment(sweep(runner, BANDS, volts, "gain"), (low, high))
 
 
 #------------------------------------------------------------------------------

@@ -125,6 +125,98 @@ def test_a_bad_curve_fails_the_gain_spread(curve):
         ring.gain_spread({3: curve})
 
 
+# Highest gain
+
+GAIN_WINDOW = (0.2, 0.5)
+GAIN_VOLTS = [0.2, 0.275, 0.35, 0.425, 0.5]
+
+
+def gain_table(slopes, bands=range(32), volts=GAIN_VOLTS):
+    """{(band, vctrl): Hz} of bands whose segments have the given slopes, Hz/V, from 2 GHz plus 0.1 GHz a band."""
+    table = {}
+    for band in bands:
+        hertz = 2e9 + 0.1e9 * band
+        table[(band, volts[0])] = hertz
+        for index, slope in enumerate(slopes(band)):
+            hertz += slope * (volts[index + 1] - volts[index])
+            table[(band, volts[index + 1])] = hertz
+    return table
+
+
+def rising_gain(band):
+    return [scale * 1e9 * (1 + 0.01 * band) for scale in (2.0, 2.4, 2.6, 2.2)]
+
+
+def low_band_peak(band):
+    return [4.0e9, 2.4e9, 2.6e9, 2.2e9] if band == 2 else rising_gain(band)
+
+
+def reordered(table, order):
+    keys = sorted(table, reverse=order == "falling")
+    return {key: table[key] for key in keys}
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+@pytest.mark.parametrize("slopes, band, vctrl, gain", [
+    (rising_gain, 31, 0.3875, 2.6e9 * 1.31),
+    (low_band_peak, 2, 0.2375, 4.0e9),
+])
+def test_highest_gain_picks_the_steepest_segment(order, slopes, band, vctrl, gain):
+    found = ring.steepest_segment(reordered(gain_table(slopes), order), GAIN_WINDOW)
+    assert found["band"] == band
+    assert found["vctrl"] == pytest.approx(vctrl, abs=1e-9)
+    assert found["gain"] == pytest.approx(gain, rel=1e-6)
+
+
+def test_highest_gain_runs_every_band_over_the_window(monkeypatch):
+    asked = {}
+
+    def sweep(runner, bands, volts, name):
+        asked.update(bands=list(bands), volts=list(volts))
+        return gain_table(low_band_peak, bands, volts)
+    monkeypatch.setattr(ring, "sweep", sweep)
+    runner = type("Runner", (), {"settings": {"vdd": 0.7}})()
+    found = ring.highest_gain(runner)
+    assert asked["bands"] == list(range(32))
+    assert asked["volts"] == pytest.approx(GAIN_VOLTS)
+    assert set(found) == {"gain", "band", "vctrl"}
+    assert (found["band"], found["vctrl"]) == (2, pytest.approx(0.2375))
+
+
+@pytest.mark.parametrize("swap", ["volts and hertz", "band and point"])
+def test_a_table_with_swapped_axes_fails_the_highest_gain(swap):
+    table = gain_table(rising_gain)
+    if swap == "volts and hertz":
+        table = {(band, hertz): volts for (band, volts), hertz in table.items()}
+    else:
+        table = {(volts, band): hertz for (band, volts), hertz in table.items()}
+    with pytest.raises(BenchError):
+        ring.steepest_segment(table, GAIN_WINDOW)
+
+
+@pytest.mark.parametrize("damage", ["missing point", "missing end", "missing band", "nan", "inf", "text"])
+def test_a_damaged_curve_fails_the_highest_gain(damage):
+    table = gain_table(rising_gain)
+    if damage == "missing point":
+        del table[(7, 0.35)]
+    elif damage == "missing end":
+        for band in range(32):
+            del table[(band, 0.5)]
+    elif damage == "missing band":
+        for volts in GAIN_VOLTS:
+            del table[(12, volts)]
+    else:
+        table[(20, 0.425)] = {"nan": math.nan, "inf": math.inf, "text": "4.1e9"}[damage]
+    with pytest.raises(BenchError):
+        ring.steepest_segment(table, GAIN_WINDOW)
+
+
+def test_a_band_that_falls_with_vctrl_fails_the_highest_gain():
+    table = gain_table(lambda band: [2e9, -0.1e9, 2e9, 2e9] if band == 5 else rising_gain(band))
+    with pytest.raises(BenchError, match="band 5"):
+        ring.steepest_segment(table, GAIN_WINDOW)
+
+
 # Pushing
 
 def test_pushing_is_the_change_over_the_nominal_frequency():
