@@ -129,8 +129,8 @@ def gain_spread(curves):
     return worst
 
 
-def steepest_segment(found, window, bands=BANDS):
-    """{"gain", "band", "vctrl"} of the steepest segment between neighbouring points of any band.
+def band_gains(found, window, bands=BANDS):
+    """{band: {"gain", "band", "vctrl"}} of each band's steepest segment between neighbouring points.
 
     found maps (band, vctrl) to Hz. Every band must hold the same vctrl
     points, and these must run from one window end to the other. vctrl is the
@@ -156,7 +156,7 @@ def steepest_segment(found, window, bands=BANDS):
         raise BenchError(f"the gain points {points} are fewer than three or do not span the window "
                          f"{low:g} to {high:g} V")
 
-    best = None
+    steepest = {}
     for band, curve in curves.items():
         if sorted(curve) != points:
             raise BenchError(f"band {band} is measured at {sorted(curve)} V, not at {points} V")
@@ -170,9 +170,14 @@ def steepest_segment(found, window, bands=BANDS):
         if np.any(slopes <= 0):
             raise BenchError(f"band {band} does not rise with vctrl over the whole window")
         index = int(np.argmax(slopes))
-        if best is None or slopes[index] > best["gain"]:
-            best = {"gain": float(slopes[index]), "band": band, "vctrl": (points[index] + points[index + 1]) / 2}
-    return best
+        steepest[band] = {"gain": float(slopes[index]), "band": band,
+                          "vctrl": (points[index] + points[index + 1]) / 2}
+    return steepest
+
+
+def steepest_segment(found, window, bands=BANDS):
+    """{"gain", "band", "vctrl"} of the steepest segment of any band, from a table as band_gains takes it."""
+    return max(band_gains(found, window, bands).values(), key=lambda segment: segment["gain"])
 
 
 def pushing(lower, upper, nominal):
@@ -430,7 +435,11 @@ def highest_gain(runner):
     """{"gain", "band", "vctrl"} of the steepest segment of any band over the window."""
     low, high = window_ends(runner.settings)
     volts = list(np.linspace(low, high, GAIN_POINTS))
-    return steepest_segment(sweep(runner, BANDS, volts, "gain"), (low, high))
+    steepest = band_gains(sweep(runner, BANDS, volts, "gain"), (low, high))
+    print("steepest segment of each band, GHz/V at V: " + ", ".join(
+        f"{band} {segment['gain'] / 1e9:.4g} at {segment['vctrl']:.4f}" for band, segment in sorted(steepest.items())),
+        file=sys.stderr)
+    return max(steepest.values(), key=lambda segment: segment["gain"])
 
 
 #------------------------------------------------------------------------------

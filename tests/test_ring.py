@@ -168,6 +168,13 @@ def test_highest_gain_picks_the_steepest_segment(order, slopes, band, vctrl, gai
     assert found["gain"] == pytest.approx(gain, rel=1e-6)
 
 
+def test_each_band_keeps_its_own_steepest_segment():
+    found = ring.band_gains(gain_table(low_band_peak), GAIN_WINDOW)
+    assert sorted(found) == list(range(32))
+    assert (found[2]["gain"], found[2]["vctrl"]) == (pytest.approx(4.0e9), pytest.approx(0.2375))
+    assert (found[9]["gain"], found[9]["vctrl"]) == (pytest.approx(2.6e9 * 1.09), pytest.approx(0.3875))
+
+
 def test_highest_gain_runs_every_band_over_the_window(monkeypatch):
     asked = {}
 
