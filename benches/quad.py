@@ -144,11 +144,11 @@ def sigma(fins):
     return PELGROM / math.sqrt(fins)
 
 
-def draw_offsets(cells, seed):
-    """{copy: {device: delvtrand in V}} of one seed, drawn in the fixed order of COPIES."""
+def draw_offsets(cells, seed, copies=None):
+    """{copy: {device: delvtrand in V}} of one seed, drawn in the fixed order of copies (COPIES by default)."""
     generator = np.random.default_rng(seed)
     offsets = {}
-    for cell, copy, _ in COPIES:
+    for cell, copy, _ in COPIES if copies is None else copies:
         header, lines = cells[cell]
         offsets[copy] = {name: sigma(fins) * float(generator.standard_normal())
                          for name, fins in transistors(header, lines)}

@@ -8,6 +8,7 @@
 
 import argparse
 import math
+import re
 
 import numpy as np
 
@@ -193,18 +194,49 @@ def spur_skew(runner, vctrl):
                         expect_end="spur run finished")
 
 
-def spur_run(runner, offset, vctrl):
+def with_pump(text, cell):
+    """The spur_tb deck text with Xpump instantiating cell in place of charge_pump."""
+    text, count = re.subn(r"(?im)^(xpump\s.*\s)charge_pump(\s*)$", rf"\g<1>{cell}\g<2>", text)
+    if count != 1:
+        raise BenchError(f"spur_tb holds {count} Xpump lines of charge_pump, not one")
+    return text
+
+
+def spur_run(runner, offset, vctrl, pump=None):
     """(charge per cycle, ripple amplitude at fref, offset at the detector inputs) of one spur_tb run.
 
-    The offset is read at the first ref edge of the sums.
+    The offset is read at the first ref edge of the sums. pump is (cell, netlist
+    text) of a stand-in for charge_pump, such as an offset copy.
     """
-    folder, text = runner.deck("spur_tb", spur_params(offset, vctrl))
+    folder, text = runner.deck("spur_tb", spur_params(offset, vctrl), pump[1] if pump else "")
+    if pump:
+        text = with_pump(text, pump[0])
     log = run_ngspice(folder, "spur_tb", text, expect_end="spur run finished")
     wave = measure.read_wrdata(folder / "spur_wave", WAVE)
     start, stop = window()
     charge = charge_per_cycle(wave["time"], wave["i(xlf:cp_out)"], start, stop, REF_HZ)
     ripple = fourier_component(wave["time"], wave["v(vctrl)"], REF_HZ, start, stop)
     return charge, ripple, offsets.input_offset(log)
+
+
+def static_offset(runner, vctrl, pump=None):
+    """Figures of the fb offset at the detector inputs that leaves no net charge, pump as in spur_run."""
+    # fb offset at the detector inputs for zero net charge. The search runs on
+    # aims placed by the skew of the first edges, and the judged cycle sits a
+    # few tenths of a ps from those, by the same amount in every run.
+    skew = spur_skew(runner, vctrl)
+    zero = {}
+
+    def charge_at(aim):
+        charge, ripple, found = spur_run(runner, offsets.source_offset(aim, skew), vctrl, pump)
+        if not zero:
+            zero.update(charge=charge, offset=found, drift=offsets.checked(aim, found, DRIFT_LIMIT, 0.0) - aim)
+        offsets.checked(aim + zero["drift"], found)
+        return charge, (ripple, found)
+
+    _, charge, slope, (ripple, offset) = find_offset(charge_at)
+    return {"offset": offset, "charge": charge, "slope": slope, "ripple": ripple, "skew": skew,
+            "zero_charge": zero["charge"], "zero_offset": zero["offset"]}
 
 
 def spur_command(args):
@@ -219,35 +251,23 @@ def spur_command(args):
     if not (kvco > 0 and 0 < vctrl < settings["vdd"]):
         raise BenchError(f"the ring gave a gain of {kvco:g} Hz/V at {vctrl:g} V")
 
-    # fb offset at the detector inputs for zero net charge. The search runs on
-    # aims placed by the skew of the first edges, and the judged cycle sits a
-    # few tenths of a ps from those, by the same amount in every run.
-    skew = spur_skew(runner, vctrl)
-    zero = {}
-
-    def charge_at(aim):
-        charge, ripple, found = spur_run(runner, offsets.source_offset(aim, skew), vctrl)
-        if not zero:
-            zero.update(charge=charge, offset=found, drift=offsets.checked(aim, found, DRIFT_LIMIT, 0.0) - aim)
-        offsets.checked(aim + zero["drift"], found)
-        return charge, (ripple, found)
-
-    _, charge, slope, (ripple, offset) = find_offset(charge_at)
+    found = static_offset(runner, vctrl)
+    offset, slope, zero_charge = found["offset"], found["slope"], found["zero_charge"]
     print(f"static_offset_ps = {offset * 1e12:.4g}")
     print(f"# fb is placed {offset * 1e12:.3g} ps after ref, so that the pump ({slope * 1e6:.4g} uA of charge "
-          f"slope) takes back the {zero['charge'] * 1e15:.4g} fC that a cycle at zero offset leaves in the "
+          f"slope) takes back the {zero_charge * 1e15:.4g} fC that a cycle at zero offset leaves in the "
           f"filter from up/down mismatch over the reset overlap, switch charge and leakage")
-    print(f"zero_offset_charge_fc = {zero['charge'] * 1e15:.4g}")
-    print(f"zero_offset_ps = {zero['offset'] * 1e12:.4g}")
-    print(f"skew_ps = {skew * 1e12:.4g}")
+    print(f"zero_offset_charge_fc = {zero_charge * 1e15:.4g}")
+    print(f"zero_offset_ps = {found['zero_offset'] * 1e12:.4g}")
+    print(f"skew_ps = {found['skew'] * 1e12:.4g}")
     print(f"charge_slope_ua = {slope * 1e6:.4g}")
-    print(f"residual_charge_fc = {charge * 1e15:.4g}")
-    print(f"ripple_v = {ripple:.4g}")
+    print(f"residual_charge_fc = {found['charge'] * 1e15:.4g}")
+    print(f"ripple_v = {found['ripple']:.4g}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4g}")
     print(f"spur_band = {band}")
     print(f"spur_vctrl = {vctrl:.4g}")
     print(f"spur_code = {CODE}")
-    print(f"spur_dbc = {spur_dbc(kvco, ripple):.4g}")
+    print(f"spur_dbc = {spur_dbc(kvco, found['ripple']):.4g}")
     print(f"cpu_minutes = {cpu_minutes():.4g}")
 
 
