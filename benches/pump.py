@@ -24,6 +24,10 @@ EDGE     = 0.2              # window margin from each rail, V
 SCL_LOW  = 0.28             # SCL low level below vdd, V
 END      = "pump mc finished"
 
+# The worst seed sits some 50 ps from zero offset, where the charge curve
+# bends, and its search used all six runs of the spur bench at tt and ff.
+SPUR_RUNS = 8
+
 # Only the pump is offset. cgm_bias offsets would move icp_ref, which sets
 # the up and down currents alike, so they stay out of the mismatch.
 COPIES   = [("charge_pump", "charge_pump_mc", "xpump")]
@@ -192,7 +196,7 @@ def pump_command(args):
     kvco, band, vctrl = gain["gain"], gain["band"], gain["vctrl"]
     if not (kvco > 0 and 0 < vctrl < settings["vdd"]):
         raise BenchError(f"the ring gave a gain of {kvco:g} Hz/V at {vctrl:g} V")
-    found = spur.static_offset(runner, vctrl, pump_copy(cells, figures["worst_seed"]))
+    found = spur.static_offset(runner, vctrl, pump_copy(cells, figures["worst_seed"]), SPUR_RUNS)
     print(f"static_offset_mismatch_ps = {found['offset'] * 1e12:.4g}")
     print(f"zero_offset_charge_mismatch_fc = {found['zero_charge'] * 1e15:.4g}")
     print(f"charge_slope_mismatch_ua = {found['slope'] * 1e6:.4g}")

@@ -219,7 +219,7 @@ def spur_run(runner, offset, vctrl, pump=None):
     return charge, ripple, offsets.input_offset(log)
 
 
-def static_offset(runner, vctrl, pump=None):
+def static_offset(runner, vctrl, pump=None, runs=RUNS):
     """Figures of the fb offset at the detector inputs that leaves no net charge, pump as in spur_run."""
     # fb offset at the detector inputs for zero net charge. The search runs on
     # aims placed by the skew of the first edges, and the judged cycle sits a
@@ -234,7 +234,7 @@ def static_offset(runner, vctrl, pump=None):
         offsets.checked(aim + zero["drift"], found)
         return charge, (ripple, found)
 
-    _, charge, slope, (ripple, offset) = find_offset(charge_at)
+    _, charge, slope, (ripple, offset) = find_offset(charge_at, runs=runs)
     return {"offset": offset, "charge": charge, "slope": slope, "ripple": ripple, "skew": skew,
             "zero_charge": zero["charge"], "zero_offset": zero["offset"]}
 
