@@ -37,22 +37,35 @@ Nbit3  b3 trim3 vss vss nmos_lvt l=20n nfin=4 asej={4*9.18e-16} adej={4*9.18e-16
 *------------------------------------------------------------
 * The two reference PMOS work into a copy of the up steering pair (gates
 * gun and gup), so their drains sit at the same voltage as the up source.
-* The down diode works the same way into a copy of the down pair. Wider
-* sources and switches (160 fins) cut the mismatch at ss from 4.0 to 2.9%,
-* but their drain and source capacitance on su and sd, which swing while
-* the pair crosses over in short pulses, raised the detector's charge slope
-* at ss from 1.18 to 1.25 times the DC current.
+* The down diode works the same way into a copy of the down pair.
+*
+* The up/down ratio is (Npup/Npcopy)*(Nndia/Nndn), so Npref drops out of
+* it. At 8 fins Npcopy and Nndia set most of the random mismatch, and each
+* is now a stack of four 32-fin devices. A stack keeps the 8-fin W/L and
+* current but averages four threshold offsets over 16 times the fins.
+* Wider sources and switches (160 fins) cut the mismatch at ss from 4.0 to
+* 2.9%, but their drain and source capacitance on su and sd, which swing
+* while the pair crosses over in short pulses, raised the detector's charge
+* slope at ss from 1.18 to 1.25 times the DC current. Larger stacks on
+* pdia and ndia raise it as well (10 x 80 fins gave 1.25, 7 x 560 fin
+* sources 1.87), as does a bypass or a series resistor at those gates.
 Npref   r1   pdia vdd vdd pmos_lvt  l=40n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ 1/10 of Npup
 Nprepa  pdia gun  r1  vdd pmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ 1/10 of the up steering pair
 Nprepb  pdia gup  r1  vdd pmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ 1/10 of the up steering pair
-Npcopy  r2   pdia vdd vdd pmos_lvt  l=40n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ copy of Idac for the down side
+Npcopy1 r2   pdia pc1 vdd pmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}       $ copy of Idac for the down side, W/L of Npref
+Npcopy2 pc1  pdia pc2 vdd pmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}
+Npcopy3 pc2  pdia pc3 vdd pmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}
+Npcopy4 pc3  pdia vdd vdd pmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}
 Npcrepa ndia gun  r2  vdd pmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ same drain voltage as Npref
 Npcrepb ndia gup  r2  vdd pmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ same drain voltage as Npref
-Nndia   nmid ndia vss vss nmos_lvt  l=40n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ down reference diode
+Nndia1  nmid ndia nd1 vss nmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}       $ down reference diode, W/L of 8 fins
+Nndia2  nd1  ndia nd2 vss nmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}
+Nndia3  nd2  ndia nd3 vss nmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}
+Nndia4  nd3  ndia vss vss nmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}
 Nnrepa  ndia gdp  nmid vss nmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}       $ 1/10 of the down steering pair
 Nnrepb  ndia gdn  nmid vss nmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}       $ 1/10 of the down steering pair
 Npup    su   pdia vdd vdd pmos_lvt  l=40n nfin=80 asej={80*9.18e-16} adej={80*9.18e-16} psej={80*27e-9+68e-9} pdej={80*27e-9+68e-9}       $ 10x, weak inversion
-Nndn    sd   ndia vss vss nmos_lvt  l=40n nfin=79 asej={79*9.18e-16} adej={79*9.18e-16} psej={79*27e-9+68e-9} pdej={79*27e-9+68e-9}       $ 10x less 1.25%, centres the mismatch at ss
+Nndn    sd   ndia vss vss nmos_lvt  l=40n nfin=76 asej={76*9.18e-16} adej={76*9.18e-16} psej={76*27e-9+68e-9} pdej={76*27e-9+68e-9}       $ 10x less 5%, offsets the stacks and centres the mismatch
 
 *------------------------------------------------------------
 * Up steering
@@ -128,4 +141,10 @@ Cw20 hold_n vss {cwire}
 Cw21 hn     vss {cwire}
 Cw22 shn    vss {cwire}
 Cw23 hp     vss {cwire}
+Cw24 pc1    vss {cwire}
+Cw25 pc2    vss {cwire}
+Cw26 pc3    vss {cwire}
+Cw27 nd1    vss {cwire}
+Cw28 nd2    vss {cwire}
+Cw29 nd3    vss {cwire}
 .ends
