@@ -207,8 +207,8 @@ def pump_command(args):
     print(f"spur_code = {spur.CODE}")
     print(f"spur_mismatch_dbc = {spur.spur_dbc(kvco, found['ripple']):.4g}")
 
-    # lock sampler window on the nominal pump
-    window = blocks.measure_lock(runner, {})
+    # lock sampler window on the nominal pump, at the trim and vctrl of the offset
+    window = blocks.measure_lock(runner, {}, spur.CODE, vctrl)
     print(f"lock_window_ps = {window['window'] * 1e12:.4g}")
     print(f"lock_window_bracket_ps = {window['bracket'] * 1e12:.4g}")
     print(f"static_offset_margin_ps = {(window['window'] - abs(found['offset'])) * 1e12:.4g}")

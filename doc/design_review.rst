@@ -382,18 +382,27 @@ the same way, and its cases follow in the same table.
    * - DR24
      - The spur bench takes the highest gain from bands 30 and 31 alone.
      - medium
-     - Not yet built.
-     - Spur bench over every band and the whole window, with a unit test in
-       both orders; open in ``signoff/pending`` (row_spur_gain_search).
+     - The spur bench measures all 32 bands at five even points of the
+       window and takes the steepest segment of any band
+       (``ring.highest_gain``); band 31 is the steepest at tt, ss and ff.
+     - Spur bench at tt, ss and ff in the sign-off run; unit tests of the
+       selection in rising and falling band order, with the peak on a low
+       band, and of swapped or incomplete tables (tests/test_ring.py).
    * - DR25
      - The loop and model benches divide the detector's charge at trim 8 by
        another trim's current, take pump noise at trim 8, and fall back to a
        20 ps lock window without a run.
      - medium
-     - Not yet built.
-     - Unit tests of the dead-zone path, the pump noise at the used trim and
-       the lock-window fallback; open in ``signoff/pending``
-       (row_parameters_as_used).
+     - The detector, the lock window and the pump noise are measured at the
+       trims of the model's loop points (the loop bench at its own trim and
+       vctrl), and the 20 ps end of the lock window is simulated; a
+       missing measurement stops the bench. The dead zone stays at zero at
+       tt, because the charge slope exceeds the DC current by 10 to 11% at
+       the trims in use (doc/failures.md 56).
+     - Model and loop benches at tt, ss and ff in the sign-off run; unit
+       tests of the dead-zone path, the pump noise at the used trim, the
+       simulated lock-window end and the reference noise floor
+       (tests/test_blocks.py, tests/test_noise.py, tests/test_pll.py).
    * - DR26
      - The first search window reads one count low, and unclean cycles are
        counted in fixed blocks of 16.

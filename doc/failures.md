@@ -454,3 +454,39 @@ that precedes gmin stepping left it failing, and noopiter, which the ring bench'
 let gmin stepping converge. At ff_rc_high every method still failed on the default solver at the deck's
 reltol of 1e-4. With the default reltol gmin stepping converged, and with KLU source stepping converged
 at 1e-4. The deck now runs with noopiter on KLU, which keeps the reltol that the kicks need.
+
+## 54 Pump mismatch under threshold offsets
+The pump bench, new in the sign-off run, gives every pump device a threshold offset of 25 mV/√nfin on
+20 named seeds and found 39.0, 31.8 and 41.7% one sigma of up/down mismatch at tt, ss and ff (trim 0,
+seed 17 worst at 87 to 113%) against the 2.5% row. The up/down ratio is set by Npup against Npcopy and by
+Nndn against Nndia, and all four ran near the top of weak inversion from 8 and 80 fins, where gm/ID is
+about 25 to 30 per volt, so 25 mV/√8 on a reference moved a current by about 24%. Three designs were
+tried, each estimated by summing the squared sensitivities of one offset per device:
+- Npup and Nndn as stacks of 7 × 560 fins and the references as 14 × 1120, at the same W/L: 1.9 to 2.6%
+  one sigma at tt, but the detector's slope ratio at ss rose to 1.867 against 1.2. The source drains put
+  about seven times the capacitance on su and sd, which swing while the steering pair crosses over, and
+  they recover through a switch whose gm cannot exceed weak inversion's I/UT.
+- Npcopy and Nndia alone as 10 × 80 fins: slope ratio 1.253 at ss, 1.268 with 500 fF on the mirror
+  gates and 1.333 with 20 kohm in series with the output gates. The mirror gate nodes then move with
+  each pulse.
+- Npcopy and Nndia as stacks of four 32-fin devices, at the W/L and current of the old 8-fin devices,
+  and Nndn at 76 fins to centre the systematic mismatch again: 14.2% at tt in the pump bench, with the
+  slope ratio at ss at 1.176 and the systematic mismatch within ±3.8%. This design is kept.
+The row stays open. Npup and Nndn now set most of the remainder (about 7 and 8%), and they can only grow
+once the charge on su and sd no longer depends on the source size, for example with a dump node held at
+cp_out by a buffer and a slow loop that trims the down current until no current flows into that node in
+the idle state, so that the loop works on the output devices themselves.
+
+## 55 Spur gain search over every band
+The spur bench took its oscillator gain from bands 30 and 31 on five points. It now measures all 32 bands
+at five even points of the window and takes the steepest segment. Band 31 stays the steepest at tt, ss and
+ff, and the spur moves by at most 0.06 dB, but the search costs 4.2 to 5.3 CPU minutes a corner (110 279
+iterations at tt against 6 307), and the pump bench pays the same. Four points a band saved only 19% of
+it and moved the chosen vctrl, so five were kept.
+
+## 56 Dead zone read at zero
+With the detector measured at the trims of the model's loop points (4 and 5 at tt) the dead zone still
+reads zero. The charge slope through zero offset is 10 to 11% above the DC pump current at those trims,
+so the detector and pump have no dead zone, but their small-signal gain near lock is higher than the DC
+current that the model takes, so the loop's bandwidth near lock can lie up to about 10% above the model's. The
+model-against-transistors row (4.90% at tt) measures the whole response and stays met.
