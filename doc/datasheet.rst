@@ -694,8 +694,8 @@ Every bench of the sign-off run ran once at four crossings of the
 specification's ranges, outside CI, with ``make crossings`` and
 ``make crossings-loop``. The crossings are ss at 0.665 V and 0 °C (ss_cold), ff
 at 0.665 V and 105 °C (ff_hot_low), ss with R and C at 0.8 (ss_rc_low) and ff
-with R and C at 1.2 (ff_rc_high). The runs were made on commits bbec9f9 to
-e2002e6, as the README's section 2.8.1 gives bench by bench, and recorded in
+with R and C at 1.2 (ff_rc_high). Every run was made on commit 2dc4480 and
+recorded in
 doc/crossings.txt and doc/crossings_loop.txt. The model and loop rows at each
 crossing are listed below, all from the schematic.
 

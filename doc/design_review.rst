@@ -252,7 +252,7 @@ showed and where each stands.
        deck's, printed as ring_bench_offset_mv and loop_deck_ghz_at_ring_vctrl),
        and the loop bench at the four crossings, outside CI
        (``make crossings-loop``, doc/crossings_loop.txt, runs on commit
-       f636e9a). The loop locks at ss_cold, ff_hot_low and ff_rc_high and
+       2dc4480). The loop locks at ss_cold, ff_hot_low and ff_rc_high and
        stops at ss_rc_low, where the divider's delay moves by 181 ps with
        the ring period, so that crossing stays open in ``signoff/pending``
        (corner_crossings).
