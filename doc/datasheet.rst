@@ -179,7 +179,7 @@ Restart
 2 Electrical characteristics
 ============================
 
-Every figure in this section comes from the CI run on commit ca20631, in which
+Every figure in this section comes from the CI run on commit 944e7f7, in which
 signoff ran every bench at the three corners. Figures marked schematic come
 from the transistor netlists of spice/ with their junction areas and no
 layout. Figures marked model come from the C++ loop model with the parameters
@@ -367,7 +367,7 @@ the review record gives under DR6 (row_loop_start_phase).
 Row                    Best figure and run
 =====================  ==================================================================================================================
 row_ring_noise         Ring L(1 MHz) of −78.78 dBc/Hz at tt (band 22) against the −79 dBc/Hz of the jitter budget, model bench of the CI
-                       run on ca20631. The tuning mirrors set it, and three attempts are recorded. The random jitter row that this
+                       run on 944e7f7. The tuning mirrors set it, and three attempts are recorded. The random jitter row that this
                        budget serves is met.
 row_quad_200_seeds     Worst of 200 seeds 3.27, 3.14 and 3.64° at tt, ss and ff, all at seed 163, with a sigma of 0.83 to 0.93°
                        (make quad-200 on commit 0d3c766, before the band plan was lowered 5%). The row on its 20 named seeds is met.
@@ -457,7 +457,7 @@ criquad_ctrl is laid out by the kit's OpenROAD flow scripts on asap7
 (``flow/flow.py``), synthesised at the slow corner and timed after routing at
 the slow and fast Liberty corners with a 5% derate. ref_clk is constrained at
 250 MHz and fb_clk at 1370 ps, the fastest band at ff over N = 12. The table
-below gives the figures of the flow bench in the CI run on commit ca20631.
+below gives the figures of the flow bench in the CI run on commit 944e7f7.
 
 ====================================  ====================
 Figure                                Value
@@ -743,25 +743,17 @@ at 2.67° at worst (ss_rc_low).
 6.3 Verdict
 -----------
 
-The sign-off run of the CI run on commit ca20631, which this datasheet cites,
-met 31 of its 32 rows at tt, ss and ff, with the flow bench's figures of
-section 4.1. divider_clear gave no value at ss, because one of its 35 runs there
-stopped on a last time step of 1e-24 s. Later commits stop each divider run on
-the deck's print grid and start its operating point from gmin stepping; the
-divider bench then counted right from all 35 start states at tt, ss and ff in
-runs outside CI on commit 342a67c. No whole CI run was made on that commit in
-this edition. The logic bench reported 0 failures in 120 cases around the
-model, and the Icarus reset test found no unknown or wrong output bit after 36
-resets. The planted faults are the loop filter's C1 typed ten times small
-(phase_margin), lock declared after 3 clean cycles (the logic bench), the
-pump's hold resistor tied to cp_out (reference_spur) and the fb clock period
-typed as 137 ps in place of 1370 ps (logic_setup_slack). The run's fault
-reruns were stopped before they ended, so it gives no fault verdict; the
-last run that caught all four was the CI run on 7fd1750, and the hold
-resistor fault still fails reference_spur at tt with the spur bench's new
-drive (−10.7 dBc, a run outside CI). The run shared the
-machine with the crossings runs, so its CPU minutes (README section 2.10) are
-no fair measure of the bound of 200.
+The sign-off run of the CI run on commit 944e7f7, which this datasheet cites,
+met all 32 rows at tt, ss and ff, with the flow bench's figures of section
+4.1, and ended SIGNOFF PASS. The logic bench reported 0 failures in 120 cases
+around the model, and the Icarus reset test found no unknown or wrong output
+bit after 36 resets. Each of the four planted faults failed its row: the loop
+filter's C1 typed ten times small (phase_margin), lock declared after 3 clean
+cycles (the logic bench), the pump's hold resistor tied to cp_out
+(reference_spur) and the fb clock period typed as 137 ps in place of 1370 ps
+(logic_setup_slack). The run took 341 CPU minutes against the bound of 200
+(README section 2.10), with a loop bench run outside CI sharing the machine
+for its first 40 minutes.
 
 The project's own open items below are not judged by the sign-off. Each stays
 open until it is met, or until three recorded attempts show it out of reach.

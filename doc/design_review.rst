@@ -303,8 +303,8 @@ showed and where each stands.
        minutes and CPU minutes, with ngspice's time points and iterations of
        the benches whose work changed. The CI run on commit 39101df took 261
        CPU minutes against 200. The doubled-wire runs have since left the
-       sign-off run for ``make wire-study``, and the run on ca20631 shared
-       its machine, so the bound stays open in ``signoff/pending``
+       sign-off run for ``make wire-study``. The CI run on 944e7f7 took
+       341 CPU minutes, so the bound stays open in ``signoff/pending``
        (ci_cpu_minutes).
 
 4 Findings of the review at the corners

@@ -24,10 +24,9 @@ ref_clk -> ref_rx -> pfd ----> charge_pump -> loop_filter -> vctrl -> ring_vco -
 
 ## 2 Results
 
-Every figure below comes from the CI run on commit ca20631 (`bash .ci/run` in a clean clone with an empty
-HOME), which the datasheet cites as well, unless another run is named beside a figure. Its sign-off run met 31
-of its 32 rows. The divider_clear row gave no value at ss, because one of the 35 divider runs there stopped
-in ngspice on a time step too small. "Loop bench", "ring bench", "spur bench" and "quad bench" figures come
+Every figure below comes from the CI run on commit 944e7f7 (`bash .ci/run` in a clean clone with an empty
+HOME), which the datasheet cites as well, unless another run is named beside a figure. Its sign-off run met
+all 32 rows at tt, ss and ff, caught its four planted faults and ended SIGNOFF PASS. "Loop bench", "ring bench", "spur bench" and "quad bench" figures come
 from the schematic, the transistor netlists of `spice/` with their junction areas and no layout. "Model bench" figures
 come from the C++ model with parameters that the same bench measured on the schematic at that corner.
 
@@ -218,7 +217,8 @@ decks take fb from a copy of the counters' output latch held transparent and jud
 detector's inputs, where fb arrives 24.5 to 35.6 ps after ref for sources in phase. ring_tb carries the same
 load on fb in the runs that read fb. The table below gives the figures before the change (runs on commit
 a21f465) and after it (runs on the bench commits merged into ca20631, outside CI, and for the count of
-wrong start states on 342a67c, whose divider deck is the final one), both on the schematic.
+wrong start states on 342a67c, whose divider deck is the final one), both on the schematic. The CI run on
+944e7f7 gives the same divider counts, detector, lock sampler and spur figures.
 
 | Figure, before → after | tt | ss | ff |
 |---|---|---|---|
@@ -353,45 +353,44 @@ No KLayout DRC or LVS of the logic's GDS is run, because the flow's LVS fails as
 
 ### 2.10 Run time
 
-The CI run on ca20631, whose figures the sections above cite, shared the machine for its whole length with the
-crossings runs of section 2.8, with 12 to 22 processes on the 8 cores. Its benches took the CPU minutes below,
-which are 1.2 to 1.8 times what the same benches take alone (the flow bench took 16.7 CPU minutes here against
-9.1 alone, and the loop bench 35.6 at tt against 28.2 in the run on 39101df). Its spec stage took 89 minutes. Its
-fault reruns were stopped before they ended, to free the machine for the checks of the later commits, so the
-run gives no fault verdict and no whole-run CPU total.
+The CI run on 944e7f7 took 70.8 minutes and 341 CPU minutes (`/usr/bin/time` of `.ci/run`), of which the spec
+stage took 55.6 minutes and the fault reruns 13.8. A loop bench run outside CI shared the 8 cores for its first
+40 minutes, with 12 to 14 processes running, and small pump decks ran beside it throughout. Its benches took the CPU minutes
+below, 281 in all.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 35.6 | 34.3 | 35.2 |
-| model | 15.6 | 13.0 | 15.4 |
-| divider | 11.9 | 10.9 | 11.5 |
-| ring | 10.5 | 7.3 | 6.7 |
-| quad | 8.5 | 7.9 | 8.4 |
-| lock_sampler | 3.2 | 3.1 | 3.1 |
-| spur | 2.3 | 2.4 | 2.7 |
-| pfd | 1.5 | 1.5 | 1.8 |
-| divider_fmax | 1.3 | 1.0 | 1.0 |
-| bias | 0.02 | 0.03 | 0.02 |
-| flow, logic, reset (no corner) | 16.7, 0.08, 0.03 | | |
+| loop | 33.9 | 33.4 | 34.0 |
+| model | 15.2 | 12.6 | 14.9 |
+| divider | 16.3 | 14.6 | 15.6 |
+| ring | 10.7 | 8.0 | 7.6 |
+| quad | 7.2 | 6.4 | 6.9 |
+| lock_sampler | 3.5 | 3.4 | 3.3 |
+| spur | 2.7 | 2.7 | 2.5 |
+| pfd | 1.9 | 1.5 | 1.6 |
+| divider_fmax | 1.2 | 1.1 | 1.4 |
+| bias | 0.03 | 0.04 | 0.02 |
+| flow, logic, reset (no corner) | 17.1, 0.07, 0.03 | | |
 
-Because CPU time on a shared machine moves this much, the work of each bench whose decks changed is given
+Because CPU time on a shared machine moves by half, the work of each bench whose decks changed is given
 below by ngspice's own counts at tt, summed over its runs, before the change (runs on a21f465) and in this CI
 run. The doubled-wire runs of the ring, spur and quad benches, about 29 CPU minutes in the run on 39101df,
 left the sign-off run with the locked limits and are now `make wire-study`.
 
 | Bench at tt | Time points | Newton iterations | Cost of an iteration |
 |---|---|---|---|
-| divider | 70 840 → 57 303 | 217 860 → 183 887 | about 2.3 times, with the bias and fb loads |
+| divider | 70 840 → 57 330 | 217 860 → 183 046 | about 2.3 times, with the bias and fb loads |
 | lock_sampler | 56 582 → 32 989 | 121 532 → 71 450 | second cycle judged, 9.1 ns in place of 16 ns |
 | pfd | 13 630 → 14 340 | 29 082 → 30 790 | one skew run added |
 | spur | 18 194 → 24 258 | 42 948 → 57 076 | one more search run and the skew run |
 | model | 51 595 → 52 305 | 181 449 → 182 978 | the divider run carries the fb load |
 | ring | 39 433 → 39 433 | 164 731 → 164 731 | unchanged |
 
-The whole run's minutes and CPU minutes are not a fair measure of the bound on such a machine, and the bound
-of 200 CPU minutes and the aim of 30 minutes stay open in `signoff/pending`. The divider bench now costs about
-3 CPU minutes a corner more, because each of its iterations carries cgm_bias, the detector, the lock sampler
-and the fb converter; a 10 ps step ceiling that would have paid for it stopped runs at ff (doc/failures.md 50).
+The run misses the bound of 200 CPU minutes and the aim of 30 minutes, and both stay open in
+`signoff/pending`. The loop bench alone takes about 100 CPU minutes over the three corners. The divider bench
+costs about 3 CPU minutes a corner more than before, because each of its iterations carries cgm_bias, the
+detector, the lock sampler and the fb converter; a 10 ps step ceiling that would have paid for it stopped runs
+at ff (doc/failures.md 50).
 
 ## 3 Control logic
 
@@ -459,10 +458,9 @@ release.
 The project needs the `signoff` command, the machine's sign-off tool, beside ngspice 45, Icarus Verilog,
 Verilator, g++, the ASAP7 kit under `$PDK_ROOT`, and the OpenROAD flow scripts under `$FLOW_HOME` with
 OpenROAD, Yosys and KLayout for the logic's layout. Only a sign-off run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The CI run of the landing on
-commit 2dc4480 ended SIGNOFF PASS in 3377 s. Its log is not kept. The run
-on ca20631 left divider_clear without a value at ss, because one divider run stopped on its last time step,
-which later commits mend (doc/failures.md 50). The project's own open items stay in `signoff/pending`.
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The CI run on commit
+944e7f7 ended SIGNOFF PASS, as did the CI run of the landing on 2dc4480 (3377 s), whose log is not kept. The
+project's own open items stay in `signoff/pending`.
 
 Two commands do all the set-up and run the work. The first runs the main job, the closed transistor loop at
 the typical corner with the logic, and leaves the lock transient in `doc/lock_transient_tt.png`. The second
