@@ -252,7 +252,7 @@ showed and where each stands.
        deck's, printed as ring_bench_offset_mv and loop_deck_ghz_at_ring_vctrl),
        and the loop bench at the four crossings, outside CI
        (``make crossings-loop``, doc/crossings_loop.txt, runs on commit
-       f636e9a). The loop locks at ss_cold, ff_hot_low and ff_rc_high and
+       2dc4480). The loop locks at ss_cold, ff_hot_low and ff_rc_high and
        stops at ss_rc_low, where the divider's delay moves by 181 ps with
        the ring period, so that crossing stays open in ``signoff/pending``
        (corner_crossings).
@@ -303,8 +303,8 @@ showed and where each stands.
        minutes and CPU minutes, with ngspice's time points and iterations of
        the benches whose work changed. The CI run on commit 39101df took 261
        CPU minutes against 200. The doubled-wire runs have since left the
-       sign-off run for ``make wire-study``, and the run on ca20631 shared
-       its machine, so the bound stays open in ``signoff/pending``
+       sign-off run for ``make wire-study``. The CI run on 944e7f7 took
+       341 CPU minutes, so the bound stays open in ``signoff/pending``
        (ci_cpu_minutes).
 
 4 Findings of the review at the corners
