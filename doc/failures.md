@@ -473,9 +473,21 @@ tried, each estimated by summing the squared sensitivities of one offset per dev
   and Nndn at 76 fins to centre the systematic mismatch again: 14.2% at tt in the pump bench, with the
   slope ratio at ss at 1.176 and the systematic mismatch within ±3.8%. This design is kept.
 The row stays open. Npup and Nndn now set most of the remainder (about 7 and 8%), and they can only grow
-once the charge on su and sd no longer depends on the source size, for example with a dump node held at
-cp_out by a buffer and a slow loop that trims the down current until no current flows into that node in
-the idle state, so that the loop works on the output devices themselves.
+once the charge on su and sd no longer depends on the source size.
+A fourth design, kept on the branch servo and not adopted, lets the loop work on the output devices
+themselves. The up and down dump switches drain into a 2 pF node in place of vss and vdd, so that in idle
+only Iup − Idn flows into it, and a pmos_slvt pair (64 fins each, on a tail from pdia) holds that node at
+cp_out by moving part of the down diode's current (−60 to +55% about balance). Read by a transient from the
+idle point (up and dn asserted together for 1 ns, which the loop's 2 to 6 ns time constant cannot follow),
+the random mismatch fell to 1.1 to 1.3% one sigma at trim 0 but stayed at 2.5 to 2.7% at trim 15 at tt and
+3.2 to 3.4% at ss. The loop nulls the idle current, while in a pulse the steering gates sit at the level
+coupled through their 100 fF bypass capacitors rather than at the followers' DC level, so the followers'
+offsets (Nfupp alone 1.9%) move su and sd between the two states, and Npup and Nndn have only about 0.13 V
+of drain at trim 15. The detector's slope ratio fell to 1.04 at ss on the pulse currents. Adopting it needs
+steering gates at the same level in idle and in a pulse, more drain headroom at high codes, and every DC read
+of the pump (pump_tb, pump_grid_tb, the pump bench's deck, the noise operating point) turned into a
+transient read, since with up or dn held the loop rails; the pump bench alone would then take about 22 CPU
+minutes a corner in place of 1.2 unless each read is shortened.
 
 ## 55 Spur gain search over every band
 The spur bench took its oscillator gain from bands 30 and 31 on five points. It now measures all 32 bands
