@@ -470,8 +470,9 @@ tried, each estimated by summing the squared sensitivities of one offset per dev
   gates and 1.333 with 20 kohm in series with the output gates. The mirror gate nodes then move with
   each pulse.
 - Npcopy and Nndia as stacks of four 32-fin devices, at the W/L and current of the old 8-fin devices,
-  and Nndn at 76 fins to centre the systematic mismatch again: 14.2% at tt in the pump bench, with the
-  slope ratio at ss at 1.176 and the systematic mismatch within ±3.8%. This design is kept.
+  and Nndn at 76 fins to centre the systematic mismatch again: 14.18, 11.63 and 15.23% at tt, ss and ff
+  in the CI run on 1e19484, with the slope ratio at ss at 1.182, the systematic mismatch within ±3.8%,
+  and the worst seed's spur at −47.8 dBc or lower. This design is kept.
 The row stays open. Npup and Nndn now set most of the remainder (about 7 and 8%), and they can only grow
 once the charge on su and sd no longer depends on the source size.
 A fourth design, kept on the branch servo and not adopted, lets the loop work on the output devices
