@@ -13,6 +13,7 @@ import threading
 
 import numpy as np
 
+import held
 import measure
 import offsets
 from deckrun import (MAX_STEP, ROOT, SPICE, BenchError, header_text, cell_lines, run_ngspice, printed, bench_body,
@@ -752,7 +753,7 @@ def measure_blocks(runner, settings):
     low, high = WINDOW_EDGE, vdd - WINDOW_EDGE
     clock = os.times().children_user + os.times().children_system
 
-    pump = parse_pump_grid(runner.run("pump_grid_tb", {}, expect_end="pump grid finished"))
+    pump = parse_pump_grid(runner.run("pump_grid_tb", {}, held.cell(), expect_end="pump grid finished"))
     hold_v = pump["hold_v"]
     clock = timed("pump grid", clock)
 

@@ -63,6 +63,10 @@ vtrim0 trim0 0 0
 vhold  hold  0 0
 vcp    cp_out 0 {vdd/2}
 Xpump up_p up_n dn_p dn_n trim3 trim2 trim1 trim0 hold cp_out icp_ref vbp vdd 0 charge_pump
+* The detector starts idle, as between pulses at lock, so that the operating
+* point settles the pump's idle balance loop; from a start with up or dn
+* asserted that loop leaves its rail only some 15 ns later.
+.ic v(up_p)={vdd-0.28} v(up_n)={vdd} v(dn_p)={vdd-0.28} v(dn_n)={vdd}
 
 * wire load on the nets made here
 Cw1  up_p     0 {cwire}

@@ -23,6 +23,7 @@ import numpy as np
 
 import blocks
 import deckrun
+import held
 from deckrun import BenchError
 
 #------------------------------------------------------------------------------
@@ -952,10 +953,14 @@ def ring_estimate(runner, band, vctrl):
 
 def pump_noise(runner, trim, vout):
     clock = cpu_seconds()
-    control = [".control", "noise v(hcp) ven dec 2 1e3 1e10", "setplot noise1", "let s = onoise_spectrum * onoise_spectrum",
+    control = [".control", "op", "let a = v(vdd_pump)", 'set hi = "$&a"', "let a = v(vdd_pump) - 0.28", 'set lo = "$&a"',
+               *held.sample_lines(), *[f"alter v{pair}_{side} dc = ${level}" for pair in ("up", "dn")
+                                       for side, level in (("p", "hi"), ("n", "lo"))],
+               # two operating points come first, so the spectrum is the plot before the integrated noise
+               "noise v(hcp) ven dec 2 1e3 1e10", "setplot previous", "let s = onoise_spectrum * onoise_spectrum",
                'echo "pump_noise $&s"', "op", "let i = i(vcp)", 'echo "pump_dc $&i"', 'echo "pump noise done"',
                ".endc"]
-    log = runner.run("pump_noise_tb", dict(trim=trim, vout=round(vout, 4)), "\n".join(control),
+    log = runner.run("pump_noise_tb", dict(trim=trim, vout=round(vout, 4)), "\n".join([held.cell(), *control]),
                      expect_end="pump noise done")
     found = re.findall(r"(?m)^\"?pump_noise ([^\"\n]*)", log)
     if not found:

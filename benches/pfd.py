@@ -8,6 +8,7 @@
 
 import argparse
 
+import held
 import offsets
 from deckrun import (BenchError, corner_settings, printed, folder_of, Runner, run_cases, corner_arguments,
                      run_main, cpu_minutes)
@@ -54,7 +55,7 @@ def pfd_command(args):
     zero_offset = offsets.checked(0.0, offsets.input_offset(zero), ZERO_TOLERANCE, 0.0)
 
     charge = {measured[aim]: printed(logs[case(aim, skew)[0]], "charge_fc") * 1e-15 for aim in ends}
-    pump = runner.run("pump_tb", {"vout": f"{settings['vdd'] / 2:.6f}", "trim": 8})
+    pump = runner.run("pump_tb", {"vout": f"{settings['vdd'] / 2:.6f}", "trim": 8}, held.cell())
     current = (printed(pump, "icp_up_ua_t8") + printed(pump, "icp_dn_ua_t8")) / 2 * 1e-6
     slope = slope_through_zero(charge)
     print(f"reset_ps = {printed(zero, 'reset_ps'):.4g}")

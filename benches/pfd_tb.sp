@@ -94,6 +94,10 @@ vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 vhold  hold  0 0
 vcp    cp_out 0 {vout}
 Xpump up_p up_n dn_p dn_n trim3 trim2 trim1 trim0 hold cp_out icp_ref vbp vdd 0 charge_pump
+* The detector starts idle, as between pulses at lock, so that the operating
+* point settles the pump's idle balance loop; from a start with up or dn
+* asserted that loop leaves its rail only some 15 ns later.
+.ic v(up_p)={vdd-0.28} v(up_n)={vdd} v(dn_p)={vdd-0.28} v(dn_n)={vdd}
 
 * A skew run (skew_run=1) reads the first edge pair only, and cycle=0.075
 * ends it near 1.3 ns. A run that ended on the next ref edge stopped there

@@ -17,6 +17,7 @@ import time
 import numpy as np
 
 import blocks
+import held
 import measure
 from deckrun import (ROOT, MAX_STEP, BenchError, corner_settings, header_text, cell_lines, parent_lines, kit_loads,
                      run_ngspice, printed, all_subcircuits, flat_top, transistor_count, supply_probes,
@@ -382,7 +383,7 @@ def loop_command(args):
     image = logic_image()
 
     # band, vctrl and trim: searched, or given to rerun a plan while designing
-    pump = blocks.parse_pump_grid(runner.run("pump_grid_tb", {}, expect_end="pump grid finished"))
+    pump = blocks.parse_pump_grid(runner.run("pump_grid_tb", {}, held.cell(), expect_end="pump grid finished"))
     if None not in (args.band, args.vctrl, args.trim):
         band, vctrl, trim = args.band, args.vctrl, args.trim
         found = gain = wanted = current = math.nan

@@ -12,6 +12,7 @@ import re
 import numpy as np
 
 import blocks
+import held
 import measure
 import quad
 import spur
@@ -40,10 +41,12 @@ def read_cell():
     return {"charge_pump": quad.subcircuit(quad.cell_text(), "charge_pump")}
 
 
-def pump_copy(cells, seed):
-    """(cell, netlist text) of the offset copy of charge_pump for one seed."""
+def pump_copy(cells, seed, hold=False):
+    """(cell, netlist text) of the offset copy of charge_pump for one seed, with the source that holds dump for DC reads if hold."""
     cell, copy, _ = COPIES[0]
     drawn = quad.draw_offsets(cells, seed, COPIES)
+    if hold:
+        return copy, held.with_hold(*cells[cell], copy, drawn[copy])
     return copy, quad.offset_copy(*cells[cell], copy, drawn[copy])
 
 #------------------------------------------------------------------------------
@@ -61,24 +64,23 @@ def trim_lines(code, vdd):
 def sweep_lines(vdd, trims=TRIMS, points=POINTS):
     """Control lines that print the up and down currents at every trim code and cp_out point.
 
-    Each current is one dc sweep of cp_out with up or dn held asserted, as in
-    pump_tb, so the source drains sit where they do during a short pulse.
+    Each current is an operating point with up or dn held asserted, as in
+    pump_tb, so the source drains sit where they do during a pulse. Before
+    them an idle operating point settles the balance loop, whose node dump
+    is then held there (held.py), as Cdump holds it through a pulse.
     """
-    low, high = EDGE, vdd - EDGE
-    step = (high - low) / (points - 1)
     low_level = vdd - SCL_LOW
     lines = [".control"]
-    for number, code in enumerate(trims):
+    for code in trims:
         lines += trim_lines(code, vdd)
-        for kind, pair, sign in (("up", "up", ""), ("dn", "dn", "-")):
-            lines += [f"alter v{pair}_p dc = {vdd:.6g}", f"alter v{pair}_n dc = {low_level:.6g}",
-                      f"dc vcp {low:.6g} {high + step / 4:.6g} {step:.6g}"]
-            if number == 0 and kind == "up":
-                for index in range(points):
-                    lines += [f"let a = v(cp)[{index}]", f"echo \"pump_v {index} $&a\""]
-            for index in range(points):
-                lines += [f"let a = {sign}i(vcp)[{index}]", f"echo \"pump_{kind} {code} {index} $&a\""]
-            lines += [f"alter v{pair}_p dc = {low_level:.6g}", f"alter v{pair}_n dc = {vdd:.6g}"]
+        for index, volts in enumerate(window_points(vdd, points)):
+            lines += [f"alter vcp dc = {volts:.6g}", *held.sample_lines()]
+            if code == trims[0]:
+                lines += ["let a = v(cp)", f"echo \"pump_v {index} $&a\""]
+            for kind, sign in (("up", ""), ("dn", "-")):
+                lines += [f"alter v{kind}_p dc = {vdd:.6g}", f"alter v{kind}_n dc = {low_level:.6g}", "op",
+                          f"let a = {sign}i(vcp)", f"echo \"pump_{kind} {code} {index} $&a\"",
+                          f"alter v{kind}_p dc = {low_level:.6g}", f"alter v{kind}_n dc = {vdd:.6g}"]
     lines += ["rusage all", f"echo \"{END}\"", ".endc"]
     return lines
 
@@ -118,7 +120,7 @@ def number(text, what):
 
 
 def run_currents(runner, cells, seed):
-    text = pump_copy(cells, seed)[1]
+    text = pump_copy(cells, seed, hold=True)[1]
     vdd = runner.settings["vdd"]
     log = runner.run("pump_mc_tb", {}, "\n".join([text, *sweep_lines(vdd)]), expect_end=END)
     return parse_currents(log, vdd)

@@ -4,7 +4,9 @@ pump_grid_tb  Charge pump currents of every trim code over vctrl, hold level and
 *------------------------------------------------------------
 * Nine cp_out points run from 0.05 V to vdd-0.05 V, and points 3 to 7 span
 * the window 0.2 V to vdd-0.2 V, the inner three rounded to 5 mV. Each
-* current is read with up or dn held asserted, as in pump_tb. The hold level
+* current is read with up or dn held asserted, as in pump_tb, after an idle
+* operating point has settled the balance loop and charge_pump_held (the
+* bench copy that benches/held.py writes) holds dump there. The hold level
 * is read from a second pump in hold with both inputs idle, loaded by the
 * loop filter as in criquad.
 
@@ -33,7 +35,7 @@ vup_n  up_n  0 {vdd}
 vdn_p  dn_p  0 {scl_low}
 vdn_n  dn_n  0 {vdd}
 vcp    cp    0 dc {vdd/2} ac 1
-Xpump up_p up_n dn_p dn_n trim3 trim2 trim1 trim0 hold cp icp_ref vbp vdd_pump 0 charge_pump
+Xpump up_p up_n dn_p dn_n trim3 trim2 trim1 trim0 hold cp icp_ref vbp vdd_pump 0 charge_pump_held
 
 *------------------------------------------------------------
 * Pump in hold into the loop filter
@@ -108,45 +110,47 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let x = ($code - 2*floor($code/2))*$vdd_v
   alter vtrim0 dc = $&x
 
-  * up asserted
-  alter vup_p dc = $vdd_v
-  alter vup_n dc = $low
-  dc vcp 0.05 $top 0.005
-  if $code = 0
-    set k = 0
-    foreach index $points
-      let kk = $k + 1
-      set k = "$&kk"
-      let a = v(cp)[$index]
+  set k = 0
+  foreach index $points
+    let kk = $k + 1
+    set k = "$&kk"
+    let a = 0.05 + 0.005*$index
+    alter vcp dc = $&a
+    * settle the balance loop idle, then hold dump there
+    alter r.xpump.rdh = 1e12
+    op
+    let held_a = v(xpump.dump)
+    set held_v = "$&held_a"
+    alter v.xpump.vdh dc = $held_v
+    alter r.xpump.rdh = 1e-3
+    if $code = 0
+      let a = v(cp)
       set v$k = "$&a"
     end
-    echo "pump_v = $v1 $v2 $v3 $v4 $v5 $v6 $v7 $v8 $v9"
-  end
-  set k = 0
-  foreach index $points
-    let kk = $k + 1
-    set k = "$&kk"
-    let a = i(vcp)[$index]
+
+    * up asserted
+    alter vup_p dc = $vdd_v
+    alter vup_n dc = $low
+    op
+    let a = i(vcp)
     set current = "$&a"
     echo "pump_up $code $k $current"
-  end
-  alter vup_p dc = $low
-  alter vup_n dc = $vdd_v
+    alter vup_p dc = $low
+    alter vup_n dc = $vdd_v
 
-  * dn asserted
-  alter vdn_p dc = $vdd_v
-  alter vdn_n dc = $low
-  dc vcp 0.05 $top 0.005
-  set k = 0
-  foreach index $points
-    let kk = $k + 1
-    set k = "$&kk"
-    let a = -i(vcp)[$index]
+    * dn asserted
+    alter vdn_p dc = $vdd_v
+    alter vdn_n dc = $low
+    op
+    let a = -i(vcp)
     set current = "$&a"
     echo "pump_dn $code $k $current"
+    alter vdn_p dc = $low
+    alter vdn_n dc = $vdd_v
   end
-  alter vdn_p dc = $low
-  alter vdn_n dc = $vdd_v
+  if $code = 0
+    echo "pump_v = $v1 $v2 $v3 $v4 $v5 $v6 $v7 $v8 $v9"
+  end
 end
 echo "pump grid finished"
 rusage time

@@ -2,8 +2,10 @@ pump_mc_tb  Charge pump up and down currents over vctrl under threshold offsets
 *------------------------------------------------------------
 * pump_mc_tb.sp  Pump currents over vctrl under threshold offsets
 *------------------------------------------------------------
-* charge_pump_mc is the offset copy of charge_pump, and the sweeps that
-* read it are added by benches/pump.py.
+* charge_pump_mc is the offset copy of charge_pump with the source that
+* holds its balance node (benches/held.py), and the reads, each after an
+* idle operating point that settles the balance loop, are added by
+* benches/pump.py.
 
 *------------------------------------------------------------
 * Supplies and bias

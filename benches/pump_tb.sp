@@ -4,7 +4,10 @@ pump_tb  Charge pump currents per trim code, mismatch and hold level
 *------------------------------------------------------------
 * cp_out is held at vout. Each current is an operating point with up or dn
 * held asserted; the steering holds the source drains where they sit during
-* a short pulse, so the figures apply to locked operation. Lines ending in
+* a short pulse, so the figures apply to locked operation. Before each pair
+* of reads an idle operating point settles the pump's balance loop, and
+* charge_pump_held, the bench copy that benches/held.py writes, then holds
+* its node dump there, as the loop's capacitor does through a pulse. Lines ending in
 * _v1 to _v5 are at 0.1, 0.2, vdd/2, vdd-0.2 and vdd-0.1 V, lines ending in
 * _t0 to _t15 give every trim code at vout. leak is the current into
 * cp_out with neither asserted.
@@ -30,7 +33,7 @@ vup_n  up_n  0 {vdd}
 vdn_p  dn_p  0 {scl_low}
 vdn_n  dn_n  0 {vdd}
 vcp    cp    0 {vout}
-Xpump up_p up_n dn_p dn_n trim3 trim2 trim1 trim0 hold cp icp_ref vbp vdd_pump 0 charge_pump
+Xpump up_p up_n dn_p dn_n trim3 trim2 trim1 trim0 hold cp icp_ref vbp vdd_pump 0 charge_pump_held
 
 * Second pump in hold with up asserted, driving the loop filter
 Xbias_h en hvbn_fast hvbn_slow hvbp hicp_ref vdd_hold 0 cgm_bias
@@ -77,6 +80,13 @@ echo "leak_ua = $&a"
 set n = 0
 foreach vnow 0.1 0.2 $v3 $v4 $v5 $vout_v
   alter vcp dc = $vnow
+  * settle the balance loop idle, then hold dump there (benches/held.py)
+  alter r.xpump.rdh = 1e12
+  op
+  let held_a = v(xpump.dump)
+  set held_v = "$&held_a"
+  alter v.xpump.vdh dc = $held_v
+  alter r.xpump.rdh = 1e-3
   alter vup_p dc = $vdd_v
   alter vup_n dc = $low
   op
@@ -118,6 +128,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vtrim1 dc = $&x
   let x = ($code - 2*floor($code/2))*$vdd_v
   alter vtrim0 dc = $&x
+  * settle the balance loop idle, then hold dump there (benches/held.py)
+  alter r.xpump.rdh = 1e12
+  op
+  let held_a = v(xpump.dump)
+  set held_v = "$&held_a"
+  alter v.xpump.vdh dc = $held_v
+  alter r.xpump.rdh = 1e-3
   alter vup_p dc = $vdd_v
   alter vup_n dc = $low
   op

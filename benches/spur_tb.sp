@@ -63,6 +63,10 @@ vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
 vhold  hold  0 0
 Xpump up_p up_n dn_p dn_n trim3 trim2 trim1 trim0 hold cp_out icp_ref vbp vdd 0 charge_pump
+* The detector starts idle, as between pulses at lock, so that the operating
+* point settles the pump's idle balance loop; from a start with up or dn
+* asserted that loop leaves its rail only some 15 ns later.
+.ic v(up_p)={vdd-0.28} v(up_n)={vdd} v(dn_p)={vdd-0.28} v(dn_n)={vdd}
 Xlf   cp_out vctrl 0 loop_filter
 Cring vctrl 0 {5f*cscale}
 .ic v(xlf.vc1)={vstart} v(cp_out)={vstart} v(vctrl)={vstart}

@@ -604,16 +604,20 @@ record.
      - A modified low-voltage pump. Each side is a differential pair with a
        mirror load and a diode load, with a wide-swing mirror and a pull-up
        that shuts the mirror. Iup = Idn = 1 µA (sections 3.4 and 4.4).
-     - An 80-fin PMOS source and a 79-fin NMOS sink in weak inversion are
-       steered by 80-fin slvt pairs through source followers.
-       Replica branches give each reference the drain voltage of its source.
-       A 4-bit resistor DAC sets 16 codes from icp_ref. hold stops the DAC and
-       ties cp_out to an 8x copy of icp_ref in a resistor of the filter's
-       type.
+     - A 160-fin PMOS source and a 152-fin NMOS sink at 80 nm in weak
+       inversion are steered by 120-fin slvt pairs through source followers.
+       The idle side of each pair drains into a 2 pF node that a pmos pair
+       holds at cp_out by trimming the down current against the up current.
+       Replica branches (96 fins at 160 nm) give each reference the drain
+       voltage of its source. A 4-bit resistor DAC sets 16 codes from
+       icp_ref. hold stops the DAC and ties cp_out to an 8x copy of icp_ref
+       in a resistor of the filter's type.
      - The trim holds 8 to 16 MHz across bands, N and corners (DR10, DR16).
        The followers give the steering pairs headroom from SCL levels, and
-       the replicas keep up/down mismatch under 5% (entries 9 and 10). The
-       search needs a hold level referenced to vss (DR13).
+       the replicas keep the systematic mismatch under 5% (entries 9 and
+       10). Threshold mismatch put some 14% one sigma on up/down before the
+       balance loop (DR21, entries 54 and 57). The search needs a hold level
+       referenced to vss (DR13).
    * - Filter
      - Third-order passive filter with C2 about a tenth of C1 (sections
        2.3.2 and 3.4).

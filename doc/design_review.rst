@@ -358,9 +358,16 @@ the same way, and its cases follow in the same table.
      - The pump's mirrors run in weak inversion from 8-fin references, so
        threshold mismatch gives some 20% one sigma of up/down mismatch.
      - high
-     - Not yet fixed.
-     - Pump mismatch over 20 named seeds and the spur at the worst seed;
-       not built, open in ``signoff/pending`` (row_pump_mismatch_seeds).
+     - An idle balance loop trims the down current against the up current
+       of the output devices themselves: the dump switches drain into a
+       2 pF node that a pmos pair holds at cp_out. The switches (120 fins)
+       and the reference replicas (96 fins at 160 nm) are sized for their
+       offsets, and the mirror gates are held by 200 fF through a pulse
+       (doc/failures.md 54, 57 to 59).
+     - Pump bench at tt, ss and ff in the sign-off run: row_pump_sigma,
+       one sigma over 20 named seeds, and row_spur_mismatch, the spur at
+       the worst seed. The detector slope that the balanced pump exposes
+       (pfd_dead_zone) is open in ``signoff/pending``.
    * - DR22
      - The band-keyed trim law had never run at the crossings, where the
        bandwidth can leave its window, and the model bench stopped at one

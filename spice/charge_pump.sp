@@ -35,37 +35,44 @@ Nbit3  b3 trim3 vss vss nmos_lvt l=20n nfin=4 asej={4*9.18e-16} adej={4*9.18e-16
 *------------------------------------------------------------
 * Mirrors
 *------------------------------------------------------------
-* The two reference PMOS work into a copy of the up steering pair (gates
-* gun and gup), so their drains sit at the same voltage as the up source.
-* The down diode works the same way into a copy of the down pair.
+* Npref works into a copy of the up steering pair (gates gun and gup), so
+* its drain r1 sits at the up source drain su; the down copy Npcopy works
+* the same way into ndia, and the down diode into a copy of the down pair.
+* Every mirror runs in weak inversion at 80 nm with twice the fins of a
+* 40 nm design: the same W/L and current, and about half the DIBL.
 *
-* The up/down ratio is (Npup/Npcopy)*(Nndia/Nndn), so Npref drops out of
-* it. At 8 fins Npcopy and Nndia set most of the random mismatch, and each
-* is now a stack of four 32-fin devices. A stack keeps the 8-fin W/L and
-* current but averages four threshold offsets over 16 times the fins.
-* Wider sources and switches (160 fins) cut the mismatch at ss from 4.0 to
-* 2.9%, but their drain and source capacitance on su and sd, which swing
-* while the pair crosses over in short pulses, raised the detector's charge
-* slope at ss from 1.18 to 1.25 times the DC current. Larger stacks on
-* pdia and ndia raise it as well (10 x 80 fins gave 1.25, 7 x 560 fin
-* sources 1.87), as does a bypass or a series resistor at those gates.
-Npref   r1   pdia vdd vdd pmos_lvt  l=40n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ 1/10 of Npup
-Nprepa  pdia gun  r1  vdd pmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ 1/10 of the up steering pair
-Nprepb  pdia gup  r1  vdd pmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ 1/10 of the up steering pair
-Npcopy1 r2   pdia pc1 vdd pmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}       $ copy of Idac for the down side, W/L of Npref
-Npcopy2 pc1  pdia pc2 vdd pmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}
-Npcopy3 pc2  pdia pc3 vdd pmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}
-Npcopy4 pc3  pdia vdd vdd pmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}
-Npcrepa ndia gun  r2  vdd pmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ same drain voltage as Npref
-Npcrepb ndia gup  r2  vdd pmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}        $ same drain voltage as Npref
-Nndia1  nmid ndia nd1 vss nmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}       $ down reference diode, W/L of 8 fins
-Nndia2  nd1  ndia nd2 vss nmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}
-Nndia3  nd2  ndia nd3 vss nmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}
-Nndia4  nd3  ndia vss vss nmos_lvt  l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}
-Nnrepa  ndia gdp  nmid vss nmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}       $ 1/10 of the down steering pair
-Nnrepb  ndia gdn  nmid vss nmos_slvt l=20n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}       $ 1/10 of the down steering pair
-Npup    su   pdia vdd vdd pmos_lvt  l=40n nfin=80 asej={80*9.18e-16} adej={80*9.18e-16} psej={80*27e-9+68e-9} pdej={80*27e-9+68e-9}       $ 10x, weak inversion
-Nndn    sd   ndia vss vss nmos_lvt  l=40n nfin=76 asej={76*9.18e-16} adej={76*9.18e-16} psej={76*27e-9+68e-9} pdej={76*27e-9+68e-9}       $ 10x less 5%, offsets the stacks and centres the mismatch
+* With 25 mV/sqrt(nfin) of threshold offset no mirror of this size can hold
+* 2.5% on its own (an 80-fin weak-inversion device moves its current 8%),
+* so the idle balance loop below trims the down current against the up
+* current of the output devices themselves. What it cannot see is what
+* changes between the idle state and a pulse: the other switch of each
+* pair, and the other replica of each reference, set su, sd and r1 in a
+* pulse. Near the window top Npup has only about 0.1 V of drain at ss, where
+* its current moves about 0.27% per mV of drain, so the switches (120 fins)
+* and the replicas (96 fins at 160 nm) are sized for their threshold
+* offsets: 1.0, 1.4 and 1.1% one sigma at tt, ss and ff (pump bench, 20
+* seeds, trim 15). Cdp and Cdn hold the mirror gates through a pulse, where
+* the balance pair and the drains of Npup and Nndn would otherwise move them
+* by some 7 to 11 mV in 200 ps.
+Npref   r1   pdia vdd  vdd pmos_lvt  l=80n nfin=16 asej={16*9.18e-16} adej={16*9.18e-16} psej={16*27e-9+68e-9} pdej={16*27e-9+68e-9}    $ 1/10 of Npup
+Nprepa  pdia gunr  r1   vdd pmos_slvt l=160n nfin=96 asej={96*9.18e-16} adej={96*9.18e-16} psej={96*27e-9+68e-9} pdej={96*27e-9+68e-9}    $ 1/10 of the up steering pair by W/L
+Nprepb  pdia gupr  r1   vdd pmos_slvt l=160n nfin=96 asej={96*9.18e-16} adej={96*9.18e-16} psej={96*27e-9+68e-9} pdej={96*27e-9+68e-9}    $ 1/10 of the up steering pair by W/L
+Npcopy1 r2   pdia pc1  vdd pmos_lvt  l=80n nfin=26 asej={26*9.18e-16} adej={26*9.18e-16} psej={26*27e-9+68e-9} pdej={26*27e-9+68e-9}    $ copy of Idac for the down side, 0.4 of it
+Npcopy2 pc1  pdia pc2  vdd pmos_lvt  l=80n nfin=26 asej={26*9.18e-16} adej={26*9.18e-16} psej={26*27e-9+68e-9} pdej={26*27e-9+68e-9}
+Npcopy3 pc2  pdia pc3  vdd pmos_lvt  l=80n nfin=26 asej={26*9.18e-16} adej={26*9.18e-16} psej={26*27e-9+68e-9} pdej={26*27e-9+68e-9}
+Npcopy4 pc3  pdia vdd  vdd pmos_lvt  l=80n nfin=26 asej={26*9.18e-16} adej={26*9.18e-16} psej={26*27e-9+68e-9} pdej={26*27e-9+68e-9}
+Npcrepa ndia gunr  r2   vdd pmos_slvt l=160n nfin=96 asej={96*9.18e-16} adej={96*9.18e-16} psej={96*27e-9+68e-9} pdej={96*27e-9+68e-9}    $ same drain voltage as Npref
+Npcrepb ndia gupr  r2   vdd pmos_slvt l=160n nfin=96 asej={96*9.18e-16} adej={96*9.18e-16} psej={96*27e-9+68e-9} pdej={96*27e-9+68e-9}    $ same drain voltage as Npref
+Nndia1  nmid ndia nd1  vss nmos_lvt  l=80n nfin=64 asej={64*9.18e-16} adej={64*9.18e-16} psej={64*27e-9+68e-9} pdej={64*27e-9+68e-9}    $ down reference diode, W/L of 16 fins at 80 nm
+Nndia2  nd1  ndia nd2  vss nmos_lvt  l=80n nfin=64 asej={64*9.18e-16} adej={64*9.18e-16} psej={64*27e-9+68e-9} pdej={64*27e-9+68e-9}
+Nndia3  nd2  ndia nd3  vss nmos_lvt  l=80n nfin=64 asej={64*9.18e-16} adej={64*9.18e-16} psej={64*27e-9+68e-9} pdej={64*27e-9+68e-9}
+Nndia4  nd3  ndia vss  vss nmos_lvt  l=80n nfin=64 asej={64*9.18e-16} adej={64*9.18e-16} psej={64*27e-9+68e-9} pdej={64*27e-9+68e-9}
+Nnrepa  ndia gdpr  nmid vss nmos_slvt l=160n nfin=96 asej={96*9.18e-16} adej={96*9.18e-16} psej={96*27e-9+68e-9} pdej={96*27e-9+68e-9}    $ 1/10 of the down steering pair by W/L
+Nnrepb  ndia gdnr  nmid vss nmos_slvt l=160n nfin=96 asej={96*9.18e-16} adej={96*9.18e-16} psej={96*27e-9+68e-9} pdej={96*27e-9+68e-9}    $ 1/10 of the down steering pair by W/L
+Npup    su   pdia vdd  vdd pmos_lvt  l=80n nfin=160 asej={160*9.18e-16} adej={160*9.18e-16} psej={160*27e-9+68e-9} pdej={160*27e-9+68e-9}    $ 10x Npref, weak inversion
+Nndn    sd   ndia vss  vss nmos_lvt  l=80n nfin=152 asej={152*9.18e-16} adej={152*9.18e-16} psej={152*27e-9+68e-9} pdej={152*27e-9+68e-9}    $ 10x less 5%; the balance pair sits near its middle at tt, ss and ff
+Cdp     pdia vdd {200f*cscale}                         $ holds the up mirror gate through a pulse
+Cdn     ndia vss {200f*cscale}                         $ holds the down mirror gate through a pulse
 
 *------------------------------------------------------------
 * Up steering
@@ -73,29 +80,48 @@ Nndn    sd   ndia vss vss nmos_lvt  l=40n nfin=76 asej={76*9.18e-16} adej={76*9.
 * The followers shift the SCL levels down by only 0 to 0.07 V. A larger
 * shift lifts the source drain su, and the switch then leaves saturation
 * near the window top. The 100 fF bypass carries the edges and the
-* 0.1 uA follower holds the DC level.
-Nupcp  cp_out gun su vdd pmos_slvt l=20n nfin=80 asej={80*9.18e-16} adej={80*9.18e-16} psej={80*27e-9+68e-9} pdej={80*27e-9+68e-9}        $ weak inversion
-Nupdp  vss    gup su vdd pmos_slvt l=20n nfin=80 asej={80*9.18e-16} adej={80*9.18e-16} psej={80*27e-9+68e-9} pdej={80*27e-9+68e-9}        $ dumps the up current to vss
-Nfupn  vdd up_n gun vss nmos_slvt l=20n nfin=16 asej={16*9.18e-16} adej={16*9.18e-16} psej={16*27e-9+68e-9} pdej={16*27e-9+68e-9}          $ deep weak inversion, near zero shift at ss
-Nfupp  vdd up_p gup vss nmos_slvt l=20n nfin=16 asej={16*9.18e-16} adej={16*9.18e-16} psej={16*27e-9+68e-9} pdej={16*27e-9+68e-9}          $ matches Nfupn
+* 0.1 uA follower holds the DC level. A follower offset moves su and r1
+* alike, as gun and gup drive both the pair and its replicas.
+Nupcp   cp_out gun  su   vdd pmos_slvt l=20n nfin=120 asej={120*9.18e-16} adej={120*9.18e-16} psej={120*27e-9+68e-9} pdej={120*27e-9+68e-9}    $ weak inversion, 2.3 mV of offset
+Nupdp   dump gup  su   vdd pmos_slvt l=20n nfin=120 asej={120*9.18e-16} adej={120*9.18e-16} psej={120*27e-9+68e-9} pdej={120*27e-9+68e-9}    $ dumps the up current into the idle balance node
+Nfupn   vdd  up_n gun  vss nmos_slvt l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}    $ deep weak inversion, W/L of 16 fins at 20 nm
+Nfupp   vdd  up_p gup  vss nmos_slvt l=40n nfin=32 asej={32*9.18e-16} adej={32*9.18e-16} psej={32*27e-9+68e-9} pdej={32*27e-9+68e-9}    $ matches Nfupn
+Rrun   gun gunr {100k*rscale}                            $ keeps the replica gates (100 fF) off the edges, 10 ns
+Rrup   gup gupr {100k*rscale}                            $ as Rrun
 Rfupn  gun vss  {4meg*rscale}                            $ follower current, 0.1 uA
 Rfupp  gup vss  {4meg*rscale}                            $ follower current, 0.1 uA
-Cfupn  up_n gun {100f*cscale}                            $ 20 times the steering gate load
-Cfupp  up_p gup {100f*cscale}                            $ 20 times the steering gate load
+Cfupn  up_n gun {100f*cscale}                            $ carries the edges onto the pair and replica gates
+Cfupp  up_p gup {100f*cscale}                            $ carries the edges onto the pair and replica gates
 
 *------------------------------------------------------------
 * Down steering
 *------------------------------------------------------------
 * Gates shifted down about 0.35 V so that sd sits near 0.18 V and the pair
 * stays saturated down to cp_out = 0.2 V.
-Ndncp  cp_out gdp sd vss nmos_slvt l=20n nfin=80 asej={80*9.18e-16} adej={80*9.18e-16} psej={80*27e-9+68e-9} pdej={80*27e-9+68e-9}        $ weak inversion
-Ndndp  vdd    gdn sd vss nmos_slvt l=20n nfin=80 asej={80*9.18e-16} adej={80*9.18e-16} psej={80*27e-9+68e-9} pdej={80*27e-9+68e-9}        $ draws the down current from vdd
-Nfdnp  vdd dn_p gdp vss nmos_lvt l=20n nfin=1 asej={1*9.18e-16} adej={1*9.18e-16} psej={1*27e-9+68e-9} pdej={1*27e-9+68e-9}            $ 0.35 V shift at 6 uA
-Nfdnn  vdd dn_n gdn vss nmos_lvt l=20n nfin=1 asej={1*9.18e-16} adej={1*9.18e-16} psej={1*27e-9+68e-9} pdej={1*27e-9+68e-9}            $ 0.35 V shift at 6 uA
+Ndncp   cp_out gdp  sd   vss nmos_slvt l=20n nfin=120 asej={120*9.18e-16} adej={120*9.18e-16} psej={120*27e-9+68e-9} pdej={120*27e-9+68e-9}    $ weak inversion
+Ndndp   dump gdn  sd   vss nmos_slvt l=20n nfin=120 asej={120*9.18e-16} adej={120*9.18e-16} psej={120*27e-9+68e-9} pdej={120*27e-9+68e-9}    $ draws the down current from the idle balance node
+Nfdnp   vdd  dn_p gdp  vss nmos_lvt  l=160n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}    $ 0.35 V shift at 6 uA, W/L of one fin at 20 nm
+Nfdnn   vdd  dn_n gdn  vss nmos_lvt  l=160n nfin=8 asej={8*9.18e-16} adej={8*9.18e-16} psej={8*27e-9+68e-9} pdej={8*27e-9+68e-9}    $ 0.35 V shift at 6 uA
+Rrdp   gdp gdpr {100k*rscale}                            $ keeps the replica gates off the edges
+Rrdn   gdn gdnr {100k*rscale}                            $ as Rrdp
 Rfdnp  gdp vss  {50k*rscale}                             $ follower current, 6 uA
 Rfdnn  gdn vss  {50k*rscale}                             $ follower current, 6 uA
-Cfdnp  dn_p gdp {100f*cscale}                            $ 20 times the steering gate load
-Cfdnn  dn_n gdn {100f*cscale}                            $ 20 times the steering gate load
+Cfdnp  dn_p gdp {100f*cscale}                            $ carries the edges onto the pair and replica gates
+Cfdnn  dn_n gdn {100f*cscale}                            $ carries the edges onto the pair and replica gates
+
+*------------------------------------------------------------
+* Idle balance loop
+*------------------------------------------------------------
+* While the pump is idle both dump switches conduct, so only Iup - Idn
+* flows into dump. The pair compares dump with cp_out and moves the down
+* diode's current until no current flows, which nulls the offsets of Npup,
+* Nndn, Npcopy and Nndia against each other. Cdump is the loop's only
+* integrator: a 50 ps pulse at trim 15 moves it by about 2 mV. The tail is
+* 1.25 Idac, so the loop can move the down current by about -60 to +55%.
+Cdump  dump vss {2p*cscale}
+Ntail   ts   pdia vdd  vdd pmos_lvt  l=80n nfin=20 asej={20*9.18e-16} adej={20*9.18e-16} psej={20*27e-9+68e-9} pdej={20*27e-9+68e-9}    $ 1.25 Idac
+Nbala   ndia cp_out ts   vdd pmos_slvt l=40n nfin=64 asej={64*9.18e-16} adej={64*9.18e-16} psej={64*27e-9+68e-9} pdej={64*27e-9+68e-9}    $ 3.1 mV of offset, 0.1% of the balance
+Nbalb   vss  dump ts   vdd pmos_slvt l=40n nfin=64 asej={64*9.18e-16} adej={64*9.18e-16} psej={64*27e-9+68e-9} pdej={64*27e-9+68e-9}    $ matches Nbala
 
 *------------------------------------------------------------
 * Hold
@@ -147,4 +173,10 @@ Cw26 pc3    vss {cwire}
 Cw27 nd1    vss {cwire}
 Cw28 nd2    vss {cwire}
 Cw29 nd3    vss {cwire}
+Cw30 dump   vss {cwire}
+Cw31 ts     vss {cwire}
+Cw32 gunr   vss {cwire}
+Cw33 gupr   vss {cwire}
+Cw34 gdpr   vss {cwire}
+Cw35 gdnr   vss {cwire}
 .ends

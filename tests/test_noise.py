@@ -609,3 +609,19 @@ def test_unshaped_sources_refer_to_the_carrier(tmp_path):
     path.write_text("corner tt\nhold_v 0.35\n")
     with pytest.raises(plot_noise.PlotError):
         plot_noise.unshaped_sources(plot_noise.read_params(path))
+
+
+def test_pump_noise_reads_the_spectrum_after_operating_points(tmp_path):
+    """The pump noise control runs two operating points first; its plot choice must find the spectrum.
+
+    A 1k/1k divider driven by a source of no noise has an output density of
+    sqrt(4kT * 500 ohm), which the selected plot must give, not the integral.
+    """
+    control = [line for line in noise.pump_noise.__code__.co_consts if isinstance(line, str)]
+    assert "setplot previous" in control and "setplot noise1" not in control
+    deck = ["divider", "v1 a 0 dc 1 ac 1", "r1 a b 1k", "r2 b 0 1k", ".control", "op", "op",
+            "noise v(b) v1 dec 1 1e3 1e4", "setplot previous", "let s = onoise_spectrum[0]",
+            'echo "density $&s"', ".endc", ".end"]
+    log = deckrun.run_ngspice(tmp_path, "divider", "\n".join(deck))
+    density = float(log.split("density ")[1].split()[0])
+    assert density == pytest.approx(math.sqrt(4 * 1.380649e-23 * 300.15 * 500), rel=0.01)

@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import held  # noqa: E402
 import measure  # noqa: E402
 import pump  # noqa: E402
 import quad  # noqa: E402
@@ -117,11 +118,37 @@ def test_a_missing_or_extra_device_fails():
 
 def test_sweeps_assert_each_side_and_read_dn_negated():
     text = "\n".join(pump.sweep_lines(VDD))
-    up = text.split("alter vup_p dc = 0.7\n")[1].split("dc vcp")[0]
-    dn = text.split("alter vdn_p dc = 0.7\n")[1].split("dc vcp")[0]
-    assert up.strip() == "alter vup_n dc = 0.42" and dn.strip() == "alter vdn_n dc = 0.42"
-    assert "pump_up 15 8 " in text and "let a = i(vcp)[8]" in text and "let a = -i(vcp)[8]" in text
-    assert text.count("dc vcp 0.2 ") == 2 * len(pump.TRIMS)
+    up = text.split("alter vup_p dc = 0.7\n")[1].split("alter vup_p dc = 0.42")[0]
+    dn = text.split("alter vdn_p dc = 0.7\n")[1].split("alter vdn_p dc = 0.42")[0]
+    assert up.split("\n")[:3] == ["alter vup_n dc = 0.42", "op", "let a = i(vcp)"]
+    assert dn.split("\n")[:3] == ["alter vdn_n dc = 0.42", "op", "let a = -i(vcp)"]
+    assert "pump_up 15 8 " in text and "pump_dn 15 8 " in text
+    assert text.count("\nop\n") == 3 * len(pump.TRIMS) * pump.POINTS
+
+
+def test_every_read_follows_a_settled_and_held_balance_loop():
+    lines = pump.sweep_lines(VDD)
+    sample = held.sample_lines()
+    starts = [index for index, line in enumerate(lines) if line.startswith("alter vcp dc = ")]
+    assert len(starts) == len(pump.TRIMS) * pump.POINTS
+    for start in starts:
+        # the loop settles with the pump idle, and both reads come after the hold
+        assert lines[start + 1:start + 1 + len(sample)] == sample
+        after = lines[start + 1 + len(sample):]
+        assert after.index("alter vup_p dc = 0.7") < after.index("alter vdn_p dc = 0.7")
+    assert sample[0] == "alter r.xpump.rdh = 1e12" and sample[1] == "op" and sample[-1] == "alter r.xpump.rdh = 1e-3"
+
+
+def test_the_held_copy_adds_only_the_holding_source():
+    cells = pump.read_cell()
+    header, lines = cells["charge_pump"]
+    plain = pump.pump_copy(cells, 3)[1].split("\n")
+    holding = pump.pump_copy(cells, 3, hold=True)[1].split("\n")
+    assert [line for line in holding if line not in plain] == held.HOLD_LINES
+    nominal = held.cell()
+    assert nominal.startswith(".subckt charge_pump_held ") and all(line in nominal for line in held.HOLD_LINES)
+    with pytest.raises(BenchError):
+        held.with_hold(header, [line.replace(" dump ", " dump2 ") for line in lines])
 
 
 def test_currents_come_back_by_side_and_code():

@@ -503,3 +503,57 @@ reads zero. The charge slope through zero offset is 10 to 11% above the DC pump 
 so the detector and pump have no dead zone, but their small-signal gain near lock is higher than the DC
 current that the model takes, so the loop's bandwidth near lock can lie up to about 10% above the model's. The
 model-against-transistors row (4.90% at tt) measures the whole response and stays met.
+
+## 57 Pump balance loop adopted
+The fourth design of entry 54 is now the pump, with three changes that its transient read asked for.
+The steering switches grew from 80 to 120 fins and the reference replicas to 96 fins at 160 nm (1/10 of a
+pair by W/L), each replica gate fed from its steering gate through 100 kohm so that the replicas keep the
+idle levels through a pulse; the followers grew to 32 fins at 40 nm (up) and 8 fins at 160 nm (down) for
+their offsets; and every DC read of the pump holds the balance node at the level that an idle operating
+point settles it to (benches/held.py writes the bench copy charge_pump_held, with a holding source behind
+a resistor switched by alter), as the node's 2 pF holds it through a pulse. A seeded DC Monte Carlo of the
+cell at ss put one sigma at 2.0% with 80-fin switches and 1.2% with 160; 120 fins measured 1.37% on the
+pump bench at ss, with the reset pulse at 89.4 ps where 160 fins had pushed it to 97.8 ps against the
+100 ps limit. Bench runs while designing, one corner each (not the sign-off run), gave 1.01, 1.37 and
+1.13% one sigma at tt, ss and ff (trim 15, worst seed 20 at 2.50 to 3.02%), against 14.18, 11.63 and
+15.23% before; the loop bench at ff locked with 1.38 ps of worst phase error over the last 32 cycles, and
+the model bench at tt met every row (lock 2.00 µs, bandwidth 10.19 to 14.63 MHz, margin 56.4°, jitter
+3.07 ps, systematic mismatch 0.41%). The pump grows from 389 to about 1630 µm², 1000 of them Cdump.
+
+## 58 Detector benches started with the balance loop on its rail
+The first detector run on the balanced pump read 2.70 fC at zero offset at ff against 0.60 before, about
+34 ps of static offset at trim 8. The detector decks start from an operating point in which the detector
+holds up asserted (up 0.285 V at t = 0), so the operating point put the balance node at 24 mV and the
+down current at its floor, and the node had climbed only to 0.25 V of 0.37 by the judged cycle at 5 ns.
+A probe of the pump alone, with both pulses driven from sources, gave −0.47 fC against −0.37 for the old
+pump, so the pump was not at fault. The pfd, lock sampler and spur decks now start the detector idle with
+.ic on up and dn, as the loop deck already did, so that the operating point settles the balance loop as
+it is between pulses at lock. The charge at zero then reads −0.15 to 0 fC at tt, ss and ff, and the spur
+bench at tt gives −68.2 dBc with a static offset of 4.7 ps (−44.5 dBc and −20.4 ps from the railed
+start).
+
+## 59 Detector slope above its row on the balanced pump
+With the loop settled the detector's slope ratio reads 1.30, 1.36 and 1.29 at tt, ss and ff against the
+0.8 to 1.2 of its row, where the old pump gave 1.18 at ss. The detector's outputs set most of it: the
+difference of the up and dn widths moves 1.26 to 1.29 ps for each ps of input offset between −5 and
++5 ps, with either pump, because the reset comes before either output has finished its swing (0.12 to
+0.18 V of 0.28) and the later pulse, with less swing, crosses zero sooner after it. The old pump met the
+row only because it delivered about 0.90 of its DC current for each ps of width (44.2 µA at ss against
+about 49): its dump switches drained to the rails, so su and sd moved between the idle and pulse states
+and the charge that moved them came out of each pulse. The balanced pump delivers 1.06 of its DC current
+(52.4 µA against 49.2), and its mirror gates moved 7 to 11 mV within a 200 ps pulse. Attempts, each a
+detector run at ss (and ff where given) while designing: 200 fF from each mirror gate to its rail,
+1.304 at ss (kept: 1.245, 1.304 and 1.25 at tt, ss and ff); 8 pF in place of the 2 pF balance node, 1.347;
+200 fF on the balance tail, 1.358; 80-fin switches, 1.382; the previous followers, 1.381; the previous
+replicas on the steering gates, 1.308; the detector's output latches at 3, 6 and 8 units in place of 4,
+1.335, 1.436 and 1.559 (faster outputs raise it); its reset capacitors at 0.15 and 0.45 fF in place of
+0.3, 1.358 and 1.345. A 20% limit on a detector whose own gain is 1.26 to 1.29 leaves room only for a pump
+that under-delivers in a pulse, which the mismatch rows rule out; the row stays open until the detector's
+outputs finish their swing before the reset (its reset at ss is 89.9 ps of the 100 allowed). Its
+consequence is a small-signal loop gain near lock some 25 to 30% above the DC current that the model
+takes, so the bandwidth near lock lies that much above the model's.
+
+## 60 Pump noise read from a plot that did not exist
+With two operating points ahead of the noise run, ngspice named the noise spectrum plot noise2, and the
+model bench stopped on 'no such plot named noise1' rather than reading a wrong figure. The pump noise run
+now selects the plot before the integrated-noise plot that the noise run makes last.
