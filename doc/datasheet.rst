@@ -469,7 +469,7 @@ Utilization                           61.8%
 Routing, antenna and placement        0 violations
 Worst setup slack (slow, fast)        0.721 ns, 1.068 ns
 Worst hold slack (slow, fast)         0.048 ns, 0.021 ns
-Run time                              16.7 CPU min, 25.4 min
+Run time                              17.1 CPU min, 19.5 min
 ====================================  ====================
 
 The violation count is the detailed router's DRC with the antenna and
@@ -762,8 +762,9 @@ open until it is met, or until three recorded attempts show it out of reach.
 Pending item                     State
 ===============================  =========================================================================================
 corner_crossings                 The misses of section 6.2, each with a first analysis of its cause
-ci_cpu_minutes                   The bound of 200 CPU minutes and the aim of 30 minutes, not measured on a quiet machine in
-                                 this edition; the divider bench now costs about 3 CPU minutes a corner more
+ci_cpu_minutes                   The bound of 200 CPU minutes and the aim of 30 minutes, missed by the CI run on 944e7f7
+                                 (341 CPU minutes, 70.8 minutes); the divider bench costs about 3 CPU minutes a corner
+                                 more
 row_ring_noise                   Section 2.9
 row_quad_200_seeds               Section 2.9
 row_range_mismatch               Section 2.9

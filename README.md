@@ -26,9 +26,10 @@ ref_clk -> ref_rx -> pfd ----> charge_pump -> loop_filter -> vctrl -> ring_vco -
 
 Every figure below comes from the CI run on commit 944e7f7 (`bash .ci/run` in a clean clone with an empty
 HOME), which the datasheet cites as well, unless another run is named beside a figure. Its sign-off run met
-all 32 rows at tt, ss and ff, caught its four planted faults and ended SIGNOFF PASS. "Loop bench", "ring bench", "spur bench" and "quad bench" figures come
-from the schematic, the transistor netlists of `spice/` with their junction areas and no layout. "Model bench" figures
-come from the C++ model with parameters that the same bench measured on the schematic at that corner.
+all 32 rows at tt, ss and ff, caught its four planted faults and ended SIGNOFF PASS. "Loop bench", "ring
+bench", "spur bench" and "quad bench" figures come from the schematic, the transistor netlists of `spice/`
+with their junction areas and no layout. "Model bench" figures come from the C++ model with parameters that
+the same bench measured on the schematic at that corner.
 
 The table below gives every row of the specification with its worst figure over tt, ss and ff in that run.
 The sections after it give each corner.
@@ -71,7 +72,7 @@ The table below gives the loop bench's figures at each corner.
 | Model against transistors, step_error_pct | 4.90% | 1.04% | 4.47% | 20% |
 | Power, whole loop and buffers at 4.0 GHz | 6.66 mW | 5.14 mW | 9.58 mW | 12 mW at tt |
 | Band and trim of the run | 22, 3 | 31, 6 | 9, 2 |  |
-| Whole loop bench | 35.6 CPU min | 34.3 CPU min | 35.2 CPU min | 30 min a corner |
+| Whole loop bench | 33.9 CPU min | 33.4 CPU min | 34.0 CPU min | 30 min a corner |
 
 ![Lock transient at tt, transistors and model](doc/lock_transient_tt.png)
 
@@ -117,7 +118,7 @@ bench on commit de7279b (`tests/cases/params_*.txt`). The table below gives its 
 | Ring L(1 MHz) estimate | −78.78 dBc/Hz (band 22) | −79.51 dBc/Hz (band 31) | −79.53 dBc/Hz (band 9) | −79 dBc/Hz budget |
 | Lock sampler window, bisected in 20 ps steps | ±60 ps | ±60 ps | ±40 ps |  |
 | Pump mismatch, worst in the window | 2.53% | −3.95% | 2.62% | ±5% (project row) |
-| Model bench | 15.6 CPU min | 13.0 CPU min | 15.4 CPU min |  |
+| Model bench | 15.2 CPU min | 12.6 CPU min | 14.9 CPU min |  |
 | One cold start in the model | 20 ms | 21 ms | 27 ms |  |
 
 The random jitter is an estimate from the ring's impulse sensitivity (24 charge kicks in one transient),
@@ -151,7 +152,7 @@ on stage 2, the dummy buffer on stage 4). The table below gives its figures on t
 | Drift hold margin, both directions | 1.81% | 2.29% | 2.41% | at least 0 (project row) |
 | Differential swing | 0.264 to 0.302 V | 0.261 to 0.310 V | 0.264 to 0.306 V | 0.25 to 0.32 V (project rows) |
 | Hold level | 0.333 V | 0.314 V | 0.345 V | |
-| Ring bench | 10.5 CPU min | 7.3 CPU min | 6.7 CPU min | |
+| Ring bench | 10.7 CPU min | 8.0 CPU min | 7.6 CPU min | |
 
 vctrl drives a degenerated NMOS against vss, the rail that the loop filter holds vctrl to, and its current
 is added to each stage's input tail and taken from the cross-coupled tails, so the ring speeds up with vctrl
@@ -184,7 +185,7 @@ detector's unequal paths.
 | Ripple at 250 MHz | 627.5 µV | 520.5 µV | 129.8 µV | |
 | Highest gain (band 31) | 3.61 GHz/V at 0.313 V | 2.27 GHz/V at 0.299 V | 5.31 GHz/V at 0.326 V | |
 | Static phase offset at the detector's inputs | −6.61 ps | 14.6 ps | −7.86 ps | |
-| Spur bench | 2.3 CPU min | 2.4 CPU min | 2.7 CPU min | |
+| Spur bench | 2.7 CPU min | 2.7 CPU min | 2.5 CPU min | |
 
 ### 2.5 Quadrature
 
@@ -199,7 +200,7 @@ between the rising edges of clk_i, clk_q, clk_ib and clk_qb.
 | Worst deviation from 90°, 20 seeds, both frequencies | 2.06° | 2.02° | 2.27° | at most 3° |
 | Sigma of the widest interval | 0.86° | 0.87° | 0.93° | 0.85° budget |
 | Worst seed | 9 at 4.0 GHz | 9 at 4.0 GHz | 9 at 4.0 GHz | |
-| Quad bench | 8.5 CPU min | 7.9 CPU min | 8.4 CPU min | |
+| Quad bench | 7.2 CPU min | 6.4 CPU min | 6.9 CPU min | |
 
 `make quad-200` runs 200 seeds and records them in `doc/quad_200_seeds.txt` (commit 0d3c766, before the band
 plan was lowered 5%). Over 200 seeds the worst interval reaches 3.27, 3.14 and 3.64° at tt, ss and ff, all at
@@ -347,7 +348,7 @@ its figures.
 | Worst hold slack, slow and fast corners | 0.048 ns, 0.021 ns | at least 0 |
 | Cells, taps and ties included | 1971 | |
 | Core and die area | 369.6 µm², 497.8 µm² | |
-| Flow bench | 16.7 CPU min | |
+| Flow bench | 17.1 CPU min | |
 
 No KLayout DRC or LVS of the logic's GDS is run, because the flow's LVS fails as installed.
 
@@ -355,8 +356,8 @@ No KLayout DRC or LVS of the logic's GDS is run, because the flow's LVS fails as
 
 The CI run on 944e7f7 took 70.8 minutes and 341 CPU minutes (`/usr/bin/time` of `.ci/run`), of which the spec
 stage took 55.6 minutes and the fault reruns 13.8. A loop bench run outside CI shared the 8 cores for its first
-40 minutes, with 12 to 14 processes running, and small pump decks ran beside it throughout. Its benches took the CPU minutes
-below, 281 in all.
+40 minutes, at a load average of 12 to 14, and small pump decks ran beside it throughout. Its benches took the
+CPU minutes below, 281 in all.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
