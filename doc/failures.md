@@ -454,3 +454,106 @@ that precedes gmin stepping left it failing, and noopiter, which the ring bench'
 let gmin stepping converge. At ff_rc_high every method still failed on the default solver at the deck's
 reltol of 1e-4. With the default reltol gmin stepping converged, and with KLU source stepping converged
 at 1e-4. The deck now runs with noopiter on KLU, which keeps the reltol that the kicks need.
+
+## 54 Pump mismatch under threshold offsets
+The pump bench, new in the sign-off run, gives every pump device a threshold offset of 25 mV/√nfin on
+20 named seeds and found 39.0, 31.8 and 41.7% one sigma of up/down mismatch at tt, ss and ff (trim 0,
+seed 17 worst at 87 to 113%) against the 2.5% row. The up/down ratio is set by Npup against Npcopy and by
+Nndn against Nndia, and all four ran near the top of weak inversion from 8 and 80 fins, where gm/ID is
+about 25 to 30 per volt, so 25 mV/√8 on a reference moved a current by about 24%. Three designs were
+tried, each estimated by summing the squared sensitivities of one offset per device:
+- Npup and Nndn as stacks of 7 × 560 fins and the references as 14 × 1120, at the same W/L: 1.9 to 2.6%
+  one sigma at tt, but the detector's slope ratio at ss rose to 1.867 against 1.2. The source drains put
+  about seven times the capacitance on su and sd, which swing while the steering pair crosses over, and
+  they recover through a switch whose gm cannot exceed weak inversion's I/UT.
+- Npcopy and Nndia alone as 10 × 80 fins: slope ratio 1.253 at ss, 1.268 with 500 fF on the mirror
+  gates and 1.333 with 20 kohm in series with the output gates. The mirror gate nodes then move with
+  each pulse.
+- Npcopy and Nndia as stacks of four 32-fin devices, at the W/L and current of the old 8-fin devices,
+  and Nndn at 76 fins to centre the systematic mismatch again: 14.18, 11.63 and 15.23% at tt, ss and ff
+  in the CI run on 1e19484, with the slope ratio at ss at 1.182, the systematic mismatch within ±3.8%,
+  and the worst seed's spur at −47.8 dBc or lower. This design is kept.
+The row stays open. Npup and Nndn now set most of the remainder (about 7 and 8%), and they can only grow
+once the charge on su and sd no longer depends on the source size.
+A fourth design, kept on the branch servo and not adopted, lets the loop work on the output devices
+themselves. The up and down dump switches drain into a 2 pF node in place of vss and vdd, so that in idle
+only Iup − Idn flows into it, and a pmos_slvt pair (64 fins each, on a tail from pdia) holds that node at
+cp_out by moving part of the down diode's current (−60 to +55% about balance). Read by a transient from the
+idle point (up and dn asserted together for 1 ns, which the loop's 2 to 6 ns time constant cannot follow),
+the random mismatch fell to 1.1 to 1.3% one sigma at trim 0 but stayed at 2.5 to 2.7% at trim 15 at tt and
+3.2 to 3.4% at ss. The loop nulls the idle current, while in a pulse the steering gates sit at the level
+coupled through their 100 fF bypass capacitors rather than at the followers' DC level, so the followers'
+offsets (Nfupp alone 1.9%) move su and sd between the two states, and Npup and Nndn have only about 0.13 V
+of drain at trim 15. The detector's slope ratio fell to 1.04 at ss on the pulse currents. Adopting it needs
+steering gates at the same level in idle and in a pulse, more drain headroom at high codes, and every DC read
+of the pump (pump_tb, pump_grid_tb, the pump bench's deck, the noise operating point) turned into a
+transient read, since with up or dn held the loop rails; the pump bench alone would then take about 22 CPU
+minutes a corner in place of 1.2 unless each read is shortened.
+
+## 55 Spur gain search over every band
+The spur bench took its oscillator gain from bands 30 and 31 on five points. It now measures all 32 bands
+at five even points of the window and takes the steepest segment. Band 31 stays the steepest at tt, ss and
+ff, and the spur moves by at most 0.06 dB, but the search costs 4.2 to 5.3 CPU minutes a corner (110 279
+iterations at tt against 6 307), and the pump bench pays the same. Four points a band saved only 19% of
+it and moved the chosen vctrl, so five were kept.
+
+## 56 Dead zone read at zero
+With the detector measured at the trims of the model's loop points (4 and 5 at tt) the dead zone still
+reads zero. The charge slope through zero offset is 10 to 11% above the DC pump current at those trims,
+so the detector and pump have no dead zone, but their small-signal gain near lock is higher than the DC
+current that the model takes, so the loop's bandwidth near lock can lie up to about 10% above the model's. The
+model-against-transistors row (4.90% at tt) measures the whole response and stays met.
+
+## 57 Pump balance loop adopted
+The fourth design of entry 54 is now the pump, with three changes that its transient read asked for.
+The steering switches grew from 80 to 120 fins and the reference replicas to 96 fins at 160 nm (1/10 of a
+pair by W/L), each replica gate fed from its steering gate through 100 kohm so that the replicas keep the
+idle levels through a pulse; the followers grew to 32 fins at 40 nm (up) and 8 fins at 160 nm (down) for
+their offsets; and every DC read of the pump holds the balance node at the level that an idle operating
+point settles it to (benches/held.py writes the bench copy charge_pump_held, with a holding source behind
+a resistor switched by alter), as the node's 2 pF holds it through a pulse. A seeded DC Monte Carlo of the
+cell at ss put one sigma at 2.0% with 80-fin switches and 1.2% with 160; 120 fins measured 1.37% on the
+pump bench at ss, with the reset pulse at 89.4 ps where 160 fins had pushed it to 97.8 ps against the
+100 ps limit. Bench runs while designing, one corner each (not the sign-off run), gave 1.01, 1.37 and
+1.13% one sigma at tt, ss and ff (trim 15, worst seed 20 at 2.50 to 3.02%), against 14.18, 11.63 and
+15.23% before; the loop bench at ff locked with 1.38 ps of worst phase error over the last 32 cycles, and
+the model bench at tt met every row (lock 2.00 µs, bandwidth 10.19 to 14.63 MHz, margin 56.4°, jitter
+3.07 ps, systematic mismatch 0.41%). The pump grows from 389 to about 1630 µm², 1000 of them Cdump.
+
+## 58 Detector benches started with the balance loop on its rail
+The first detector run on the balanced pump read 2.70 fC at zero offset at ff against 0.60 before, about
+34 ps of static offset at trim 8. The detector decks start from an operating point in which the detector
+holds up asserted (up 0.285 V at t = 0), so the operating point put the balance node at 24 mV and the
+down current at its floor, and the node had climbed only to 0.25 V of 0.37 by the judged cycle at 5 ns.
+A probe of the pump alone, with both pulses driven from sources, gave −0.47 fC against −0.37 for the old
+pump, so the pump was not at fault. The pfd, lock sampler and spur decks now start the detector idle with
+.ic on up and dn, as the loop deck already did, so that the operating point settles the balance loop as
+it is between pulses at lock. The charge at zero then reads −0.15 to 0 fC at tt, ss and ff, and the spur
+bench at tt gives −68.2 dBc with a static offset of 4.7 ps (−44.5 dBc and −20.4 ps from the railed
+start).
+
+## 59 Detector slope above its row on the balanced pump
+With the loop settled the detector's slope ratio reads 1.30, 1.36 and 1.29 at tt, ss and ff against the
+0.8 to 1.2 of its row, where the old pump gave 1.18 at ss. The detector's outputs set most of it: the
+difference of the up and dn widths moves 1.26 to 1.29 ps for each ps of input offset between −5 and
++5 ps, with either pump, because the reset comes before either output has finished its swing (0.12 to
+0.18 V of 0.28) and the later pulse, with less swing, crosses zero sooner after it. The old pump met the
+row only because it delivered about 0.90 of its DC current for each ps of width (44.2 µA at ss against
+about 49): its dump switches drained to the rails, so su and sd moved between the idle and pulse states
+and the charge that moved them came out of each pulse. The balanced pump delivers 1.06 of its DC current
+(52.4 µA against 49.2), and its mirror gates moved 7 to 11 mV within a 200 ps pulse. Attempts, each a
+detector run at ss (and ff where given) while designing: 200 fF from each mirror gate to its rail,
+1.304 at ss (kept: 1.245, 1.304 and 1.25 at tt, ss and ff); 8 pF in place of the 2 pF balance node, 1.347;
+200 fF on the balance tail, 1.358; 80-fin switches, 1.382; the previous followers, 1.381; the previous
+replicas on the steering gates, 1.308; the detector's output latches at 3, 6 and 8 units in place of 4,
+1.335, 1.436 and 1.559 (faster outputs raise it); its reset capacitors at 0.15 and 0.45 fF in place of
+0.3, 1.358 and 1.345. A 20% limit on a detector whose own gain is 1.26 to 1.29 leaves room only for a pump
+that under-delivers in a pulse, which the mismatch rows rule out; the row stays open until the detector's
+outputs finish their swing before the reset (its reset at ss is 89.9 ps of the 100 allowed). Its
+consequence is a small-signal loop gain near lock some 25 to 30% above the DC current that the model
+takes, so the bandwidth near lock lies that much above the model's.
+
+## 60 Pump noise read from a plot that did not exist
+With two operating points ahead of the noise run, ngspice named the noise spectrum plot noise2, and the
+model bench stopped on 'no such plot named noise1' rather than reading a wrong figure. The pump noise run
+now selects the plot before the integrated-noise plot that the noise run makes last.
