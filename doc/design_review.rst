@@ -362,8 +362,7 @@ the same way, and its cases follow in the same table.
        of the output devices themselves: the dump switches drain into a
        2 pF node that a pmos pair holds at cp_out. The switches (120 fins)
        and the reference replicas (96 fins at 160 nm) are sized for their
-       offsets, and the mirror gates are held by 200 fF through a pulse
-       (doc/failures.md 54, 57 to 59).
+       offsets (doc/failures.md 54, 57 to 59).
      - Pump bench at tt, ss and ff in the sign-off run: row_pump_sigma,
        one sigma over 20 named seeds, and row_spur_mismatch, the spur at
        the worst seed. The detector slope that the balanced pump exposes

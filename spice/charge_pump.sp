@@ -51,9 +51,9 @@ Nbit3  b3 trim3 vss vss nmos_lvt l=20n nfin=4 asej={4*9.18e-16} adej={4*9.18e-16
 * its current moves about 0.27% per mV of drain, so the switches (120 fins)
 * and the replicas (96 fins at 160 nm) are sized for their threshold
 * offsets: 1.0, 1.4 and 1.1% one sigma at tt, ss and ff (pump bench, 20
-* seeds, trim 15). Cdp and Cdn hold the mirror gates through a pulse, where
-* the balance pair and the drains of Npup and Nndn would otherwise move them
-* by some 7 to 11 mV in 200 ps.
+* seeds, trim 15). The mirror gates move by some 7 to 11 mV within a 200 ps
+* pulse; 200 fF on each held them, but slowed the mirrors' start after hold
+* so much that the loop's first corrections missed the model by 40 to 50%.
 Npref   r1   pdia vdd  vdd pmos_lvt  l=80n nfin=16 asej={16*9.18e-16} adej={16*9.18e-16} psej={16*27e-9+68e-9} pdej={16*27e-9+68e-9}    $ 1/10 of Npup
 Nprepa  pdia gunr  r1   vdd pmos_slvt l=160n nfin=96 asej={96*9.18e-16} adej={96*9.18e-16} psej={96*27e-9+68e-9} pdej={96*27e-9+68e-9}    $ 1/10 of the up steering pair by W/L
 Nprepb  pdia gupr  r1   vdd pmos_slvt l=160n nfin=96 asej={96*9.18e-16} adej={96*9.18e-16} psej={96*27e-9+68e-9} pdej={96*27e-9+68e-9}    $ 1/10 of the up steering pair by W/L
@@ -71,8 +71,6 @@ Nnrepa  ndia gdpr  nmid vss nmos_slvt l=160n nfin=96 asej={96*9.18e-16} adej={96
 Nnrepb  ndia gdnr  nmid vss nmos_slvt l=160n nfin=96 asej={96*9.18e-16} adej={96*9.18e-16} psej={96*27e-9+68e-9} pdej={96*27e-9+68e-9}    $ 1/10 of the down steering pair by W/L
 Npup    su   pdia vdd  vdd pmos_lvt  l=80n nfin=160 asej={160*9.18e-16} adej={160*9.18e-16} psej={160*27e-9+68e-9} pdej={160*27e-9+68e-9}    $ 10x Npref, weak inversion
 Nndn    sd   ndia vss  vss nmos_lvt  l=80n nfin=152 asej={152*9.18e-16} adej={152*9.18e-16} psej={152*27e-9+68e-9} pdej={152*27e-9+68e-9}    $ 10x less 5%; the balance pair sits near its middle at tt, ss and ff
-Cdp     pdia vdd {200f*cscale}                         $ holds the up mirror gate through a pulse
-Cdn     ndia vss {200f*cscale}                         $ holds the down mirror gate through a pulse
 
 *------------------------------------------------------------
 * Up steering

@@ -518,7 +518,7 @@ pump bench at ss, with the reset pulse at 89.4 ps where 160 fins had pushed it t
 1.13% one sigma at tt, ss and ff (trim 15, worst seed 20 at 2.50 to 3.02%), against 14.18, 11.63 and
 15.23% before; the loop bench at ff locked with 1.38 ps of worst phase error over the last 32 cycles, and
 the model bench at tt met every row (lock 2.00 µs, bandwidth 10.19 to 14.63 MHz, margin 56.4°, jitter
-3.07 ps, systematic mismatch 0.41%). The pump grows from 389 to about 1630 µm², 1000 of them Cdump.
+3.07 ps, systematic mismatch 0.41%). The pump grows from 389 to about 1430 µm², 1000 of them Cdump.
 
 ## 58 Detector benches started with the balance loop on its rail
 The first detector run on the balanced pump read 2.70 fC at zero offset at ff against 0.60 before, about
@@ -536,22 +536,27 @@ start).
 With the loop settled the detector's slope ratio reads 1.30, 1.36 and 1.29 at tt, ss and ff against the
 0.8 to 1.2 of its row, where the old pump gave 1.18 at ss. The detector's outputs set most of it: the
 difference of the up and dn widths moves 1.26 to 1.29 ps for each ps of input offset between −5 and
-+5 ps, with either pump, because the reset comes before either output has finished its swing (0.12 to
-0.18 V of 0.28) and the later pulse, with less swing, crosses zero sooner after it. The old pump met the
-row only because it delivered about 0.90 of its DC current for each ps of width (44.2 µA at ss against
-about 49): its dump switches drained to the rails, so su and sd moved between the idle and pulse states
-and the charge that moved them came out of each pulse. The balanced pump delivers 1.06 of its DC current
-(52.4 µA against 49.2), and its mirror gates moved 7 to 11 mV within a 200 ps pulse. Attempts, each a
-detector run at ss (and ff where given) while designing: 200 fF from each mirror gate to its rail,
-1.304 at ss (kept: 1.245, 1.304 and 1.25 at tt, ss and ff); 8 pF in place of the 2 pF balance node, 1.347;
-200 fF on the balance tail, 1.358; 80-fin switches, 1.382; the previous followers, 1.381; the previous
-replicas on the steering gates, 1.308; the detector's output latches at 3, 6 and 8 units in place of 4,
-1.335, 1.436 and 1.559 (faster outputs raise it); its reset capacitors at 0.15 and 0.45 fF in place of
-0.3, 1.358 and 1.345. A 20% limit on a detector whose own gain is 1.26 to 1.29 leaves room only for a pump
-that under-delivers in a pulse, which the mismatch rows rule out; the row stays open until the detector's
-outputs finish their swing before the reset (its reset at ss is 89.9 ps of the 100 allowed). Its
-consequence is a small-signal loop gain near lock some 25 to 30% above the DC current that the model
-takes, so the bandwidth near lock lies that much above the model's.
++5 ps, with either pump. The reset comes before either output has finished its swing (0.12 to 0.18 V of
+0.28), but a reset 5.5 ps longer moved that gain only from 1.278 to 1.255 at ss, so why the widths move
+faster than the offset is not settled yet. The old pump met the row only because it delivered about 0.90
+of its DC current for each ps of width (44.2 µA at ss against about 49): its dump switches drained to the
+rails, so su and sd moved between the idle and pulse states, and the charge that moved them came out of
+each pulse. The balanced pump delivers 1.06 of its DC current (52.4 µA against 49.2), and its mirror gates
+move 7 to 11 mV within a 200 ps pulse. Attempts, each a detector run at ss while designing unless given:
+- 200 fF from each mirror gate to its rail: 1.245, 1.304 and 1.25 at tt, ss and ff. The loop bench's first
+  corrections then missed the model's by 49.5, 41.6 and 38.8% at tt, ss and ff in the CI run on 0c3d270,
+  against 14.9% without the capacitors at ff, so they were taken out. The slower start of the mirrors
+  after hold is the likely cause; no run has confirmed it.
+- 8 pF in place of the 2 pF balance node: 1.347. 200 fF on the balance tail: 1.358.
+- 80-fin switches: 1.382. The previous followers: 1.381. The previous replicas on the steering gates:
+  1.308.
+- The detector's output latches at 3, 6 and 8 units in place of 4: 1.335, 1.436 and 1.559 (faster outputs
+  raise it). Its reset capacitors at 0.15 and 0.45 fF in place of 0.3: 1.358 and 1.345.
+A 20% limit on a detector whose own gain is 1.26 to 1.29 leaves room only for a pump that under-delivers in
+a pulse, which the mismatch rows rule out, so the row stays open until the detector's widths follow its
+input offset (its reset at ss is 89.9 ps of the 100 allowed). Its consequence is a small-signal loop gain
+near lock some 25 to 30% above the DC current that the model takes, so the bandwidth near lock lies that
+much above the model's.
 
 ## 60 Pump noise read from a plot that did not exist
 With two operating points ahead of the noise run, ngspice named the noise spectrum plot noise2, and the
