@@ -179,7 +179,7 @@ Restart
 2 Electrical characteristics
 ============================
 
-Every figure in this section comes from the CI run on commit 944e7f7, in which
+Every figure in this section comes from the CI run on commit 05f35a9, in which
 signoff ran every bench at the three corners. Figures marked schematic come
 from the transistor netlists of spice/ with their junction areas and no
 layout. Figures marked model come from the C++ loop model with the parameters
@@ -210,16 +210,16 @@ Row                                                        Source              t
 Lowest frequency, band 0 at 0.2 V                          schematic, ring     1.799 GHz                 1.308 GHz                 2.739 GHz                 at most 3.0 GHz
 Highest frequency, band 31 at vdd − 0.2 V                  schematic, ring     5.988 GHz                 4.333 GHz                 8.780 GHz                 at least 4.0 GHz
 Least overlap of adjacent bands                            schematic, ring     80.2%                     74.2%                     82.7%                     at least 20%
-Lock time, worst cold start                                model               1.996 µs (N = 13)         2.104 µs (N = 12)         1.960 µs (N = 12)         at most 2.5 µs
-Least bandwidth after trim                                 model               10.24 MHz (band 10, 12)   9.02 MHz (band 25, 14)    8.94 MHz (band 1, 14)     at least 8 MHz
-Greatest bandwidth after trim                              model               14.61 MHz (band 16, 12)   12.39 MHz (band 24, 12)   14.62 MHz (band 6, 13)    at most 16 MHz
-Least phase margin                                         model               56.6° (band 16, 12)       56.8° (band 24, 12)       56.8° (band 1, 14)        at least 50°
-Random jitter estimate, 1 to 100 MHz                       model               3.06 ps                   3.09 ps                   2.97 ps                   at most 5 ps (4 ps stretch)
-Reference spur                                             schematic, spur     −46.9 dBc                 −52.5 dBc                 −57.2 dBc                 at most −32 dBc
+Lock time, worst cold start                                model               1.996 µs (N = 12)         2.104 µs (N = 12)         1.960 µs (N = 12)         at most 2.5 µs
+Least bandwidth after trim                                 model               10.19 MHz (band 10, 12)   8.91 MHz (band 25, 14)    8.92 MHz (band 1, 14)     at least 8 MHz
+Greatest bandwidth after trim                              model               14.63 MHz (band 16, 12)   12.31 MHz (band 24, 12)   14.69 MHz (band 6, 13)    at most 16 MHz
+Least phase margin                                         model               56.4° (band 16, 12)       56.7° (band 24, 12)       56.7° (band 6, 13)        at least 50°
+Random jitter estimate, 1 to 100 MHz                       model               3.07 ps                   3.11 ps                   2.97 ps                   at most 5 ps (4 ps stretch)
+Reference spur                                             schematic, spur     −68.2 dBc                 −64.5 dBc                 −65.7 dBc                 at most −32 dBc
 Quadrature error, worst of 20 seeds at 3.0 and 4.0 GHz     schematic, quad     2.06°                     2.02°                     2.27°                     at most 3°
-Power, whole loop and buffers at 4.0 GHz                   schematic, loop     6.66 mW                   5.14 mW                   9.58 mW                   at most 12 mW at tt (8 mW stretch)
+Power, whole loop and buffers at 4.0 GHz                   schematic, loop     6.63 mW                   5.12 mW                   9.55 mW                   at most 12 mW at tt (8 mW stretch)
 Lock held on transistors (locked)                          schematic, loop     1                         1                         1                         1
-Model against transistors (step_error_pct)                 model, schematic    4.90%                     1.04%                     4.47%                     at most 20%
+Model against transistors (step_error_pct)                 model, schematic    15.17%                    13.57%                    14.90%                     at most 20%
 =========================================================  ==================  ========================  ========================  ========================  ====================================
 
 The bracket after a bandwidth or margin gives the band and N where it occurs.
@@ -240,9 +240,9 @@ the loop itself. Its further figures, from the schematic, are listed below.
 =========================================================  ============  ============  ============  ===========
 Figure                                                     tt            ss            ff            Limit
 =========================================================  ============  ============  ============  ===========
-Logic's lock after loop release                            148 ns        148 ns        156 ns
-Start phase error at the first ref edge after hold falls   264.6 ps      205.2 ps      310.3 ps
-Worst phase error over the last 32 reference cycles        18.1 ps       6.1 ps        13.4 ps       ±20 ps
+Logic's lock after loop release                            144 ns        144 ns        152 ns
+Start phase error at the first ref edge after hold falls   281.6 ps      220.7 ps      342.7 ps
+Worst phase error over the last 32 reference cycles        3.4 ps        7.0 ps        1.4 ps        ±20 ps
 Band and trim of the run                                   22, 3         31, 6         9, 2
 =========================================================  ============  ============  ============  ===========
 
@@ -260,8 +260,8 @@ Figure                                                     tt                   
 Cold starts locked                                         40 of 40                 40 of 40                 36 of 36
 Ring L(1 MHz) estimate                                     −78.78 dBc/Hz (band 22)  −79.51 dBc/Hz (band 31)  −79.53 dBc/Hz (band 9)  −79 dBc/Hz budget
 Lock sampler window, bisected in 20 ps steps               ±60 ps                   ±60 ps                   ±40 ps
-Pump mismatch, worst in the window                         2.53%                    −3.95%                   2.62%                   ±5% (project row)
-One cold start in the model                                20 ms                    21 ms                    27 ms
+Pump mismatch, worst in the window                         0.41%                    0.46%                    0.63%                   ±5% (project row)
+One cold start in the model                                22 ms                    28 ms                    28 ms
 =========================================================  =======================  =======================  ======================  ==========================
 
 2.5 Ring
@@ -279,7 +279,7 @@ schematic, are listed below.
 Figure                                                     tt                   ss                   ff                   Limit
 =========================================================  ===================  ===================  ===================  =============================
 Least reach about the hold-level frequency                 8.53%                6.27%                9.47%                at least 5.2% (project row)
-Gain spread over the window, selectable bands              6.71%                6.52%                6.98%                at most 20% (project row)
+Gain spread over the window, selectable bands              6.71%                6.50%                6.98%                at most 20% (project row)
 Local gain of the selectable bands                         1.79 to 3.10 GHz/V   1.62 to 2.26 GHz/V   2.06 to 3.34 GHz/V
 Supply pushing, 0.665 to 0.735 V at fixed vctrl            0.41%                0.50%                0.53%                at most 1% (project row)
 Drift hold margin, both directions                         1.81%                2.29%                2.41%                at least 0 (project row)
@@ -302,10 +302,29 @@ from the schematic, are listed below.
 =========================================================  ======================  ======================  ======================
 Figure                                                     tt                      ss                      ff
 =========================================================  ======================  ======================  ======================
-Ripple at 250 MHz                                          627.5 µV                520.5 µV                129.8 µV
+Ripple at 250 MHz                                          53.7 µV                 132.7 µV                48.7 µV
 Highest gain, band 31                                      3.61 GHz/V at 0.313 V   2.27 GHz/V at 0.299 V   5.31 GHz/V at 0.326 V
-Static phase offset at the detector's inputs               −6.61 ps                14.6 ps                 −7.86 ps
+Static phase offset at the detector's inputs               4.69 ps                 6.07 ps                 4.02 ps
 =========================================================  ======================  ======================  ======================
+
+The pump bench gives every pump transistor a threshold offset drawn from a
+Gaussian of 25 mV/√nfin over 20 named seeds, reads the DC up and down currents
+at trim 0, 8 and 15 over the vctrl window with the balance node held at its
+idle level, and runs the spur deck with the pump of the worst seed. Its
+figures, from the schematic, are listed below.
+
+=========================================================  ======================  ======================  ======================  ===========================
+Figure                                                     tt                      ss                      ff                      Limit
+=========================================================  ======================  ======================  ======================  ===========================
+Up/down mismatch, one sigma over 20 seeds                  1.005%                  1.367%                  1.131%                  at most 2.5% (project row)
+Worst seed                                                 20, 2.50%               20, 2.84%               20, 3.02%
+Spur at the worst seed                                     −67.3 dBc               −66.2 dBc               −63.2 dBc               at most −32 dBc (project row)
+Static offset at the worst seed                            0.93 ps                 0.78 ps                 0.98 ps
+Lock sampler window                                        ±59.6 ps                ±60.6 ps                ±39.8 ps
+Detector slope ratio through zero                          1.301                   1.361                   1.291                   0.8 to 1.2 (project row)
+=========================================================  ======================  ======================  ======================  ===========================
+
+The detector slope ratio is open (section 2.9).
 
 2.7 Quadrature
 --------------
@@ -340,13 +359,13 @@ cml2cmos, clk_q                     0.455
 cml2cmos, clk_qb                    0.455
 divider with its input buffer       0.288
 pfd                                 0.118
-charge_pump                         0.072
+charge_pump                         0.045
 ref_rx                              0.056
 cgm_bias                            0.053
 scl_buffer (stage 4 dummy)          0.052
 lock_sampler                        0.049
 cml2cmos, fb_clk                    0.014
-Total                               6.660
+Total                               6.633
 ==================================  ==========
 
 2.9 Rows not met
@@ -366,6 +385,11 @@ the review record gives under DR6 (row_loop_start_phase).
 =====================  ==================================================================================================================
 Row                    Best figure and run
 =====================  ==================================================================================================================
+pfd_dead_zone          Detector slope ratio 1.301, 1.361 and 1.291 at tt, ss and ff against 0.8 to 1.2, CI run on 05f35a9. The
+                       detector's up and dn widths move 1.26 to 1.29 ps for each ps of input offset with either pump, and the balanced
+                       pump delivers its DC current for each ps of width where the previous pump delivered about 0.90 of it. Eleven
+                       attempts on the pump and the detector are recorded (failure record entry 59). The loop's small-signal gain
+                       near lock lies that much above the DC current that the model takes.
 row_ring_noise         Ring L(1 MHz) of −78.78 dBc/Hz at tt (band 22) against the −79 dBc/Hz of the jitter budget, model bench of the CI
                        run on 944e7f7. The tuning mirrors set it, and three attempts are recorded. The random jitter row that this
                        budget serves is met.
@@ -457,7 +481,7 @@ criquad_ctrl is laid out by the kit's OpenROAD flow scripts on asap7
 (``flow/flow.py``), synthesised at the slow corner and timed after routing at
 the slow and fast Liberty corners with a 5% derate. ref_clk is constrained at
 250 MHz and fb_clk at 1370 ps, the fastest band at ff over N = 12. The table
-below gives the figures of the flow bench in the CI run on commit 944e7f7.
+below gives the figures of the flow bench in the CI run on commit 05f35a9.
 
 ====================================  ====================
 Figure                                Value
@@ -496,7 +520,7 @@ leaf cells, with rscale = cscale = 1, and takes the following assumptions:
 - The wire loads (cwire) are routing and count zero.
 
 The table below was generated by ``build/venv/bin/python3 benches/area.py`` on
-the netlists of commit 06a0990.
+the netlists of commit 05f35a9.
 
 ========  ============  ====  ==========  =============  ========  =======  ======  =======  ===========
 Instance  Cell          Fins  Gate sites  Devices (um2)  R (Mohm)  R (um2)  C (pF)  C (um2)  Total (um2)
@@ -505,7 +529,7 @@ xbias     cgm_bias       657         899            3.9     8.548    171.0  10.7
 xrx       ref_rx          48          64            0.3     0.207      4.2   0.020     10.0         14.4
 xpfd      pfd            492         718            3.1     0.860     17.2   0.001      0.3         20.6
 xlock     lock_sampler   163         226            1.0     1.104     22.1   0.001      0.3         23.4
-xcp       charge_pump    665         906            4.0     9.151    183.0   0.400    200.0        387.0
+xcp       charge_pump   2052        8570           37.5     9.551    191.0   2.400   1200.0       1428.5
 xlf       loop_filter      0           0            0.0     0.034      0.7   8.093   4046.5       4047.2
 xvco      ring_vco      4625        6374           27.9    37.307    746.1   2.593   1296.4       2070.5
 xdiv      divider        548         784            3.4     2.021     40.4   0.000      0.0         43.9
@@ -515,15 +539,16 @@ xbuf_ib   cml2cmos       234         234            1.0     0.100      2.0   0.0
 xbuf_q    cml2cmos       234         234            1.0     0.100      2.0   0.030     15.0         18.0
 xbuf_qb   cml2cmos       234         234            1.0     0.100      2.0   0.030     15.0         18.0
 xbuf_fb   cml2cmos        36          36            0.2     0.667     13.3   0.030     15.0         28.5
-Total                   8190       10971           48.0    60.307   1206.1  21.967  10983.5      12237.7
+Total                   9577       18635           81.5    60.707   1214.1  23.967  11983.5      13279.2
 ========  ============  ====  ==========  =============  ========  =======  ======  =======  ===========
 
-The analog estimate is about 0.012 mm². The capacitors take 90% of it, chiefly
-the bias filter capacitor Cflt (10 pF) and the loop filter's C1 (7.9 pF), so
+The analog estimate is about 0.0133 mm². The capacitors take 90% of it, chiefly
+the bias filter capacitor Cflt (10 pF), the loop filter's C1 (7.9 pF) and the
+pump's balance capacitor Cdump (2 pF), so
 the estimate follows the assumed capacitor density almost in proportion. The
 ring's resistors (37 MΩ in all, nearly all of it band-plate bias) take most of
 the resistor area. With the routed core of the logic in section 4.1, the macro
-comes to about 0.0126 mm² before its analog blocks are drawn.
+comes to about 0.0136 mm² before its analog blocks are drawn.
 
 5 Changes from the synthesizer followed
 =======================================
@@ -747,17 +772,19 @@ at 2.67° at worst (ss_rc_low).
 6.3 Verdict
 -----------
 
-The sign-off run of the CI run on commit 944e7f7, which this datasheet cites,
-met all 32 rows at tt, ss and ff, with the flow bench's figures of section
-4.1, and ended SIGNOFF PASS. The logic bench reported 0 failures in 120 cases
+The sign-off run of the CI run on commit 05f35a9, which this datasheet cites,
+met 33 of its 34 rows at tt, ss and ff, with the flow bench's figures of
+section 4.1, and ended SIGNOFF OPEN: the detector's slope ratio
+(pfd_dead_zone) fails on the balanced pump and is listed (section 2.9). The
+CI run on 944e7f7, on the previous pump, met all 32 of its rows and ended
+SIGNOFF PASS. The logic bench reported 0 failures in 120 cases
 around the model, and the Icarus reset test found no unknown or wrong output
 bit after 36 resets. Each of the four planted faults failed its row: the loop
 filter's C1 typed ten times small (phase_margin), lock declared after 3 clean
 cycles (the logic bench), the pump's hold resistor tied to cp_out
 (reference_spur) and the fb clock period typed as 137 ps in place of 1370 ps
-(logic_setup_slack). The run took 341 CPU minutes against the bound of 200
-(README section 2.10), with a loop bench run outside CI sharing the machine
-for its first 40 minutes.
+(logic_setup_slack). The run took 460 CPU minutes against the bound of 200
+(README section 2.10), with the machine to itself.
 
 The project's own open items below are not judged by the sign-off. Each stays
 open until it is met, or until three recorded attempts show it out of reach.
@@ -766,8 +793,8 @@ open until it is met, or until three recorded attempts show it out of reach.
 Pending item                     State
 ===============================  =========================================================================================
 corner_crossings                 The misses of section 6.2, each with a first analysis of its cause
-ci_cpu_minutes                   The bound of 200 CPU minutes and the aim of 30 minutes, missed by the CI run on 944e7f7
-                                 (341 CPU minutes, 70.8 minutes); the divider bench costs about 3 CPU minutes a corner
+ci_cpu_minutes                   The bound of 200 CPU minutes and the aim of 30 minutes, missed by the CI run on 05f35a9
+                                 (460 CPU minutes, 85.1 minutes); the divider bench costs about 3 CPU minutes a corner
                                  more
 row_ring_noise                   Section 2.9
 row_quad_200_seeds               Section 2.9

@@ -303,8 +303,8 @@ showed and where each stands.
        minutes and CPU minutes, with ngspice's time points and iterations of
        the benches whose work changed. The CI run on commit 39101df took 261
        CPU minutes against 200. The doubled-wire runs have since left the
-       sign-off run for ``make wire-study``. The CI run on 944e7f7 took
-       341 CPU minutes, so the bound stays open in ``signoff/pending``
+       sign-off run for ``make wire-study``. The CI run on 05f35a9 took
+       460 CPU minutes, so the bound stays open in ``signoff/pending``
        (ci_cpu_minutes).
 
 4 Findings of the review at the corners
@@ -365,7 +365,9 @@ the same way, and its cases follow in the same table.
        offsets (doc/failures.md 54, 57 to 59).
      - Pump bench at tt, ss and ff in the sign-off run: row_pump_sigma,
        one sigma over 20 named seeds, and row_spur_mismatch, the spur at
-       the worst seed. The detector slope that the balanced pump exposes
+       the worst seed. In the CI run on 05f35a9: 1.005, 1.367 and 1.131%
+       one sigma at tt, ss and ff, and −67.3, −66.2 and −63.2 dBc at the
+       worst seed. The detector slope that the balanced pump exposes
        (pfd_dead_zone) is open in ``signoff/pending``.
    * - DR22
      - The band-keyed trim law had never run at the crossings, where the

@@ -24,12 +24,14 @@ ref_clk -> ref_rx -> pfd ----> charge_pump -> loop_filter -> vctrl -> ring_vco -
 
 ## 2 Results
 
-Every figure below comes from the CI run on commit 944e7f7 (`bash .ci/run` in a clean clone with an empty
+Every figure below comes from the CI run on commit 05f35a9 (`bash .ci/run` in a clean clone with an empty
 HOME), which the datasheet cites as well, unless another run is named beside a figure. Its sign-off run met
-all 32 rows at tt, ss and ff, caught its four planted faults and ended SIGNOFF PASS. "Loop bench", "ring
-bench", "spur bench" and "quad bench" figures come from the schematic, the transistor netlists of `spice/`
-with their junction areas and no layout. "Model bench" figures come from the C++ model with parameters that
-the same bench measured on the schematic at that corner.
+33 of its 34 rows at tt, ss and ff, caught its four planted faults and ended SIGNOFF OPEN: the detector's
+slope ratio (pfd_dead_zone, 1.29 to 1.36 against 0.8 to 1.2) fails on the balanced pump and is listed in
+`signoff/pending` (section 2.4.1). The last run to end SIGNOFF PASS was the CI run on 944e7f7, on the
+previous pump. "Loop bench", "ring bench", "spur bench" and "quad bench" figures come from the schematic,
+the transistor netlists of `spice/` with their junction areas and no layout. "Model bench" figures come from
+the C++ model with parameters that the same bench measured on the schematic at that corner.
 
 The table below gives every row of the specification with its worst figure over tt, ss and ff in that run.
 The sections after it give each corner.
@@ -40,14 +42,14 @@ The sections after it give each corner.
 | Output range, high end | at least 4.0 GHz | 4.333 GHz | ss, band 31 | ring bench |
 | Band overlap | at least 20% | 74.2% | ss | ring bench |
 | Lock time from reset release | at most 2.5 µs | 2.104 µs | ss, N = 12 | model bench |
-| Loop bandwidth | 8 to 16 MHz | 8.94 to 14.62 MHz | ff | model bench |
-| Phase margin | at least 50° | 56.6° | tt, band 16 | model bench |
-| Random jitter, 1 to 100 MHz | at most 5 ps (4 ps stretch) | 3.09 ps | ss | model bench, estimate |
-| Reference spur | at most −32 dBc | −46.9 dBc | tt | spur bench |
+| Loop bandwidth | 8 to 16 MHz | 8.91 to 14.69 MHz | ss and ff | model bench |
+| Phase margin | at least 50° | 56.4° | tt, band 16 | model bench |
+| Random jitter, 1 to 100 MHz | at most 5 ps (4 ps stretch) | 3.11 ps | ss | model bench, estimate |
+| Reference spur | at most −32 dBc | −64.5 dBc | ss | spur bench |
 | Quadrature error, 20 seeds | at most 3° | 2.27° | ff, seed 9 | quad bench |
-| Power at 4.0 GHz | at most 12 mW (8 mW stretch) | 6.66 mW | tt | loop bench |
+| Power at 4.0 GHz | at most 12 mW (8 mW stretch) | 6.63 mW | tt | loop bench |
 | Transistor loop locks | locked | locked | tt, ss, ff | loop bench |
-| Model against transistors | at most 20% | 4.90% | tt | loop bench |
+| Model against transistors | at most 20% | 15.17% | tt | loop bench |
 | Logic bench around the model | 0 failures | 0 of 120 | tt parameters and a stressed set | logic bench |
 | Reset test | 0 unknown outputs | 0 after 36 resets | Icarus | reset test |
 | Logic routing | 0 violations | 0 | asap7 | flow bench |
@@ -66,13 +68,18 @@ The table below gives the loop bench's figures at each corner.
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | locked (measured and logic lock) | 1 | 1 | 1 | 1 |
-| Logic's lock after loop release | 148 ns | 148 ns | 156 ns |  |
-| Start phase error at the first ref edge after hold falls | 264.6 ps | 205.2 ps | 310.3 ps |  |
-| Worst phase error over the last 32 reference cycles | 18.1 ps | 6.1 ps | 13.4 ps | ±20 ps |
-| Model against transistors, step_error_pct | 4.90% | 1.04% | 4.47% | 20% |
-| Power, whole loop and buffers at 4.0 GHz | 6.66 mW | 5.14 mW | 9.58 mW | 12 mW at tt |
+| Logic's lock after loop release | 144 ns | 144 ns | 152 ns |  |
+| Start phase error at the first ref edge after hold falls | 281.6 ps | 220.7 ps | 342.7 ps |  |
+| Worst phase error over the last 32 reference cycles | 3.4 ps | 7.0 ps | 1.4 ps | ±20 ps |
+| Model against transistors, step_error_pct | 15.17% | 13.57% | 14.90% | 20% |
+| Power, whole loop and buffers at 4.0 GHz | 6.63 mW | 5.12 mW | 9.55 mW | 12 mW at tt |
 | Band and trim of the run | 22, 3 | 31, 6 | 9, 2 |  |
-| Whole loop bench | 33.9 CPU min | 33.4 CPU min | 34.0 CPU min | 30 min a corner |
+| Whole loop bench | 37.2 CPU min | 36.1 CPU min | 37.9 CPU min | 30 min a corner |
+
+The model against transistors moved from 4.90, 1.04 and 4.47% (CI run on 944e7f7) to 15.17, 13.57 and 14.90%
+with the balanced pump. The transistor loop's first corrections now run ahead of the model's (195.6 against
+220.9 ps of phase error at the second reference edge at tt), which fits a pump whose gain near lock lies above
+the DC current that the model takes (section 2.4.1, doc/failures.md 59); no run has yet separated that cause.
 
 ![Lock transient at tt, transistors and model](doc/lock_transient_tt.png)
 
@@ -88,13 +95,13 @@ splits by block as follows, averaged over the last 32 reference cycles of the CI
 | cml2cmos, clk_qb | 0.455 |
 | divider with its input buffer | 0.288 |
 | pfd | 0.118 |
-| charge_pump | 0.072 |
+| charge_pump | 0.045 |
 | ref_rx | 0.056 |
 | cgm_bias | 0.053 |
 | scl_buffer (stage 4 dummy) | 0.052 |
 | lock_sampler | 0.049 |
 | cml2cmos, fb_clk | 0.014 |
-| Total | 6.660 |
+| Total | 6.633 |
 
 ### 2.2 Loop model
 
@@ -109,17 +116,17 @@ bench on commit de7279b (`tests/cases/params_*.txt`). The table below gives its 
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock time, worst cold start | 1.996 µs (N = 13) | 2.104 µs (N = 12) | 1.960 µs (N = 12) | 2.5 µs |
+| Lock time, worst cold start | 1.996 µs (N = 12) | 2.104 µs (N = 12) | 1.960 µs (N = 12) | 2.5 µs |
 | Cold starts locked | 40 of 40 | 40 of 40 | 36 of 36 |  |
-| Least bandwidth | 10.24 MHz (band 10, N = 12) | 9.02 MHz (band 25, N = 14) | 8.94 MHz (band 1, N = 14) | 8 MHz |
-| Greatest bandwidth | 14.61 MHz (band 16, N = 12) | 12.39 MHz (band 24, N = 12) | 14.62 MHz (band 6, N = 13) | 16 MHz |
-| Least phase margin | 56.6° (band 16, N = 12) | 56.8° (band 24, N = 12) | 56.8° (band 1, N = 14) | 50° |
-| Random jitter estimate, 1 to 100 MHz | 3.06 ps | 3.09 ps | 2.97 ps | 5 ps (4 ps stretch) |
+| Least bandwidth | 10.19 MHz (band 10, N = 12) | 8.91 MHz (band 25, N = 14) | 8.92 MHz (band 1, N = 14) | 8 MHz |
+| Greatest bandwidth | 14.63 MHz (band 16, N = 12) | 12.31 MHz (band 24, N = 12) | 14.69 MHz (band 6, N = 13) | 16 MHz |
+| Least phase margin | 56.4° (band 16, N = 12) | 56.7° (band 24, N = 12) | 56.7° (band 6, N = 13) | 50° |
+| Random jitter estimate, 1 to 100 MHz | 3.07 ps | 3.11 ps | 2.97 ps | 5 ps (4 ps stretch) |
 | Ring L(1 MHz) estimate | −78.78 dBc/Hz (band 22) | −79.51 dBc/Hz (band 31) | −79.53 dBc/Hz (band 9) | −79 dBc/Hz budget |
 | Lock sampler window, bisected in 20 ps steps | ±60 ps | ±60 ps | ±40 ps |  |
-| Pump mismatch, worst in the window | 2.53% | −3.95% | 2.62% | ±5% (project row) |
-| Model bench | 15.2 CPU min | 12.6 CPU min | 14.9 CPU min |  |
-| One cold start in the model | 20 ms | 21 ms | 27 ms |  |
+| Pump mismatch, worst in the window | 0.41% | 0.46% | 0.63% | ±5% (project row) |
+| Model bench | 21.8 CPU min | 18.0 CPU min | 22.8 CPU min |  |
+| One cold start in the model | 22 ms | 28 ms | 28 ms |  |
 
 The random jitter is an estimate from the ring's impulse sensitivity (24 charge kicks in one transient),
 its device noise from .noise at 64 points of one cycle, the noise of the vbn_fast, av and bx bias lines
@@ -146,7 +153,7 @@ on stage 2, the dummy buffer on stage 4). The table below gives its figures on t
 | Highest frequency, band 31 at vdd − 0.2 V | 5.988 GHz | 4.333 GHz | 8.780 GHz | at least 4.0 GHz |
 | Least overlap of adjacent bands | 80.2% | 74.2% | 82.7% | at least 20% |
 | Least reach about the hold-level frequency | 8.53% | 6.27% | 9.47% | at least 5.2% (project row) |
-| Gain spread over the window, selectable bands | 6.71% | 6.52% | 6.98% | at most 20% (project row) |
+| Gain spread over the window, selectable bands | 6.71% | 6.50% | 6.98% | at most 20% (project row) |
 | Local gain of the selectable bands | 1.79 to 3.10 GHz/V | 1.62 to 2.26 GHz/V | 2.06 to 3.34 GHz/V | |
 | Supply pushing, 0.665 to 0.735 V at fixed vctrl | 0.41% | 0.50% | 0.53% | at most 1% (project row) |
 | Drift hold margin, both directions | 1.81% | 2.29% | 2.41% | at least 0 (project row) |
@@ -181,11 +188,43 @@ detector's unequal paths.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Reference spur | −46.9 dBc | −52.5 dBc | −57.2 dBc | at most −32 dBc |
-| Ripple at 250 MHz | 627.5 µV | 520.5 µV | 129.8 µV | |
+| Reference spur | −68.2 dBc | −64.5 dBc | −65.7 dBc | at most −32 dBc |
+| Ripple at 250 MHz | 53.7 µV | 132.7 µV | 48.7 µV | |
 | Highest gain (band 31) | 3.61 GHz/V at 0.313 V | 2.27 GHz/V at 0.299 V | 5.31 GHz/V at 0.326 V | |
-| Static phase offset at the detector's inputs | −6.61 ps | 14.6 ps | −7.86 ps | |
-| Spur bench | 2.7 CPU min | 2.7 CPU min | 2.5 CPU min | |
+| Static phase offset at the detector's inputs | 4.69 ps | 6.07 ps | 4.02 ps | |
+| Spur bench | 7.4 CPU min | 7.6 CPU min | 6.4 CPU min | |
+
+### 2.4.1 Pump under threshold mismatch
+
+The pump bench gives every pump transistor a threshold offset by delvtrand, drawn from a Gaussian of
+25 mV/√nfin over 20 named seeds (NumPy's default_rng with seeds 1 to 20), and reads the DC up and down
+currents at trim 0, 8 and 15 over the vctrl window. Each read holds the pump's balance node at the level that
+an idle operating point settles it to, as its 2 pF holds it through a pulse (`benches/held.py`). It then runs
+the spur deck with the pump of the worst seed at the corner's highest gain, and prints that seed's static
+offset beside the lock sampler's window. The pump's idle balance loop trims the down current against the up
+current of the output devices themselves (doc/failures.md 54 and 57).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Up/down mismatch, one sigma over 20 seeds (trim 15) | 1.005% | 1.367% | 1.131% | at most 2.5% (project row) |
+| The same on the previous pump (CI run on 1e19484, trim 0) | 14.18% | 11.63% | 15.23% | |
+| One sigma at trim 0, 8 and 15 | 0.48, 0.71, 1.01% | 0.72, 1.02, 1.37% | 0.50, 0.67, 1.13% | |
+| Worst seed | 20, 2.50% | 20, 2.84% | 20, 3.02% | |
+| Spur at the worst seed | −67.3 dBc | −66.2 dBc | −63.2 dBc | at most −32 dBc (project row) |
+| Static offset at the worst seed, lock sampler window | 0.93 ps, ±59.6 ps | 0.78 ps, ±60.6 ps | 0.98 ps, ±39.8 ps | |
+| Systematic mismatch, worst in the window (model bench) | 0.41% | 0.46% | 0.63% | ±5% (project row) |
+| Detector slope ratio through zero (pfd bench) | 1.301 | 1.361 | 1.291 | 0.8 to 1.2 (project row, open) |
+| Pump's share of the random jitter estimate | 9.1% | 10.5% | 8.1% | |
+| Pump bench | 14.3 CPU min | 13.5 CPU min | 16.2 CPU min | |
+
+The pump grows from 389 to 1429 µm² in the area estimate, 1000 of them the 2 pF balance capacitor, and the
+analog estimate from 12 238 to 13 279 µm² (the datasheet's area section). With the balance loop the
+detector's slope ratio reads 1.29 to 1.36, above its row: the detector's up and dn widths move 1.26 to
+1.29 ps for each ps of input offset with either pump, and the previous pump delivered only about 0.90 of its
+DC current for each ps of width, which hid it (doc/failures.md 59). The row is open in `signoff/pending`;
+the loop's small-signal gain near lock lies that much above the DC current that the model takes. The
+crossings have not been run on this pump. The pump's share of the jitter estimate before the change was not
+recorded; the random jitter estimate moved from 3.06, 3.09 and 2.97 ps to 3.07, 3.11 and 2.97 ps.
 
 ### 2.5 Quadrature
 
@@ -219,7 +258,8 @@ detector's inputs, where fb arrives 24.5 to 35.6 ps after ref for sources in pha
 load on fb in the runs that read fb. The table below gives the figures before the change (runs on commit
 a21f465) and after it (runs on the bench commits merged into ca20631, outside CI, and for the count of
 wrong start states on 342a67c, whose divider deck is the final one), both on the schematic. The CI run on
-944e7f7 gives the same divider counts, detector, lock sampler and spur figures.
+05f35a9 gives the same divider counts and lock sampler verdicts; its detector and spur figures, on the balanced
+pump and with the detector decks started idle, are in sections 2.4 and 2.4.1.
 
 | Figure, before → after | tt | ss | ff |
 |---|---|---|---|
@@ -354,29 +394,31 @@ No KLayout DRC or LVS of the logic's GDS is run, because the flow's LVS fails as
 
 ### 2.10 Run time
 
-The CI run on 944e7f7 took 70.8 minutes and 341 CPU minutes (`/usr/bin/time` of `.ci/run`), of which the spec
-stage took 55.6 minutes and the fault reruns 13.8. A loop bench run outside CI shared the 8 cores for its first
-40 minutes, at a load average of 12 to 14, and small pump decks ran beside it throughout. Its benches took the
-CPU minutes below, 281 in all.
+The CI run on 05f35a9 took 85.1 minutes and 460 CPU minutes (`/usr/bin/time` of `.ci/run`), of which the spec
+stage took 55.9 minutes and the fault reruns 28.1. Only a few seconds of scripts ran beside it on the 8
+cores. Its benches took the CPU minutes below, 359 in all (281 in the CI run on 944e7f7).
+The pump bench is new, the spur bench now searches the gain over every band (doc/failures.md 55), and
+the model bench reads the detector at the trims in use (doc/failures.md 56).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 33.9 | 33.4 | 34.0 |
-| model | 15.2 | 12.6 | 14.9 |
-| divider | 16.3 | 14.6 | 15.6 |
-| ring | 10.7 | 8.0 | 7.6 |
-| quad | 7.2 | 6.4 | 6.9 |
-| lock_sampler | 3.5 | 3.4 | 3.3 |
-| spur | 2.7 | 2.7 | 2.5 |
-| pfd | 1.9 | 1.5 | 1.6 |
-| divider_fmax | 1.2 | 1.1 | 1.4 |
-| bias | 0.03 | 0.04 | 0.02 |
-| flow, logic, reset (no corner) | 17.1, 0.07, 0.03 | | |
+| loop | 37.2 | 36.1 | 37.9 |
+| model | 21.8 | 18.0 | 22.8 |
+| pump | 14.3 | 13.5 | 16.2 |
+| divider | 15.1 | 13.1 | 13.8 |
+| ring | 9.0 | 6.8 | 6.1 |
+| quad | 6.5 | 6.1 | 6.7 |
+| spur | 7.4 | 7.6 | 6.4 |
+| lock_sampler | 3.0 | 3.0 | 3.0 |
+| pfd | 2.9 | 2.4 | 3.0 |
+| divider_fmax | 1.1 | 1.0 | 1.2 |
+| bias | 0.06 | 0.04 | 0.06 |
+| flow, logic, reset (no corner) | 15.8, 0.09, 0.02 | | |
 
 Because CPU time on a shared machine moves by half, the work of each bench whose decks changed is given
-below by ngspice's own counts at tt, summed over its runs, before the change (runs on a21f465) and in this CI
-run. The doubled-wire runs of the ring, spur and quad benches, about 29 CPU minutes in the run on 39101df,
-left the sign-off run with the locked limits and are now `make wire-study`.
+below by ngspice's own counts at tt, summed over its runs, before the change (runs on a21f465) and in the CI
+run on 944e7f7. The doubled-wire runs of the ring, spur and quad benches, about 29 CPU minutes in the run on
+39101df, left the sign-off run with the locked limits and are now `make wire-study`.
 
 | Bench at tt | Time points | Newton iterations | Cost of an iteration |
 |---|---|---|---|
@@ -387,8 +429,14 @@ left the sign-off run with the locked limits and are now `make wire-study`.
 | model | 51 595 → 52 305 | 181 449 → 182 978 | the divider run carries the fb load |
 | ring | 39 433 → 39 433 | 164 731 → 164 731 | unchanged |
 
+In the CI run on 05f35a9 the same counts at tt are 14 340 time points and 31 012 iterations for the pfd
+bench, 32 989 and 72 448 for the lock sampler, 43 764 and 148 394 for the spur bench (its gain search over
+every band, doc/failures.md 55), 61 422 and 203 128 for the model bench, and 51 801 and 166 705 for the new
+pump bench. The fault reruns took 28.1 minutes against 13.8, because the two circuit faults rerun the model
+and spur benches, both now longer.
+
 The run misses the bound of 200 CPU minutes and the aim of 30 minutes, and both stay open in
-`signoff/pending`. The loop bench alone takes about 100 CPU minutes over the three corners. The divider bench
+`signoff/pending`. The loop bench alone takes about 111 CPU minutes over the three corners. The divider bench
 costs about 3 CPU minutes a corner more than before, because each of its iterations carries cgm_bias, the
 detector, the lock sampler and the fb converter; a 10 ps step ceiling that would have paid for it stopped runs
 at ff (doc/failures.md 50).
@@ -460,7 +508,8 @@ The project needs the `signoff` command, the machine's sign-off tool, beside ngs
 Verilator, g++, the ASAP7 kit under `$PDK_ROOT`, and the OpenROAD flow scripts under `$FLOW_HOME` with
 OpenROAD, Yosys and KLayout for the logic's layout. Only a sign-off run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The CI run on commit
-944e7f7 ended SIGNOFF PASS, as did the CI run of the landing on 2dc4480 (3377 s), whose log is not kept. The
+944e7f7 ended SIGNOFF PASS, as did the CI run of the landing on 2dc4480 (3377 s), whose log is not kept. The CI
+run on 05f35a9 ended SIGNOFF OPEN, with the detector's slope ratio listed (section 2.4.1). The
 project's own open items stay in `signoff/pending`.
 
 Two commands do all the set-up and run the work. The first runs the main job, the closed transistor loop at

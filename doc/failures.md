@@ -538,14 +538,16 @@ With the loop settled the detector's slope ratio reads 1.30, 1.36 and 1.29 at tt
 difference of the up and dn widths moves 1.26 to 1.29 ps for each ps of input offset between −5 and
 +5 ps, with either pump. The reset comes before either output has finished its swing (0.12 to 0.18 V of
 0.28), but a reset 5.5 ps longer moved that gain only from 1.278 to 1.255 at ss, so why the widths move
-faster than the offset is not settled yet. The old pump met the row only because it delivered about 0.90
+faster than the offset is not settled yet; entry 49 traced the earlier rise of the ratio at ss, from 1.10 to
+1.19, to fb reaching the detector about eight times slower than ref. The old pump met the row only because it delivered about 0.90
 of its DC current for each ps of width (44.2 µA at ss against about 49): its dump switches drained to the
 rails, so su and sd moved between the idle and pulse states, and the charge that moved them came out of
 each pulse. The balanced pump delivers 1.06 of its DC current (52.4 µA against 49.2), and its mirror gates
 move 7 to 11 mV within a 200 ps pulse. Attempts, each a detector run at ss while designing unless given:
 - 200 fF from each mirror gate to its rail: 1.245, 1.304 and 1.25 at tt, ss and ff. The loop bench's first
-  corrections then missed the model's by 49.5, 41.6 and 38.8% at tt, ss and ff in the CI run on 0c3d270,
-  against 14.9% without the capacitors at ff, so they were taken out. The slower start of the mirrors
+  corrections then missed the model's by 49.5, 41.6 and 38.8% at tt, ss and ff in the spec stage of the CI
+  run on 0c3d270 (stopped in its fault stage once the fix was ready), against 14.9% without the
+  capacitors at ff, so they were taken out. The slower start of the mirrors
   after hold is the likely cause; no run has confirmed it.
 - 8 pF in place of the 2 pF balance node: 1.347. 200 fF on the balance tail: 1.358.
 - 80-fin switches: 1.382. The previous followers: 1.381. The previous replicas on the steering gates:
