@@ -11,7 +11,8 @@ operating point with the pump idle settles the loop, then a source holds
 dump at that voltage while up, dn or both are asserted, as Cdump holds it
 through a pulse. The bench copy charge_pump_held is the cell with that
 source added behind a resistor, 1 Tohm while the loop settles and 1 mohm
-while it holds; the decks switch it with SAMPLE_LINES.
+while it holds. sample_lines() gives the control lines that switch it, and
+pump_tb and pump_grid_tb carry the same lines written out.
 """
 
 # quad is imported where it is used: it imports ring, which imports blocks, which imports this file

@@ -35,9 +35,10 @@ Nbit3  b3 trim3 vss vss nmos_lvt l=20n nfin=4 asej={4*9.18e-16} adej={4*9.18e-16
 *------------------------------------------------------------
 * Mirrors
 *------------------------------------------------------------
-* Npref works into a copy of the up steering pair (gates gun and gup), so
-* its drain r1 sits at the up source drain su; the down copy Npcopy works
-* the same way into ndia, and the down diode into a copy of the down pair.
+* Npref works into a copy of the up steering pair (gates gunr and gupr, the
+* steering gates through 100 kohm), so its drain r1 sits at the up source
+* drain su; the down copy Npcopy works the same way into ndia, and the down
+* diode into a copy of the down pair.
 * Every mirror runs in weak inversion at 80 nm with twice the fins of a
 * 40 nm design: the same W/L and current, and about half the DIBL.
 *
@@ -88,8 +89,8 @@ Rrun   gun gunr {100k*rscale}                            $ keeps the replica gat
 Rrup   gup gupr {100k*rscale}                            $ as Rrun
 Rfupn  gun vss  {4meg*rscale}                            $ follower current, 0.1 uA
 Rfupp  gup vss  {4meg*rscale}                            $ follower current, 0.1 uA
-Cfupn  up_n gun {100f*cscale}                            $ carries the edges onto the pair and replica gates
-Cfupp  up_p gup {100f*cscale}                            $ carries the edges onto the pair and replica gates
+Cfupn  up_n gun {100f*cscale}                            $ carries the edges onto the steering gates
+Cfupp  up_p gup {100f*cscale}                            $ carries the edges onto the steering gates
 
 *------------------------------------------------------------
 * Down steering
@@ -104,8 +105,8 @@ Rrdp   gdp gdpr {100k*rscale}                            $ keeps the replica gat
 Rrdn   gdn gdnr {100k*rscale}                            $ as Rrdp
 Rfdnp  gdp vss  {50k*rscale}                             $ follower current, 6 uA
 Rfdnn  gdn vss  {50k*rscale}                             $ follower current, 6 uA
-Cfdnp  dn_p gdp {100f*cscale}                            $ carries the edges onto the pair and replica gates
-Cfdnn  dn_n gdn {100f*cscale}                            $ carries the edges onto the pair and replica gates
+Cfdnp  dn_p gdp {100f*cscale}                            $ carries the edges onto the steering gates
+Cfdnn  dn_n gdn {100f*cscale}                            $ carries the edges onto the steering gates
 
 *------------------------------------------------------------
 * Idle balance loop
