@@ -953,10 +953,11 @@ def ring_estimate(runner, band, vctrl):
 
 def pump_noise(runner, trim, vout):
     clock = cpu_seconds()
-    control = [".control", "op", "let a = v(vdd_pump)", 'set hi = "$&a"', "let a = v(vdd_pump) - 0.28", 'set lo = "$&a"',
-               *held.sample_lines(), *[f"alter v{pair}_{side} dc = ${level}" for pair in ("up", "dn")
-                                       for side, level in (("p", "hi"), ("n", "lo"))],
-               # two operating points come first, so the spectrum is the plot before the integrated noise
+    # the idle operating point that settles the balance loop also gives the supply for the asserted levels
+    control = [".control", *held.sample_lines(), "let a = v(vdd_pump)", 'set hi = "$&a"', "let a = v(vdd_pump) - 0.28",
+               'set lo = "$&a"', *[f"alter v{pair}_{side} dc = ${level}" for pair in ("up", "dn")
+                                   for side, level in (("p", "hi"), ("n", "lo"))],
+               # an operating point comes first, so the spectrum is the plot before the integrated noise
                "noise v(hcp) ven dec 2 1e3 1e10", "setplot previous", "let s = onoise_spectrum * onoise_spectrum",
                'echo "pump_noise $&s"', "op", "let i = i(vcp)", 'echo "pump_dc $&i"', 'echo "pump noise done"',
                ".endc"]
