@@ -141,8 +141,13 @@ def filter_values(text, settings, pump_out=0.0, ring_in=0.0):
 # Pump
 #------------------------------------------------------------------------------
 
-def parse_pump_grid(log):
-    """{pump_v, up[code][point], dn[code][point], hold_v, icp_ref, pump_out} from pump_grid_tb."""
+def parse_pump_grid(log, window):
+    """{pump_v, up[code][point], dn[code][point], hold_v, icp_ref, pump_out} from pump_grid_tb.
+
+    A current beyond the vctrl window keeps its sign. Below the window at ff
+    and 105 C the dn switch that is off conducts from sd once cp_out falls
+    under it, and the pump then sources current with dn asserted.
+    """
     heading = re.findall(r"(?m)^pump_v = (.*)$", log)
     if len(heading) != 1:
         raise BenchError("pump_grid_tb printed no pump_v line")
@@ -159,8 +164,11 @@ def parse_pump_grid(log):
     for kind, table in tables.items():
         if not np.all(np.isfinite(table)):
             raise BenchError(f"pump_grid_tb left {int(np.sum(~np.isfinite(table)))} {kind} currents unprinted")
-        if np.any(table < 0):
-            raise BenchError(f"pump_grid_tb gave a negative {kind} current")
+        inside = [index for index, volts in enumerate(points) if window[0] - 1e-6 <= volts <= window[1] + 1e-6]
+        if not inside:
+            raise BenchError(f"no pump_grid_tb point lies inside the window {window[0]:g} to {window[1]:g} V")
+        if np.any(table[:, inside] < 0):
+            raise BenchError(f"pump_grid_tb gave a negative {kind} current inside the vctrl window")
     return {"pump_v": points, "up": tables["up"], "dn": tables["dn"], "hold_v": printed(log, "hold_v"),
             "icp_ref": printed(log, "icp_ref_a"), "pump_out": printed(log, "pump_out_f")}
 
@@ -753,7 +761,7 @@ def measure_blocks(runner, settings):
     low, high = WINDOW_EDGE, vdd - WINDOW_EDGE
     clock = os.times().children_user + os.times().children_system
 
-    pump = parse_pump_grid(runner.run("pump_grid_tb", {}, held.cell(), expect_end="pump grid finished"))
+    pump = parse_pump_grid(runner.run("pump_grid_tb", {}, held.cell(), expect_end="pump grid finished"), (low, high))
     hold_v = pump["hold_v"]
     clock = timed("pump grid", clock)
 

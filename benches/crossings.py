@@ -16,7 +16,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
-CORNERS = ["ss_cold", "ff_hot_low", "ss_rc_low", "ff_rc_high"]
+CORNERS = ["ss_cold", "ff_hot_low", "ff_hot_high", "ss_rc_low", "ff_rc_high"]
 BENCHES = ["ring", "spur", "quad", "pfd", "lock_sampler", "divider", "divider_fmax", "bias", "model"]
 
 

@@ -39,10 +39,11 @@ CORNERS = {
 
 # Crossings that the specification's ranges allow, run outside sign-off
 CROSSINGS = {
-    "ss_cold":    dict(process="ss", vdd=0.665, temp=0,   rscale=1.2, cscale=1.2, cwire=1.5e-16),
-    "ff_hot_low": dict(process="ff", vdd=0.665, temp=105, rscale=0.8, cscale=0.8, cwire=1.5e-16),
-    "ss_rc_low":  dict(process="ss", vdd=0.665, temp=105, rscale=0.8, cscale=0.8, cwire=1.5e-16),
-    "ff_rc_high": dict(process="ff", vdd=0.735, temp=0,   rscale=1.2, cscale=1.2, cwire=1.5e-16),
+    "ss_cold":     dict(process="ss", vdd=0.665, temp=0,   rscale=1.2, cscale=1.2, cwire=1.5e-16),
+    "ff_hot_low":  dict(process="ff", vdd=0.665, temp=105, rscale=0.8, cscale=0.8, cwire=1.5e-16),
+    "ff_hot_high": dict(process="ff", vdd=0.735, temp=105, rscale=0.8, cscale=0.8, cwire=1.5e-16),
+    "ss_rc_low":   dict(process="ss", vdd=0.665, temp=105, rscale=0.8, cscale=0.8, cwire=1.5e-16),
+    "ff_rc_high":  dict(process="ff", vdd=0.735, temp=0,   rscale=1.2, cscale=1.2, cwire=1.5e-16),
 }
 
 

@@ -383,7 +383,8 @@ def loop_command(args):
     image = logic_image()
 
     # band, vctrl and trim: searched, or given to rerun a plan while designing
-    pump = blocks.parse_pump_grid(runner.run("pump_grid_tb", {}, held.cell(), expect_end="pump grid finished"))
+    pump = blocks.parse_pump_grid(runner.run("pump_grid_tb", {}, held.cell(), expect_end="pump grid finished"),
+                                  window)
     if None not in (args.band, args.vctrl, args.trim):
         band, vctrl, trim = args.band, args.vctrl, args.trim
         found = gain = wanted = current = math.nan

@@ -13,18 +13,23 @@ import json
 import math
 import numbers
 import pathlib
+import re
 import sys
 
 import numpy as np
 
 import blocks
-from deckrun import (CORNERS, BenchError, Runner, bench_body, cell_lines, corner_arguments, corner_settings,
+from deckrun import (CORNERS, ROOT, BenchError, Runner, bench_body, cell_lines, corner_arguments, corner_settings,
                      cpu_minutes, folder_of, header_text, printed, run_main, run_ngspice)
 
 TARGETS      = [ratio * blocks.REF_HZ for ratio in blocks.RATIOS]
 EDGE         = blocks.WINDOW_EDGE
 SUPPLIES     = (0.665, 0.735)
 DRIFT_ENDS   = ({"vdd": 0.735, "temp": 0}, {"vdd": 0.665, "temp": 105})
+SEARCH_ENDS  = tuple({"vdd": supply, "temp": temp} for supply in SUPPLIES for temp in (0, 105))
+END_TARGETS  = (min(TARGETS), max(TARGETS))
+SEARCH_RTL   = ROOT / "rtl" / "band_search.sv"
+WINDOW_REFS  = 64          # reference cycles of a search window
 COUNT_ERROR  = 1 / 64
 TUNE_ERROR   = 0.002
 TUNE_STEP    = 0.015       # V, spacing of the vctrl trials around the first estimate
@@ -234,6 +239,96 @@ def drift_margin(search_hold, held_low, held_high, bands):
             margin = 100 * ((needed - held_low[band]) if side < 0 else (held_high[band] - needed)) / needed
             if worst is None or margin < worst[0]:
                 worst = (margin, band, side)
+    return worst
+
+
+#------------------------------------------------------------------------------
+# Search at the ends of the range
+#------------------------------------------------------------------------------
+
+def search_spreads(text=None):
+    """(spread, end spread) in counts, from the localparams of rtl/band_search.sv."""
+    text = SEARCH_RTL.read_text() if text is None else text
+    values = []
+    for name in ("SPREAD", "END_SPREAD"):
+        found = re.findall(rf"\blocalparam\s+logic\s*\[[^]]*\]\s*{name}\s*=\s*(\d+)'d(\d+)\s*;", text)
+        if len(found) != 1:
+            raise BenchError(f"band_search.sv gives {name} {len(found)} times, not once as a decimal")
+        width, digits = found[0]
+        if int(digits) >= 1 << int(width):
+            raise BenchError(f"{name} does not fit its {width} bits")
+        values.append(int(digits))
+    return tuple(values)
+
+
+def window_count(hertz, target_hz):
+    """fb edges in one search window, as a real number, for a ring at hertz and a target of N times the reference."""
+    if not (isinstance(hertz, numbers.Real) and math.isfinite(hertz) and hertz > 0):
+        raise BenchError(f"{hertz!r} is not a ring frequency")
+    return WINDOW_REFS * hertz / target_hz
+
+
+def kept_band(hold, target_hz):
+    """The band whose count lies nearest 64 at the hold level, the slower band on a tie, as the search keeps it.
+
+    The band must be band 0 or 31, or have both neighbours in hold, so that
+    no band left out could lie nearer.
+    """
+    check_curve("the search hold level", hold)
+    band = min(hold, key=lambda key: (abs(window_count(hold[key], target_hz) - WINDOW_REFS), key))
+    missing = [neighbour for neighbour in (band - 1, band + 1) if 0 <= neighbour <= 31 and neighbour not in hold]
+    if missing:
+        raise BenchError(f"band {band} is nearest {target_hz / 1e9:.4f} GHz, but bands {missing} were not measured")
+    return band
+
+
+def accepted_error(band, count, spreads):
+    """Count error that the search accepts on a band: the end spread where the count lies beyond the bank."""
+    spread, end_spread = spreads
+    beyond = (band == 0 and count > WINDOW_REFS) or (band == 31 and count < WINDOW_REFS)
+    return end_spread if beyond else spread
+
+
+def search_end_margin(holds, spreads, targets=END_TARGETS):
+    """(least margin in counts, band, target, condition index, count) of the search at each end target.
+
+    holds lists {band: Hz} at the hold level of each condition. A window reads
+    the whole count below or above the real one, as the fb phase falls, so the
+    kept band passes at every phase while its real count lies less than the
+    accepted error from 64. The margin is that distance less the real one.
+    """
+    if not holds:
+        raise BenchError("no condition for the search at the range ends")
+    worst = None
+    for index, hold in enumerate(holds):
+        for target in targets:
+            band = kept_band(hold, target)
+            count = window_count(hold[band], target)
+            margin = accepted_error(band, count, spreads) - abs(count - WINDOW_REFS)
+            if worst is None or margin < worst[0]:
+                worst = (margin, band, target, index, count)
+    return worst
+
+
+def end_hold_margin(kept, lows, highs):
+    """(least margin in %, band, target, held condition index, side) of end bands over every condition.
+
+    kept lists (band, target) of the search's choices. The target must lie
+    inside each band's window at every condition after the search, so lows and
+    highs give {band: Hz} at the window ends of each condition.
+    """
+    if not kept or not lows or len(lows) != len(highs):
+        raise BenchError("the end hold needs the kept bands and both window ends of every condition")
+    worst = None
+    for band, target in sorted(set(kept)):
+        for index, (low, high) in enumerate(zip(lows, highs)):
+            if band not in low or band not in high:
+                raise BenchError(f"band {band} lacks a window end at condition {index}")
+            check_curve("the window bottom", {band: low[band]})
+            check_curve("the window top", {band: high[band]})
+            for side, margin in ((-1, 100 * (target - low[band]) / target), (1, 100 * (high[band] - target) / target)):
+                if worst is None or margin < worst[0]:
+                    worst = (margin, band, target, index, side)
     return worst
 
 
@@ -454,6 +549,89 @@ def condition_runs(runner, conditions, points, name, known, swings):
     return dict(zip(chosen, found))
 
 
+def same_condition(changes, vdd, temp):
+    return abs(changes["vdd"] - vdd) < 1e-6 and abs(changes["temp"] - temp) < 1e-6
+
+
+def search_ends(runner, hold, nominal, drift, at_drift):
+    """The search at the end targets at each supply and temperature end, and the kept bands' windows at every one.
+
+    nominal holds the corner's own points, with every band at the hold level
+    and the window ends, and at_drift the points already measured at each
+    drift end. Returns the search margin, the hold margin and, for the log,
+    each condition's hold level and kept bands.
+    """
+    settings = runner.settings
+    vdd, temp = settings["vdd"], settings["temp"]
+    low = EDGE
+    hold_hz = {band: nominal[(band, hold)] for band in BANDS}
+    low_hz = {band: nominal[(band, low)] for band in BANDS}
+    high_hz = {band: nominal[(band, vdd - EDGE)] for band in BANDS}
+
+    # hold levels and what each condition already has
+    levels, seen = [], []
+    for changes in SEARCH_ENDS:
+        drifted = [index for index, end in enumerate(drift) if same_condition(changes, end["vdd"], end["temp"])]
+        if same_condition(changes, vdd, temp):
+            levels.append(hold)
+            seen.append({(band, changes["vdd"] - EDGE if volts == vdd - EDGE else volts): hertz
+                         for (band, volts), hertz in nominal.items()})
+        elif drifted:
+            levels.append(drift[drifted[0]]["level"])
+            seen.append(dict(at_drift[drifted[0]]))
+        else:
+            levels.append(hold_level(runner, **changes))
+            seen.append({})
+    guesses = [{(band, level): hold_hz[band] for band in BANDS} | {(band, low): low_hz[band] for band in BANDS}
+               | {(band, changes["vdd"] - EDGE): high_hz[band] for band in BANDS}
+               for level, changes in zip(levels, SEARCH_ENDS)]
+
+    # bands about each end target at each hold level, widened until the nearest has both neighbours
+    first = [kept_band(hold_hz, target) for target in END_TARGETS]
+    wanted = [{band for band in BANDS for centre in first if abs(band - centre) <= 2} for _ in SEARCH_ENDS]
+    holds = [{} for _ in SEARCH_ENDS]
+    for attempt in range(8):
+        points = []
+        for index, level in enumerate(levels):
+            holds[index].update({band: seen[index][(band, level)] for band in wanted[index]
+                                 if (band, level) in seen[index]})
+            points.append([(band, level) for band in sorted(wanted[index]) if band not in holds[index]])
+        if any(points):
+            found = condition_runs(runner, list(SEARCH_ENDS), points, f"ends{attempt}_", guesses, None)
+            for index, part in found.items():
+                seen[index].update(part)
+                holds[index].update({band: hertz for (band, _), hertz in part.items()})
+        grown = False
+        for index, hold_at in enumerate(holds):
+            for target in END_TARGETS:
+                nearest = min(hold_at, key=lambda band: (abs(window_count(hold_at[band], target) - WINDOW_REFS), band))
+                for neighbour in (nearest - 1, nearest + 1):
+                    if 0 <= neighbour <= 31 and neighbour not in hold_at:
+                        wanted[index].add(neighbour)
+                        grown = True
+        if not grown:
+            break
+    else:
+        raise BenchError("the bands nearest the end targets did not settle")
+    kept = [(kept_band(hold_at, target), target) for hold_at in holds for target in END_TARGETS]
+
+    # the kept bands' window ends at every condition
+    bands = sorted({band for band, _ in kept})
+    points = [[(band, volts) for band in bands for volts in (low, changes["vdd"] - EDGE)
+               if (band, volts) not in seen[index]] for index, changes in enumerate(SEARCH_ENDS)]
+    if any(points):
+        for index, part in condition_runs(runner, list(SEARCH_ENDS), points, "endwin", guesses, None).items():
+            seen[index].update(part)
+    lows = [{band: seen[index][(band, low)] for band in bands} for index in range(len(SEARCH_ENDS))]
+    highs = [{band: seen[index][(band, changes["vdd"] - EDGE)] for band in bands}
+             for index, changes in enumerate(SEARCH_ENDS)]
+
+    counts = [{band: window_count(holds[index][band], target) for band, target in kept[2 * index:2 * index + 2]}
+              for index in range(len(SEARCH_ENDS))]
+    return {"search": search_end_margin(holds, search_spreads()), "hold": end_hold_margin(kept, lows, highs),
+            "levels": levels, "lows": lows, "highs": highs, "kept": counts}
+
+
 def wire_study(settings):
     """Whether the run's wire load lies above the nominal one."""
     return settings["cwire"] > NOMINAL_WIRE * 1.001
@@ -499,6 +677,7 @@ def ring_figures(runner, every_band=False, sweep_only=False):
     guess = {(band, value): nominal.get((band, value), hold_hz[band]) for band in judged
              for value in curve_v + [low, high] + [end["level"] for end in drift] + [end["vdd"] - EDGE for end in drift]}
     found = condition_runs(runner, conditions, points, "judged", [guess] * len(conditions), swings)
+    at_drift = [dict(found.get(3 + index, {})) for index in range(len(drift))]
     nominal.update(found.get(0, {}))
     curves = {band: (curve_v, [nominal[(band, value)] for value in curve_v]) for band in judged}
     supplied = [{band: hold_hz[band] if same[1 + index] else found[1 + index][(band, hold)] for band in judged}
@@ -522,6 +701,8 @@ def ring_figures(runner, every_band=False, sweep_only=False):
             for index, end in enumerate(drift)]
     found = condition_runs(runner, [None, None, None] + conditions[3:], [[], [], []] + ends, "held",
                            [guess] * len(conditions), swings)
+    for index in range(len(drift)):
+        at_drift[index].update(found.get(3 + index, {}))
     for index, end in enumerate(drift):
         if ends[index]:
             at_end[index]["low"] = {band: found[3 + index][(band, low)] for band in searched[1 - index]}
@@ -529,10 +710,11 @@ def ring_figures(runner, every_band=False, sweep_only=False):
     held = [judged if every_band else searched[index] for index in range(len(drift))]
     margins = [drift_margin(at_end[index]["hold"], at_end[1 - index]["low"], at_end[1 - index]["high"],
                             held[index]) + (index,) for index in range(len(drift))]
+    ends = search_ends(runner, hold, nominal, drift, at_drift)
 
     return {"hold": hold, "window": [low, high], "nominal": nominal, "low": low_hz, "mid": hold_hz, "high": high_hz,
             "selectable": selectable, "curves": curves, "supplied": supplied, "drift": drift, "at_end": at_end,
-            "searched": searched, "margins": margins, "swings": swings}
+            "searched": searched, "margins": margins, "ends": ends, "swings": swings}
 
 
 def ring_command(args):
@@ -567,6 +749,16 @@ def ring_command(args):
     gains = [gain for band in found["curves"] for gain in blocks.curve_gain(*found["curves"][band])]
     search = found["drift"][drift_search]
     print(f"selectable bands {found['selectable']}, searched at the drift ends {found['searched']}", file=sys.stderr)
+    ends = found["ends"]
+    for changes, level, kept in zip(SEARCH_ENDS, ends["levels"], ends["kept"]):
+        print(f"search at {changes['vdd']} V, {changes['temp']} C: hold level {level:.4f} V, count of the kept band "
+              + ", ".join(f"{band} {count:.2f}" for band, count in kept.items()), file=sys.stderr)
+    for band in sorted(ends["lows"][0]):
+        print(f"window of kept band {band}, GHz: " + ", ".join(
+            f"{low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} at {changes['vdd']} V, {changes['temp']} C"
+            for changes, low, high in zip(SEARCH_ENDS, ends["lows"], ends["highs"])), file=sys.stderr)
+    end_margin, end_band, end_target, end_index, end_count = ends["search"]
+    hold_margin, hold_band, hold_target, hold_index, hold_side = ends["hold"]
 
     figures = swept + [
         ("kvco_spread_pct", spread, ".2f"), ("kvco_band", spread_band, "d"), ("kvco_vctrl", spread_v, ".4f"),
@@ -576,6 +768,16 @@ def ring_command(args):
         ("drift_margin_pct", margin, ".2f"), ("drift_band", drift_band, "d"), ("drift_side", drift_side, "d"),
         ("drift_search_vdd", search["vdd"], ".3f"), ("drift_search_temp", search["temp"], ".0f"),
         ("drift_search_vctrl", search["level"], ".4f"),
+        ("end_search_margin", end_margin, ".2f"), ("end_search_band", end_band, "d"),
+        ("end_search_ratio", round(end_target / blocks.REF_HZ), "d"),
+        ("end_search_vdd", SEARCH_ENDS[end_index]["vdd"], ".3f"),
+        ("end_search_temp", SEARCH_ENDS[end_index]["temp"], ".0f"),
+        ("end_search_count", end_count, ".2f"),
+        ("end_hold_margin_pct", hold_margin, ".2f"), ("end_hold_band", hold_band, "d"),
+        ("end_hold_ratio", round(hold_target / blocks.REF_HZ), "d"),
+        ("end_hold_vdd", SEARCH_ENDS[hold_index]["vdd"], ".3f"),
+        ("end_hold_temp", SEARCH_ENDS[hold_index]["temp"], ".0f"),
+        ("end_hold_side", hold_side, "d"),
         ("swing_min_v", min(found["swings"]), ".4f"), ("swing_max_v", max(found["swings"]), ".4f"),
         ("selectable_bands", len(found["selectable"]), "d"),
     ]

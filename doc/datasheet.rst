@@ -157,7 +157,10 @@ Lock wait and locked
 
 Calibration failure
    cal_fail is set when the kept count is off 64 by more than two, and the
-   machine goes to the failed state. A lock wait that times out after 256
+   machine goes to the failed state. Where the search ends on band 0 with the
+   count still above 64, or on band 31 with it still below, no band can come
+   nearer and the band's window reaches further, so up to five counts are
+   accepted there and the loop pulls in the rest. A lock wait that times out after 256
    cycles restarts from bias start. A second time-out with no lock in between
    sets lock_fail and goes to the failed state. In the failed state lock stays
    low and the pump stays held until a restart is written.

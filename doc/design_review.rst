@@ -432,3 +432,25 @@ the same way, and its cases follow in the same table.
      - medium
      - Not yet built; it is the settling test of DR23.
      - Open in ``signoff/pending`` (row_loop_settle).
+
+5 Findings from runs after the reviews
+======================================
+
+A run at a supply and temperature end that no corner or crossing held found
+the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - RL1
+     - At ff, 0.735 V, 105 °C band 0 counts 68.5 at N = 12, so the
+       search failed although its window holds 3.0 GHz.
+     - high
+     - End bands beyond the target accept five counts.
+     - Ring rows row_end_search, row_end_hold; crossing ff_hot_high.

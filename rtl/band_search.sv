@@ -25,8 +25,9 @@ module band_search (
   localparam int STEP_CYCLES  = 68;
   localparam int WINDOW_START = 3;
   localparam int STEPS        = 6;
-  localparam logic [9:0] TARGET = 10'd64;
-  localparam logic [9:0] SPREAD = 10'd2;
+  localparam logic [9:0] TARGET     = 10'd64;
+  localparam logic [9:0] SPREAD     = 10'd2;
+  localparam logic [9:0] END_SPREAD = 10'd5;
 
   logic [6:0] cycle;
   logic [2:0] step;
@@ -46,6 +47,7 @@ module band_search (
   logic [4:0] final_band;
   logic [9:0] final_count;
   logic [9:0] final_error;
+  logic       final_beyond;
 
   assign window_end   = run && cycle == 7'(STEP_CYCLES - 1);
   assign window_count = fb_count - window_start;
@@ -81,8 +83,15 @@ module band_search (
     end
   end
 
+  // Band 0 still too fast, or band 31 still too slow, has no band beyond it,
+  // and its window reaches further than a step. END_SPREAD takes five counts
+  // there, 9.4% with the count that the fb phase adds, against the 9.5% that
+  // band 0 reaches below its hold level at ff, 0.735 V and 105 C.
+  assign final_beyond = (final_band == 5'd0 && final_count > TARGET) ||
+                        (final_band == 5'd31 && final_count < TARGET);
+
   assign done = window_end && step == 3'(STEPS - 1);
-  assign fail = final_error > SPREAD;
+  assign fail = final_error > (final_beyond ? END_SPREAD : SPREAD);
 
   //----------------------------------------------------------------------------
   // Registers

@@ -479,6 +479,9 @@ def test_loop_trims_take_every_band_whose_curve_holds_a_target():
         blocks.loop_trims({22: [4.1e9, 4.3e9]}, 250e6, law, ratios=(16,))
 
 
+WINDOW = (0.2, 0.5)
+
+
 def pump_log(drop=None, garble=None):
     lines = ["hold_v = 0.35", "icp_ref_a = 9e-06", "pump_out_f = 1.9e-15", "pump_v = 0.05 0.2 0.35 0.5 0.65"]
     for code in range(16):
@@ -493,7 +496,7 @@ def pump_log(drop=None, garble=None):
 
 
 def test_pump_grid_reads_every_code_and_point():
-    pump = blocks.parse_pump_grid(pump_log())
+    pump = blocks.parse_pump_grid(pump_log(), WINDOW)
     assert pump["pump_v"] == [0.05, 0.2, 0.35, 0.5, 0.65]
     assert pump["up"][15, 4] == pytest.approx((50 + 99 + 5) * 1e-6)
     assert pump["dn"][0, 0] == pytest.approx(50e-6)
@@ -501,7 +504,7 @@ def test_pump_grid_reads_every_code_and_point():
 
 
 def test_worst_mismatch_keeps_inside_the_window():
-    pump = blocks.parse_pump_grid(pump_log())
+    pump = blocks.parse_pump_grid(pump_log(), WINDOW)
     percent, code, volts = blocks.worst_mismatch(pump, 0.2, 0.5)
     assert (code, volts) == (0, 0.5)
     assert percent == pytest.approx(200 * 4 / 104)
@@ -518,7 +521,18 @@ def test_worst_mismatch_keeps_inside_the_window():
 ])
 def test_a_missing_or_garbled_pump_line_fails(drop, garble):
     with pytest.raises(BenchError):
-        blocks.parse_pump_grid(pump_log(drop, garble))
+        blocks.parse_pump_grid(pump_log(drop, garble), WINDOW)
+
+
+def test_a_pump_current_keeps_its_sign_beyond_the_window_alone():
+    log = pump_log().replace("pump_dn 0 1 5e-05", "pump_dn 0 1 -2.5e-05")
+    assert blocks.parse_pump_grid(log, WINDOW)["dn"][0, 0] == pytest.approx(-25e-6)
+    with pytest.raises(BenchError):
+        blocks.parse_pump_grid(log.replace("pump_dn 0 2 5e-05", "pump_dn 0 2 -5e-05"), WINDOW)
+    with pytest.raises(BenchError):
+        blocks.parse_pump_grid(log, (0.04, 0.5))
+    with pytest.raises(BenchError):
+        blocks.parse_pump_grid(pump_log(), (0.7, 0.8))
 
 
 # Parameter file

@@ -248,6 +248,106 @@ def test_pushing_without_both_supplies_fails():
         ring.pushing({1: 4e9}, {1: "4e9"}, {1: 4e9})
 
 
+# Search at the ends of the range
+
+SEARCH_TEXT = """
+  localparam logic [9:0] TARGET     = 10'd64;
+  localparam logic [9:0] SPREAD     = 10'd2;
+  localparam logic [9:0] END_SPREAD = 10'd5;
+"""
+
+
+def test_spreads_come_from_the_search_logic():
+    assert ring.search_spreads(SEARCH_TEXT) == (2, 5)
+    assert ring.search_spreads() == ring.search_spreads(ring.SEARCH_RTL.read_text())
+
+
+@pytest.mark.parametrize("damage", [lambda text: text.replace("END_SPREAD = 10'd5", "END_SPREAD = 10'h5"),
+                                    lambda text: text.replace("  localparam logic [9:0] SPREAD     = 10'd2;\n", ""),
+                                    lambda text: text + "  localparam logic [9:0] SPREAD = 10'd3;\n",
+                                    lambda text: text.replace("10'd5", "2'd5")])
+def test_a_missing_or_garbled_spread_fails(damage):
+    with pytest.raises(BenchError):
+        ring.search_spreads(damage(SEARCH_TEXT))
+
+
+def test_the_count_is_64_reference_cycles_of_fb():
+    # band 0 at ff, 0.735 V and 105 C: 3.2086 GHz against 3.0 GHz
+    assert ring.window_count(3.2086e9, 3.0e9) == pytest.approx(68.45, abs=0.01)
+    assert ring.window_count(3.9e9, 4.0e9) == pytest.approx(62.4)
+    with pytest.raises(BenchError):
+        ring.window_count(float("nan"), 3.0e9)
+
+
+def test_the_kept_band_is_the_nearest_count_and_the_slower_on_a_tie():
+    target = 3.0e9
+    hold = {3: target * 59 / 64, 4: target * 62 / 64, 5: target * 65.5 / 64, 6: target * 69 / 64}
+    assert ring.kept_band(hold, target) == 5
+    hold[4] = target * 62.5 / 64
+    assert ring.kept_band(hold, target) == 4
+
+
+def test_a_kept_band_without_its_measured_neighbours_fails():
+    with pytest.raises(BenchError):
+        ring.kept_band({4: 3.0e9, 5: 3.1e9}, 3.1e9)
+    assert ring.kept_band({0: 3.2e9, 1: 3.3e9}, 3.0e9) == 0
+
+
+@pytest.mark.parametrize("band, count, allowed", [(0, 68.4, 5), (0, 62.0, 2), (31, 62.4, 5), (31, 66.0, 2),
+                                                  (12, 68.4, 2), (1, 68.4, 2)])
+def test_only_an_end_band_beyond_the_bank_takes_the_end_spread(band, count, allowed):
+    assert ring.accepted_error(band, count, (2, 5)) == allowed
+
+
+def test_the_search_margin_of_a_fast_band_0():
+    target = 3.0e9
+    hold = {0: target * 68.4 / 64, 1: target * 70.1 / 64, 2: target * 72.1 / 64}
+    # 68.4 reads 68 or 69 as the fb phase falls: five counts off, one more than the real count allows
+    assert ring.search_end_margin([hold], (2, 2), [target]) == pytest.approx((-2.4, 0, target, 0, 68.4))
+    assert ring.search_end_margin([hold], (2, 5), [target])[0] == pytest.approx(0.6)
+    # 65.9 reads 65 or 66 and passes two counts; 66.1 can read 67 and fails
+    hold = {0: target * 60 / 64, 1: target * 65.9 / 64, 2: target * 69 / 64}
+    assert ring.search_end_margin([hold], (2, 5), [target])[0] == pytest.approx(0.1)
+    hold[1] = target * 66.1 / 64
+    assert ring.search_end_margin([hold], (2, 5), [target])[0] == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_search_margin_takes_the_worst_condition_in_either_place(order):
+    target = 4.0e9
+    good = {29: target * 60 / 64, 30: target * 63.9 / 64, 31: target * 67 / 64}
+    poor = {29: target * 57 / 64, 30: target * 59 / 64, 31: target * 61.2 / 64}
+    holds = [good, poor][::order]
+    margin, band, _, index, count = ring.search_end_margin(holds, (2, 3), [target])
+    assert (margin, band, count) == (pytest.approx(0.2), 31, pytest.approx(61.2))
+    assert holds[index] is poor
+
+
+def test_the_end_hold_margin_against_every_condition():
+    lows = [{0: 2.80e9}, {0: 2.95e9}]
+    highs = [{0: 3.60e9}, {0: 3.70e9}]
+    margin, band, target, index, side = ring.end_hold_margin([(0, 3.0e9)], lows, highs)
+    assert (band, target, index, side) == (0, 3.0e9, 1, -1)
+    assert margin == pytest.approx(100 * 0.05 / 3.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_end_hold_finds_the_short_side_in_either_place(order):
+    lows = [{31: 3.5e9}, {31: 3.6e9}][::order]
+    highs = [{31: 4.1e9}, {31: 4.3e9}][::order]
+    margin, _, _, index, side = ring.end_hold_margin([(31, 4.0e9)], lows, highs)
+    assert side == 1 and highs[index][31] == 4.1e9
+    assert margin == pytest.approx(2.5)
+
+
+def test_an_end_band_beyond_its_window_has_a_negative_margin_and_a_missing_end_fails():
+    assert ring.end_hold_margin([(0, 3.0e9)], [{0: 3.1e9}], [{0: 3.5e9}])[0] < 0
+    with pytest.raises(BenchError):
+        ring.end_hold_margin([(0, 3.0e9)], [{1: 2.9e9}], [{0: 3.5e9}])
+    with pytest.raises(BenchError):
+        ring.end_hold_margin([], [{0: 2.9e9}], [{0: 3.5e9}])
+
+
 # Drift hold
 
 def test_search_error_is_half_each_step_plus_one_count():
@@ -429,7 +529,7 @@ def band_law(band, volts, changes):
     return 2.1e9 * 1.032 ** band * (1 + 1.2 * (volts - 0.33)) * (1 + 0.2 * (vdd - 0.7)) * (1 - 2e-4 * (temp - 25))
 
 
-def ring_on_a_law(monkeypatch, capsys, tmp_path, cwire, full=False):
+def ring_on_a_law(monkeypatch, capsys, tmp_path, cwire, full=False, law=band_law):
     """(printed figures in order, names of the measured point sets, hold level runs) of ring_command."""
     import argparse
     settings = {"process": "tt", "vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "cwire": cwire}
@@ -443,7 +543,7 @@ def ring_on_a_law(monkeypatch, capsys, tmp_path, cwire, full=False):
         found = []
         for name, points, changes, _ in sets:
             measured.append(name)
-            found.append({(band, volts): band_law(band, volts, changes) for band, volts in points})
+            found.append({(band, volts): law(band, volts, changes) for band, volts in points})
             if swings is not None:
                 swings.extend(0.27 + 0.001 * band for band, _ in points)
         return found
@@ -469,14 +569,34 @@ def test_the_doubled_wire_run_is_the_band_sweep_alone(monkeypatch, capsys, tmp_p
 def test_the_doubled_wire_run_prints_what_the_full_run_prints(monkeypatch, capsys, tmp_path):
     doubled, _, _ = ring_on_a_law(monkeypatch, capsys, tmp_path, 3e-16)
     full, measured, holds = ring_on_a_law(monkeypatch, capsys, tmp_path, 1.5e-16)
-    assert len(holds) == 3 and "judged0" in measured
+    assert sorted(holds[1:], key=str) == sorted(((end["vdd"], end["temp"]) for end in ring.SEARCH_ENDS), key=str)
+    assert "judged0" in measured
     names = [name for name, _ in full]
-    for name in ("kvco_spread_pct", "pushing_pct", "drift_margin_pct", "swing_min_v", "swing_max_v"):
+    for name in ("kvco_spread_pct", "pushing_pct", "drift_margin_pct", "end_search_margin", "end_hold_margin_pct",
+                 "swing_min_v", "swing_max_v"):
         assert name in names
     full = dict(full)
     for name, value in doubled:
         if name != "cpu_minutes":
             assert value == full[name], name
+
+
+def test_the_end_search_runs_at_every_supply_and_temperature_end(monkeypatch, capsys, tmp_path):
+    # band 0 counts 68.6 at 3.0 GHz where the law runs fastest (0.735 V, 0 C)
+    def fastest(band, volts):
+        return band_law(band, volts, {"vdd": 0.735, "temp": 0})
+    scale = 68.6 / 64 * 3.0e9 / fastest(0, 0.33 + 0.1 * 0.035)
+    law = lambda band, volts, changes: scale * band_law(band, volts, changes)  # noqa: E731
+    printed, _, holds = ring_on_a_law(monkeypatch, capsys, tmp_path, 1.5e-16, law=law)
+    printed = dict(printed)
+    assert set(holds[1:]) == {(end["vdd"], end["temp"]) for end in ring.SEARCH_ENDS}
+    assert printed["end_search_margin"] == pytest.approx(ring.search_spreads()[1] - 4.6, abs=0.005)
+    assert (printed["end_search_band"], printed["end_search_ratio"]) == (0, 12)
+    assert (printed["end_search_vdd"], printed["end_search_temp"]) == (0.735, 0)
+    assert printed["end_search_count"] == pytest.approx(68.6, abs=0.005)
+    # band 0 at 0.2 V and 105 C, the slowest end of its window
+    bottom = law(0, 0.2, {"vdd": 0.665, "temp": 105})
+    assert printed["end_hold_margin_pct"] <= 100 * (3.0e9 - bottom) / 3.0e9 + 0.005
 
 
 def test_only_a_wire_load_above_the_nominal_one_is_a_wire_study():
@@ -487,8 +607,8 @@ def test_only_a_wire_load_above_the_nominal_one_is_a_wire_study():
 
 def test_a_full_sweep_runs_everything_at_any_wire_load(monkeypatch, capsys, tmp_path):
     printed, measured, holds = ring_on_a_law(monkeypatch, capsys, tmp_path, 3e-16, full=True)
-    assert len(holds) == 3 and {"judged1", "judged2", "judged3", "judged4"} <= set(measured)
-    assert "drift_margin_pct" in dict(printed)
+    assert len(holds) == 5 and {"judged1", "judged2", "judged3", "judged4"} <= set(measured)
+    assert "drift_margin_pct" in dict(printed) and "end_search_margin" in dict(printed)
     lines = ring.sweep_report([tmp_path / "ring_sweep.json"]).split("\n")
     assert [line.split()[0] for line in lines if line[:4].strip().isdigit()] == [str(band) for band in ring.BANDS]
 

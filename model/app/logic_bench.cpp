@@ -24,6 +24,7 @@ namespace {
 //------------------------------------------------------------------------------
 constexpr int kTargetCount = 64;
 constexpr int kCountSpread = 2;
+constexpr int kEndSpread = 5;                      // band 0 fast or band 31 slow
 constexpr long kStartCycles = 2 + 1 + 16;          // reset release, RESET, BIAS
 constexpr long kSearchCycles = 6 * 68;
 constexpr long kReleaseCycles = 2;                 // TRIM, RELEASE
@@ -90,6 +91,7 @@ class Bench {
     midway_bands();
     band_edges();
     unreachable_ring();
+    end_bands();
     pinned_off();
     drift_after_lock();
     loss_by_count();
@@ -271,6 +273,27 @@ class Bench {
     unreachable("ring_too_slow", [](Loop& loop) { loop.scale_ring(0.5); });
     unreachable("ring_too_fast", [](Loop& loop) { loop.scale_ring(2.5); });
     unreachable("fb_stopped", [](Loop& loop) { loop.pin_ring(1e6); });
+  }
+
+  //----------------------------------------------------------------------------
+  // Target beyond an end band at the hold level
+  //----------------------------------------------------------------------------
+  // Band 0 counts 3.5 fast at N = 12, and band 31 3.5 slow at N = 16, which
+  // only the end spread accepts; each window still holds the target, so the
+  // loop must lock on that band. Two counts beyond the end spread must still
+  // fail the calibration.
+  double end_scale(int n, int band, double count) const {
+    return count / kTargetCount * target_hz(n) / band_hz(band, 1.0);
+  }
+
+  void end_bands() {
+    phase_sweep("end_band0_fast", 12, end_scale(12, 0, kTargetCount + 3.5), 4, 0);
+    phase_sweep("end_band31_slow", 16, end_scale(16, kBands - 1, kTargetCount - 3.5), 4, kBands - 1);
+    unreachable("end_band0_beyond", [this](Loop& loop) {
+      loop.scale_ring(end_scale(12, 0, kTargetCount + kEndSpread + 2));
+      loop.run_cycles(4);
+      loop.write_register(kDivide, divide_code(12));
+    });
   }
 
   //----------------------------------------------------------------------------

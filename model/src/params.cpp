@@ -211,8 +211,11 @@ Params Params::parse(const std::string& text, const std::string& source, ParamUs
       const int code = reader.index(*line, values[0], kPumpCodes);
       if (!table[code].empty()) reader.fail(*line, "code given more than once");
       table[code].assign(values.begin() + 1, values.end());
-      for (double current : table[code])
-        if (current < 0) reader.fail(*line, "currents must not be negative");
+      // Beyond the window a current keeps its sign: below it at ff and 105 C
+      // the pump sources current with dn asserted.
+      for (std::size_t i = 0; i < p.pump_v.size(); ++i)
+        if (table[code][i] < 0 && p.pump_v[i] >= p.window_lo && p.pump_v[i] <= p.window_hi)
+          reader.fail(*line, "currents inside the window must not be negative");
     }
     for (int code = 0; code < kPumpCodes; ++code)
       if (table[code].empty()) reader.fail(std::string(key) + " has no line for code " + std::to_string(code));

@@ -130,6 +130,21 @@ int main() {
     check::near(criquad::segment_slope(xs, falling, 1.5), -2.0, 1e-15, "falling slope");
   });
 
+  check::run("pump current signs", [] {
+    // pump_v 0.1 0.3 0.5 against the window 0.2 to 0.5: only the first point lies beyond it
+    const std::string text = synthetic();
+    const std::string line = "pump_dn 3 2.5e-05 5e-06 1.5e-05";
+    check::expect(text.find(line) != std::string::npos, "synthetic dn line of code 3");
+    std::string below = text;
+    below.replace(below.find(line), line.size(), "pump_dn 3 -2.5e-05 5e-06 1.5e-05");
+    const Params p = Params::parse(below, "below");
+    check::relative(p.icp_dn(3, 0.1), -25e-6, 1e-12, "negative dn below the window");
+    std::string inside = text;
+    inside.replace(inside.find(line), line.size(), "pump_dn 3 2.5e-05 -5e-06 1.5e-05");
+    check::throws<ParamError>([&] { Params::parse(inside, "inside"); }, "inside the window must not be negative",
+                              "negative dn inside the window");
+  });
+
   check::run("pump and ring laws", [] {
     const Params p = Params::parse(synthetic(), "synthetic");
     // up rises then falls, dn falls then rises

@@ -485,7 +485,7 @@ is refused, sets reg_error and keeps the running ratio. An accepted write of DIV
 or of BAND_SET or TRIM_SET while its override is on restarts the sequencer. With both overrides set the
 restart is a warm start, which skips the search, and with the band override alone the search is skipped and
 the trim law is applied to BAND_SET. cal_fail is set when the kept count is off 64 by more than
-two. Lock is lost when the fb count over 256 cycles is off by two or more, or on 4 unclean cycles in a block
+two, or by more than five where band 0 is still fast or band 31 still slow (section 2.3). Lock is lost when the fb count over 256 cycles is off by two or more, or on 4 unclean cycles in a block
 of 16, and the sequencer restarts. The first lock-wait time-out (256 cycles) restarts the sequence from the bias start and
 the second sets lock_fail. With cal_fail or lock_fail the loop stays held and lock low until a restart is written.
 STATUS[7:5] reads 0 reset, 1 bias, 2 search, 3 trim, 4 release, 5 lock wait, 6 locked and 7 failed.

@@ -564,3 +564,42 @@ much above the model's.
 With two operating points ahead of the noise run, ngspice named the noise spectrum plot noise2, and the
 model bench stopped on 'no such plot named noise1' rather than reading a wrong figure. The pump noise run
 now selects the plot before the integrated-noise plot that the noise run makes last.
+
+## 61 Band search failed at ff, 0.735 V and 105 °C
+At ff, 0.735 V and 105 °C, inside the specification's ranges but in no sign-off corner or crossing, the
+band search set cal_fail at N = 12 and the loop never locked. There the pump's hold level is 0.359 V and
+band 0 runs at 3.209 GHz at that level, so its fb count over the search window is 68.46 against 64 ± 2 and
+reads 68 or 69 with the fb phase (ring bench with criquad's loads, while designing). The ring speeds up
+about 6% from 0 to 105 °C at fixed vctrl and the hold level rises with temperature (0.345 V at 0 °C), so
+band 0's count at the hold level moves from 65.34 at 0 °C to 68.46 at 105 °C. The bank has no room at
+either end: at ff, 0.735 V and 0 °C band 0 already reads 66 at the worst phase, and at ss, 0.665 V and 0 °C
+band 31 counts 62.45 at N = 16. It was missed because the sign-off corners pair ff with 0 °C only, the
+crossings ran hot ff at 0.665 V alone (band 0 counts 66.43 there), and the ring bench measured each band's
+reach about its hold-level frequency but not where the search's count for the end targets lands.
+
+The loop itself reaches 3.0 GHz there, since band 0's window runs from 2.905 to 3.533 GHz. The fix is in
+the search: where it ends on band 0 with the count still above 64, or on band 31 with it still below, no
+band can come nearer, and up to five counts are accepted. With the count that the fb phase adds that is
+9.4% of frequency, inside the 9.5% that band 0 reaches below its hold-level frequency at this corner. Two
+counts stay the limit elsewhere. The ring bench now runs the search's choice for 3.0 and 4.0 GHz at both
+supply and both temperature ends of each process: row_end_search takes the least margin of the real count
+inside what the search accepts (−2.46 counts at ff before the fix, 0.54 after), and row_end_hold the least
+margin of the kept band's window beyond its target at every one of those ends (2.66% at ff). ff_hot_high
+joined the crossings. The model on the parameters that its model bench measured there locks 32 of 36 cold
+starts with the previous search, the four at N = 12 ending in cal_fail, and 36 of 36 with the new one, the
+worst in 2.048 µs at N = 12. The logic bench gained band 0 3.5 counts fast at N = 12 and band 31 3.5 counts
+slow at N = 16, each over four fb phases, which must lock on that band, and band 0 seven counts fast, which
+must still set cal_fail. The previous search fails the eight locking cases of each parameter set.
+
+## 62 Pump sourcing current below the window at ff and 105 °C
+The model bench stopped at ff_hot_high on "pump_grid_tb gave a negative dn current". At cp_out = 0.05 V,
+the lowest point of the grid and 0.15 V below the window, the idle pump at trim 0 sources 32 µA into
+cp_out, and with dn asserted it still sources 16 to 30 µA over the trim codes. At 0.1 V dn sinks 13 µA at
+trim 0, against 40 µA inside the window. The down switch that is
+off (Ndncp, gate at 0.187 V) conducts from sd into cp_out once cp_out falls below sd, and carries the up
+current that the idle pump steers into dump through Ndndp. At 105 °C the slvt threshold is low enough for
+the 0.14 V of gate drive left at 0.05 V. Inside the window the pump reads as at the other corners. The
+pump grid and the model now keep the sign of a current beyond the window and still refuse a negative one
+inside it. The model carries no idle current, so it leaves out that push below about 0.12 V at hot ff. The
+pump is not changed: a loop there cannot pull vctrl below about 0.1 V, which lies outside the window that
+every band's reach is judged in, and the push returns vctrl upward rather than holding it.
