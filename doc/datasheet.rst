@@ -275,8 +275,12 @@ measures all 32 bands at the window's ends and at the hold level, and the bands
 that 3.0 to 4.0 GHz can select over five points of their window at 0.665 and
 0.735 V. The drift hold takes the band that the search picks at 0.735 V and
 0 °C with its worst count error, and requires it to hold the target inside the
-window at 0.665 V and 105 °C, and the reverse. Its further figures, from the
-schematic, are listed below.
+window at 0.665 V and 105 °C, and the reverse. The search at the range ends
+takes, at both supply ends and both temperature ends of the corner's process
+and at the hold level there, the band whose count lies nearest 64 for 3.0 GHz
+and for 4.0 GHz. That band must read inside what the search accepts at every
+fb phase, and its window must hold the target at all four ends. Its further
+figures, from the schematic, are listed below.
 
 =========================================================  ===================  ===================  ===================  =============================
 Figure                                                     tt                   ss                   ff                   Limit
@@ -286,9 +290,17 @@ Gain spread over the window, selectable bands              6.71%                
 Local gain of the selectable bands                         1.79 to 3.10 GHz/V   1.62 to 2.26 GHz/V   2.06 to 3.34 GHz/V
 Supply pushing, 0.665 to 0.735 V at fixed vctrl            0.41%                0.50%                0.53%                at most 1% (project row)
 Drift hold margin, both directions                         1.81%                2.29%                2.41%                at least 0 (project row)
+Search at the range ends, least margin                     0.98 counts          1.10 counts          0.54 counts          at least 0 (project row)
+Window of the kept end band beyond its target              1.70%                2.32%                2.66%                at least 0 (project row)
 Differential swing                                         0.264 to 0.302 V     0.261 to 0.310 V     0.264 to 0.306 V     0.25 to 0.32 V (project rows)
 Hold level                                                 0.333 V              0.314 V              0.345 V
 =========================================================  ===================  ===================  ===================  =============================
+
+At ff, 0.735 V and 105 °C band 0 counts 68.46 for 3.0 GHz at the hold level
+of 0.359 V, and at ss, 0.665 V and 0 °C band 31 counts 62.45 for 4.0 GHz. Both
+lie inside the five counts that an end band accepts (section 1.4), and band 0's
+window there runs from 2.905 to 3.533 GHz. The two rows of the range ends come
+from the CI run on 0af35df.
 
 2.6 Reference spur
 ------------------
@@ -728,41 +740,46 @@ specification's ranges, outside CI, with ``make crossings`` and
 at 0.665 V and 105 °C (ff_hot_low), ss with R and C at 0.8 (ss_rc_low) and ff
 with R and C at 1.2 (ff_rc_high). Every run was made on commit 2dc4480 and
 recorded in
-doc/crossings.txt and doc/crossings_loop.txt. The model and loop rows at each
-crossing are listed below, all from the schematic.
+doc/crossings.txt and doc/crossings_loop.txt. ff at 0.735 V and 105 °C
+(ff_hot_high) joined them after the band search failed there. Only its ring
+and model benches have run, on commit 8903223, recorded in
+doc/crossings_ff_hot_high.txt. The model and loop rows at each crossing are
+listed below, all from the schematic.
 
-=========================================  ============  ============  ==============  ==============  ====================
-Row                                        ss_cold       ff_hot_low    ss_rc_low       ff_rc_high      Limit
-=========================================  ============  ============  ==============  ==============  ====================
-Lock time, model                           2.10 µs       1.97 µs       bench stopped   2.08 µs         at most 2.5 µs
-Least bandwidth, model                     10.55 MHz     8.05 MHz      bench stopped   7.10 MHz         at least 8 MHz
-Greatest bandwidth, model                  15.85 MHz     11.79 MHz     bench stopped   15.04 MHz        at most 16 MHz
-Least phase margin, model                  51.1°         56.0°         bench stopped   52.5°             at least 50°
-Random jitter estimate, model              3.31 ps       2.89 ps       bench stopped   3.88 ps           at most 5 ps
-Transistor loop locked                     locked        locked        bench stopped   locked          locked
-Model against transistors                  5.05%         2.34%         bench stopped   8.01%           at most 20%
-Power at 4.0 GHz, loop                     4.41 mW       8.57 mW       bench stopped   7.19 mW         at most 12 mW at tt
-=========================================  ============  ============  ==============  ==============  ====================
+=========================================  ============  ============  ============  ==============  ==============  ====================
+Row                                        ss_cold       ff_hot_low    ff_hot_high   ss_rc_low       ff_rc_high      Limit
+=========================================  ============  ============  ============  ==============  ==============  ====================
+Lock time, model                           2.10 µs       1.97 µs       2.05 µs       bench stopped   2.08 µs         at most 2.5 µs
+Least bandwidth, model                     10.55 MHz     8.05 MHz      7.98 MHz      bench stopped   7.10 MHz        at least 8 MHz
+Greatest bandwidth, model                  15.85 MHz     11.79 MHz     11.35 MHz     bench stopped   15.04 MHz       at most 16 MHz
+Least phase margin, model                  51.1°         56.0°         55.8°         bench stopped   52.5°           at least 50°
+Random jitter estimate, model              3.31 ps       2.89 ps       2.74 ps       bench stopped   3.88 ps         at most 5 ps
+Transistor loop locked                     locked        locked        not run       bench stopped   locked          locked
+Model against transistors                  5.05%         2.34%         not run       bench stopped   8.01%           at most 20%
+Power at 4.0 GHz, loop                     4.41 mW       8.57 mW       not run       bench stopped   7.19 mW         at most 12 mW at tt
+=========================================  ============  ============  ============  ==============  ==============  ====================
 
 The misses at the crossings are listed below. Each stands in
 ``signoff/pending`` with a first analysis of its cause.
 
-==========  ================  =====================================  ==================================================
-Crossing    Bench             Row or failure                         Figure
-==========  ================  =====================================  ==================================================
-ss_rc_low   divider           divider_clear                          35 of 35 start states count wrong
-ss_rc_low   pfd               pfd_reset, pfd_dead_zone               −99.4 ps, slope ratio 0.158
-ss_rc_low   lock_sampler      lock_sampler_reads                     3 of 7 cases read wrong
-ss_rc_low   spur              bench stopped                          the charge falls as fb lags more
-ss_rc_low   model, loop       bench stopped                          the divider's delay moves by 84 and 181 ps
-ss_rc_low   ring              row_band_reach, row_ring_swing_low     4.65%, 0.211 V
-ss_cold     ring              row_ring_swing_low                     0.248 V
-ff_hot_low  pfd               pfd_dead_zone                          slope ratio 1.215
-ff_rc_high  ring              row_kvco_ratio, row_drift_hold         34.1% on band 31, −1.32% on band 30
-ff_rc_high  bias              row_icp_ref_r                          6.09% from 0 to 105 °C
-ff_rc_high  model             bandwidth_low                          7.10 MHz
-ss_cold     divider           divider_clear                          2 of 35 runs find no operating point
-==========  ================  =====================================  ==================================================
+===========  ================  =====================================  ==================================================
+Crossing     Bench             Row or failure                         Figure
+===========  ================  =====================================  ==================================================
+ss_rc_low    divider           divider_clear                          35 of 35 start states count wrong
+ss_rc_low    pfd               pfd_reset, pfd_dead_zone               −99.4 ps, slope ratio 0.158
+ss_rc_low    lock_sampler      lock_sampler_reads                     3 of 7 cases read wrong
+ss_rc_low    spur              bench stopped                          the charge falls as fb lags more
+ss_rc_low    model, loop       bench stopped                          the divider's delay moves by 84 and 181 ps
+ss_rc_low    ring              row_band_reach, row_ring_swing_low     4.65%, 0.211 V
+ss_cold      ring              row_ring_swing_low                     0.248 V
+ff_hot_low   pfd               pfd_dead_zone                          slope ratio 1.215
+ff_rc_high   ring              row_kvco_ratio, row_drift_hold         34.1% on band 31, −1.32% on band 30
+ff_rc_high   bias              row_icp_ref_r                          6.09% from 0 to 105 °C
+ff_rc_high   model             bandwidth_low                          7.10 MHz
+ss_cold      divider           divider_clear                          2 of 35 runs find no operating point
+ff_hot_high  ring              row_ring_swing_high                    0.3245 V
+ff_hot_high  model             bandwidth_low                          7.98 MHz on band 0 at N = 14
+===========  ================  =====================================  ==================================================
 
 The passives against the transistors are the hard crossings. With R and C at
 0.8 on ss silicon every block built of the SCL latch fails, because the
@@ -770,7 +787,12 @@ latch's held swing falls with its load resistor while the tail current from
 cgm_bias rises less than 1/R, and the ring's swing falls to 0.211 V as well.
 The detector's slope ratio at ff_hot_low follows from the slow fb edge of the
 failure record, entry 49. The quadrature error met its row at every crossing,
-at 2.67° at worst (ss_rc_low).
+at 2.67° at worst (ss_rc_low). At ff_hot_high every cold start of the model
+locks, the worst in 2.05 µs at N = 12 on band 0, which the search keeps with
+its end limit. The least bandwidth there is band 0 at N = 14, which the model
+judges because its window holds 3.5 GHz, although the search keeps band 3.
+Below the vctrl window the idle pump sources up to 32 µA into cp_out there
+(failure record, entry 62).
 
 6.3 Verdict
 -----------
@@ -781,13 +803,17 @@ section 4.1, and ended SIGNOFF OPEN: the detector's slope ratio
 (pfd_dead_zone) fails on the balanced pump and is listed (section 2.9). The
 CI run on 944e7f7, on the previous pump, met all 32 of its rows and ended
 SIGNOFF PASS. The logic bench reported 0 failures in 120 cases
-around the model, and the Icarus reset test found no unknown or wrong output
+around the model (0 in 138 in the CI run on 0af35df, with the end-band cases of
+the search), and the Icarus reset test found no unknown or wrong output
 bit after 36 resets. Each of the four planted faults failed its row: the loop
 filter's C1 typed ten times small (phase_margin), lock declared after 3 clean
 cycles (the logic bench), the pump's hold resistor tied to cp_out
 (reference_spur) and the fb clock period typed as 137 ps in place of 1370 ps
 (logic_setup_slack). The run took 460 CPU minutes against the bound of 200
-(README section 2.10), with the machine to itself.
+(README section 2.10), with the machine to itself. The CI run on 0af35df,
+which adds the search's end limit and the two rows of the range ends, also
+ended SIGNOFF OPEN on pfd_dead_zone alone, with 35 of 36 rows met and the four
+faults caught, in 72.7 minutes and 406 CPU minutes.
 
 The project's own open items below are not judged by the sign-off. Each stays
 open until it is met, or until three recorded attempts show it out of reach.

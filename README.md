@@ -50,7 +50,7 @@ The sections after it give each corner.
 | Power at 4.0 GHz | at most 12 mW (8 mW stretch) | 6.63 mW | tt | loop bench |
 | Transistor loop locks | locked | locked | tt, ss, ff | loop bench |
 | Model against transistors | at most 20% | 15.17% | tt | loop bench |
-| Logic bench around the model | 0 failures | 0 of 120 | tt parameters and a stressed set | logic bench |
+| Logic bench around the model | 0 failures | 0 of 138 (CI run on 0af35df) | tt parameters and a stressed set | logic bench |
 | Reset test | 0 unknown outputs | 0 after 36 resets | Icarus | reset test |
 | Logic routing | 0 violations | 0 | asap7 | flow bench |
 | Logic setup slack, 5% derate | at least 0 | 0.721 ns | slow corner | flow bench |
@@ -144,8 +144,12 @@ The ring bench measures all 32 bands at the window's ends and at the hold level,
 4.0 GHz can select over five points of their window, each of those at 0.665 and 0.735 V, and the drift hold:
 the band that the search picks at 0.735 V and 0 °C with its worst count error must still hold the target
 inside the window at 0.665 V and 105 °C, and the reverse, each at the hold level that the pump makes there.
-The ring is biased from cgm_bias and loaded as in criquad (the converters into BUFx4 and 2 fF, the divider
-on stage 2, the dummy buffer on stage 4). The table below gives its figures on the schematic.
+It also runs the search at the range ends. At both supply ends and both temperature ends of the corner's
+process, each at the hold level that the pump makes there, the band whose count lies nearest 64 for 3.0 GHz
+and for 4.0 GHz must read inside what the search accepts at every fb phase (two counts, or five on band 0
+still fast or band 31 still slow), and its window must hold the target at all four ends. The ring is biased
+from cgm_bias and loaded as in criquad (the converters into BUFx4 and 2 fF, the divider on stage 2, the
+dummy buffer on stage 4). The table below gives its figures on the schematic.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -157,6 +161,8 @@ on stage 2, the dummy buffer on stage 4). The table below gives its figures on t
 | Local gain of the selectable bands | 1.79 to 3.10 GHz/V | 1.62 to 2.26 GHz/V | 2.06 to 3.34 GHz/V | |
 | Supply pushing, 0.665 to 0.735 V at fixed vctrl | 0.41% | 0.50% | 0.53% | at most 1% (project row) |
 | Drift hold margin, both directions | 1.81% | 2.29% | 2.41% | at least 0 (project row) |
+| Search at the range ends, least margin | 0.98 counts | 1.10 counts | 0.54 counts | at least 0 (project row) |
+| Window of the kept end band beyond its target | 1.70% | 2.32% | 2.66% | at least 0 (project row) |
 | Differential swing | 0.264 to 0.302 V | 0.261 to 0.310 V | 0.264 to 0.306 V | 0.25 to 0.32 V (project rows) |
 | Hold level | 0.333 V | 0.314 V | 0.345 V | |
 | Ring bench | 10.7 CPU min | 8.0 CPU min | 7.6 CPU min | |
@@ -168,6 +174,13 @@ while the stage current and swing stay nearly fixed. The graded bank puts band 0
 points of its window, with pushing on every band, in `doc/ring_sweep.txt` (commit de7279b, whose ring is the
 one above); there the gain spread over all bands and the whole window reaches 9.9, 11.8 and 19.6% at tt, ss
 and ff, at bands that no target selects.
+
+The bank has little room at its ends once supply and temperature move. At ff the ring speeds up about 6%
+from 0 to 105 °C at fixed vctrl and the hold level rises from 0.345 to 0.359 V, so at 0.735 V and 105 °C
+band 0 counts 68.46 for 3.0 GHz, beyond the two counts that the search accepts between bands, and at ss,
+0.665 V and 0 °C band 31 counts 62.45 for 4.0 GHz. Each end band is kept under its five-count limit, and
+band 0's window at ff, 0.735 V and 105 °C runs from 2.905 to 3.533 GHz. The two rows of the range ends were
+added after the CI run on 05f35a9, and their figures come from the CI run on 0af35df.
 
 Band 31 at ff runs near 8.8 GHz, where the 5 ps step ceiling of the ring runs leaves about 23 steps a cycle
 rather than the 50 that a frequency measurement wants, so its figures there moved by up to 0.05% between
@@ -314,19 +327,21 @@ Every bench of the sign-off run ran once at the four crossings that the specific
 CI, with `make crossings` and `make crossings-loop` (`benches/crossings.py`): ss at 0.665 V and 0 °C
 (ss_cold), ff at 0.665 V and 105 °C (ff_hot_low), and the passives against the transistors, ss with R and C at
 0.8 (ss_rc_low) and ff with R and C at 1.2 (ff_rc_high). `doc/crossings.txt` and `doc/crossings_loop.txt` hold
-every row's status and figure. Every run was made on commit 2dc4480 (section 2.8.1). The table below
+every row's status and figure. Every run was made on commit 2dc4480 (section 2.8.1). ff at 0.735 V and
+105 °C (ff_hot_high) joined the crossings after the band search failed there (doc/failures.md 61). Only its
+ring and model benches have run, on commit 8903223 (`doc/crossings_ff_hot_high.txt`). The table below
 gives the rows that the model bench and the loop bench judge at each crossing.
 
-| Row | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | Limit |
-|---|---|---|---|---|---|
-| Lock time, model | 2.10 µs | 1.97 µs | bench stopped | 2.08 µs | at most 2.5 µs |
-| Least and greatest bandwidth, model | 10.55 to 15.85 MHz | 8.05 to 11.79 MHz | bench stopped | 7.10 to 15.04 MHz | 8 to 16 MHz |
-| Least phase margin, model | 51.1° | 56.0° | bench stopped | 52.5° | at least 50° |
-| Random jitter estimate, model | 3.31 ps | 2.89 ps | bench stopped | 3.88 ps | at most 5 ps |
-| Pump mismatch, model | 2.44% | −4.70% | bench stopped | 2.83% | ±5% (project row) |
-| Transistor loop locked | locked | locked | bench stopped | locked | locked |
-| Model against transistors | 5.05% | 2.34% | bench stopped | 8.01% | at most 20% |
-| Power at 4.0 GHz, loop | 4.41 mW | 8.57 mW | bench stopped | 7.19 mW | 12 mW at tt (8 mW stretch) |
+| Row | ss_cold | ff_hot_low | ff_hot_high | ss_rc_low | ff_rc_high | Limit |
+|---|---|---|---|---|---|---|
+| Lock time, model | 2.10 µs | 1.97 µs | 2.05 µs | bench stopped | 2.08 µs | at most 2.5 µs |
+| Least and greatest bandwidth, model | 10.55 to 15.85 MHz | 8.05 to 11.79 MHz | 7.98 to 11.35 MHz | bench stopped | 7.10 to 15.04 MHz | 8 to 16 MHz |
+| Least phase margin, model | 51.1° | 56.0° | 55.8° | bench stopped | 52.5° | at least 50° |
+| Random jitter estimate, model | 3.31 ps | 2.89 ps | 2.74 ps | bench stopped | 3.88 ps | at most 5 ps |
+| Pump mismatch, model | 2.44% | −4.70% | 0.74% | bench stopped | 2.83% | ±5% (project row) |
+| Transistor loop locked | locked | locked | not run | bench stopped | locked | locked |
+| Model against transistors | 5.05% | 2.34% | not run | bench stopped | 8.01% | at most 20% |
+| Power at 4.0 GHz, loop | 4.41 mW | 8.57 mW | not run | bench stopped | 7.19 mW | 12 mW at tt (8 mW stretch) |
 
 The misses at the crossings are listed below, each in `signoff/pending` with its first analysis.
 
@@ -344,6 +359,8 @@ The misses at the crossings are listed below, each in `signoff/pending` with its
 | ff_rc_high | bias | row_icp_ref_r | 6.09% from 0 to 105 °C |
 | ff_rc_high | model | bandwidth_low | 7.10 MHz |
 | ss_cold | divider | divider_clear | 2 of 35 runs find no operating point (a bench stop, doc/failures.md 50) |
+| ff_hot_high | ring | row_ring_swing_high | 0.3245 V |
+| ff_hot_high | model | bandwidth_low | 7.98 MHz on band 0 at N = 14 |
 
 The passives against the transistors are the hard crossings. With R and C at 0.8 on ss silicon every block
 built of the SCL latch fails: the divider counts wrong from every start state, the detector's up and dn
@@ -357,6 +374,12 @@ icp_ref·R1 at ff_rc_high. There the trimmed bandwidth falls to 7.10 MHz, as DR2
 on the band number and was fitted at tt, ss and ff, while R and C at 1.2 on ff silicon put the targets on other
 bands with other gains.
 
+At ff_hot_high every cold start of the model locks, the worst in 2.05 µs at N = 12 on band 0, which the
+search keeps with its end limit. The least bandwidth there, 7.98 MHz, is band 0 at N = 14, which the model
+judges because that band's window holds 3.5 GHz, although the search keeps band 3 for it. Below the vctrl
+window the idle pump sources up to 32 µA into cp_out at that crossing (doc/failures.md 62). The ring's swing
+reaches 0.3245 V there, which is not yet analysed.
+
 #### 2.8.1 Runs of the crossings record
 
 The whole record was run once more on commit 2dc4480, every bench and the loop at every crossing, because
@@ -368,10 +391,11 @@ and `make crossings-loop` (four loop runs) side by side.
 ### 2.9 Control logic
 
 The logic bench runs criquad_ctrl closed around the model on the recorded tt parameters and on a stressed
-set with 3.6% band steps, in 60 cases each: lock from reset at every N, the target midway, near and on a
-band with the fb start phase swept, rings that cannot reach the target, a ring pinned and drifting 0.8% off,
-frequency steps and phase kicks, a lock-wait time-out, invalid divide ratios, writes and resets in mid-search.
-It reported 0 failures of 120. The reset test in Icarus drops rst_n in 36 places, every sequencer state
+set with 3.6% band steps, in 69 cases each: lock from reset at every N, the target midway, near and on a
+band with the fb start phase swept, rings that cannot reach the target, band 0 fast and band 31 slow by 3.5
+counts, which only the end limit accepts, and band 0 seven counts fast, which it refuses, a ring pinned and
+drifting 0.8% off, frequency steps and phase kicks, a lock-wait time-out, invalid divide ratios, writes and
+resets in mid-search. It reported 0 failures of 138 in the CI run on 0af35df. The reset test in Icarus drops rst_n in 36 places, every sequencer state
 and several cycles within a search step, with fb_clk running and stopped, and found 0 unknown or wrong
 output bits after reset.
 
@@ -432,7 +456,9 @@ run on 944e7f7. The doubled-wire runs of the ring, spur and quad benches, about 
 In the CI run on 05f35a9 the same counts at tt are 14 340 time points and 31 012 iterations for the pfd
 bench, 32 989 and 72 448 for the lock sampler, 43 764 and 148 394 for the spur bench (its gain search over
 every band, doc/failures.md 55), 61 422 and 203 128 for the model bench, and 51 801 and 166 705 for the new
-pump bench. The fault reruns took 28.1 minutes against 13.8, because the two circuit faults rerun the model
+pump bench. The search at the range ends, added to the ring bench after that run, costs 9 986 time points
+and 46 795 iterations at tt, 7 957 and 35 960 at ss and 6 566 and 30 481 at ff in the CI run on 0af35df.
+The fault reruns took 28.1 minutes against 13.8, because the two circuit faults rerun the model
 and spur benches, both now longer.
 
 The run misses the bound of 200 CPU minutes and the aim of 30 minutes, and both stay open in
@@ -509,8 +535,9 @@ Verilator, g++, the ASAP7 kit under `$PDK_ROOT`, and the OpenROAD flow scripts u
 OpenROAD, Yosys and KLayout for the logic's layout. Only a sign-off run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The CI run on commit
 944e7f7 ended SIGNOFF PASS, as did the CI run of the landing on 2dc4480 (3377 s), whose log is not kept. The CI
-run on 05f35a9 ended SIGNOFF OPEN, with the detector's slope ratio listed (section 2.4.1). The
-project's own open items stay in `signoff/pending`.
+run on 05f35a9 ended SIGNOFF OPEN, with the detector's slope ratio listed (section 2.4.1), and so did the
+CI run on 0af35df, which adds the search's end limit: 35 of its 36 rows met, the four faults caught, 72.7
+minutes and 406 CPU minutes. The project's own open items stay in `signoff/pending`.
 
 Two commands do all the set-up and run the work. The first runs the main job, the closed transistor loop at
 the typical corner with the logic, and leaves the lock transient in `doc/lock_transient_tt.png`. The second

@@ -572,8 +572,8 @@ band 0 runs at 3.209 GHz at that level, so its fb count over the search window i
 reads 68 or 69 with the fb phase (ring bench with criquad's loads, while designing). The ring speeds up
 about 6% from 0 to 105 °C at fixed vctrl and the hold level rises with temperature (0.345 V at 0 °C), so
 band 0's count at the hold level moves from 65.34 at 0 °C to 68.46 at 105 °C. The bank has no room at
-either end: at ff, 0.735 V and 0 °C band 0 already reads 66 at the worst phase, and at ss, 0.665 V and 0 °C
-band 31 counts 62.45 at N = 16. It was missed because the sign-off corners pair ff with 0 °C only, the
+either end: at ff, 0.735 V and 0 °C band 0 already reads 66 at the worst phase, and at ss, 0.665 V and 0
+°C band 31 counts 62.45 at N = 16. It was missed because the sign-off corners pair ff with 0 °C only, the
 crossings ran hot ff at 0.665 V alone (band 0 counts 66.43 there), and the ring bench measured each band's
 reach about its hold-level frequency but not where the search's count for the end targets lands.
 
@@ -586,20 +586,21 @@ supply and both temperature ends of each process: row_end_search takes the least
 inside what the search accepts (−2.46 counts at ff before the fix, 0.54 after), and row_end_hold the least
 margin of the kept band's window beyond its target at every one of those ends (2.66% at ff). ff_hot_high
 joined the crossings. The model on the parameters that its model bench measured there locks 32 of 36 cold
-starts with the previous search, the four at N = 12 ending in cal_fail, and 36 of 36 with the new one, the
-worst in 2.048 µs at N = 12. The logic bench gained band 0 3.5 counts fast at N = 12 and band 31 3.5 counts
-slow at N = 16, each over four fb phases, which must lock on that band, and band 0 seven counts fast, which
-must still set cal_fail. The previous search fails the eight locking cases of each parameter set.
+starts with the previous search, the four at N = 12 left held at the hold level by cal_fail, and 36 of 36
+with the new one, the worst in 2.048 µs at N = 12. The logic bench gained band 0 3.5 counts fast at N = 12
+and band 31 3.5 counts slow at N = 16, each over four fb phases, which must lock on that band, and band 0
+seven counts fast, which must still set cal_fail. The previous search fails the eight locking cases of
+each parameter set.
 
 ## 62 Pump sourcing current below the window at ff and 105 °C
 The model bench stopped at ff_hot_high on "pump_grid_tb gave a negative dn current". At cp_out = 0.05 V,
 the lowest point of the grid and 0.15 V below the window, the idle pump at trim 0 sources 32 µA into
 cp_out, and with dn asserted it still sources 16 to 30 µA over the trim codes. At 0.1 V dn sinks 13 µA at
-trim 0, against 40 µA inside the window. The down switch that is
-off (Ndncp, gate at 0.187 V) conducts from sd into cp_out once cp_out falls below sd, and carries the up
-current that the idle pump steers into dump through Ndndp. At 105 °C the slvt threshold is low enough for
-the 0.14 V of gate drive left at 0.05 V. Inside the window the pump reads as at the other corners. The
-pump grid and the model now keep the sign of a current beyond the window and still refuse a negative one
-inside it. The model carries no idle current, so it leaves out that push below about 0.12 V at hot ff. The
-pump is not changed: a loop there cannot pull vctrl below about 0.1 V, which lies outside the window that
-every band's reach is judged in, and the push returns vctrl upward rather than holding it.
+trim 0, against 40 µA inside the window. The down switch that is off (Ndncp, gate at 0.187 V) conducts
+from sd into cp_out once cp_out falls below sd, and carries the up current that the idle pump steers into
+dump through Ndndp. At 105 °C the slvt threshold is low enough for the 0.14 V of gate drive left at 0.05
+V. Inside the window the pump reads as at the other corners. The pump grid and the model now keep the sign
+of a current beyond the window and still refuse a negative one inside it. The model carries no idle
+current, so it leaves out that push below about 0.12 V at hot ff. The pump is not changed: a loop there
+cannot pull vctrl below about 0.1 V, which lies outside the window that every band's reach is judged in,
+and the push returns vctrl upward rather than holding it.
