@@ -823,8 +823,8 @@ Pending item                     State
 ===============================  =========================================================================================
 corner_crossings                 The misses of section 6.2, each with a first analysis of its cause
 ci_cpu_minutes                   The bound of 200 CPU minutes and the aim of 30 minutes, missed by the CI run on 05f35a9
-                                 (460 CPU minutes, 85.1 minutes); the divider bench costs about 3 CPU minutes a corner
-                                 more
+                                 (460 CPU minutes, 85.1 minutes) and the CI run on 0af35df (406 CPU minutes, 72.7
+                                 minutes); the divider bench costs about 3 CPU minutes a corner more
 row_ring_noise                   Section 2.9
 row_quad_200_seeds               Section 2.9
 row_range_mismatch               Section 2.9
