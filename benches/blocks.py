@@ -161,12 +161,12 @@ def parse_pump_grid(log, window):
             tables[kind][code, point] = float(value)
         except ValueError:
             raise BenchError(f"pump_grid_tb printed '{value}' for a current") from None
+    inside = [index for index, volts in enumerate(points) if window[0] - 1e-6 <= volts <= window[1] + 1e-6]
+    if not inside:
+        raise BenchError(f"no pump_grid_tb point lies inside the window {window[0]:g} to {window[1]:g} V")
     for kind, table in tables.items():
         if not np.all(np.isfinite(table)):
             raise BenchError(f"pump_grid_tb left {int(np.sum(~np.isfinite(table)))} {kind} currents unprinted")
-        inside = [index for index, volts in enumerate(points) if window[0] - 1e-6 <= volts <= window[1] + 1e-6]
-        if not inside:
-            raise BenchError(f"no pump_grid_tb point lies inside the window {window[0]:g} to {window[1]:g} V")
         if np.any(table[:, inside] < 0):
             raise BenchError(f"pump_grid_tb gave a negative {kind} current inside the vctrl window")
     return {"pump_v": points, "up": tables["up"], "dn": tables["dn"], "hold_v": printed(log, "hold_v"),

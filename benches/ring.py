@@ -268,6 +268,11 @@ def window_count(hertz, target_hz):
     return WINDOW_REFS * hertz / target_hz
 
 
+def nearest_count(hold, target_hz):
+    """The band of hold whose count lies nearest 64, the slower band on a tie."""
+    return min(hold, key=lambda band: (abs(window_count(hold[band], target_hz) - WINDOW_REFS), band))
+
+
 def kept_band(hold, target_hz):
     """The band whose count lies nearest 64 at the hold level, the slower band on a tie, as the search keeps it.
 
@@ -275,7 +280,7 @@ def kept_band(hold, target_hz):
     no band left out could lie nearer.
     """
     check_curve("the search hold level", hold)
-    band = min(hold, key=lambda key: (abs(window_count(hold[key], target_hz) - WINDOW_REFS), key))
+    band = nearest_count(hold, target_hz)
     missing = [neighbour for neighbour in (band - 1, band + 1) if 0 <= neighbour <= 31 and neighbour not in hold]
     if missing:
         raise BenchError(f"band {band} is nearest {target_hz / 1e9:.4f} GHz, but bands {missing} were not measured")
@@ -604,7 +609,7 @@ def search_ends(runner, hold, nominal, drift, at_drift):
         grown = False
         for index, hold_at in enumerate(holds):
             for target in END_TARGETS:
-                nearest = min(hold_at, key=lambda band: (abs(window_count(hold_at[band], target) - WINDOW_REFS), band))
+                nearest = nearest_count(hold_at, target)
                 for neighbour in (nearest - 1, nearest + 1):
                     if 0 <= neighbour <= 31 and neighbour not in hold_at:
                         wanted[index].add(neighbour)
@@ -626,7 +631,8 @@ def search_ends(runner, hold, nominal, drift, at_drift):
     highs = [{band: seen[index][(band, changes["vdd"] - EDGE)] for band in bands}
              for index, changes in enumerate(SEARCH_ENDS)]
 
-    counts = [{band: window_count(holds[index][band], target) for band, target in kept[2 * index:2 * index + 2]}
+    per = len(END_TARGETS)
+    counts = [{band: window_count(holds[index][band], target) for band, target in kept[per * index:per * (index + 1)]}
               for index in range(len(SEARCH_ENDS))]
     return {"search": search_end_margin(holds, search_spreads()), "hold": end_hold_margin(kept, lows, highs),
             "levels": levels, "lows": lows, "highs": highs, "kept": counts}
